@@ -1,0 +1,32 @@
+# Haclamp build and checks
+
+CONFIG := signoff/haclamp.toml
+CORNER ?= typical
+PYTHON ?= python3
+
+.PHONY: sim test signoff check pending clean
+
+# run the main bench at one corner
+sim:
+	signoff sim $(CONFIG) vdd_pulse --corner $(CORNER) --samples 0
+
+# measurement unit tests
+test:
+	$(PYTHON) -m pytest -q tests
+
+# whole sign-off on every configuration
+signoff:
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+check: test signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed before design work, from the requirements and the plan alone, by working concrete cases through it by hand. A second set of cases was later read from the plan and the specification. Each finding below is listed with the case that fails, its severity, the fix in the design or the reason for none, and the run in this repository that covers it. A run named as a later part does not exist yet and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - Self-test at slow_cold on a good cell. Comparing the synchronised GATE_N at the end of an 80 ns force window reads a value sampled 40 ns after FORCE rose, while the status path takes up to 73 ns, so a good pad reads as stuck off.
+     - serious
+     - The controller compares two cycles after release, when the synchroniser holds the value sampled at the end of the window. FORCE to GATE_N falling is budgeted at 60 ns at slow_cold.
+     - ``force_on`` prints ``status_delay_ns`` at every corner. The logic bench with a 70 ns status latency and ``selftest_cosim`` are later parts.
+   * - 2
+     - Pad capacitance at the slow corner with two 0.40 pF diodes reaches 0.82 to 0.84 pF, because the reverse-biased diode keeps about 0.6 of its zero-bias value, junctions gain about 10% at 125 C and a bond pad stacked to Metal3 adds about 68 fF.
+     - serious
+     - Each diode is at most 0.35 pF at zero bias and 27 C, the budgets are set at 125 C, and the bond pad uses TopMetal1 as its lowest metal.
+     - ``pad_cap`` prints both bias ends at every corner.
+   * - 3
+     - A probe on the clamp inside the cell does not survive extraction, because ngspice probes reach top-level instances only and extraction renumbers devices. The supply current is no substitute, since the rail capacitance alone draws about 0.7 mA in a 1 ns edge.
+     - serious
+     - The clamp sources come out on their own port VSS_CLAMP, which every bench returns to ground through a 0 V source.
+     - ``ramp`` and ``step`` read the clamp current at VSS_CLAMP. The run on the extracted cell is a later part.
+   * - 4
+     - A good cell's excess and standby currents are 1e-7 to 1e-3 of their limits, which the sign-off command refuses as a probable unit error.
+     - serious
+     - ``clamp_excess_ua``, ``static_leakage_ua`` and ``supply_current_ua`` are listed as printed in their benches, and static leakage is its own figure.
+     - A whole ``signoff run`` with no unit refusal.
+   * - 5
+     - The 0.3 V/ns step edge lifts the gate through Cgd, and about 130 uA of displacement current leaves through the clamp source for about 1 ns, over the 100 uA limit with the channel off.
+     - serious
+     - The figure is the VSS_CLAMP current less its static value, averaged over a sliding 10 ns window.
+     - ``tests/test_clamp_current.py`` (a 130 uA, 1 ns spike reads 13 uA, a 150 uA, 300 ns plateau reads 150 uA) and ``step`` at every corner.
+   * - 6
+     - Extraction is capacitance only, so the 0.3 V rail budget never reaches a bench, and a 4.9 V peak would pass while silicon adds about 0.4 V at 125 C.
+     - serious
+     - The top cell carries the VDD rail as the kit's Rparasitic with the metal temperature coefficient, first estimated and later counted from the drawn rails.
+     - ``vdd_pulse`` prints ``rail_drop_v`` at every corner. The count from the drawn rails is a later part.
+   * - 7
+     - FORCE_HV stuck high. With VDDC at 0 both shifter pull-downs are off, and a lost core supply or a clock stopped mid-window leaves the latch high, so the clamp draws about 1 A from a stiff supply with no end.
+     - serious
+     - A one-shot in the driver ends any force 150 to 400 ns after FORCE_HV rises. The shifter is sized to power up low.
+     - ``ramp`` runs from both preset shifter states. ``force_on`` holds FORCE high and prints ``force_window_ns``. The run that drops VDDC mid-window and the logic bench that stops the clock are later parts.
+   * - 8
+     - Under 1 A into the pad, the transmission gate's drain junctions carry much of the current, because PSP gives them no series resistance and a linear current above IMAX. The pad peak then depends on how the gate is netlisted, and the PMOS oxide sees the whole pad voltage.
+     - serious
+     - The transmission gate is written as drawn, one instance per device type. ``pad_pulse`` prints ``pad_peak_v``, ``core_peak_v``, ``diode_share`` and ``oxide_peak_v``.
+     - ``pad_pulse`` at every corner.
+   * - 9
+     - The kit's antenna diode models have a series resistance that scales inversely with area, so a P+ diode within its capacitance share has at least about 165 ohm, and 7 V at 1 A would need about 1e5 um2 of diode.
+     - serious
+     - None in the design. The diodes are sized for the capacitance row first, and the pad peak row stays pending with its best figure until the analysis and three recorded attempts are entered.
+     - ``pad_pulse`` at every corner, and the attempts in ``doc/failures.md``.
+   * - 10
+     - At the fast corner a stage 1 skewed toward its NMOS trips early and holds the gate for about 117 ns against a 105 ns flat top.
+     - minor
+     - Stage 1 is balanced, with its trip point at least a third of VDD.
+     - ``vdd_pulse`` at every corner (``gate_margin_v``). A 400 ns pulse printing the release time is a later make target.
+   * - 11
+     - The self-test release at fast and hot, 3.0 V, presents the detector with a droop of 0.24 V or more, beyond what the step row exercises.
+     - minor
+     - Covered by a crossing run outside CI.
+     - A later part.
+   * - 12
+     - The transmission gate at its capacitance budget has about 0.15 to 0.3 kohm, near the kit's secondary ESD resistor, so noise and bandwidth are not free.
+     - minor
+     - The datasheet reports the gate's on-resistance over 0 to 3.3 V and its noise.
+     - ``pad_cap`` prints ``tgate_ron_max_ohm``. The noise run is a later part.
+   * - 13
+     - A 3000 um clamp at the fast process and 125 C may leak about 30 uA.
+     - note
+     - The hot standby row is a stretch row, and the clamp length is the lever.
+     - ``standby`` prints the hot figure at every corner.
+   * - 14
+     - The level_up pull-down has only 1.08 V of gate drive at slow_cold, about 20 uA/um against the PMOS's 180 uA/um.
+     - note
+     - The pull-downs are about ten times the pull-ups' W/L.
+     - ``force_on`` at slow_cold prints ``status_delay_ns``. ``selftest_cosim`` is a later part.
+   * - 15
+     - The binding rows are judged on a hand-wired schematic top, while each drawn leaf block carries only a row of its own. A drawn PAD wire that adds 0.15 pF, or a shorted GATE wire, would pass every check.
+     - serious
+     - The layout script will assemble and wire the whole cell, and a configuration of kind analog will run DRC, LVS and every binding row on its extracted netlist.
+     - A later part, listed in ``signoff/pending`` as ``layout_top``.
+   * - 16
+     - A pad peak under 7 V can pass through the transmission gate's PSP junctions (about 10 ohm per instance above IMAX) while the 165 ohm pad diodes carry about 1% of the current. The real gate would fail.
+     - serious
+     - The project row ``pad_diode_share`` requires the pad diodes to carry at least 95% of the pad current, so the pad peak is not counted as met without it.
+     - ``pad_pulse`` at every corner.

@@ -1,0 +1,59 @@
+Haclamp pad_cap: pad capacitance and transmission gate resistance
+.include ../cells/pad_diodes.spice
+.include ../cells/detector.spice
+.include ../cells/driver.spice
+.include ../cells/clamp.spice
+.include ../cells/tgate.spice
+.include ../cells/level_up.spice
+.include ../cells/level_down.spice
+.include ../cells/haclamp.spice
+
+* drive the pad through 50 ohm
+vpad bias 0 dc 0 ac 1
+rpad bias PAD 50
+
+* hold VDD at its nominal
+vvdd VDD 0 {3.3 + 0}
+vvddc VDDC 0 {vddc}
+vforce FORCE 0 0
+vret VSS_CLAMP 0 0
+xdut PAD CORE VDD 0 VSS_CLAMP VDDC FORCE GATE_N haclamp
+
+* CORE sits 10 mV below PAD. The 1 Tohm resistor leaves it open for the AC runs and
+* is altered to 1 ohm for the on-resistance sweep.
+voffset probe PAD dc -10m
+rcore probe CORE 1e12
+
+.options method=gear maxord=2 reltol=1e-3 abstol=1e-12 vntol=1e-6 gmin=1e-12
+.control
+set num_threads=1
+
+* sweep the pad bias at 1 MHz
+foreach bias 0 0.3 0.6 0.9 1.2 1.5 1.8 2.1 2.4 2.7 3.0 3.3
+  alter vpad dc = $bias
+  ac lin 1 1meg 1meg
+  let admittance = -i(vpad)/v(pad)
+  let cap = imag(admittance)/(2*pi*real(frequency))*1e12
+  echo "pad at $bias V: $&cap pF"
+  if $bias = 0
+    set cap_0v = "$&cap"
+    set cap_max = "$&cap"
+  end
+  let largest = $cap_max
+  if cap > largest
+    set cap_max = "$&cap"
+  end
+  set cap_3v3 = "$&cap"
+end
+echo "cap_max_pf = $cap_max"
+echo "cap_0v_pf = $cap_0v"
+echo "cap_3v3_pf = $cap_3v3"
+
+* sweep the on-resistance with the 10 mV offset
+alter rcore 1
+dc vpad 0 3.3 0.01
+let ron = (v(pad)-v(core))/abs(i(voffset))
+let ron_max = vecmax(ron)
+echo "tgate_ron_max_ohm = $&ron_max"
+.endc
+.end

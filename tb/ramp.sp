@@ -1,0 +1,50 @@
+Haclamp ramp: 100 us power-on ramp to 3.6 V from both shifter states
+.include ../cells/pad_diodes.spice
+.include ../cells/detector.spice
+.include ../cells/driver.spice
+.include ../cells/clamp.spice
+.include ../cells/tgate.spice
+.include ../cells/level_up.spice
+.include ../cells/level_down.spice
+.include ../cells/haclamp.spice
+
+* ramp to the highest supply of the specification, then hold
+vsup sup 0 pwl(0 0 100u {3.6 + 0} 150u {3.6 + 0})
+rsup sup VDD 1
+vret VSS_CLAMP 0 0
+vvddc VDDC 0 0
+vforce FORCE 0 0
+* pad and core held low by the board
+rpad PAD 0 100k
+rcore CORE 0 100k
+xdut PAD CORE VDD 0 VSS_CLAMP VDDC FORCE GATE_N haclamp
+
+* shifter preset
+* With VDDC at 0 both pull-downs are off, so a small current into one side of the pair
+* during the first 30 us (VDD below 1.1 V) decides its state, and is then released.
+.param preset_high=0 preset_low=0
+ihigh 0 xdut.xup.out pwl(0 0 1u {preset_high} 30u {preset_high} 31u 0)
+ilow 0 xdut.xup.out_b pwl(0 0 1u {preset_low} 30u {preset_low} 31u 0)
+
+.options method=gear maxord=2 reltol=1e-3 abstol=1e-10 vntol=1e-5 gmin=1e-12
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* power up pulled low
+alterparam preset_low=1u
+reset
+tran 1n 150u 0 20n uic
+meas tran force_hv_low_v find v(xdut.force_hv) at=149u
+wrdata ramp_low.txt i(vret)
+
+* power up pulled high
+alterparam preset_low=0
+alterparam preset_high=1u
+reset
+tran 1n 150u 0 20n uic
+meas tran force_hv_high_v find v(xdut.force_hv) at=149u
+wrdata ramp_high.txt i(vret)
+.endc
+.end

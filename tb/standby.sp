@@ -1,0 +1,34 @@
+Haclamp standby: supply current with the clamp idle
+.include ../cells/pad_diodes.spice
+.include ../cells/detector.spice
+.include ../cells/driver.spice
+.include ../cells/clamp.spice
+.include ../cells/tgate.spice
+.include ../cells/level_up.spice
+.include ../cells/level_down.spice
+.include ../cells/haclamp.spice
+
+vsup sup 0 {vdd}
+rsup sup VDD 1
+vcore supc 0 {vddc}
+rsupc supc VDDC 1
+vret VSS_CLAMP 0 0
+vforce FORCE 0 0
+xdut PAD CORE VDD 0 VSS_CLAMP VDDC FORCE GATE_N haclamp
+
+.options method=gear maxord=2 reltol=1e-4 abstol=1e-13 vntol=1e-6 gmin=1e-13
+.control
+set num_threads=1
+
+* take the idle current from a transient, never from the operating point
+tran 10n 50u 0 100n
+let vdd_current = -i(vsup)*1e6
+let core_current = -i(vcore)*1e6
+let clamp_current = i(vret)*1e6
+meas tran vdd_current_ua avg vdd_current from=40u to=50u
+meas tran core_current_ua avg core_current from=40u to=50u
+meas tran clamp_leakage_ua avg clamp_current from=40u to=50u
+let total = vdd_current_ua + core_current_ua
+echo "supply_current_ua = $&total"
+.endc
+.end

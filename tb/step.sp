@@ -1,0 +1,33 @@
+Haclamp step: 300 mV supply step with a 1 ns edge
+.include ../cells/pad_diodes.spice
+.include ../cells/detector.spice
+.include ../cells/driver.spice
+.include ../cells/clamp.spice
+.include ../cells/tgate.spice
+.include ../cells/level_up.spice
+.include ../cells/level_down.spice
+.include ../cells/haclamp.spice
+
+* settled at the nominal 3.3 V, then a 300 mV step standing in for digital switching
+vsup sup 0 pwl(0 {3.3 + 0} 1u {3.3 + 0} 1.001u {3.6 + 0})
+rsup sup VDD 1
+vret VSS_CLAMP 0 0
+vvddc VDDC 0 {vddc}
+vforce FORCE 0 0
+* pad and core held low by the board
+rpad PAD 0 100k
+rcore CORE 0 100k
+xdut PAD CORE VDD 0 VSS_CLAMP VDDC FORCE GATE_N haclamp
+
+.options method=gear maxord=2 reltol=1e-4 abstol=1e-10 vntol=1e-5 gmin=1e-12
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* start from the settled state, 5 us after the step
+tran 0.1n 6u 0 2n
+meas tran gate_peak_v max v(xdut.gate) from=1u to=6u
+wrdata step.txt i(vret)
+.endc
+.end
