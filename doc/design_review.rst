@@ -51,7 +51,7 @@ The plan was reviewed before design work, from the requirements and the plan alo
      - Under 1 A into the pad, the transmission gate's drain junctions carry much of the current, because PSP gives them no series resistance and a linear current above IMAX. The pad peak then depends on how the gate is netlisted, and the PMOS oxide sees the whole pad voltage.
      - serious
      - The transmission gate is written as drawn, one instance per device type. ``pad_pulse`` prints ``pad_peak_v``, ``core_peak_v``, ``diode_share`` and ``oxide_peak_v``.
-     - ``pad_pulse`` at every corner.
+     - ``pad_pulse`` at every corner. At typical the pad diodes carry 70% of the pad current and the PMOS oxide sees 46.7 V.
    * - 9
      - The kit's antenna diode models have a series resistance that scales inversely with area, so a P+ diode within its capacitance share has at least about 165 ohm, and 7 V at 1 A would need about 1e5 um2 of diode.
      - serious

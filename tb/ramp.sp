@@ -23,7 +23,7 @@ xdut PAD CORE VDD 0 VSS_CLAMP VDDC FORCE GATE_N haclamp
 * With VDDC at 0 both pull-downs are off, so a small current into one side of the pair
 * during the first 30 us (VDD below 1.1 V) decides its state, and is then released.
 .param preset_high=0 preset_low=0
-ihigh 0 xdut.xup.out pwl(0 0 1u {preset_high} 30u {preset_high} 31u 0)
+ihigh 0 xdut.force_hv pwl(0 0 1u {preset_high} 30u {preset_high} 31u 0)
 ilow 0 xdut.xup.out_b pwl(0 0 1u {preset_low} 30u {preset_low} 31u 0)
 
 .options method=gear maxord=2 reltol=1e-3 abstol=1e-10 vntol=1e-5 gmin=1e-12

@@ -14,6 +14,9 @@ vcore supc 0 {vddc}
 rsupc supc VDDC 1
 vret VSS_CLAMP 0 0
 vforce FORCE 0 0
+* pad and core held low by the board
+rpad PAD 0 100k
+rcore CORE 0 100k
 xdut PAD CORE VDD 0 VSS_CLAMP VDDC FORCE GATE_N haclamp
 
 .options method=gear maxord=2 reltol=1e-4 abstol=1e-13 vntol=1e-6 gmin=1e-13
