@@ -2,30 +2,39 @@
 .subckt driver VDD VSS RC FORCE_HV GATE
 
 * stage 1, balanced
-* Trip point near VDD/2, because a low trip point shortens the hold on a pulse.
+* Keep the trip point near VDD/2 (0.47 to 0.51 of VDD over the corners), because a low
+* trip point shortens the hold on a pulse.
+* small beside the 1.95 pF detector capacitor
 xs1n N1 RC VSS VSS sg13_hv_nmos w=2u l=0.45u
+* three times the NMOS for the hv hole mobility
 xs1p N1 RC VDD VDD sg13_hv_pmos w=6u l=0.4u
 
 * stage 2, NOR of the detector and the force pulse
+* pull-downs sized to the 240 um gate of the stage 3 PMOS
 xs2na N2 N1 VSS VSS sg13_hv_nmos w=10u l=0.45u
 xs2nb N2 PULSE VSS VSS sg13_hv_nmos w=10u l=0.45u
+* series pull-ups three times the pull-downs for the hv hole mobility
 xs2pa N2A PULSE VDD VDD sg13_hv_pmos w=30u l=0.4u ng=2
 xs2pb N2 N1 N2A VDD sg13_hv_pmos w=30u l=0.4u ng=2
 
 * stage 3, drives about 6 pF of clamp gate
-* PMOS lifts GATE within 0.2 V of VDD 3 ns into a 5 ns edge.
+* NMOS holds GATE within 7 mV of VSS through the 1 ns supply step
 xs3n GATE N2 VSS VSS sg13_hv_nmos w=60u l=0.45u ng=6
+* PMOS keeps GATE within 0.1 V of its supply 3 ns into a 5 ns edge
 xs3p GATE N2 VDD VDD sg13_hv_pmos w=240u l=0.4u ng=24
 
 * force one-shot
 * FORCE_B trips high and the delayed copy trips low, so a slow ramp on FORCE_HV gives no pulse.
+* PMOS eight times the NMOS for a high trip point
 xfin FORCE_B FORCE_HV VSS VSS sg13_hv_nmos w=1u l=0.45u
 xfip FORCE_B FORCE_HV VDD VDD sg13_hv_pmos w=8u l=0.4u
 * 10 segments of 35 um, about 180 kohm, into 1.95 pF: about 350 ns
 xfr FORCE_HV DELAY VSS rppd w=0.5u l=35u b=9
 xfc DELAY VSS cap_cmim w=36u l=36u
+* NMOS four times the PMOS for a low trip point on the delayed copy
 xd1n DELAY_N DELAY VSS VSS sg13_hv_nmos w=4u l=0.45u
 xd1p DELAY_N DELAY VDD VDD sg13_hv_pmos w=1u l=0.4u
+* balanced restoring inverter
 xd2n DELAYED DELAY_N VSS VSS sg13_hv_nmos w=1u l=0.45u
 xd2p DELAYED DELAY_N VDD VDD sg13_hv_pmos w=3u l=0.4u
 * hold the delayed copy high until FORCE_HV falls
@@ -35,6 +44,7 @@ xd2p DELAYED DELAY_N VDD VDD sg13_hv_pmos w=3u l=0.4u
 xd3a DELAY_N DELAYED HOLD VSS sg13_hv_nmos w=2u l=0.45u
 xd3b HOLD FORCE_HV VSS VSS sg13_hv_nmos w=2u l=0.45u
 * NOR: high only while FORCE_HV is high and its delayed copy is still low
+* small, since it drives only the two 10 um and 30 um gates of stage 2
 xpna PULSE FORCE_B VSS VSS sg13_hv_nmos w=2u l=0.45u
 xpnb PULSE DELAYED VSS VSS sg13_hv_nmos w=2u l=0.45u
 xppa PULSEA FORCE_B VDD VDD sg13_hv_pmos w=8u l=0.4u

@@ -15,11 +15,12 @@ xclamp VDD_CLAMP GATE VSS_CLAMP VSS clamp
 xup VDDC VDD_CLAMP VSS FORCE FORCE_HV level_up
 xdown VDDC VSS GATE GATE_N level_down
 
-* estimated VDD rail from pad to clamp
+* estimated VDD rail from pad to clamp, replaced by the count of drawn squares
 * 0.22 ohm at 27 C is 0.3 V at 1 A and 125 C through the metal temperature coefficient.
 xrail VDD VDD_CLAMP Rparasitic r=0.22
 
-* estimated wire capacitance
+* estimated wire capacitance, replaced by extraction once drawn
+* GATE runs the length of the 3000 um clamp array
 cgate GATE VSS 200f
 crc RC VSS 20f
 cforce FORCE_HV VSS 20f

@@ -19,28 +19,28 @@ Haclamp is a 3.3 V analog I/O pad cell for IHP SG13G2. It protects analog pins, 
 
 All figures below come from `signoff run signoff/haclamp.toml` on the schematic, with estimated wire loads, over the four corners (typical, slow, fast, slow_cold). Worst is the worst corner's figure. No row has been run on an extracted layout yet, because the cell is not drawn. The last line of that run is SIGNOFF OPEN, and every open item is listed in `signoff/pending`.
 
-| Row | Figure | Limit | Worst | At | Status |
-|---|---|---|---|---|---|
-| vdd_peak | Peak VDD, 1 A for 100 ns into VDD | at most 5.0 V | 3.47 V | slow | met, schematic |
-| vdd_peak_typical | Peak VDD at the typical corner alone | at most 5.0 V | 2.94 V | typical | met, schematic |
-| gate_hold | Lowest GATE above the clamp threshold over the pulse | at least 0 V | 1.66 V | fast | met, schematic |
-| gate_hold_mismatch | The same over 10 mismatch samples | at least 0 V | 1.98 V | typical | met, schematic |
-| vdd_peak_stretch | Peak VDD (stretch) | at most 4.5 V | 3.47 V | slow | met, schematic |
-| pad_peak | Peak pad voltage, 57 V into 50 ohm on PAD | at most 7.0 V | 47.0 V | slow | missed, schematic (pending) |
-| pad_diode_share | Share of the pad current in the pad diodes | at least 0.95 | 0.69 | slow | missed, schematic (pending) |
-| ramp_off | Clamp current above leakage, 100 us ramp to 3.6 V | at most 10 uA | 0.031 uA | slow | met, schematic |
-| step_off | Clamp current above leakage, 300 mV step in 1 ns | at most 100 uA | 0.50 uA | slow | met, schematic |
-| step_off_mismatch | The same over 10 mismatch samples | at most 100 uA | 0.37 uA | typical | met, schematic |
-| pad_cap | Largest pad capacitance, bias 0 to 3.3 V | at most 0.8 pF | 0.684 pF | slow | met, schematic |
-| standby | VDD plus VDDC current, clamp idle | at most 1 uA | 0.00014 uA | typical | met, schematic |
-| standby_hot | The same at 125 C (stretch) | at most 10 uA | 0.22 uA | fast, 125 C | met, schematic |
-| force_current | Forced clamp current, VDD fed at 3.3 V through 10 ohm | at least 100 mA | 177 mA | slow | met, schematic |
-| force_window | Clamp window of the force one-shot, FORCE held high | 150 to 400 ns | 200 ns | fast | met, schematic |
-| status_delay | FORCE rising to GATE_N falling | at most 60 ns | 6.1 ns | slow | met, schematic |
-| selftest_pass | Self-test co-simulated with the transistor cell | at least 1 | | | not built (pending) |
-| model_agreement | Verilog-A model against transistors on peak VDD | at most 10% | | | not built (pending) |
-| logic_bench, logic_reset | Self-test bench failures, unknown outputs after reset | 0 | | | not built (pending) |
-| flow_violations, flow_setup_slack, flow_hold_slack | OpenROAD flow of the self-test controller | 0 violations, slack at least 0 ns | | | not built (pending) |
+| Row | Figure | Limit | Worst | At | Testbench | Status |
+|---|---|---|---|---|---|---|
+| vdd_peak | Peak VDD, 1 A for 100 ns into VDD | at most 5.0 V | 3.47 V | slow | vdd_pulse | met, schematic |
+| vdd_peak_typical | Peak VDD at the typical corner alone | at most 5.0 V | 3.00 V | typical | vdd_pulse | met, schematic |
+| gate_hold | Lowest GATE above the clamp threshold over the pulse | at least 0 V | 1.66 V | fast | vdd_pulse | met, schematic |
+| gate_hold_mismatch | The same over 10 mismatch samples | at least 0 V | 1.98 V | typical | vdd_pulse | met, schematic |
+| vdd_peak_stretch | Peak VDD (stretch) | at most 4.5 V | 3.47 V | slow | vdd_pulse | met, schematic |
+| pad_peak | Peak pad voltage, 57 V into 50 ohm on PAD | at most 7.0 V | 47.0 V | slow | pad_pulse | missed, schematic (pending) |
+| pad_diode_share | Share of the pad current in the pad diodes | at least 0.95 | 0.69 | slow | pad_pulse | missed, schematic (pending) |
+| ramp_off | Clamp current above leakage, 100 us ramp to 3.6 V | at most 10 uA | 0.031 uA | slow | ramp | met, schematic |
+| step_off | Clamp current above leakage, 300 mV step in 1 ns | at most 100 uA | 0.50 uA | slow | step | met, schematic |
+| step_off_mismatch | The same over 10 mismatch samples | at most 100 uA | 0.37 uA | typical | step | met, schematic |
+| pad_cap | Largest pad capacitance, bias 0 to 3.3 V | at most 0.8 pF | 0.684 pF | slow | pad_cap | met, schematic |
+| standby | VDD plus VDDC current, clamp idle | at most 1 uA | 0.00014 uA | typical | standby | met, schematic |
+| standby_hot | The same at 125 C (stretch) | at most 10 uA | 0.22 uA | fast, 125 C | standby | met, schematic |
+| force_current | Forced clamp current, VDD fed at 3.3 V through 10 ohm | at least 100 mA | 177 mA | slow | force_on | met, schematic |
+| force_window | Clamp window of the force one-shot, FORCE held high | 150 to 400 ns | 200 ns | fast | force_on | met, schematic |
+| status_delay | FORCE rising to GATE_N falling | at most 60 ns | 6.1 ns | slow | force_on | met, schematic |
+| selftest_pass | Self-test co-simulated with the transistor cell | at least 1 | | | selftest_cosim | not built (pending) |
+| model_agreement | Verilog-A model against transistors on peak VDD | at most 10% | | | clamp_model | not built (pending) |
+| logic_bench, logic_reset | Self-test bench failures, unknown outputs after reset | 0 | | | selftest_bench, selftest_reset | not built (pending) |
+| flow_violations, flow_setup_slack, flow_hold_slack | OpenROAD flow of the self-test controller | 0 violations, slack at least 0 ns | | | selftest_flow | not built (pending) |
 
 The rows force_window, status_delay and pad_diode_share are the project's own, added in `signoff/haclamp.toml` beside the locked rows.
 
