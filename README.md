@@ -60,7 +60,7 @@ The pad pulse row is out of reach with the kit's antenna diode models, whose ser
 
 ## Operation
 
-A fast edge on VDD finds the detector node RC still near VSS, so stage 1 drives high, stage 2 low and stage 3 lifts GATE to VDD. The clamp then conducts until RC charges past the trip point of stage 1, after about 400 ns, which is four times the 100 ns pulse. A power-on ramp or a supply step leaves RC within a few tens of millivolts of VDD, and the clamp stays off.
+A fast edge on VDD finds the detector node RC still near VSS, so stage 1 drives high, stage 2 low and stage 3 lifts GATE to VDD. The clamp then conducts until RC charges past the trip point of stage 1. With the trip point near VDD/2 and RC about 1 us, that is about RC ln 2, or 0.7 us, by hand calculation (not a simulated figure), which is several times the 100 ns pulse. A power-on ramp or a supply step leaves RC within a few tens of millivolts of VDD, and the clamp stays off.
 
 FORCE, a core-supply input, passes through level_up to FORCE_HV. A one-shot in the driver turns the clamp on for a bounded window after FORCE_HV rises, whatever FORCE does after that. GATE_N reports the clamp gate on the core supply and is 1 while the clamp is off.
 
