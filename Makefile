@@ -3,8 +3,9 @@
 CONFIG := signoff/haclamp.toml
 CORNER ?= typical
 PYTHON ?= python3
+LAYOUT_PYTHON ?= python3
 
-.PHONY: sim test signoff check pending clean
+.PHONY: sim test layout signoff check pending crossings clean
 
 # run the main bench at one corner
 sim:
@@ -14,8 +15,12 @@ sim:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# GDS of every leaf block and the whole cell
+layout:
+	$(LAYOUT_PYTHON) layout/draw.py --out build/gds
+
 # whole sign-off on every configuration
-signoff:
+signoff: layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \

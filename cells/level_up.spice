@@ -1,5 +1,5 @@
 * Force bit level shifter, VDDC to VDD
-.subckt level_up VDDC VDD VSS FORCE FORCE_HV
+.subckt level_up VDDC VDD VSS FORCE FORCE_HV FORCE_HV_B
 
 * input inverter on the core supply
 * PMOS twice the NMOS for a trip near mid-rail at 1.08 V, both small beside the 20 um gate they drive
@@ -10,15 +10,15 @@ xinp FORCE_B FORCE VDDC VDDC sg13_hv_pmos w=4u l=0.4u
 * The pull-downs have only VDDC of gate drive, so each has at least 11 times its pull-up's W/L.
 * The pair drives FORCE_HV itself. A buffer would switch abruptly once VDD passes its
 * threshold, and the one-shot makes a pulse from that edge when the pair powers up high.
-xn1 OUT_B FORCE VSS VSS sg13_hv_nmos w=10u l=0.45u
-xp1 OUT_B FORCE_HV VDD VDD sg13_hv_pmos w=1u l=0.5u
+xn1 FORCE_HV_B FORCE VSS VSS sg13_hv_nmos w=10u l=0.45u
+xp1 FORCE_HV_B FORCE_HV VDD VDD sg13_hv_pmos w=1u l=0.5u
 xn2 FORCE_HV FORCE_B VSS VSS sg13_hv_nmos w=20u l=0.45u
-xp2 FORCE_HV OUT_B VDD VDD sg13_hv_pmos w=1u l=0.5u
+xp2 FORCE_HV FORCE_HV_B VDD VDD sg13_hv_pmos w=1u l=0.5u
 
 * power-up bias
 * With VDDC at 0 both pull-downs are off, so leakage and coupling alone set the pair while VDD
-* ramps. The capacitors (about 75 fF each) tie FORCE_HV to VSS and OUT_B to VDD, and xn2 is
-* the leakier pull-down, so the pair powers up low even when FORCE_HV starts 1.5 V above OUT_B.
+* ramps. The capacitors (about 75 fF each) tie FORCE_HV to VSS and FORCE_HV_B to VDD, and xn2 is
+* the leakier pull-down, so the pair powers up low even when FORCE_HV starts 1.5 V above FORCE_HV_B.
 xcap_low FORCE_HV VSS cap_cmim w=7u l=7u
-xcap_high OUT_B VDD cap_cmim w=7u l=7u
+xcap_high FORCE_HV_B VDD cap_cmim w=7u l=7u
 .ends level_up

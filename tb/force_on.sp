@@ -10,11 +10,14 @@ Haclamp force_on: forced clamp current with VDD fed at 3.3 V through 10 ohm
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supplies
-vfeed feed 0 {3.3 + 0}
-rfeed feed VDD 10
+vsupply supply 0 {3.3 + 0}
+rsupply supply FEED 10
 vcore core_feed 0 {vddc}
 rcore core_feed VDDC 1
-vret VSS_CLAMP 0 0
+* clamp buses from the drawn layout
+xbus_vdd FEED VDD Rparasitic r={rbus_vdd}
+xbus_return VSS_CLAMP RETURN Rparasitic r={rbus_return}
+vret RETURN 0 0
 
 * core driver, FORCE held for 1 us so that the one-shot ends the window
 vstim stim 0 pulse(0 {vddc} 100n 1n 1n 1u 10u)
@@ -40,7 +43,7 @@ let core_half = core_v/2
 meas tran force_rise_s when v(force)=$&core_half rise=1
 let sample_time = force_rise_s + 60n
 meas tran clamp_current_a find i(vret) at=$&sample_time
-meas tran vdd_sample_v find v(vdd) at=$&sample_time
+meas tran vdd_sample_v find v(feed) at=$&sample_time
 meas tran gate_sample_v find v(xdut.gate) at=$&sample_time
 let clamp_current_ma = clamp_current_a*1000
 let vdd_sag_v = 3.3 - vdd_sample_v

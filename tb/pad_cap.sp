@@ -13,10 +13,13 @@ vpad bias 0 dc 0 ac 1
 rpad bias PAD 50
 
 * hold VDD at its nominal
-vvdd VDD 0 {3.3 + 0}
+vvdd FEED 0 {3.3 + 0}
 vvddc VDDC 0 {vddc}
 vforce FORCE 0 0
-vret VSS_CLAMP 0 0
+* clamp buses from the drawn layout
+xbus_vdd FEED VDD Rparasitic r={rbus_vdd}
+xbus_return VSS_CLAMP RETURN Rparasitic r={rbus_return}
+vret RETURN 0 0
 xdut PAD CORE VDD 0 VSS_CLAMP VDDC FORCE GATE_N haclamp
 
 * CORE sits 10 mV below PAD. The 1 Tohm resistor leaves it open for the AC runs and

@@ -10,8 +10,12 @@ Haclamp ramp: 100 us power-on ramp to 3.6 V from both shifter states
 
 * ramp to the highest supply of the specification, then hold
 vsup sup 0 pwl(0 0 100u {3.6 + 0} 150u {3.6 + 0})
-rsup sup VDD 1
-vret VSS_CLAMP 0 0
+rsup sup FEED 1
+
+* clamp buses from the drawn layout
+xbus_vdd FEED VDD Rparasitic r={rbus_vdd}
+xbus_return VSS_CLAMP RETURN Rparasitic r={rbus_return}
+vret RETURN 0 0
 vvddc VDDC 0 0
 vforce FORCE 0 0
 * pad and core held low by the board
@@ -24,7 +28,7 @@ xdut PAD CORE VDD 0 VSS_CLAMP VDDC FORCE GATE_N haclamp
 * during the first 30 us (VDD below 1.1 V) decides its state, and is then released.
 .param preset_high=0 preset_low=0
 ihigh 0 xdut.force_hv pwl(0 0 1u {preset_high} 30u {preset_high} 31u 0)
-ilow 0 xdut.xup.out_b pwl(0 0 1u {preset_low} 30u {preset_low} 31u 0)
+ilow 0 xdut.force_hv_b pwl(0 0 1u {preset_low} 30u {preset_low} 31u 0)
 
 .options method=gear maxord=2 reltol=1e-3 abstol=1e-10 vntol=1e-5 gmin=1e-12
 .control

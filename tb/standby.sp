@@ -9,10 +9,13 @@ Haclamp standby: supply current with the clamp idle
 .include ../cells/haclamp.spice
 
 vsup sup 0 {vdd}
-rsup sup VDD 1
+rsup sup FEED 1
 vcore supc 0 {vddc}
 rsupc supc VDDC 1
-vret VSS_CLAMP 0 0
+* clamp buses from the drawn layout
+xbus_vdd FEED VDD Rparasitic r={rbus_vdd}
+xbus_return VSS_CLAMP RETURN Rparasitic r={rbus_return}
+vret RETURN 0 0
 vforce FORCE 0 0
 * pad and core held low by the board
 rpad PAD 0 100k

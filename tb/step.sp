@@ -10,8 +10,12 @@ Haclamp step: 300 mV supply step with a 1 ns edge
 
 * settled at the nominal 3.3 V, then a 300 mV step standing in for digital switching
 vsup sup 0 pwl(0 {3.3 + 0} 1u {3.3 + 0} 1.001u {3.6 + 0})
-rsup sup VDD 1
-vret VSS_CLAMP 0 0
+rsup sup FEED 1
+
+* clamp buses from the drawn layout
+xbus_vdd FEED VDD Rparasitic r={rbus_vdd}
+xbus_return VSS_CLAMP RETURN Rparasitic r={rbus_return}
+vret RETURN 0 0
 vvddc VDDC 0 {vddc}
 vforce FORCE 0 0
 * pad and core held low by the board

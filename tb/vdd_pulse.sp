@@ -10,8 +10,15 @@ Haclamp vdd_pulse: 1 A, 100 ns into an unpowered VDD
 
 * 55 V into 50 ohm gives at least 1 A while VDD stays under 5 V
 vsrc src 0 pulse(0 55 10n 5n 5n 100n 1)
-rsrc src VDD 50
-vret VSS_CLAMP 0 0
+rsrc src FEED 50
+
+* clamp buses from the drawn layout, outside the cell because extraction is capacitance only
+xbus_vdd FEED VDD Rparasitic r={rbus_vdd}
+xbus_return VSS_CLAMP RETURN Rparasitic r={rbus_return}
+vret RETURN 0 0
+* both buses in series under 1 A, which reads their resistance at the corner temperature
+xbus_count COUNT 0 Rparasitic r={rbus_vdd + rbus_return}
+icount 0 COUNT 1
 vvddc VDDC 0 0
 vforce FORCE 0 0
 xdut PAD CORE VDD 0 VSS_CLAMP VDDC FORCE GATE_N haclamp
@@ -34,12 +41,17 @@ meas dc vth_v when i(vtd)=-20u
 set vth = "$&vth_v"
 
 tran 0.01n 250n 0 0.05n uic
-meas tran vdd_peak_v max v(vdd) from=0 to=250n
+meas tran vdd_peak_v max v(feed) from=0 to=250n
 meas tran gate_min_v min v(xdut.gate) from=15n to=115n
 meas tran pulse_current_a avg i(vret) from=20n to=110n
-let rail_drop = v(vdd)-v(xdut.vdd_clamp)
-meas tran rail_drop_v max rail_drop from=15n to=115n
 let gate_margin = gate_min_v - $vth
 echo "gate_margin_v = $&gate_margin"
+
+* compare the drop across both buses with the counted resistance
+let bus_drop = v(feed) - v(vdd) + v(vss_clamp)
+meas tran bus_drop_v avg bus_drop from=20n to=110n
+meas tran bus_resistance_ohm avg v(count) from=20n to=110n
+let bus_drop_error = 100*abs(bus_drop_v/(bus_resistance_ohm*pulse_current_a) - 1)
+echo "bus_drop_error_pct = $&bus_drop_error"
 .endc
 .end

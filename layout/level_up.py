@@ -1,0 +1,95 @@
+# Force bit level shifter
+
+import kit
+
+# name, kind, (w, l, ng), x, gate net, drain net, source net
+DEVICES = [
+    ("xinn", "nmosHV", (2.0, 0.45, 1), 0.0, "FORCE", "FORCE_B", "VSS"),
+    ("xn1", "nmosHV", (10.0, 0.45, 1), 4.0, "FORCE", "FORCE_HV_B", "VSS"),
+    ("xn2", "nmosHV", (20.0, 0.45, 1), 8.0, "FORCE_B", "FORCE_HV", "VSS"),
+    ("xp1", "pmosHV", (1.0, 0.5, 1), 11.0, "FORCE_HV", "FORCE_HV_B", "VDD"),
+    ("xp2", "pmosHV", (1.0, 0.5, 1), 15.0, "FORCE_HV_B", "FORCE_HV", "VDD"),
+    ("xinp", "pmosHV", (4.0, 0.4, 1), 24.5, "FORCE", "FORCE_B", "VDDC"),
+]
+
+# Metal3 tracks above the devices
+TRACKS = {"FORCE": 22.0, "FORCE_B": 23.0, "FORCE_HV_B": 24.0, "FORCE_HV": 25.0}
+TRACK_LEFT, TRACK_RIGHT = -1.0, 36.0
+STUB = 0.4
+
+# taps: x of the strip, bottom, top
+PTAP = (-2.5, -1.5, 29.0)
+NTAP_VDD = (19.0, -1.5, 29.0)
+NTAP_VDDC = (28.0, -1.5, 6.0)
+
+# power-up capacitors, 7 x 7 um: x, top plate net, bottom plate net
+CAPS = [(2.0, "FORCE_HV", "VSS"), (22.2, "FORCE_HV_B", "VDD")]
+CAP_Y = 27.0
+
+
+def stub(cell, x, bottom, net):
+    """A Metal2 riser from bottom to a Metal3 track, with one Via2 at the track."""
+    track = TRACKS[net]
+    kit.rect(cell, "Metal2", x, bottom, x + STUB, track + STUB)
+    kit.rect(cell, "Via2", x + 0.105, track + 0.105, x + 0.295, track + 0.295)
+
+
+def draw(layout):
+    cell = layout.create_cell("level_up")
+    supplies = {"VSS": [], "VDD": [], "VDDC": []}
+
+    # devices, each gate and drain rising to its track
+    for _, kind, size, x, gate_net, drain_net, source_net in DEVICES:
+        device, geometry = kit.mos(layout, kind, *size)
+        kit.place(cell, device, x, 0)
+        gate = geometry["gate"]
+        kit.via1_pad(cell, x + gate[0], gate[1] - 0.02, x + gate[0] + STUB, gate[3] + 0.02)
+        stub(cell, x + gate[0], gate[1], gate_net)
+        odd = geometry["odd"]
+        kit.rect(cell, "Metal2", x + odd[0], odd[1], x + 2.0 + STUB, odd[3])
+        stub(cell, x + 2.0, odd[1], drain_net)
+        supplies[source_net].append(x + geometry["even"][0])
+
+    # tracks
+    for y in TRACKS.values():
+        kit.rect(cell, "Metal3", TRACK_LEFT, y, TRACK_RIGHT, y + STUB)
+
+    # taps and wells
+    for kind, (x, bottom, top) in [("ptap1", PTAP), ("ntap1", NTAP_VDD), ("ntap1", NTAP_VDDC)]:
+        kit.place(cell, kit.tap_strip(layout, kind, 1.0, top - bottom), x, bottom)
+    kit.rect(cell, "NWell", 11.0 - 0.62, NTAP_VDD[1] - 0.24, NTAP_VDD[0] + 1.24, NTAP_VDD[2] + 0.24)
+    kit.rect(cell, "NWell", 24.5 - 0.62, NTAP_VDDC[1] - 0.24, NTAP_VDDC[0] + 1.24, NTAP_VDDC[2] + 0.24)
+
+    # sources to their taps on Metal1
+    taps = {"VSS": PTAP[0], "VDD": NTAP_VDD[0], "VDDC": NTAP_VDDC[0]}
+    for net, strips in supplies.items():
+        ends = strips + [taps[net] + 0.21, taps[net] + 0.79]
+        kit.rect(cell, "Metal1", min(ends), -1.3, max(ends) + 0.16, -1.0)
+
+    # capacitors, bottom plates on the taps, top plates to their tracks
+    for x, top_net, bottom_net in CAPS:
+        top, bottom = kit.mim_cap(cell, 7.0, 7.0, x, CAP_Y)
+        tap_x = taps[bottom_net]
+        kit.via1_pad(cell, tap_x, CAP_Y, tap_x + 1.0, CAP_Y + 2.0)
+        kit.rect(cell, "Metal2", min(tap_x, bottom[0]), CAP_Y, max(tap_x + 1.0, bottom[2]), CAP_Y + 2.0)
+        stub(cell, top[0] + 0.05, TRACKS[top_net], top_net)
+        kit.rect(cell, "Metal2", top[0] + 0.05, TRACKS[top_net], top[0] + 0.05 + STUB, top[1] + 0.1)
+
+    # port landings
+    ports = {
+        "FORCE": ("Metal2", (TRACK_LEFT, 21.7, TRACK_LEFT + 1.0, 22.7)),
+        "FORCE_HV_B": ("Metal2", (33.0, 23.7, 34.0, 24.7)),
+        "FORCE_HV": ("Metal2", (35.0, 24.7, 36.0, 25.7)),
+        "VSS": ("Metal2", (PTAP[0], 10.0, PTAP[0] + 1.0, 11.0)),
+        "VDD": ("Metal2", (NTAP_VDD[0], 10.0, NTAP_VDD[0] + 1.0, 11.0)),
+        "VDDC": ("Metal2", (NTAP_VDDC[0], 3.0, NTAP_VDDC[0] + 1.0, 4.0)),
+    }
+    for net in ("FORCE", "FORCE_HV_B", "FORCE_HV"):
+        box = ports[net][1]
+        kit.rect(cell, "Metal2", *box)
+        y = TRACKS[net]
+        kit.rect(cell, "Via2", box[0] + 0.4, y + 0.105, box[0] + 0.59, y + 0.295)
+    for net in ("VSS", "VDD", "VDDC"):
+        kit.via1_pad(cell, *ports[net][1])
+    kit.label_ports(cell, ports)
+    return cell, ports

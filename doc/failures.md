@@ -18,8 +18,20 @@ Fix: the pair drives FORCE_HV directly, with equal 1 um pull-ups, the leakier 20
 ## Transmission gate over its capacitance share
 `pad_cap` block run, first cut (NMOS 8 um, PMOS 16 um): the gate added 64.5 fF at PAD at typical and 66.6 fF at fast, over its 0.06 pF share. Fix: NMOS 5 um and PMOS 15 um, sized so that the two on-resistance peaks near 1.4 V and 2.2 V come out about equal. The largest on-resistance rose from 644 to 779 ohm at the slow corner.
 
-## Pad peak voltage, first attempt
-`pad_pulse` on the first cut: the pad reached 46.7 V at typical and 47.0 V at slow, with only about 0.2 A delivered by the 57 V, 50 ohm source. The P+ antenna diode of 20 x 20 um needs 422 V for 1 A in a diodes-only I-V at typical (about 421 ohm incremental), because the kit's antenna models put an area-scaled series resistance in each diode and leave out forward bipolar action. At the same time the pad diodes carried 70% of the pad current and the transmission gate the rest, and the PMOS oxide saw the whole pad voltage. The diodes stay sized for the pad capacitance row, and the row stays pending. Meeting 7 V with these models would take about 1e5 um2 of diode, a hundred times the capacitance row.
+## Pad peak voltage, three attempts
+The first pad bench fed 57 V through 50 ohm and delivered only about 0.2 A, so its 47 V pad peak was the figure of a smaller stress. The bench now feeds 250 V through 50 ohm and prints the delivered current, which is 1.10 to 1.12 A at every corner (`signoff sim signoff/haclamp.toml pad_pulse`, schematic). A project row holds it at 1 A or more.
+
+Each part of a kit antenna diode has a fixed product of series resistance and capacitance, whatever its size: 143 ps for the dpantenna's area part, 58 ps for its perimeter, 205 ps and 31 ps for the dantenna's. Placing diodes in series or in parallel leaves the product unchanged. Within the pad capacitance row the P+ diode has at most about 0.7 pF, so its series resistance is at least 80 ohm even if it were all perimeter, and the narrowest stripe the PCell draws (0.78 um) is still mostly area. No geometry within 0.8 pF comes near 7 V at 1 A in this model. The kit also fits both models for reverse bias and leaves out the forward bipolar action, so real silicon would do better than these figures.
+
+The three geometries below were each run with the whole schematic cell at 200 V and 300 V source amplitude. The pad voltage at 1 A is interpolated between the two runs. The pad capacitance is the largest over 0 to 3.3 V bias at the slow corner.
+
+| Attempt | N+ diode | P+ diode | Pad voltage at 1 A, typical | At slow | Pad capacitance, slow |
+|---|---|---|---|---|---|
+| 1, square | 19 x 19 um | 20 x 20 um | 186 V | 189 V | 0.684 pF |
+| 2, striped | 19 x 19 um | ten 0.78 x 46 um stripes | 174 V | 178 V | 0.680 pF |
+| 3, split | 10 x 10 um | 24 x 24 um | 187 V | 189 V | 0.700 pF |
+
+The split moves capacitance from the N+ diode, which sits at 3.3 V reverse bias at the worse end and keeps about 0.6 of its value, to the P+ diode. It gains little, because at these voltages the N+ diode's reverse breakdown (11.6 V) carries part of the pad current too, and a smaller N+ diode loses that path. The striped P+ diode gives both the lowest pad voltage and the most pad capacitance margin, so it is kept. pad_peak stays open with its best figure, about 194 V at 1.1 A.
 
 ## Open weaknesses of the one-shot
 These were seen in block runs outside CI and are not fixed.
