@@ -232,7 +232,7 @@ def measure(path, cell, ndiode_min=NDIODE_MIN_UM):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(description="Measure LU.b, wide-line spacing and the guard-ring spacing in a GDS.")
     parser.add_argument("gds")
     parser.add_argument("--cell", required=True)
     parser.add_argument("--ndiode-min", type=float, default=NDIODE_MIN_UM,
