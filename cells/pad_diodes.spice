@@ -5,7 +5,7 @@
 xdn VSS PAD dantenna l=19u w=19u
 
 * P+/n-well diode in ten stripes, 0.33 pF at zero bias and 27 C to stay within 0.35 pF
-* Stripes of the narrowest PCell width trade area for perimeter, whose series resistance
+* Stripes 0.78 um wide, the PCell default, trade area for perimeter, whose series resistance
 * per capacitance is lower. This reads 9% below the square diode's pad voltage at 1 A.
 xdp0 PAD VDD dpantenna l=46u w=0.78u
 xdp1 PAD VDD dpantenna l=46u w=0.78u
