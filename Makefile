@@ -27,6 +27,10 @@ signoff: layout
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
+# every bench at the crossings outside CI, into crossings/results.md
+crossings:
+	$(PYTHON) crossings/run.py
+
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending

@@ -38,7 +38,7 @@ def draw(layout):
 
     # supply landings on the ties
     vss_landing = (ptap_x, 4.6, ptap_x + 1.0, 5.6)
-    vddc_landing = (ntap_x, 4.6, ntap_x + 1.0, 5.6)
+    vddc_landing = (ntap_x, TIE_BOTTOM, ntap_x + 1.0, TIE_BOTTOM + 1.0)
     kit.via1_pad(cell, *vss_landing)
     kit.via1_pad(cell, *vddc_landing)
 

@@ -14,7 +14,7 @@ DEVICES = [
 
 # Metal3 tracks above the devices
 TRACKS = {"FORCE": 22.0, "FORCE_B": 23.0, "FORCE_HV_B": 24.0, "FORCE_HV": 25.0}
-TRACK_LEFT, TRACK_RIGHT = -1.0, 36.0
+TRACK_LEFT, TRACK_RIGHT = -1.0, 37.0
 STUB = 0.4
 
 # taps: x of the strip, bottom, top
@@ -25,6 +25,7 @@ NTAP_VDDC = (28.0, -1.5, 6.0)
 # power-up capacitors, 7 x 7 um: x, top plate net, bottom plate net
 CAPS = [(2.0, "FORCE_HV", "VSS"), (22.2, "FORCE_HV_B", "VDD")]
 CAP_Y = 27.0
+LANDING_TOP = 36.0
 
 
 def stub(cell, x, bottom, net):
@@ -75,21 +76,25 @@ def draw(layout):
         stub(cell, top[0] + 0.05, TRACKS[top_net], top_net)
         kit.rect(cell, "Metal2", top[0] + 0.05, TRACKS[top_net], top[0] + 0.05 + STUB, top[1] + 0.1)
 
-    # port landings
+    # port landings, supplies on top and FORCE below
+    risers = {"VSS": PTAP[0], "VDD": NTAP_VDD[0]}
+    for net, x in risers.items():
+        kit.rect(cell, "Metal2", x, CAP_Y, x + 1.0, LANDING_TOP)
+    kit.rect(cell, "Metal2", TRACK_LEFT, -2.5, TRACK_LEFT + 1.0, 22.7)
+    kit.rect(cell, "Via2", TRACK_LEFT + 0.4, TRACKS["FORCE"] + 0.105, TRACK_LEFT + 0.59, TRACKS["FORCE"] + 0.295)
     ports = {
-        "FORCE": ("Metal2", (TRACK_LEFT, 21.7, TRACK_LEFT + 1.0, 22.7)),
-        "FORCE_HV_B": ("Metal2", (33.0, 23.7, 34.0, 24.7)),
-        "FORCE_HV": ("Metal2", (35.0, 24.7, 36.0, 25.7)),
-        "VSS": ("Metal2", (PTAP[0], 10.0, PTAP[0] + 1.0, 11.0)),
-        "VDD": ("Metal2", (NTAP_VDD[0], 10.0, NTAP_VDD[0] + 1.0, 11.0)),
-        "VDDC": ("Metal2", (NTAP_VDDC[0], 3.0, NTAP_VDDC[0] + 1.0, 4.0)),
+        "FORCE": ("Metal2", (TRACK_LEFT, -2.5, TRACK_LEFT + 1.0, -1.5)),
+        "FORCE_HV_B": ("Metal2", (34.0, 23.7, 35.0, 24.7)),
+        "FORCE_HV": ("Metal2", (36.0, 24.7, 37.0, 25.7)),
+        "VSS": ("Metal2", (PTAP[0], LANDING_TOP - 1.0, PTAP[0] + 1.0, LANDING_TOP)),
+        "VDD": ("Metal2", (NTAP_VDD[0], LANDING_TOP - 1.0, NTAP_VDD[0] + 1.0, LANDING_TOP)),
+        "VDDC": ("Metal2", (NTAP_VDDC[0], NTAP_VDDC[1], NTAP_VDDC[0] + 1.0, NTAP_VDDC[1] + 1.0)),
     }
-    for net in ("FORCE", "FORCE_HV_B", "FORCE_HV"):
+    for net in ("FORCE_HV_B", "FORCE_HV"):
         box = ports[net][1]
         kit.rect(cell, "Metal2", *box)
         y = TRACKS[net]
         kit.rect(cell, "Via2", box[0] + 0.4, y + 0.105, box[0] + 0.59, y + 0.295)
-    for net in ("VSS", "VDD", "VDDC"):
-        kit.via1_pad(cell, *ports[net][1])
+    kit.via1_pad(cell, *ports["VDDC"][1])
     kit.label_ports(cell, ports)
     return cell, ports

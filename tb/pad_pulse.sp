@@ -22,14 +22,14 @@ vforce FORCE 0 0
 ccore CORE 0 1p
 xdut PAD CORE VDD 0 VSS_CLAMP VDDC FORCE GATE_N haclamp
 
-* Starting from zero with uic and the vdd_pulse options, every corner ran without further help.
-* A check at reltol 1e-4 and a 0.05 ns step limit moved pad_peak_v by under 1 mV.
+* Start from zero with uic and the vdd_pulse options. The step is held to 0.1 ns, because ss
+* transistors with bcs passives stopped in the N+ diode's perimeter part with a time step too small.
 .options method=gear maxord=2 reltol=1e-3 abstol=1e-8 vntol=1e-4 gmin=1e-10
 .control
 set num_threads=1
 
 * run the pulse from zero
-tran 0.05n 250n 0 0.2n uic
+tran 0.05n 250n 0 0.1n uic
 meas tran pad_peak_v max v(pad) from=0 to=250n
 meas tran core_peak_v max v(core) from=0 to=250n
 

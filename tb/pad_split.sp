@@ -35,7 +35,7 @@ xdown VDDC 0 GATE GATE_N level_down
 set num_threads=1
 
 * run the pulse from zero
-tran 0.05n 250n 0 0.2n uic
+tran 0.05n 250n 0 0.1n uic
 
 * share the flat-top current
 let source_current = -i(vsrc)
