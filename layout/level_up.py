@@ -84,17 +84,14 @@ def draw(layout):
     kit.rect(cell, "Via2", TRACK_LEFT + 0.4, TRACKS["FORCE"] + 0.105, TRACK_LEFT + 0.59, TRACKS["FORCE"] + 0.295)
     ports = {
         "FORCE": ("Metal2", (TRACK_LEFT, -2.5, TRACK_LEFT + 1.0, -1.5)),
-        "FORCE_HV_B": ("Metal2", (34.0, 23.7, 35.0, 24.7)),
-        "FORCE_HV": ("Metal2", (36.0, 24.7, 37.0, 25.7)),
+        "FORCE_HV_B": ("Metal3", (34.0, 23.7, 35.0, 24.7)),
+        "FORCE_HV": ("Metal3", (36.0, 24.7, 37.0, 25.7)),
         "VSS": ("Metal2", (PTAP[0], LANDING_TOP - 1.0, PTAP[0] + 1.0, LANDING_TOP)),
         "VDD": ("Metal2", (NTAP_VDD[0], LANDING_TOP - 1.0, NTAP_VDD[0] + 1.0, LANDING_TOP)),
         "VDDC": ("Metal2", (NTAP_VDDC[0], NTAP_VDDC[1], NTAP_VDDC[0] + 1.0, NTAP_VDDC[1] + 1.0)),
     }
     for net in ("FORCE_HV_B", "FORCE_HV"):
-        box = ports[net][1]
-        kit.rect(cell, "Metal2", *box)
-        y = TRACKS[net]
-        kit.rect(cell, "Via2", box[0] + 0.4, y + 0.105, box[0] + 0.59, y + 0.295)
+        kit.rect(cell, "Metal3", *ports[net][1])
     kit.via1_pad(cell, *ports["VDDC"][1])
     kit.label_ports(cell, ports)
     return cell, ports
