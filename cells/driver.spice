@@ -20,7 +20,7 @@ xs2pb N2 N1 N2A VDD sg13_hv_pmos w=30u l=0.4u ng=2
 * stage 3, drives about 6 pF of clamp gate
 * NMOS holds GATE within 7 mV of VSS through the 1 ns supply step
 xs3n GATE N2 VSS VSS sg13_hv_nmos w=60u l=0.45u ng=6
-* PMOS keeps GATE within 0.1 V of its supply 3 ns into a 5 ns edge
+* PMOS brings GATE within 0.2 V of the settled supply 5 ns after the edge starts
 xs3p GATE N2 VDD VDD sg13_hv_pmos w=240u l=0.4u ng=24
 
 * force one-shot

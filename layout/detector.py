@@ -48,7 +48,8 @@ def draw(layout):
     kit.rect(cell, "TopMetal1", top_stack[0], top_stack[1], top_stack[2], CAPACITOR_Y + 1.0)
 
     # drop the bottom plate to the ring
-    bottom_stack = (CAPACITOR_X + 30.0, LANDING_LOW, CAPACITOR_X + 33.0, LANDING_LOW + 3.0)
+    plate_right = CAPACITOR_X + kit.bbox_um(capacitor, "Metal5")[2]
+    bottom_stack = (plate_right - 6.6, LANDING_LOW, plate_right - 3.6, LANDING_LOW + 3.0)
     kit.via_stack(cell, *bottom_stack, "Metal1", "Metal5")
     kit.rect(cell, "Metal5", bottom_stack[0], bottom_stack[1], bottom_stack[2], CAPACITOR_Y)
     kit.rect(cell, "Metal1", bottom_stack[0], 0.5, bottom_stack[2], bottom_stack[3])
