@@ -71,7 +71,7 @@ def read_configuration(name):
 def run_signoff(name, benches, corner):
     out = RUNS / Path(name).stem / corner
     command = ["signoff", "sim", name, *benches, "--corner", corner, "--samples", "0", "-j", "3",
-               "--schematic", "--out", str(out.relative_to(ROOT))]
+               "--out", str(out.relative_to(ROOT))]
     print("  " + " ".join(command), flush=True)
 
     # Echo signoff's lines as they arrive
@@ -148,7 +148,7 @@ def write_results(table, commands):
     lines = [
         "# Haclamp crossings",
         "",
-        f"Every bench of {', '.join(CONFIGURATIONS)} was run on the schematic leaves at the crossings "
+        f"Every bench of {', '.join(CONFIGURATIONS)} was run on the extracted leaves, wired by the hand-written top cell, at the crossings "
         f"{', '.join(CORNERS)} with `{commands}`, one call for each corner with all the benches.",
         "",
         "| Bench | Corner | Figures | Rows |",
@@ -170,7 +170,7 @@ def main():
     commands = []
     for name in CONFIGURATIONS:
         benches, row_bench = read_configuration(name)
-        commands.append(f"signoff sim {name} BENCH... --corner CORNER --samples 0 -j 3 --schematic")
+        commands.append(f"signoff sim {name} BENCH... --corner CORNER --samples 0 -j 3")
         for corner in CORNERS:
             print(f"{name} at {corner}: {len(benches)} benches", flush=True)
             status, lines = run_signoff(name, benches, corner)

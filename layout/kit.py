@@ -1,11 +1,19 @@
 # Kit layers, PCells and drawing helpers
 
+import atexit
 import math
 import os
+import shutil
 import sys
+import tempfile
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path += [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
+
+# Give the PCell library a private temporary folder. It writes and deletes fixed file names
+# there while it loads, so two drawings that start together would delete each other's files.
+tempfile.tempdir = tempfile.mkdtemp(prefix="haclamp-pcells-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
