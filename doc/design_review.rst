@@ -26,7 +26,7 @@ The plan was reviewed before design work, from the requirements and the plan alo
      - A probe on the clamp inside the cell does not survive extraction, because ngspice probes reach top-level instances only and extraction renumbers devices. The supply current is no substitute, since the rail capacitance alone draws about 0.7 mA in a 1 ns edge.
      - serious
      - The clamp sources come out on their own port VSS_CLAMP, which every bench returns to ground through a 0 V source.
-     - ``ramp`` and ``step`` read the clamp current at VSS_CLAMP. The run on the extracted cell is a later part.
+     - ``ramp`` and ``step`` read the clamp current at VSS_CLAMP, in ``signoff/haclamp_cell.toml`` on the extracted whole cell at every corner.
    * - 4
      - A good cell's excess and standby currents are 1e-7 to 1e-3 of their limits, which the sign-off command refuses as a probable unit error.
      - serious
@@ -40,8 +40,8 @@ The plan was reviewed before design work, from the requirements and the plan alo
    * - 6
      - Extraction is capacitance only, so the 0.3 V rail budget never reaches a bench, and a 4.9 V peak would pass while silicon adds about 0.4 V at 125 C.
      - serious
-     - The top cell carries the VDD rail as the kit's Rparasitic with the metal temperature coefficient, first estimated and later counted from the drawn rails.
-     - ``vdd_pulse`` prints ``rail_drop_v`` at every corner. The count from the drawn rails is a later part.
+     - Both clamp buses are the kit's Rparasitic in the benches, counted by ``layout/draw.py`` from the drawn rails into ``tb/bus_resistance.spice``.
+     - ``vdd_pulse`` prints ``bus_drop_v`` and the project row ``bus_drop`` holds it to the counted resistance times the plateau current within 2%.
    * - 7
      - FORCE_HV stuck high. With VDDC at 0 both shifter pull-downs are off, and a lost core supply or a clock stopped mid-window leaves the latch high, so the clamp draws about 1 A from a stiff supply with no end.
      - serious
@@ -66,7 +66,7 @@ The plan was reviewed before design work, from the requirements and the plan alo
      - The self-test release at fast and hot, 3.0 V, presents the detector with a droop of 0.24 V or more, beyond what the step row exercises.
      - minor
      - Covered by a crossing run outside CI.
-     - A later part.
+     - ``make crossings`` runs ``step_release``, a 0.4 V release step at ff, 3.0 V and 125 C, into ``crossings/results.md``.
    * - 12
      - The transmission gate at its capacitance budget has about 0.15 to 0.3 kohm, near the kit's secondary ESD resistor, so noise and bandwidth are not free.
      - minor
@@ -86,9 +86,54 @@ The plan was reviewed before design work, from the requirements and the plan alo
      - The binding rows are judged on a hand-wired schematic top, while each drawn leaf block carries only a row of its own. A drawn PAD wire that adds 0.15 pF, or a shorted GATE wire, would pass every check.
      - serious
      - The layout script will assemble and wire the whole cell, and a configuration of kind analog will run DRC, LVS and every binding row on its extracted netlist.
-     - A later part, listed in ``signoff/pending`` as ``layout_top``.
+     - ``signoff/haclamp_cell.toml`` runs DRC, LVS and every binding row on the extracted whole cell drawn by ``layout/draw.py``.
    * - 16
      - A pad peak under 7 V can pass through the transmission gate's PSP junctions (about 10 ohm per instance above IMAX) while the 165 ohm pad diodes carry about 1% of the current. The real gate would fail.
      - serious
      - The project row ``pad_diode_share`` requires the pad diodes to carry at least 95% of the pad current, so the pad peak is not counted as met without it.
      - ``pad_pulse`` at every corner.
+   * - 17
+     - The pad bench fed 57 V through 50 ohm and delivered about 0.2 A, so its 47 V figure belonged to a smaller stress than the row names.
+     - serious
+     - The source is 250 V through 50 ohm, and the project row ``pad_current`` holds the delivered flat-top current at 1 A or more. ``pulse_current`` does the same for the VDD pulse.
+     - ``pad_pulse`` and ``vdd_pulse`` at every corner in both configurations.
+   * - 18
+     - The kit's Rparasitic in the top cell's schematic cannot be matched by any layout, and only the VDD half of the clamp path was counted.
+     - serious
+     - Both buses are Rparasitic elements in the benches, one in the VDD feed and one in the VSS_CLAMP return, and peak VDD is read at the feed node upstream of both.
+     - The LVS match of ``signoff/haclamp_cell.toml``, and the ``bus_drop`` row at every corner.
+   * - 19
+     - A deck that reads a device by name (``@d.xdut.xpad...``) fails on an extracted netlist, which renumbers devices, and the error voids the run.
+     - serious
+     - No whole-cell deck reads a device. ``pad_split`` wires the leaf blocks with an ammeter on each PAD pin, and runs only in ``signoff/haclamp.toml``, where the leaves are cells. GATE, RC, FORCE_HV and FORCE_HV_B carry labels in the top cell.
+     - ``pad_pulse``, ``force_on`` and ``ramp`` on the extracted whole cell at every corner.
+   * - 20
+     - A circuit fault written only into a schematic moves no figure, because a drawn block is simulated from its extracted netlist.
+     - serious
+     - The circuit fault ``detector_cap_tenth`` changes the detector capacitor in both ``cells/detector.spice`` and ``layout/detector.py`` and is built by ``make layout``.
+     - The ``faults`` check of ``signoff/haclamp_cell.toml``, where it fails ``vdd_peak``.
+   * - 21
+     - A guard-ring fault that sets the spacing parameter below its minimum stops the build, which is no catch.
+     - serious
+     - The layout fault ``ring_from_centre`` places the ring from the diode's centre, which the parameter check cannot see. ``layout/check_rules.py`` measures the drawn spacing from the polygons.
+     - The ``faults`` check of ``signoff/haclamp_cell.toml``, where it fails ``guard_ring_spacing``.
+   * - 22
+     - With mismatch the level shifter's power-up state could flip, because only the leakage ratio of its pull-downs sets it.
+     - minor
+     - The project row ``ramp_off_mismatch`` runs the ramp from both preset states over 10 samples.
+     - ``ramp`` with 10 mismatch samples in both configurations.
+   * - 23
+     - With a stiff supply the force window is shorter than its 150 ns plan (98 ns at fast with a 1 ohm feed in ``block_driver``).
+     - minor
+     - Kept, and listed as ``one_shot_stiff_supply``. The self-test samples the status 80 ns after FORCE rises, and FORCE to GATE_N takes at most 7 ns on the extracted cell, so the window still covers the sample.
+     - ``force_on`` prints ``force_window_ns`` and ``status_delay_ns`` at every corner.
+   * - 24
+     - The extracted transmission gate is 15 finger instances, each with its own PSP junction limit, so it carries 60% of the pad current and the pad diodes 39%.
+     - serious
+     - None in the design. The row ``pad_diode_share`` stays open, and the pad figures stand as those of the extracted netlist.
+     - ``pad_split`` at every corner in ``signoff/haclamp.toml``.
+   * - 25
+     - On the extracted cell the 300 mV step drives about 0.37 mA for 1 ns through the 1.23 pF of wiring between the clamp's two buses, and that current leaves through VSS_CLAMP.
+     - minor
+     - None. The sliding 10 ns mean reads it as 37 uA, within the 100 uA row, and the clamp channel stays off.
+     - ``step`` on the extracted whole cell at every corner.

@@ -214,14 +214,51 @@ def guard_ring_spacing_um(layers):
     return layers.um(best)
 
 
+# ---------------------------------------------------------------- netlist
+
+def netlist_diodes(path, cell):
+    """Count of dantenna instances in the cell's subcircuit of an extracted netlist."""
+    if not os.path.isfile(path):
+        raise CheckError(f"no such netlist: {path}")
+    inside, found, count = False, False, 0
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if not words:
+                continue
+            keyword = words[0].lower()
+            if keyword == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
+                inside, found = True, True
+            elif keyword == ".ends":
+                inside = False
+            elif inside and words[0][0] in "xX" and "dantenna" in (word.lower() for word in words):
+                count += 1
+    if not found:
+        raise CheckError(f"netlist {path} has no subcircuit {cell}")
+    return count
+
+
+def check_netlist(layers, path, cell):
+    """Refuse a GDS whose pad diodes are not the netlist's, so the figures are this circuit's."""
+    drawn = len(list(pad_diodes(layers).each()))
+    listed = netlist_diodes(path, cell)
+    log(f"netlist: {listed} dantenna in {cell}, {drawn} drawn")
+    if drawn != listed:
+        raise CheckError(f"the GDS draws {drawn} N+ pad diodes and the netlist lists {listed}")
+    return drawn
+
+
 # ---------------------------------------------------------------- main
 
-def measure(path, cell, ndiode_min=NDIODE_MIN_UM):
+def measure(path, cell, ndiode_min=NDIODE_MIN_UM, netlist=None):
     """All figures as a list of (name, value); raises CheckError on any failure."""
     layers = Layers(path, cell)
     if layers["activ"].is_empty():
         raise CheckError(f"cell {cell!r} has no Activ (1/0): not a layout this script checks")
-    figures = [("lub_distance_um", lub_distance_um(layers))]
+    figures = []
+    if netlist is not None:
+        figures.append(("pad_diodes_matched", check_netlist(layers, netlist, cell)))
+    figures.append(("lub_distance_um", lub_distance_um(layers)))
     counts = wide_space_violations(layers)
     figures.append(("wide_space_violations", sum(counts.values())))
     figures += [(f"wide_space_violations_{name}", n) for name, n in counts.items()]
@@ -237,9 +274,10 @@ def main(argv=None):
     parser.add_argument("--cell", required=True)
     parser.add_argument("--ndiode-min", type=float, default=NDIODE_MIN_UM,
                         help="minimum diode to n-well ring spacing in um (default 5.0)")
+    parser.add_argument("--netlist", help="extracted netlist whose pad diodes the GDS must draw")
     args = parser.parse_args(argv)
     try:
-        figures = measure(args.gds, args.cell, args.ndiode_min)
+        figures = measure(args.gds, args.cell, args.ndiode_min, args.netlist)
     except CheckError as exc:
         log(f"check_rules: error: {exc}")
         return 1

@@ -176,3 +176,40 @@ def test_bad_input_fails(tmp_path, case):
     assert code != 0
     assert figures == {}
     assert "error" in stderr
+
+
+# ---------------------------------------------------------------- netlist
+
+NETLIST = """* extracted
+.subckt TOP PAD VDD VSS
+X0 VSS PAD dantenna l=10u w=10u
+X1 PAD VDD dpantenna l=46u w=0.78u
+.ends TOP
+"""
+
+
+TIE = [(ACTIV, (-30, 0, -29, 10)), (PSD, (-30.2, -0.2, -28.8, 10.2))]
+
+
+def test_netlist_diodes_match(tmp_path):
+    gds = draw(tmp_path / "cell.gds", diode_in_ring(0, 0, 6.0) + TIE)
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(NETLIST)
+    code, figures, _ = run(gds, "--cell", "TOP", "--netlist", str(netlist))
+    assert code == 0
+    assert figures["pad_diodes_matched"] == 1
+
+
+@pytest.mark.parametrize("case", ["two_listed", "other_cell", "missing"])
+def test_netlist_mismatch_fails(tmp_path, case):
+    gds = draw(tmp_path / "cell.gds", diode_in_ring(0, 0, 6.0) + TIE)
+    netlist = tmp_path / "cell.spice"
+    text = {"two_listed": NETLIST.replace("X1", "X2 VSS PAD dantenna l=5u w=5u\nX1"),
+            "other_cell": NETLIST.replace("TOP", "OTHER"),
+            "missing": None}[case]
+    if text is not None:
+        netlist.write_text(text)
+    code, figures, stderr = run(gds, "--cell", "TOP", "--netlist", str(netlist))
+    assert code != 0
+    assert figures == {}
+    assert "error" in stderr

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry names the run that showed the failure, its cause and the fix. Figures are from the schematic.
+Each entry names the run that showed the failure, its cause and the fix, and says whether its figures are from the schematic or an extracted layout.
 
 ## Clamp fired during the power-on ramp
 `ramp` at typical, first cut: the clamp drew 0.17 A at 43 us with VDD near 1.5 V, and the run stopped with a time step too small. With VDDC at 0 neither pull-down of level_up is on, and the latch node OUT sat near VDD/2 on leakage alone. The output buffer fed from OUT tripped at about 1.5 V and sent a fast edge into the one-shot, which fired the clamp.
@@ -33,8 +33,29 @@ The three geometries below were each run with the whole schematic cell at 200 V 
 
 The split moves capacitance from the N+ diode, which sits at 3.3 V reverse bias at the worse end and keeps about 0.6 of its value, to the P+ diode. It gains little, because at these voltages the N+ diode's reverse breakdown (11.6 V) carries part of the pad current too, and a smaller N+ diode loses that path. The striped P+ diode gives both the lowest pad voltage and the most pad capacitance margin, so it is kept. pad_peak stays open with its best figure, about 194 V at 1.1 A.
 
+## Detector RC over its budget at the slow corner
+`block_detector` on the first drawn detector read 1.274 us at the slow corner (extracted, 1.268 us on the schematic), over the 1.25 us budget, because the corner spread of rppd and cap_cmim nearly fills the 0.8 to 1.25 us window. Fix: the rppd segments are 48.5 um in place of 50 um, and the detector now reads 0.81 to 1.24 us (extracted).
+
+## Whole cell shorted VDD to VSS
+The first assembly of the whole cell failed LVS with VDD and VSS shorted. The driver's VSS and GATE landings lie under its VDD landing, and the Metal4 riser from VSS ran through the VDD landing's via stack. Fix: both leave the driver sideways on Metal3 and rise in the gap on its left.
+
+## Whole cell DRC on the first assembly
+The first assembly also broke three rules. The VDD rail above the clamp merged with the clamp's TopMetal2 plate into a 39 um wide plate (Slt.c.TM2, 30 um without slits), so the rail stays the plate's own 4 um landing strip, and the pad side takes VDD from a separate TopMetal2 line 5.5 um above it. The bond pad sat 6 um from the nearest Activ (Pad.d1R, 11.2 um), so it moved to 12 um. Two Via2 arrays overlapped at the level shifter's FORCE_HV landing, so that landing is now on Metal3, where the top cell adds Via3 only.
+
+## Planted detector fault left the capacitor floating
+The first build of the detector capacitor fault (a tenth of the capacitor) ran for over 15 minutes at typical with a singular matrix on a floating Metal5 node. layout/detector.py placed the bottom-plate via stack at a fixed offset for the 36 um capacitor, so a smaller capacitor lost its bottom plate connection. Fix: the stack is placed from the drawn plate's edge, which leaves the 36 um drawing unchanged. The fault now builds a connected detector and fails peak VDD.
+
+## Fault builds deleted each other's files
+Two fault builds that ran together both failed to load the kit's PCell library with a missing /tmp/bondpad_code_pre.py. The library writes and deletes fixed file names in the temporary folder while it loads. Fix: layout/kit.py gives it a private temporary folder.
+
+## Driver gate lag on the supply edge
+`block_driver` (extracted) reads GATE 0.36 V behind VDD at typical and 0.71 V at slow, 3 ns into a 5 ns edge, against the 0.2 V planned for the driver. GATE is within 0.2 V of the settled supply 4.8 to 5.0 ns after the edge starts. The stage 3 PMOS is not resized, because peak VDD on the extracted whole cell is 3.38 V at worst, 1.6 V inside its row. The item stays listed as `driver_gate_lag`.
+
+## Pad diode share on the extracted leaves
+`pad_split` with the extracted leaves reads 0.39 of the pad current in the pad diodes, against 0.70 on the schematic. The extracted transmission gate is 15 finger instances in place of 2, and PSP makes each one's junction current linear above its own IMAX, so the gate's junctions carry more of the pad current. The pad voltage at 1 A falls to 167 V for the same reason. Neither figure is counted as met.
+
 ## Open weaknesses of the one-shot
 These were seen in block runs outside CI and are not fixed.
 
-- With a stiff supply (0.1 ohm feed instead of 10 ohm) the force window is 112 ns at fast and 183 ns at slow_cold, so below 150 ns at fast. The force rows feed VDD through 10 ohm as the specification does, where the window is 200 to 323 ns.
+- With a stiff supply the force window falls below 150 ns at fast: 112 ns with a 0.1 ohm feed on the first-cut schematic, 98 ns with a 1 ohm feed in `block_driver` (extracted). The force rows feed VDD through 10 ohm as the specification does, where the window is 205 to 331 ns on the extracted whole cell.
 - Below about 1.2 V of VDD at ss and -40 C the delay inverter of the one-shot trips high, because the hv NMOS threshold there is above the PMOS one. A fast FORCE_HV edge at such a supply would make a pulse. The shifter drives FORCE_HV without a buffer to avoid such an edge at power-up.
