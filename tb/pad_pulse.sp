@@ -23,8 +23,10 @@ ccore CORE 0 1p
 xdut PAD CORE VDD 0 VSS_CLAMP VDDC FORCE GATE_N haclamp
 
 * Start from zero with uic and the vdd_pulse options. The step is held to 0.1 ns, because ss
-* transistors with bcs passives stopped in the N+ diode's perimeter part with a time step too small.
-.options method=gear maxord=2 reltol=1e-3 abstol=1e-8 vntol=1e-4 gmin=1e-10
+* transistors with bcs passives stopped in the N+ diode's perimeter part with a time step too
+* small, and reltol is 1e-4, because the extracted striped P+ diode stopped at the start of the
+* edge at slow_cold with 1e-3.
+.options method=gear maxord=2 reltol=1e-4 abstol=1e-8 vntol=1e-4 gmin=1e-10
 .control
 set num_threads=1
 

@@ -30,7 +30,7 @@ xclamp VDD GATE VSS_CLAMP 0 clamp
 xup VDDC VDD 0 FORCE FORCE_HV FORCE_HV_B level_up
 xdown VDDC 0 GATE GATE_N level_down
 
-.options method=gear maxord=2 reltol=1e-3 abstol=1e-8 vntol=1e-4 gmin=1e-10
+.options method=gear maxord=2 reltol=1e-4 abstol=1e-8 vntol=1e-4 gmin=1e-10
 .control
 set num_threads=1
 

@@ -30,7 +30,9 @@ set wr_singlescale
 set wr_vecnames
 
 * start from the settled state, 5 us after the step
-tran 0.1n 6u 0 2n
+* The step is held to 0.5 ns, because the extracted striped P+ diode stopped with a time step
+* too small just after the edge at the slow corner. The figures moved by under 0.3%.
+tran 0.1n 6u 0 0.5n
 meas tran gate_peak_v max v(xdut.gate) from=1u to=6u
 wrdata step.txt i(vret)
 .endc

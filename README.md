@@ -17,46 +17,64 @@ Haclamp is a 3.3 V analog I/O pad cell for IHP SG13G2. It protects analog pins, 
 
 ## Results
 
-All figures below come from `signoff run signoff/haclamp.toml` on the schematic, with estimated wire loads, over the four corners (typical, slow, fast, slow_cold). Worst is the worst corner's figure. No row has been run on an extracted layout yet, because the cell is not drawn. The last line of that run is SIGNOFF OPEN, and every open item is listed in `signoff/pending`.
+The binding figures come from `signoff run signoff/haclamp_cell.toml`, which extracts the whole drawn cell (layout/draw.py) and runs every bench on it at the four corners (typical, slow, fast, slow_cold), with 10 fixed-seed mismatch samples where a row asks for them. The schematic column comes from `signoff sim signoff/haclamp.toml vdd_pulse pad_pulse pad_split ramp step pad_cap standby force_on --schematic`, which wires the leaf schematics with the hand-written top cell and no top-level wire loads, so the bond pad and the top wiring appear only in the extracted column. Worst is the worst corner's figure. Both runs include the clamp bus resistance counted from the drawing (tb/bus_resistance.spice). The last line of the whole-cell run is SIGNOFF OPEN, and every open item is listed in `signoff/pending`.
 
-| Row | Figure | Limit | Worst | At | Testbench | Status |
+| Row | Figure | Limit | Schematic, worst | Extracted whole cell, worst | At | Status |
 |---|---|---|---|---|---|---|
-| vdd_peak | Peak VDD, 1 A for 100 ns into VDD | at most 5.0 V | 3.47 V | slow | vdd_pulse | met, schematic |
-| vdd_peak_typical | Peak VDD at the typical corner alone | at most 5.0 V | 3.00 V | typical | vdd_pulse | met, schematic |
-| gate_hold | Lowest GATE above the clamp threshold over the pulse | at least 0 V | 1.66 V | fast | vdd_pulse | met, schematic |
-| gate_hold_mismatch | The same over 10 mismatch samples | at least 0 V | 1.98 V | typical | vdd_pulse | met, schematic |
-| vdd_peak_stretch | Peak VDD (stretch) | at most 4.5 V | 3.47 V | slow | vdd_pulse | met, schematic |
-| pad_peak | Peak pad voltage, 57 V into 50 ohm on PAD | at most 7.0 V | 47.0 V | slow | pad_pulse | missed, schematic (pending) |
-| pad_diode_share | Share of the pad current in the pad diodes | at least 0.95 | 0.69 | slow | pad_pulse | missed, schematic (pending) |
-| ramp_off | Clamp current above leakage, 100 us ramp to 3.6 V | at most 10 uA | 0.031 uA | slow | ramp | met, schematic |
-| step_off | Clamp current above leakage, 300 mV step in 1 ns | at most 100 uA | 0.50 uA | slow | step | met, schematic |
-| step_off_mismatch | The same over 10 mismatch samples | at most 100 uA | 0.37 uA | typical | step | met, schematic |
-| pad_cap | Largest pad capacitance, bias 0 to 3.3 V | at most 0.8 pF | 0.684 pF | slow | pad_cap | met, schematic |
-| standby | VDD plus VDDC current, clamp idle | at most 1 uA | 0.00014 uA | typical | standby | met, schematic |
-| standby_hot | The same at 125 C (stretch) | at most 10 uA | 0.22 uA | fast, 125 C | standby | met, schematic |
-| force_current | Forced clamp current, VDD fed at 3.3 V through 10 ohm | at least 100 mA | 177 mA | slow | force_on | met, schematic |
-| force_window | Clamp window of the force one-shot, FORCE held high | 150 to 400 ns | 200 ns | fast | force_on | met, schematic |
-| status_delay | FORCE rising to GATE_N falling | at most 60 ns | 6.1 ns | slow | force_on | met, schematic |
-| selftest_pass | Self-test co-simulated with the transistor cell | at least 1 | | | selftest_cosim | not built (pending) |
-| model_agreement | Verilog-A model against transistors on peak VDD | at most 10% | | | clamp_model | not built (pending) |
-| logic_bench, logic_reset | Self-test bench failures, unknown outputs after reset | 0 | | | selftest_bench, selftest_reset | not built (pending) |
-| flow_violations, flow_setup_slack, flow_hold_slack | OpenROAD flow of the self-test controller | 0 violations, slack at least 0 ns | | | selftest_flow | not built (pending) |
+| vdd_peak | Peak VDD, 1 A for 100 ns into VDD | at most 5.0 V | 3.32 V | 3.38 V | slow | met |
+| vdd_peak_typical | Peak VDD at the typical corner alone | at most 5.0 V | 2.96 V | 3.03 V | typical | met |
+| gate_hold | Lowest GATE above the clamp threshold over the pulse | at least 0 V | 1.70 V | 1.70 V | fast | met |
+| gate_hold_mismatch | The same over 10 mismatch samples | at least 0 V | 2.03 V | 2.03 V | typical | met |
+| vdd_peak_stretch | Peak VDD (stretch) | at most 4.5 V | 3.32 V | 3.38 V | slow | met |
+| pad_peak | Peak pad voltage, 1 A or more into PAD | at most 7.0 V | 195 V | 168 V | slow | missed, out of reach (pending) |
+| ramp_off | Clamp current above leakage, 100 us ramp to 3.6 V | at most 10 uA | 0.036 uA | 0.076 uA | slow | met |
+| ramp_off_mismatch | The same over 10 mismatch samples | at most 10 uA | 0.009 uA | 0.053 uA | typical | met |
+| step_off | Clamp current above leakage, 300 mV step in 1 ns | at most 100 uA | 0.46 uA | 37.2 uA | slow | met |
+| step_off_mismatch | The same over 10 mismatch samples | at most 100 uA | 0.32 uA | 37.0 uA | typical | met |
+| pad_cap | Largest pad capacitance, bias 0 to 3.3 V | at most 0.8 pF | 0.620 pF | 0.700 pF | slow | met |
+| standby | VDD plus VDDC current, clamp idle | at most 1 uA | 0.00015 uA | 0.00013 uA | typical | met |
+| standby_hot | The same at 125 C (stretch) | at most 10 uA | 0.22 uA | 0.22 uA | fast, 125 C | met |
+| force_current | Forced clamp current, VDD fed at 3.3 V through 10 ohm | at least 100 mA | 179 mA | 179 mA | slow | met |
+| force_window | Clamp window of the force one-shot, FORCE held high | 150 to 400 ns | 199 ns | 205 ns | fast | met |
+| status_delay | FORCE rising to GATE_N falling | at most 60 ns | 5.7 ns | 6.6 ns | slow | met |
+| pulse_current | Plateau current of the VDD pulse | at least 1.0 A | 1.03 A | 1.03 A | slow | met |
+| pad_current | Flat-top current of the pad pulse | at least 1.0 A | 1.11 A | 1.65 A | slow | met |
+| bus_drop | Drop across both clamp buses against the counted resistance times the plateau current | at most 2% | 0.009% | 0.009% | slow | met |
+| latchup_tie_distance | Farthest point of any N+ area outside a well from a substrate tie | at most 20 um | | 12.1 um | layout | met |
+| wide_line_spacing | Wide-line spacing violations, Metal1 to Metal5 and TopMetal2 | 0 | | 0 | layout | met |
+| guard_ring_spacing | Drawn N+ diode to n-well ring spacing | at least 5 um | | 6.0 um | layout | met |
+| pad_diode_share | Share of the pad current in the pad diodes | at least 0.95 | 0.72 | | typical | missed (pending) |
+| selftest_pass, model_agreement, logic_bench, logic_reset, flow rows | Self-test, clamp model and logic | as locked | | | | not built (pending) |
 
-The rows force_window, status_delay and pad_diode_share are the project's own, added in `signoff/haclamp.toml` beside the locked rows.
+The rows pulse_current, pad_current, bus_drop, force_window, status_delay, ramp_off_mismatch, the three layout rows and pad_diode_share are the project's own, added beside the locked rows. pad_diode_share runs in `signoff/haclamp.toml` only, where the leaf blocks are cells of their own, and reads 0.39 with the extracted leaves (`signoff run signoff/haclamp.toml`). The extracted transmission gate is 15 finger instances, each with its own PSP junction limit, so it carries more of the pad current than the two-instance schematic. That is also why the extracted pad voltage is lower and the delivered current higher.
 
-The same run prints these figures as well (schematic, all four corners):
+The step row reads 37 uA on the extracted cell against 0.5 uA on the schematic. The extracted clamp has 1.23 pF of wiring between its drain and source buses, and the 300 mV, 1 ns edge drives about 0.37 mA through it for 1 ns, which leaves through VSS_CLAMP and averages to 37 uA over the 10 ns window. The clamp channel stays off.
+
+The whole-cell run also prints these figures (extracted, all four corners):
 
 | Figure | Typical | Slow | Fast | Slow_cold |
 |---|---|---|---|---|
-| Plateau current of the VDD pulse (pulse_current_a) | 1.04 A | 1.03 A | 1.05 A | 1.04 A |
-| Estimated rail drop in the VDD pulse (rail_drop_v) | 0.23 V | 0.31 V | 0.18 V | 0.18 V |
-| Pad capacitance at 0 V and 3.3 V bias (cap_0v_pf, cap_3v3_pf) | 0.613, 0.644 pF | 0.647, 0.684 pF | 0.587, 0.616 pF | 0.587, 0.615 pF |
+| Plateau current of the VDD pulse (pulse_current_a) | 1.05 A | 1.03 A | 1.05 A | 1.05 A |
+| Drop across both clamp buses (bus_drop_v) | 0.099 V | 0.133 V | 0.077 V | 0.076 V |
+| Pad capacitance at 0 V and 3.3 V bias (cap_0v_pf, cap_3v3_pf) | 0.646, 0.661 pF | 0.680, 0.700 pF | 0.620, 0.634 pF | 0.620, 0.633 pF |
 | Largest transmission gate on-resistance, 0 to 3.3 V (tgate_ron_max_ohm) | 486 ohm | 779 ohm | 345 ohm | 548 ohm |
-| Core peak, pad pulse (core_peak_v) | 44.8 V | 42.0 V | 44.9 V | 41.9 V |
-| Largest gate-oxide voltage of the transmission gate, pad pulse (oxide_peak_v) | 46.7 V | 47.0 V | 46.6 V | 46.6 V |
-| VDD sag of the forced clamp (vdd_sag_v) | 1.91 V | 1.77 V | 2.03 V | 1.89 V |
+| Core peak, pad pulse (core_peak_v) | 135 V | 121 V | 136 V | 124 V |
+| Largest gate-oxide voltage of the transmission gate, pad pulse (oxide_peak_v) | 164 V | 168 V | 165 V | 167 V |
+| VDD sag of the forced clamp (vdd_sag_v) | 1.93 V | 1.79 V | 2.05 V | 1.90 V |
 
-The pad pulse row is out of reach with the kit's antenna diode models, whose series resistance scales inversely with area. A P+ diode within its 0.35 pF share needs about 420 V for 1 A, so the 57 V source delivers only about 0.2 A and the pad rises to about 47 V. The transmission gate then carries about 30% of the pad current, and its PMOS oxide sees the whole pad voltage. The design keeps the diodes sized for the capacitance row, and `doc/failures.md` records the attempt.
+The pad pulse row is out of reach with the kit's antenna diode models. Each part of a kit antenna diode has a fixed product of series resistance and capacitance (58 to 205 ps), so a P+ diode within its capacitance share has at least about 80 ohm even if it were all perimeter. The 250 V, 50 ohm source is set to deliver at least 1 A into the cell as built, and the pad then rises to about 170 to 195 V. The transmission gate carries part of the pad current, and its PMOS oxide sees the whole pad voltage. Three diode geometries within the capacitance row were tried, and `doc/failures.md` records them with their figures at 1 A. The striped P+ diode kept here gave both the lowest pad voltage and the most capacitance margin.
+
+The crossings outside CI (`make crossings`) run every bench at slow and cold, fast and hot at 3.0 V with a 0.4 V release step, and ss against bcs and ff against wcs passives. Their figures and misses are in `crossings/results.md`.
+
+## Layout
+
+![Whole cell](doc/layout.png)
+
+`make layout` runs layout/draw.py, which draws each leaf block from the kit's PCells into build/gds/BLOCK.gds and assembles the whole cell haclamp (189 x 285 um) into build/gds/haclamp.gds. It also counts both clamp buses from the drawing into tb/bus_resistance.spice (0.059 ohm for VDD and 0.037 ohm for the return at 27 C). The picture comes from `python3 layout/picture.py build/gds/haclamp.gds doc/layout.png --cell haclamp`.
+
+From the top, the cell holds the 70 um bond pad on TopMetal1 and TopMetal2, the pad diodes with their guard rings and the transmission gate, the clamp as two rows of 15 unit fingers with its gate fed from both ends, a channel of Metal3 rails and tracks, and the detector, driver and level shifters. VDD runs on TopMetal2 and VSS_CLAMP on TopMetal1 out to both cell edges, where the pad ring rails join them.
+
+The N+ diode sits in a P+ ring at VSS inside an N+/n-well ring at VDD. The spacing from the diode to the n-well ring is NDIODE_RING_SPACING in layout/pad_diodes.py (6.0 um), and the script refuses a value below 5.0 um. The parasitic lateral npn between the diode and the ring carries ND-mode current that extraction cannot show, and the kit's rules allow the ring as close as about 2.2 um. layout/check_rules.py measures the drawn spacing from the polygons, together with LU.b at the farthest point of every N+ area and the wide-line spacing rules, and checks that the GDS draws the pad diodes of the extracted netlist.
 
 ## Operation
 
@@ -79,16 +97,18 @@ FORCE, a core-supply input, passes through level_up to FORCE_HV. A one-shot in t
 
 | Folder | Contents |
 |---|---|
-| cells/ | One hand-written SPICE subcircuit for each block, and the top cell haclamp.spice with the estimated wire loads |
-| tb/ | ngspice testbenches, one for each group of rows |
+| cells/ | One hand-written SPICE subcircuit for each block, and the top cell haclamp.spice that wires them |
+| layout/ | The KLayout drawing script of every block and the whole cell, the own layout rule check and the layout picture |
+| tb/ | ngspice testbenches, one for each group of rows and one for each leaf block, and the generated bus resistance include |
 | measure/ | Python measurements that the testbenches call after a run |
-| tests/ | pytest tests of the measurements |
-| signoff/ | Sign-off configuration, the locked limits and the pending list |
-| doc/ | Design review and the record of design failures |
+| tests/ | pytest tests of the measurements and the layout rule check, and the planted faults in tests/faults/ |
+| signoff/ | Sign-off configurations, the locked limits and the pending list |
+| crossings/ | The crossing corners, their runner and the recorded results |
+| doc/ | Design review, the record of design failures and the layout picture |
 
 ## Running
 
-The project needs the sign-off command `signoff`, ngspice and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a sign-off run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs the sign-off command `signoff`, ngspice, KLayout's Python module and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a sign-off run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 To set up and run the main testbench, the 1 A pulse into VDD at the typical corner, run:
 
@@ -97,10 +117,10 @@ pip install -r requirements.txt
 make
 ```
 
-To pass the tests, which are the measurement unit tests followed by the whole sign-off run on every configuration in signoff/, run:
+To pass the tests, which are the unit tests, the layout build and the whole sign-off run on every configuration in signoff/, run:
 
 ```
 make check
 ```
 
-A single testbench at another corner can be run with `signoff sim signoff/haclamp.toml BENCH --corner slow`. The corners are typical (tt, 3.3 V, 25 C), slow (ss, 3.0 V, 125 C), fast (ff, 3.6 V, -40 C) and slow_cold (ss, 3.0 V, -40 C).
+The three configurations are signoff/haclamp.toml (kind models: every locked row, on the extracted leaf blocks wired by the hand-written top), signoff/blocks.toml (kind analog: DRC, LVS and one row on each leaf alone) and signoff/haclamp_cell.toml (kind analog: the binding rows, the layout rules and the planted faults on the extracted whole cell). A single testbench at another corner can be run with `signoff sim signoff/haclamp.toml BENCH --corner slow`. The corners are typical (tt, 3.3 V, 25 C), slow (ss, 3.0 V, 125 C), fast (ff, 3.6 V, -40 C) and slow_cold (ss, 3.0 V, -40 C).
