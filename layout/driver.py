@@ -1,4 +1,4 @@
-# Clamp gate driver layout
+# Clamp gate driver
 
 import pya
 
@@ -72,12 +72,6 @@ def track_center(net):
 
 def via1(cell, x, y):
     kit.rect(cell, "Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-
-def via1_pad(cell, x1, y1, x2, y2):
-    kit.rect(cell, "Metal1", x1, y1, x2, y2)
-    kit.rect(cell, "Metal2", x1, y1, x2, y2)
-    kit.cut_array(cell, "Via1", x1 + 0.05, y1 + 0.05, x2 - 0.05, y2 - 0.05)
 
 
 class Mos:
@@ -305,7 +299,7 @@ def passives(cell, layout):
         kit.rect(cell, "Metal1", end.left, end.bottom, end.right, pad_y[1])
         x = end.center().x
         pads[net] = (x - 0.5, pad_y[0], x + 0.5, pad_y[1])
-        via1_pad(cell, *pads[net])
+        kit.via1_pad(cell, *pads[net])
 
     # lift DELAY to the top plate beside the capacitor
     top_stack = (CAPACITOR_X + 30.4, BAND[0], CAPACITOR_X + 33.4, BAND[1])

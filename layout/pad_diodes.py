@@ -1,4 +1,4 @@
-# Pad diodes layout
+# Pad diodes
 
 import math
 import os
