@@ -1,0 +1,43 @@
+Haclamp force_loss: core supply lost in the middle of a force window
+.include ../cells/pad_diodes.spice
+.include ../cells/detector.spice
+.include ../cells/driver.spice
+.include ../cells/clamp.spice
+.include ../cells/tgate.spice
+.include ../cells/level_up.spice
+.include ../cells/level_down.spice
+.include ../cells/haclamp.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* supplies, VDDC falling to 0 V 40 ns into the window
+vsupply supply 0 {3.3 + 0}
+rsupply supply FEED 10
+vcore core_feed 0 pwl(0 {vddc} 140n {vddc} 150n 0)
+rcore core_feed VDDC 1
+
+* clamp buses from the drawn layout
+xbus_vdd FEED VDD Rparasitic r={rbus_vdd}
+xbus_return VSS_CLAMP RETURN Rparasitic r={rbus_return}
+vret RETURN 0 0
+
+* core driver on the same core supply, FORCE raised at 100 ns and never released
+vstim stim 0 pwl(0 0 100n 0 101n {vddc})
+xbuf FORCE stim VDDC 0 sg13g2_buf_1
+
+xdut PAD CORE VDD 0 VSS_CLAMP VDDC FORCE GATE_N haclamp
+
+.options method=gear maxord=2 reltol=1e-3 abstol=1e-8 vntol=1e-4 gmin=1e-10
+.control
+set num_threads=1
+tran 0.1n 1.2u 0 0.2n
+
+* time from FORCE rising to the clamp current falling under 1 mA for good
+meas tran core_v find v(vddc) at=50n
+let core_half = core_v/2
+meas tran force_rise_s when v(force)=$&core_half rise=1
+meas tran clamp_peak_a max i(vret) from=100n to=1.2u
+meas tran clamp_off_s when i(vret)=1m fall=last
+let clamp_off_ns = (clamp_off_s - force_rise_s)*1e9
+echo "clamp_off_ns = $&clamp_off_ns"
+.endc
+.end
