@@ -34,6 +34,8 @@ xtm td tg 0 0 sg13_hv_nmos w=100u l=0.5u ng=10
 .options method=gear maxord=2 reltol=1e-4 abstol=1e-8 vntol=1e-4 gmin=1e-10
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * threshold: 100 nA times W/L
 dc vtg 0 1.5 1m
@@ -53,5 +55,8 @@ meas tran bus_drop_v avg bus_drop from=20n to=110n
 meas tran bus_resistance_ohm avg v(count) from=20n to=110n
 let bus_drop_error = 100*abs(bus_drop_v/(bus_resistance_ohm*pulse_current_a) - 1)
 echo "bus_drop_error_pct = $&bus_drop_error"
+
+* keep the waveform for the datasheet plot
+wrdata vdd_pulse.txt v(feed) v(xdut.gate) i(vret)
 .endc
 .end
