@@ -4,8 +4,11 @@ CONFIG := signoff/haclamp.toml
 CORNER ?= typical
 PYTHON ?= python3
 LAYOUT_PYTHON ?= python3
+IVERILOG ?= iverilog
+VVP ?= vvp
+LOGIC_BUILD := build/logic
 
-.PHONY: sim test layout signoff check pending crossings clean
+.PHONY: sim test layout signoff check pending crossings clean selftest-bench selftest-reset
 
 # run the main bench at one corner
 sim:
@@ -26,6 +29,20 @@ signoff: layout
 	  echo "signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+# self-test controller against the pad model
+selftest-bench:
+	@mkdir -p $(LOGIC_BUILD)
+	$(IVERILOG) -g2012 -Wall -o $(LOGIC_BUILD)/selftest_bench.vvp tb/selftest_bench.sv tb/pad_model.sv rtl/selftest.sv
+	$(VVP) -n -l $(LOGIC_BUILD)/selftest_bench.log $(LOGIC_BUILD)/selftest_bench.vvp
+	@grep -q '^failures = [0-9][0-9]*$$' $(LOGIC_BUILD)/selftest_bench.log || { echo "selftest-bench: no failures line"; exit 1; }
+
+# self-test controller reset in Icarus
+selftest-reset:
+	@mkdir -p $(LOGIC_BUILD)
+	$(IVERILOG) -g2012 -Wall -o $(LOGIC_BUILD)/selftest_reset.vvp tb/selftest_reset.sv rtl/selftest.sv
+	$(VVP) -n -l $(LOGIC_BUILD)/selftest_reset.log $(LOGIC_BUILD)/selftest_reset.vvp
+	@grep -q '^unknown_outputs = [0-9][0-9]*$$' $(LOGIC_BUILD)/selftest_reset.log || { echo "selftest-reset: no unknown_outputs line"; exit 1; }
 
 # every bench at the crossings outside CI, into crossings/results.md
 crossings:

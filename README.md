@@ -44,7 +44,9 @@ The binding figures come from `signoff run signoff/haclamp_cell.toml`, which ext
 | wide_line_spacing | Wide-line spacing violations, Metal1 to Metal5 and TopMetal2 | 0 | | 0 | layout | met |
 | guard_ring_spacing | Drawn N+ diode to n-well ring spacing | at least 5 um | | 6.0 um | layout | met |
 | pad_diode_share | Share of the pad current in the pad diodes | at least 0.95 | 0.72 | | typical | missed (pending) |
-| selftest_pass, model_agreement, logic_bench, logic_reset, flow rows | Self-test, clamp model and logic | as locked | | | | not built (pending) |
+| logic_bench | Failed checks of the self-test bench around the pad model (Icarus) | at most 0 | | | RTL | met, 0 |
+| logic_reset | Outputs unknown after reset (Icarus) | at most 0 | | | RTL | met, 0 |
+| selftest_pass, model_agreement, flow rows | Co-simulated self-test, clamp model and the controller's flow | as locked | | | | not built (pending) |
 
 The rows pulse_current, pad_current, bus_drop, force_window, status_delay, ramp_off_mismatch, the three layout rows and pad_diode_share are the project's own, added beside the locked rows. pad_diode_share runs in `signoff/haclamp.toml` only, where the leaf blocks are cells of their own, and reads 0.39 with the extracted leaves (`signoff run signoff/haclamp.toml`). The extracted transmission gate is 15 finger instances, each with its own PSP junction limit, so it carries more of the pad current than the two-instance schematic. That is also why the extracted pad voltage is lower and the delivered current higher.
 
@@ -93,13 +95,42 @@ FORCE, a core-supply input, passes through level_up to FORCE_HV. A one-shot in t
 | FORCE | VDDC logic | input | 1 forces the clamp on for one bounded window |
 | GATE_N | VDDC logic | output | 1 while the clamp gate is low (clamp off) |
 
+## Self-test controller
+
+rtl/selftest.sv tests the clamp at power-up through FORCE and GATE_N, on the core clock at 50 MHz. A rising edge on start raises FORCE for 4 cycles (80 ns). Two cycles after FORCE falls, the controller reads GATE_N through its two-flop synchroniser, which then holds the value sampled at the end of the force window, and expects 0. It then waits 1 us and expects GATE_N at 1 on 8 consecutive samples. If the release is late, it keeps watching up to a bound of 4 us after FORCE falls. FORCE is low during and after reset, and only a new rising edge on start raises it again.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | Core clock, 50 MHz |
+| rst_n | input | Active-low reset, asserted asynchronously and released on the clock through two flops |
+| start | input | A rising edge starts one test, synchronous to clk |
+| gate_n | input | GATE_N of the pad cell, synchronised by two flops |
+| force_clamp | output | Drives FORCE of the pad cell |
+| busy | output | 1 from the start of a test to its result |
+| done | output | 1 while a result is held, until the next start |
+| pass, stuck_off, stuck_on, slow_release | output | The result, exactly one of them at 1 while done is 1 |
+
+The times below are taken at the GATE_N pin and counted from the clock edge that drops FORCE. The synchroniser adds two cycles before the controller acts on a sample.
+
+| Result | GATE_N seen by the controller |
+|---|---|
+| stuck_off | 1 at the edge that drops FORCE, 80 ns after FORCE rose |
+| pass | 0 at the end of the force window, then 1 on the 8 samples from 1.00 to 1.14 us |
+| slow_release | 0 at the end of the force window, then a later run of 8 samples at 1 that ends by 3.96 us |
+| stuck_on | 0 at the end of the force window and no run of 8 samples at 1 by 3.96 us |
+
+`make selftest-bench` runs the controller in Icarus against tb/pad_model.sv, a behavioural pad whose one-shot ends any force 150 to 400 ns after FORCE rises. The cases are a good pad, a pad held on by its detector for 900 ns after release, a status latency of 70 ns, GATE_N stuck at 0 and at 1, releases 2.0, 3.7 and 4.5 us late, and a clock stopped 30 ns into the force window for 2 us with one-shots of 150 and 400 ns. After the clock restarts, the controller must report stuck_off and must not raise FORCE again without a new start. The bench prints `failures = N`. `make selftest-reset` holds reset, asserts it again inside a force window with no clock edge, counts the outputs that are unknown at any sample (`unknown_outputs = N`), and exits non-zero if FORCE is ever high during or after reset. Both targets write into build/logic/.
+
+The planted fault tests/faults/sample_early.patch moves the compare one cycle earlier, where the synchroniser still holds GATE_N from 60 ns after FORCE rose. The 70 ns latency case then reads stuck_off, and the bench reports `failures = 1`.
+
 ## Files
 
 | Folder | Contents |
 |---|---|
 | cells/ | One hand-written SPICE subcircuit for each block, and the top cell haclamp.spice that wires them |
 | layout/ | The KLayout drawing script of every block and the whole cell, the own layout rule check and the layout picture |
-| tb/ | ngspice testbenches, one for each group of rows and one for each leaf block, and the generated bus resistance include |
+| rtl/ | The self-test controller in SystemVerilog |
+| tb/ | ngspice testbenches, one for each group of rows and one for each leaf block, the generated bus resistance include, and the Icarus bench, pad model and reset test of the self-test controller |
 | measure/ | Python measurements that the testbenches call after a run |
 | tests/ | pytest tests of the measurements and the layout rule check, and the planted faults in tests/faults/ |
 | signoff/ | Sign-off configurations, the locked limits and the pending list |
@@ -108,7 +139,7 @@ FORCE, a core-supply input, passes through level_up to FORCE_HV. A one-shot in t
 
 ## Running
 
-The project needs the sign-off command `signoff`, ngspice, KLayout's Python module and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a sign-off run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs the sign-off command `signoff`, ngspice, Icarus Verilog (iverilog and vvp), KLayout's Python module and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a sign-off run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 To set up and run the main testbench, the 1 A pulse into VDD at the typical corner, run:
 
@@ -123,4 +154,4 @@ To pass the tests, which are the unit tests, the layout build and the whole sign
 make check
 ```
 
-The three configurations are signoff/haclamp.toml (kind models: every locked row, on the extracted leaf blocks wired by the hand-written top), signoff/blocks.toml (kind analog: DRC, LVS and one row on each leaf alone) and signoff/haclamp_cell.toml (kind analog: the binding rows, the layout rules and the planted faults on the extracted whole cell). A single testbench at another corner can be run with `signoff sim signoff/haclamp.toml BENCH --corner slow`. The corners are typical (tt, 3.3 V, 25 C), slow (ss, 3.0 V, 125 C), fast (ff, 3.6 V, -40 C) and slow_cold (ss, 3.0 V, -40 C).
+The three configurations are signoff/haclamp.toml (kind models: every locked row, on the extracted leaf blocks wired by the hand-written top), signoff/blocks.toml (kind analog: DRC, LVS and one row on each leaf alone) and signoff/haclamp_cell.toml (kind analog: the binding rows, the layout rules and the planted faults on the extracted whole cell). The two logic benches run alone with `signoff sim signoff/haclamp.toml selftest_bench selftest_reset`. A single testbench at another corner can be run with `signoff sim signoff/haclamp.toml BENCH --corner slow`. The corners are typical (tt, 3.3 V, 25 C), slow (ss, 3.0 V, 125 C), fast (ff, 3.6 V, -40 C) and slow_cold (ss, 3.0 V, -40 C).
