@@ -8,7 +8,7 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 LOGIC_BUILD := build/logic
 
-.PHONY: sim test layout signoff check pending crossings clean selftest-bench selftest-reset
+.PHONY: sim test layout signoff check pending crossings clean selftest-bench selftest-reset selftest-cosim-build
 
 # run the main bench at one corner
 sim:
@@ -23,7 +23,7 @@ layout:
 	$(LAYOUT_PYTHON) layout/draw.py --out build/gds
 
 # whole sign-off on every configuration
-signoff: layout
+signoff: layout selftest-cosim-build
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \
@@ -43,6 +43,11 @@ selftest-reset:
 	$(IVERILOG) -g2012 -Wall -o $(LOGIC_BUILD)/selftest_reset.vvp tb/selftest_reset.sv rtl/selftest.sv
 	$(VVP) -n -l $(LOGIC_BUILD)/selftest_reset.log $(LOGIC_BUILD)/selftest_reset.vvp
 	@grep -q '^unknown_outputs = [0-9][0-9]*$$' $(LOGIC_BUILD)/selftest_reset.log || { echo "selftest-reset: no unknown_outputs line"; exit 1; }
+
+# self-test controller compiled for ngspice's d_cosim
+selftest-cosim-build:
+	@mkdir -p $(LOGIC_BUILD)
+	$(IVERILOG) -g2012 -Wall -s selftest -o $(LOGIC_BUILD)/selftest_cosim rtl/selftest.sv
 
 # every bench at the crossings outside CI, into crossings/results.md
 crossings:

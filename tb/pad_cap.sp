@@ -58,5 +58,11 @@ dc vpad 0 3.3 0.01
 let ron = (v(pad)-v(core))/abs(i(voffset))
 let ron_max = vecmax(ron)
 echo "tgate_ron_max_ohm = $&ron_max"
+
+* on-resistance at a few pad levels for the datasheet
+foreach level 0 0.6 1.2 1.65 2.4 3.0 3.29
+  meas dc ron_at find ron at=$level
+  echo "ron at $level V: $&ron_at ohm"
+end
 .endc
 .end
