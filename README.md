@@ -44,11 +44,13 @@ The binding figures come from `signoff run signoff/haclamp_cell.toml`, which ext
 | wide_line_spacing | Wide-line spacing violations, Metal1 to Metal5 and TopMetal2 | 0 | | 0 | layout | met |
 | guard_ring_spacing | Drawn N+ diode to n-well ring spacing | at least 5 um | | 6.0 um | layout | met |
 | pad_diode_share | Share of the pad current in the pad diodes | at least 0.95 | 0.72 | | typical | missed (pending) |
-| logic_bench | Failed checks of the self-test bench around the pad model (Icarus) | at most 0 | | | RTL | met, 0 |
-| logic_reset | Outputs unknown after reset (Icarus) | at most 0 | | | RTL | met, 0 |
-| selftest_pass, model_agreement, flow rows | Co-simulated self-test, clamp model and the controller's flow | as locked | | | | not built (pending) |
+| logic_bench | Failed checks of the self-test bench around the pad model (Icarus, RTL) | at most 0 | | 0 | RTL | met |
+| logic_reset | Outputs unknown after reset (Icarus, RTL) | at most 0 | | 0 | RTL | met |
+| selftest_pass | Self-test co-simulated in d_cosim with the cell (signoff/haclamp.toml, extracted leaves) | at least 1 | | 1 | all corners | met |
+| force_loss_off | FORCE rising to the clamp off for good, with VDDC lost 40 ns into the window | at most 400 ns | | 336 ns | slow_cold | met |
+| model_agreement, flow rows | Clamp model and the controller's flow | as locked | | | | not built (pending) |
 
-The rows pulse_current, pad_current, bus_drop, force_window, status_delay, ramp_off_mismatch, the three layout rows and pad_diode_share are the project's own, added beside the locked rows. pad_diode_share runs in `signoff/haclamp.toml` only, where the leaf blocks are cells of their own, and reads 0.39 with the extracted leaves (`signoff run signoff/haclamp.toml`). The extracted transmission gate is 15 finger instances, each with its own PSP junction limit, so it carries more of the pad current than the two-instance schematic. That is also why the extracted pad voltage is lower and the delivered current higher.
+The user's guide with every figure at minimum, typical and maximum is doc/datasheet.md. The rows pulse_current, pad_current, bus_drop, force_window, status_delay, force_loss_off, ramp_off_mismatch, the three layout rows and pad_diode_share are the project's own, added beside the locked rows. pad_diode_share runs in `signoff/haclamp.toml` only, where the leaf blocks are cells of their own, and reads 0.39 with the extracted leaves (`signoff run signoff/haclamp.toml`). The extracted transmission gate is 15 finger instances, each with its own PSP junction limit, so it carries more of the pad current than the two-instance schematic. That is also why the extracted pad voltage is lower and the delivered current higher.
 
 The step row reads 37 uA on the extracted cell against 0.5 uA on the schematic. The extracted clamp has 1.23 pF of wiring between its drain and source buses, and the 300 mV, 1 ns edge drives about 0.37 mA through it for 1 ns, which leaves through VSS_CLAMP and averages to 37 uA over the 10 ns window. The clamp channel stays off.
 
