@@ -8,7 +8,7 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 LOGIC_BUILD := build/logic
 
-.PHONY: sim test layout signoff check pending crossings clean selftest-bench selftest-reset selftest-cosim-build
+.PHONY: sim test layout flow signoff check pending crossings clean selftest-bench selftest-reset selftest-cosim-build
 
 # run the main bench at one corner
 sim:
@@ -21,6 +21,10 @@ test:
 # GDS of every leaf block and the whole cell
 layout:
 	$(LAYOUT_PYTHON) layout/draw.py --out build/gds
+
+# self-test controller through the stock flow, timed at slow and fast
+flow:
+	$(PYTHON) flow/run.py
 
 # whole sign-off on every configuration
 signoff: layout selftest-cosim-build

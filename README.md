@@ -138,6 +138,7 @@ The planted fault tests/faults/sample_early.patch moves the compare one cycle ea
 | signoff/ | Sign-off configurations, the locked limits and the pending list |
 | crossings/ | The crossing corners, their runner and the recorded results |
 | doc/ | Design review, the record of design failures and the layout picture |
+| flow/ | The self-test controller's stock OpenROAD flow: its script, configuration and constraints |
 
 ## Running
 
@@ -157,3 +158,5 @@ make check
 ```
 
 The three configurations are signoff/haclamp.toml (kind models: every locked row, on the extracted leaf blocks wired by the hand-written top), signoff/blocks.toml (kind analog: DRC, LVS and one row on each leaf alone) and signoff/haclamp_cell.toml (kind analog: the binding rows, the layout rules and the planted faults on the extracted whole cell). The two logic benches run alone with `signoff sim signoff/haclamp.toml selftest_bench selftest_reset`. A single testbench at another corner can be run with `signoff sim signoff/haclamp.toml BENCH --corner slow`. The corners are typical (tt, 3.3 V, 25 C), slow (ss, 3.0 V, 125 C), fast (ff, 3.6 V, -40 C) and slow_cold (ss, 3.0 V, -40 C).
+
+`make flow` takes the self-test controller (rtl/selftest.sv) through the kit's stock OpenROAD flow in build/flow/, with three cores and a fixed seed, in about two minutes. It then times 6_final.odb in openroad once for each corner, with the kit's slow or fast Liberty, the flow's extracted SPEF and a 5% derate, early and late. Inputs and outputs have a fifth of the 20 ns period outside the block. The script prints violations, setup_slack_ns and hold_slack_ns, which the command bench selftest_flow holds to the flow rows. The violations are the router's final DRC count, a fresh DRC and antenna check of the final database, the KLayout rules of the flow's own deck, and slew, capacitance and fanout at both corners. The deck's 13 global density rules are printed apart and left out, because they hold for the chip with its fill, not for a block on its own.
