@@ -48,7 +48,10 @@ The binding figures come from `signoff run signoff/haclamp_cell.toml`, which ext
 | logic_reset | Outputs unknown after reset (Icarus, RTL) | at most 0 | | 0 | RTL | met |
 | selftest_pass | Self-test co-simulated in d_cosim with the cell (signoff/haclamp.toml, extracted leaves) | at least 1 | | 1 | all corners | met |
 | force_loss_off | FORCE rising to the clamp off for good, with VDDC lost 40 ns into the window | at most 400 ns | | 336 ns | slow_cold | met |
-| model_agreement, flow rows | Clamp model and the controller's flow | as locked | | | | not built (pending) |
+| flow_violations | Routing, DRC and antenna violations of the controller in the stock flow (`make flow`) | 0 | | 0 | slow and fast | met |
+| flow_setup_slack | Worst setup slack with a 5% derate | at least 0 ns | | 14.38 ns | slow | met |
+| flow_hold_slack | Worst hold slack with a 5% derate | at least 0 ns | | 0.127 ns | fast | met |
+| model_agreement | Clamp model against transistors on peak VDD | at most 10% | | | | not built (pending) |
 
 The user's guide with every figure at minimum, typical and maximum is doc/datasheet.md. The rows pulse_current, pad_current, bus_drop, force_window, status_delay, force_loss_off, ramp_off_mismatch, the three layout rows and pad_diode_share are the project's own, added beside the locked rows. pad_diode_share runs in `signoff/haclamp.toml` only, where the leaf blocks are cells of their own, and reads 0.39 with the extracted leaves (`signoff run signoff/haclamp.toml`). The extracted transmission gate is 15 finger instances, each with its own PSP junction limit, so it carries more of the pad current than the two-instance schematic. That is also why the extracted pad voltage is lower and the delivered current higher.
 

@@ -72,8 +72,11 @@ Every figure below is from the extracted whole cell, in `signoff run signoff/hac
 | Self-test co-simulated (selftest_pass) | rtl/selftest.sv in d_cosim against the cell, `signoff/haclamp.toml` | 1 | 1 | 1 | at least 1 |
 | Self-test bench failures (logic_bench) | Icarus, RTL against the pad model | | 0 | | 0 |
 | Unknown outputs after reset (logic_reset) | Icarus, RTL | | 0 | | 0 |
+| Flow violations (flow_violations) | controller through the stock OpenROAD flow, `make flow` | | 0 | | 0 |
+| Setup slack (flow_setup_slack) | 20 ns clock, slow and fast corners, 5% derate | 14.38 ns | | 15.21 ns | at least 0 ns |
+| Hold slack (flow_hold_slack) | same | 0.127 ns | | 0.369 ns | at least 0 ns |
 
-The step figure is the displacement current of the 1.23 pF of wiring between the clamp's drain and source buses, averaged over 10 ns, and the clamp channel stays off (0.46 uA on the schematic). The clamp model, its agreement row and the flow rows of the self-test controller are listed in `signoff/pending` until they are built.
+The step figure is the displacement current of the 1.23 pF of wiring between the clamp's drain and source buses, averaged over 10 ns, and the clamp channel stays off (0.46 uA on the schematic). The clamp model and its agreement row are listed in `signoff/pending` until they are built.
 
 ## Transmission gate
 
