@@ -54,6 +54,12 @@ Two fault builds that ran together both failed to load the kit's PCell library w
 ## Pad diode share on the extracted leaves
 `pad_split` with the extracted leaves reads 0.39 of the pad current in the pad diodes, against 0.70 on the schematic. The extracted transmission gate is 15 finger instances in place of 2, and PSP makes each one's junction current linear above its own IMAX, so the gate's junctions carry more of the pad current. The pad voltage at 1 A falls to 167 V for the same reason. Neither figure is counted as met.
 
+## Benches stopped on the extracted striped diode
+With the extracted leaves, `step` at the slow corner stopped with a time step too small in one stripe of the P+ diode just after the 1 ns edge, and `pad_pulse` at slow_cold stopped at the start of its edge in the same diode. Fix: `step` holds its time step to 0.5 ns (the figures moved by under 0.3%), and `pad_pulse` and `pad_split` run at reltol 1e-4 (the figures matched the whole-cell run to four digits).
+
+## Co-simulated clock toggled twice
+A first d_cosim probe with an adc_bridge of two thresholds (0.5 and 0.7 V) fed the controller's clock through an unknown state on every edge, and a toggle flop changed state twice per rising edge. Fix: every bridge into the controller has one threshold at half of VDDC.
+
 ## Open weaknesses of the one-shot
 These were seen in block runs outside CI and are not fixed.
 
