@@ -8,7 +8,7 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 LOGIC_BUILD := build/logic
 
-.PHONY: sim test layout flow signoff check pending crossings clean selftest-bench selftest-reset selftest-cosim-build
+.PHONY: sim test layout model hbm flow signoff check pending crossings clean selftest-bench selftest-reset selftest-cosim-build
 
 # run the main bench at one corner
 sim:
@@ -22,12 +22,24 @@ test:
 layout:
 	$(LAYOUT_PYTHON) layout/draw.py --out build/gds
 
+# Verilog-A clamp model for the clamp_model bench
+model: build/model/clamp.osdi build/model/clamp.va.sha256
+
+build/model/clamp.osdi build/model/clamp.va.sha256 &: model/clamp.va
+	mkdir -p build/model
+	openvaf model/clamp.va -o build/model/clamp.osdi
+	sha256sum model/clamp.va | cut -d ' ' -f 1 > build/model/clamp.va.sha256
+
+# HBM sweep on the clamp model at every corner, into model/hbm_results.md
+hbm: layout model
+	$(PYTHON) model/hbm_sweep.py
+
 # self-test controller through the stock flow, timed at slow and fast
 flow:
 	$(PYTHON) flow/run.py
 
 # whole sign-off on every configuration
-signoff: layout selftest-cosim-build
+signoff: layout model selftest-cosim-build
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \

@@ -51,7 +51,7 @@ The binding figures come from `signoff run signoff/haclamp_cell.toml`, which ext
 | flow_violations | Routing, DRC and antenna violations of the controller in the stock flow (`make flow`) | 0 | | 0 | slow and fast | met |
 | flow_setup_slack | Worst setup slack with a 5% derate | at least 0 ns | | 14.38 ns | slow | met |
 | flow_hold_slack | Worst hold slack with a 5% derate | at least 0 ns | | 0.127 ns | fast | met |
-| model_agreement | Clamp model against transistors on peak VDD | at most 10% | | | | not built (pending) |
+| model_agreement | Clamp model against the transistors on peak VDD, 1 A pulse | at most 10% | | | fast | met, 3.96% against the extracted leaves (see Clamp model) |
 
 The user's guide with every figure at minimum, typical and maximum is doc/datasheet.md. The rows pulse_current, pad_current, bus_drop, force_window, status_delay, force_loss_off, ramp_off_mismatch, the three layout rows and pad_diode_share are the project's own, added beside the locked rows. pad_diode_share runs in `signoff/haclamp.toml` only, where the leaf blocks are cells of their own, and reads 0.39 with the extracted leaves (`signoff run signoff/haclamp.toml`). The extracted transmission gate is 15 finger instances, each with its own PSP junction limit, so it carries more of the pad current than the two-instance schematic. That is also why the extracted pad voltage is lower and the delivered current higher.
 
@@ -72,6 +72,50 @@ The whole-cell run also prints these figures (extracted, all four corners):
 The pad pulse row is out of reach with the kit's antenna diode models. Each part of a kit antenna diode has a fixed product of series resistance and capacitance (58 to 205 ps), so a P+ diode within its capacitance share has at least about 80 ohm even if it were all perimeter. The 250 V, 50 ohm source is set to deliver at least 1 A into the cell as built, and the pad then rises to about 170 to 195 V. The transmission gate carries part of the pad current, and its PMOS oxide sees the whole pad voltage. Three diode geometries within the capacitance row were tried, and `doc/failures.md` records them with their figures at 1 A. The striped P+ diode kept here gave both the lowest pad voltage and the most capacitance margin.
 
 The crossings outside CI (`make crossings`) run every bench at slow and cold, fast and hot at 3.0 V with a 0.4 V release step, and ss against bcs and ff against wcs passives. Their figures and misses are in `crossings/results.md`.
+
+## Clamp model
+
+model/clamp.va is a Verilog-A model of the whole rail clamp for OpenVAF, built into build/model/clamp.osdi by `make model`. It has three terminals, VDD, VSS and VSS_CLAMP, because the clamp current and the gate charge return through VSS_CLAMP as they do in the cell, so the model sits behind the same return bus resistance as the transistors. The detector, the driver and the rail capacitance return to VSS. Its equations follow the circuit:
+
+- The detector is a resistor from VDD charging a capacitor, the node RC.
+- Stage 1 trips when RC passes a fixed share of VDD. A delay node follows stage 1 through a unit RC, and stage 3 pulls GATE to VDD through the driver resistance once that node passes a turn-on voltage. On a fast edge only the clamp's gate-drain capacitance lifts GATE until the delay runs out. GATE is pulled to VSS as soon as stage 1 trips.
+- GATE carries the clamp's gate-drain capacitance and a gate capacitance that steps from its off value to its inversion value at the inversion voltage.
+- The clamp current comes from a 14-point table of drain current against drain voltage with the gate at the drain, from 0.1 mA to 2 A, interpolated piecewise linearly in log current with rounded corners. With the gate below the drain the device is in saturation, so the table is read at the gate voltage, raised by a DIBL share of the drain voltage above it.
+- The rail capacitance is that of every block on the rail but the detector.
+
+The clamp_model bench (model/clamp_model.py, a command bench in signoff/haclamp.toml that lists the seven leaves) takes every parameter from runs of the extracted leaf blocks at the corner in hand. model/extract.py holds the extraction, and tests/test_extract.py its tests.
+
+| Block run | Parameters |
+|---|---|
+| Detector, supply step through 1 ohm | r_det from the charging current, c_det from the time constant |
+| Driver, RC swept at the corner supply, then finely across the trip | trip_fraction, trip_width |
+| Driver loaded by the clamp with its drain on the supply, RC at VSS, supply edges of 0.35 and 1.4 ns | tau_delay, r_drive and v_turn_on, fitted with the model's own gate equations until GATE reaches 1.5 V |
+| Clamp with the gate at the drain, 0.3 to 0.95 V by voltage and 20 mA to 2 A by current | v01 to v14 at i01 to i14 |
+| Clamp with the drain on the supply, gate swept | dibl |
+| Clamp gate ramp with the drain on the supply, and drain ramp with the gate at VSS | c_gd, c_gate_off, c_gate_on, v_inversion |
+| Every block on the rail but the detector, supply ramp with RC tied to VDD | c_rail |
+
+The same bench then runs the transistor cell (the extracted leaves wired by cells/haclamp.spice) and the model on the stimulus of tb/vdd_pulse.sp and prints the error on peak VDD as a magnitude. Last, it runs an HBM sweep on the model alone. Each step charges 100 pF to the step current times 1.5 kohm and discharges it through 1.5 kohm and 7.5 uH into VDD, through both clamp buses. The inductance sets an 8.6 ns rise, so the delivered peak is 0.915 of the step. The bench takes 45 to 60 s a corner on one core, most of it in the transistor pulse run. The figures below come from `signoff sim signoff/haclamp.toml clamp_model --corner typical,slow,fast,slow_cold`.
+
+| Figure | Typical | Slow | Fast | Slow_cold |
+|---|---|---|---|---|
+| Peak VDD, transistors (cell_vdd_peak_v) | 3.025 V | 3.365 V | 2.750 V | 3.176 V |
+| Peak VDD, model (model_vdd_peak_v) | 3.115 V | 3.428 V | 2.859 V | 3.173 V |
+| Error (vdd_peak_error_pct) | 2.97% | 1.86% | 3.96% | 0.09% |
+| Detector RC (model_rc_us) | 1.003 us | 1.236 us | 0.807 us | 1.198 us |
+| Stage 1 trip (model_trip_fraction) | 0.497 | 0.511 | 0.496 | 0.482 |
+| Delay time constant (model_delay_ns) | 0.218 ns | 0.239 ns | 0.200 ns | 0.204 ns |
+| Stage 3 turn-on (model_turn_on_v) | 1.52 V | 1.63 V | 1.41 V | 1.60 V |
+| Driver resistance (model_drive_ohm) | 72 ohm | 99 ohm | 57 ohm | 76 ohm |
+| Rail capacitance (model_rail_pf) | 2.23 pF | 2.29 pF | 2.19 pF | 2.25 pF |
+| Clamp drain voltage at 1 A (clamp_vds_1a_v) | 2.555 V | 3.052 V | 2.219 V | 2.572 V |
+| Clamp drain voltage at 2 A (clamp_vds_2a_v) | 3.93 V | 4.77 V | 3.36 V | 4.04 V |
+| HBM peak VDD, 0.5 A step (hbm_peak_v_0p5a) | 3.39 V | 3.72 V | 3.08 V | 3.47 V |
+| HBM peak VDD, 1 A step | 3.99 V | 4.42 V | 3.62 V | 4.07 V |
+| HBM peak VDD, 1.5 A step | 4.40 V | 4.93 V | 3.99 V | 4.49 V |
+| HBM peak VDD, 2 A step | 4.74 V | 5.32 V | 4.28 V | 4.81 V |
+
+The model has been held against the transistors on the 1 A pulse only, and its HBM figures are the model's. The HBM network feeds the rail like a current source, so it lifts VDD faster in the first nanosecond than the 50 ohm pulse source does, and most of each HBM peak above the clamp's static voltage comes from that edge. `make hbm` runs the bench at every corner with HBM steps of 0.1 A up to 2 A and records them, failures too, in model/hbm_results.md. At the slow corner peak VDD passes 5.0 V from the 1.6 A step on.
 
 ## Layout
 
@@ -137,7 +181,8 @@ The planted fault tests/faults/sample_early.patch moves the compare one cycle ea
 | rtl/ | The self-test controller in SystemVerilog |
 | tb/ | ngspice testbenches, one for each group of rows and one for each leaf block, the generated bus resistance include, and the Icarus bench, pad model and reset test of the self-test controller |
 | measure/ | Python measurements that the testbenches call after a run |
-| tests/ | pytest tests of the measurements and the layout rule check, and the planted faults in tests/faults/ |
+| model/ | The Verilog-A clamp model, its extractor, the clamp_model bench command and the recorded HBM sweep |
+| tests/ | pytest tests of the measurements, the model extraction and the layout rule check, and the planted faults in tests/faults/ |
 | signoff/ | Sign-off configurations, the locked limits and the pending list |
 | crossings/ | The crossing corners, their runner and the recorded results |
 | doc/ | Design review, the record of design failures and the layout picture |
@@ -145,7 +190,7 @@ The planted fault tests/faults/sample_early.patch moves the compare one cycle ea
 
 ## Running
 
-The project needs the sign-off command `signoff`, ngspice, Icarus Verilog (iverilog and vvp), KLayout's Python module and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a sign-off run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs the sign-off command `signoff`, ngspice, Icarus Verilog (iverilog and vvp), OpenVAF, KLayout's Python module and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a sign-off run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 To set up and run the main testbench, the 1 A pulse into VDD at the typical corner, run:
 
@@ -160,6 +205,6 @@ To pass the tests, which are the unit tests, the layout build and the whole sign
 make check
 ```
 
-The three configurations are signoff/haclamp.toml (kind models: every locked row, on the extracted leaf blocks wired by the hand-written top), signoff/blocks.toml (kind analog: DRC, LVS and one row on each leaf alone) and signoff/haclamp_cell.toml (kind analog: the binding rows, the layout rules and the planted faults on the extracted whole cell). The two logic benches run alone with `signoff sim signoff/haclamp.toml selftest_bench selftest_reset`. A single testbench at another corner can be run with `signoff sim signoff/haclamp.toml BENCH --corner slow`. The corners are typical (tt, 3.3 V, 25 C), slow (ss, 3.0 V, 125 C), fast (ff, 3.6 V, -40 C) and slow_cold (ss, 3.0 V, -40 C).
+The three configurations are signoff/haclamp.toml (kind models: every locked row, on the extracted leaf blocks wired by the hand-written top), signoff/blocks.toml (kind analog: DRC, LVS and one row on each leaf alone) and signoff/haclamp_cell.toml (kind analog: the binding rows, the layout rules and the planted faults on the extracted whole cell). The two logic benches run alone with `signoff sim signoff/haclamp.toml selftest_bench selftest_reset`. A single testbench at another corner can be run with `signoff sim signoff/haclamp.toml BENCH --corner slow`. The clamp_model bench loads build/model/clamp.osdi, so run `make model` (which `make check` does through its sign-off step) and `make layout` before it. `make hbm` runs the longer HBM sweep into model/hbm_results.md. The corners are typical (tt, 3.3 V, 25 C), slow (ss, 3.0 V, 125 C), fast (ff, 3.6 V, -40 C) and slow_cold (ss, 3.0 V, -40 C).
 
 `make flow` takes the self-test controller (rtl/selftest.sv) through the kit's stock OpenROAD flow in build/flow/, with three cores and a fixed seed, in about two minutes. It then times 6_final.odb in openroad once for each corner, with the kit's slow or fast Liberty, the flow's extracted SPEF and a 5% derate, early and late. Inputs and outputs have a fifth of the 20 ns period outside the block. The script prints violations, setup_slack_ns and hold_slack_ns, which the command bench selftest_flow holds to the flow rows. The violations are the router's final DRC count, a fresh DRC and antenna check of the final database, the KLayout rules of the flow's own deck, and slew, capacitance and fanout at both corners. The deck's 13 global density rules are printed apart and left out, because they hold for the chip with its fill, not for a block on its own.
