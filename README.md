@@ -185,7 +185,7 @@ The planted fault tests/faults/sample_early.patch moves the compare one cycle ea
 | tests/ | pytest tests of the measurements, the model extraction and the layout rule check, and the planted faults in tests/faults/ |
 | signoff/ | Sign-off configurations, the locked limits and the pending list |
 | crossings/ | The crossing corners, their runner and the recorded results |
-| doc/ | Design review, the record of design failures and the layout picture |
+| doc/ | The datasheet, its plots and their script, the design review and the record of design failures |
 | flow/ | The self-test controller's stock OpenROAD flow: its script, configuration and constraints |
 
 ## Running

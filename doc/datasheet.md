@@ -72,11 +72,12 @@ Every figure below is from the extracted whole cell, in `signoff run signoff/hac
 | Self-test co-simulated (selftest_pass) | rtl/selftest.sv in d_cosim against the cell, `signoff/haclamp.toml` | 1 | 1 | 1 | at least 1 |
 | Self-test bench failures (logic_bench) | Icarus, RTL against the pad model | | 0 | | 0 |
 | Unknown outputs after reset (logic_reset) | Icarus, RTL | | 0 | | 0 |
+| Model against transistors (model_agreement) | peak VDD on the 1 A pulse, `clamp_model` in `signoff/haclamp.toml` | 0.09% | 2.97% | 3.96% | at most 10% |
 | Flow violations (flow_violations) | controller through the stock OpenROAD flow, `make flow` | | 0 | | 0 |
 | Setup slack (flow_setup_slack) | 20 ns clock, slow and fast corners, 5% derate | 14.38 ns | | 15.21 ns | at least 0 ns |
 | Hold slack (flow_hold_slack) | same | 0.127 ns | | 0.369 ns | at least 0 ns |
 
-The step figure is the displacement current of the 1.23 pF of wiring between the clamp's drain and source buses, averaged over 10 ns, and the clamp channel stays off (0.46 uA on the schematic). The clamp model and its agreement row are listed in `signoff/pending` until they are built.
+The step figure is the displacement current of the 1.23 pF of wiring between the clamp's drain and source buses, averaged over 10 ns, and the clamp channel stays off (0.46 uA on the schematic). The model figures come from model/clamp.va, a Verilog-A model whose parameters the bench extracts from the extracted detector, driver and clamp blocks at each corner.
 
 ## Transmission gate
 
@@ -110,6 +111,12 @@ Three diode geometries within the capacitance row were run on the schematic at 2
 The cell uses the striped P+ diode. On the extracted whole cell, the pad rises to 164 to 168 V with 1.65 to 1.72 A, the core side reaches 121 to 136 V, and the transmission gate's PMOS oxide sees up to 168 V. In the model the transmission gate's drain junctions carry about 60% of the pad current on the extracted cell, because PSP makes each of its 15 finger instances linear above its own current limit. Treat the pad figures as those of the models, not of the silicon.
 
 The N+ diode sits in a P+ ring at VSS inside an N+/n-well ring at VDD, 6.0 um from the diode. The parasitic npn between the diode and the n-well ring carries current in ND-mode stress (pad negative, VDD grounded), which extraction cannot show. The drawing script refuses a spacing below 5.0 um, and a second pad variant with a wider spacing is planned.
+
+## HBM on the clamp model
+
+The clamp model carries an HBM sweep (100 pF through 1.5 kohm and 7.5 uH into VDD, 0.15 to 3 kV), from `make hbm` into model/hbm_results.md. The figures are the model's alone, and the model was checked against the transistors on the 1 A, 100 ns pulse only. Peak VDD stays at or below 5.0 V up to 1.37 A delivered (2.25 kV) at every corner, and reaches 5.32 V at the slow corner at 3 kV (1.83 A delivered), while the fast corner stays at 4.28 V.
+
+![HBM sweep on the model](hbm.png)
 
 ## Self-test
 
