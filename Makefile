@@ -1,6 +1,7 @@
 # Haclamp build and checks
 
 CONFIG := signoff/haclamp.toml
+VARIANTS := base wide
 CORNER ?= typical
 PYTHON ?= python3
 LAYOUT_PYTHON ?= python3
@@ -11,16 +12,18 @@ LOGIC_BUILD := build/logic
 .PHONY: sim test layout model hbm flow signoff check pending crossings clean selftest-bench selftest-reset selftest-cosim-build
 
 # run the main bench at one corner
-sim:
+sim: layout
 	signoff sim $(CONFIG) vdd_pulse --corner $(CORNER) --samples 0
 
 # measurement unit tests
 test:
 	$(PYTHON) -m pytest -q tests
 
-# GDS of every leaf block and the whole cell
+# GDS of every leaf block and the whole cell, for each pad ring variant
 layout:
-	$(LAYOUT_PYTHON) layout/draw.py --out build/gds
+	for variant in $(VARIANTS); do \
+	  $(LAYOUT_PYTHON) layout/draw.py --variant $$variant --out build/gds/$$variant || exit 1; \
+	done
 
 # Verilog-A clamp model for the clamp_model bench
 model: build/model/clamp.osdi build/model/clamp.va.sha256
@@ -38,12 +41,16 @@ hbm: layout model
 flow:
 	$(PYTHON) flow/run.py
 
-# whole sign-off on every configuration
+# whole sign-off on every configuration, the whole cell once for each variant
 signoff: layout model selftest-cosim-build
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  variants="-"; [ $$config = signoff/haclamp_cell.toml ] && variants="$(VARIANTS)"; \
+	  for variant in $$variants; do \
+	    option=""; [ $$variant = - ] || option="-D variant=$$variant"; \
+	    echo "signoff run $$config $$option"; \
+	    signoff run $$config $$option || status=1; \
+	  done; \
 	done; exit $$status
 
 # self-test controller against the pad model

@@ -35,6 +35,10 @@ LUB_STEP_UM = 0.01     # bisection resolution of lub_distance_um
 CIRCLE_POINTS = 128    # sides of the circle used to grow the ties (error 3e-4 of d)
 NDIODE_MIN_UM = 5.0
 
+# Smallest N+ diode to n-well spacing of each pad ring variant (um), stated here apart from
+# the drawing script so that a variant drawn at another variant's spacing fails.
+VARIANT_MIN_UM = {"base": 5.0, "wide": 12.0}
+
 
 class CheckError(Exception):
     """A failure that stops the script: bad input or a missing structure."""
@@ -272,12 +276,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Measure LU.b, wide-line spacing and the guard-ring spacing in a GDS.")
     parser.add_argument("gds")
     parser.add_argument("--cell", required=True)
-    parser.add_argument("--ndiode-min", type=float, default=NDIODE_MIN_UM,
-                        help="minimum diode to n-well ring spacing in um (default 5.0)")
+    limit = parser.add_mutually_exclusive_group()
+    limit.add_argument("--ndiode-min", type=float, default=None,
+                       help="minimum diode to n-well ring spacing in um (default 5.0)")
+    limit.add_argument("--variant", choices=sorted(VARIANT_MIN_UM),
+                       help="pad ring variant whose minimum spacing applies")
     parser.add_argument("--netlist", help="extracted netlist whose pad diodes the GDS must draw")
     args = parser.parse_args(argv)
+    ndiode_min = NDIODE_MIN_UM if args.ndiode_min is None else args.ndiode_min
+    if args.variant is not None:
+        ndiode_min = VARIANT_MIN_UM[args.variant]
+        log(f"guard ring: {args.variant} variant, minimum {ndiode_min} um")
     try:
-        figures = measure(args.gds, args.cell, args.ndiode_min, args.netlist)
+        figures = measure(args.gds, args.cell, ndiode_min, args.netlist)
     except CheckError as exc:
         log(f"check_rules: error: {exc}")
         return 1

@@ -26,6 +26,19 @@ NDIODE_RING_SPACING = 6.0
 # inside this gap and collects the base current, so the cell keeps at least 5 um.
 NDIODE_RING_MIN = 5.0
 
+# Wide variant
+# Twice the base spacing, and the variant refuses less. The npn's gain falls at least as the
+# inverse of its base width, and about as its inverse square while transport across the
+# p-well limits it, so doubling the gap cuts the gain two to four times for 12 um more height.
+WIDE_RING_SPACING = 12.0
+WIDE_RING_MIN = 12.0
+
+# spacing and its floor for each variant
+VARIANTS = {
+    "base": (NDIODE_RING_SPACING, NDIODE_RING_MIN),
+    "wide": (WIDE_RING_SPACING, WIDE_RING_MIN),
+}
+
 # Guard rings
 TAP_WIDTH = 1.0
 PTAP_GAP = 1.0
@@ -61,10 +74,10 @@ def spacing_floor():
     return max(NDIODE_RING_MIN, kit_floor)
 
 
-def check_spacing(spacing):
-    if spacing < NDIODE_RING_MIN:
-        raise ValueError(f"N+ diode to n-well ring spacing {spacing} um is below the cell's minimum "
-                         f"NDIODE_RING_MIN of {NDIODE_RING_MIN} um")
+def check_spacing(spacing, minimum=NDIODE_RING_MIN):
+    if spacing < minimum:
+        raise ValueError(f"N+ diode to n-well ring spacing {spacing} um is below the variant's minimum "
+                         f"of {minimum} um")
     floor = spacing_floor()
     if spacing < floor:
         raise ValueError(f"N+ diode to n-well ring spacing {spacing} um leaves no room for the P+ ring "
@@ -196,9 +209,11 @@ def check_latchup(cell):
                          f"beyond the {LATCHUP_REACH} um allowed")
 
 
-def draw(layout, spacing=None):
-    spacing = NDIODE_RING_SPACING if spacing is None else spacing
-    check_spacing(spacing)
+def draw(layout, variant="base"):
+    if variant not in VARIANTS:
+        raise ValueError(f"unknown variant {variant!r}, expected one of {', '.join(VARIANTS)}")
+    spacing, minimum = VARIANTS[variant]
+    check_spacing(spacing, minimum)
     cell = layout.create_cell("pad_diodes")
 
     # size both wells
@@ -269,11 +284,12 @@ def draw(layout, spacing=None):
 
 
 def main():
+    variant = sys.argv[1] if len(sys.argv) > 1 else "base"
     layout = kit.new_layout()
-    cell, ports = draw(layout)
+    cell, ports = draw(layout, variant)
     width, height = kit.bbox_um(cell)[2:]
-    print(f"pad_diodes {width:.2f} x {height:.2f} um")
-    print(f"ring spacing set {NDIODE_RING_SPACING} um")
+    print(f"pad_diodes, {variant} variant, {width:.2f} x {height:.2f} um")
+    print(f"ring spacing set {VARIANTS[variant][0]} um, minimum {VARIANTS[variant][1]} um")
     print(f"farthest N+ point from a substrate tie {farthest_n_plus_um(cell):.2f} um")
     for name, (metal, box) in ports.items():
         print(f"{name} on {metal} at " + ", ".join(f"{value:.3f}" for value in box))

@@ -93,9 +93,19 @@ def excess(time, value, static_start, static_stop, start=None, stop=None, window
     return float(mean.max() - static), float(static)
 
 
+def peak_excess(time, value, static, start=None, stop=None):
+    """Largest raw sample above the static value inside [start, stop], in amperes."""
+    start = time[0] if start is None else start
+    stop = time[-1] if stop is None else stop
+    inside = (time >= start) & (time <= stop)
+    if not inside.any():
+        raise WaveformError(f"no sample between {start:g} and {stop:g} s")
+    return float(value[inside].max() - static)
+
+
 def worst(results):
-    """Largest excess and largest static value over (excess, static) pairs."""
+    """Largest of each figure over tuples of figures, such as (excess, static)."""
     results = list(results)
     if not results:
         raise ValueError("no results to compare")
-    return max(r[0] for r in results), max(r[1] for r in results)
+    return tuple(max(figures) for figures in zip(*results))

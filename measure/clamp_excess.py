@@ -7,7 +7,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from measure.clamp_current import WaveformError, excess, read_waveform, worst
+from measure.clamp_current import WaveformError, excess, peak_excess, read_waveform, worst
 
 
 def parse_arguments(argv):
@@ -33,20 +33,22 @@ def main(argv=None):
             print(f"reading {path}", file=sys.stderr)
             time, current = read_waveform(path, arguments.column)
             try:
-                result = excess(time, current, *arguments.static, arguments.start, arguments.stop)
+                averaged, static = excess(time, current, *arguments.static, arguments.start, arguments.stop)
+                peak = peak_excess(time, current, static, arguments.start, arguments.stop)
             except ValueError as error:
                 raise WaveformError(f"{path}: {error}") from None
-            print(f"  excess {result[0] * 1e6:.4g} uA, static {result[1] * 1e6:.4g} uA",
-                  file=sys.stderr)
-            results.append(result)
+            print(f"  excess {averaged * 1e6:.4g} uA, raw peak {peak * 1e6:.4g} uA, "
+                  f"static {static * 1e6:.4g} uA", file=sys.stderr)
+            results.append((averaged, static, peak))
     except (OSError, ValueError) as error:
         print(f"clamp_excess: {error}", file=sys.stderr)
         return 1
 
     # Print only once every file has been read
-    clamp_excess, static = worst(results)
+    clamp_excess, static, peak = worst(results)
     print(f"clamp_excess_ua = {clamp_excess * 1e6:.6g}")
     print(f"static_leakage_ua = {static * 1e6:.6g}")
+    print(f"clamp_excess_peak_ua = {peak * 1e6:.6g}")
     return 0
 
 

@@ -156,6 +156,23 @@ def test_command_line_figures(tmp_path):
     assert figures["wide_space_violations_topmetal2"] == 0
 
 
+@pytest.mark.parametrize("variant, spacing, margin", [("base", 6.0, 1.0), ("wide", 6.0, -6.0),
+                                                      ("wide", 13.0, 1.0)])
+def test_variant_minimum(tmp_path, variant, spacing, margin):
+    tie = [(ACTIV, (-30, 0, -29, 10)), (PSD, (-30.2, -0.2, -28.8, 10.2))]
+    path = draw(tmp_path / "cell.gds", diode_in_ring(0, 0, spacing) + tie)
+    code, figures, _ = run(path, "--cell", "TOP", "--variant", variant)
+    assert code == 0
+    assert figures["guard_ring_spacing_um"] == pytest.approx(spacing, abs=0.01)
+    assert figures["guard_ring_margin_um"] == pytest.approx(margin, abs=0.01)
+
+
+def test_unknown_variant_fails(tmp_path):
+    path = draw(tmp_path / "cell.gds", diode_in_ring(0, 0, 6.0))
+    code, _, _ = run(path, "--cell", "TOP", "--variant", "narrow")
+    assert code != 0
+
+
 def garbled(tmp_path):
     path = tmp_path / "garbled.gds"
     path.write_bytes(os.urandom(4096))

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 import pytest
 
-from measure.clamp_current import excess, read_waveform
+from measure.clamp_current import excess, peak_excess, read_waveform, worst
 
 SCRIPT = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
                       "measure", "clamp_excess.py")
@@ -83,6 +83,32 @@ def test_nonuniform_steps_match_uniform():
     assert result == pytest.approx(reference, rel=0.01)
 
 
+def test_raw_peak_keeps_the_spike():
+    time, value = pulse(130 * UA, 1 * NS, base=3 * UA, edge=0.1 * NS)
+    averaged, static = excess(time, value, 600 * NS, 1000 * NS)
+    peak = peak_excess(time, value, static)
+    assert peak / UA == pytest.approx(130, rel=1e-6)
+    assert averaged < peak / 5
+
+
+def test_raw_peak_of_a_dip_is_not_positive():
+    time, value = pulse(-40 * UA, 20 * NS, base=3 * UA)
+    peak = peak_excess(time, value, 3 * UA)
+    assert peak / UA == pytest.approx(0, abs=1e-6)
+
+
+def test_raw_peak_outside_the_record_fails():
+    time, value = pulse(40 * UA, 20 * NS)
+    with pytest.raises(ValueError, match="no sample"):
+        peak_excess(time, value, 0.0, start=2000 * NS, stop=3000 * NS)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_takes_each_figure_apart(order):
+    results = [(10 * UA, 4 * UA, 300 * UA), (50 * UA, 1 * UA, 90 * UA)]
+    assert worst([results[i] for i in order]) == (50 * UA, 4 * UA, 300 * UA)
+
+
 def test_analysis_interval_bounds_the_excess():
     time, value = pulse(150 * UA, 300 * NS)
     result, _ = excess(time, value, 600 * NS, 1000 * NS, start=450 * NS, stop=1000 * NS)
@@ -101,6 +127,7 @@ def test_worst_of_files_in_either_order(tmp_path, order):
     result = figures(completed.stdout)
     assert result["clamp_excess_ua"] == pytest.approx(80, abs=0.1)
     assert result["static_leakage_ua"] == pytest.approx(5, abs=1e-4)
+    assert result["clamp_excess_peak_ua"] == pytest.approx(80, abs=0.1)
 
 
 def bad_file(path, case):
