@@ -36,10 +36,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* Hold the step to 200 ns. A trigger would hold the clamp for hundreds of nanoseconds, and the
+* figures of the extracted whole cell moved by under 0.5% against a 20 ns limit.
+
 * power up pulled low
 alterparam preset_low=1u
 reset
-tran 1n 150u 0 20n uic
+tran 10n 150u 0 200n uic
 meas tran force_hv_low_v find v(xdut.force_hv) at=149u
 wrdata ramp_low.txt i(vret)
 
@@ -47,7 +50,7 @@ wrdata ramp_low.txt i(vret)
 alterparam preset_low=0
 alterparam preset_high=1u
 reset
-tran 1n 150u 0 20n uic
+tran 10n 150u 0 200n uic
 meas tran force_hv_high_v find v(xdut.force_hv) at=149u
 wrdata ramp_high.txt i(vret)
 .endc

@@ -29,11 +29,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* start from the settled state, 5 us after the step
-* The step is held to 0.5 ns, because the extracted striped P+ diode stopped with a time step
-* too small just after the edge at the slow corner. The figures moved by under 0.3%.
-tran 0.1n 6u 0 0.5n
-meas tran gate_peak_v max v(xdut.gate) from=1u to=6u
+* start from the settled state, 3 us after the step
+* A false trigger would hold the clamp for most of the detector's 1 us, so 3 us shows it. The
+* step is held to 2 ns, with the edge's breakpoints resolving the 1 ns rise. Against a 0.5 ns
+* limit and 5 us on the extracted whole cell the averaged figure moved by 0.5% and the gate
+* peak by under 0.1 mV.
+tran 0.1n 4u 0 2n
+meas tran gate_peak_v max v(xdut.gate) from=1u to=4u
 wrdata step.txt i(vret)
 .endc
 .end

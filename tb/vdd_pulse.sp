@@ -29,21 +29,22 @@ vtg tg 0 0
 xtm td tg 0 0 sg13_hv_nmos w=100u l=0.5u ng=10
 
 * The peak comes in the first half nanosecond of the edge, before GATE is up, so the step is
-* held to 0.05 ns. At reltol 1e-3 and 0.2 ns the peak read 2.94 V at typical, against 3.00 V
-* here and 3.01 V at reltol 1e-5 and 0.02 ns.
+* held to 0.1 ns. On the extracted whole cell at typical the peak read 3.029 V here, 3.026 V
+* at 0.05 ns and 3.035 V at 0.2 ns. At reltol 1e-3 and 0.2 ns it read 2.94 V, too low.
+* The run stops 20 ns after the falling edge, once every figure is read.
 .options method=gear maxord=2 reltol=1e-4 abstol=1e-8 vntol=1e-4 gmin=1e-10
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* threshold: 100 nA times W/L
-dc vtg 0 1.5 1m
+* threshold: 100 nA times W/L, interpolated between 10 mV points
+dc vtg 0 1.5 10m
 meas dc vth_v when i(vtd)=-20u
 set vth = "$&vth_v"
 
-tran 0.01n 250n 0 0.05n uic
-meas tran vdd_peak_v max v(feed) from=0 to=250n
+tran 0.01n 140n 0 0.1n uic
+meas tran vdd_peak_v max v(feed) from=0 to=140n
 meas tran gate_min_v min v(xdut.gate) from=15n to=115n
 meas tran pulse_current_a avg i(vret) from=20n to=110n
 let gate_margin = gate_min_v - $vth
