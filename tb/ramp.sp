@@ -36,8 +36,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Hold the step to 200 ns. A trigger would hold the clamp for hundreds of nanoseconds, and the
-* figures of the extracted whole cell moved by under 0.5% against a 20 ns limit.
+* Hold the step to 200 ns. A trigger would hold the clamp for hundreds of nanoseconds. On the
+* extracted whole cell the excess read 0.058 and 0.075 uA at typical and slow, against 0.053 and
+* 0.076 uA with a 20 ns limit.
 
 * power up pulled low
 alterparam preset_low=1u
