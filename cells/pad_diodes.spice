@@ -4,9 +4,10 @@
 * N+/p-well diode, 0.34 pF at zero bias and 27 C to stay within 0.35 pF
 xdn VSS PAD dantenna l=19u w=19u
 
-* P+/n-well diode in ten stripes, 0.33 pF at zero bias and 27 C to stay within 0.35 pF
+* P+/n-well diode in seven stripes, 0.23 pF at zero bias and 27 C to stay within 0.25 pF.
+* With VDD at 3.0 V and the pad at 3.3 V it is 0.3 V forward and nearly 1.5 times that at 125 C.
 * Stripes 0.78 um wide, the PCell default, trade area for perimeter, whose series resistance
-* per capacitance is lower. This reads 9% below the square diode's pad voltage at 1 A.
+* per capacitance is lower.
 xdp0 PAD VDD dpantenna l=46u w=0.78u
 xdp1 PAD VDD dpantenna l=46u w=0.78u
 xdp2 PAD VDD dpantenna l=46u w=0.78u
@@ -14,7 +15,4 @@ xdp3 PAD VDD dpantenna l=46u w=0.78u
 xdp4 PAD VDD dpantenna l=46u w=0.78u
 xdp5 PAD VDD dpantenna l=46u w=0.78u
 xdp6 PAD VDD dpantenna l=46u w=0.78u
-xdp7 PAD VDD dpantenna l=46u w=0.78u
-xdp8 PAD VDD dpantenna l=46u w=0.78u
-xdp9 PAD VDD dpantenna l=46u w=0.78u
 .ends pad_diodes

@@ -13,7 +13,7 @@ import kit  # noqa: E402
 
 # Diode sizes, one (w, l) in um for each PCell, equal to the schematic
 N_DIODES = [(19.0, 19.0)]
-P_DIODES = [(0.78, 46.0)] * 10
+P_DIODES = [(0.78, 46.0)] * 7
 
 # The P+ stripes sit at the kit's 0.21 um Activ spacing, which also gives the least PAD
 # capacitance. Gaps of 0.5 um added about 4 fF of PAD wiring in extraction.

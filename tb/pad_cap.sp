@@ -12,8 +12,9 @@ Haclamp pad_cap: pad capacitance and transmission gate resistance
 vpad bias 0 dc 0 ac 1
 rpad bias PAD 50
 
-* hold VDD at its nominal
+* hold VDD at its nominal, then at the corner supply
 vvdd FEED 0 {3.3 + 0}
+.csparam supply={vdd}
 vvddc VDDC 0 {vddc}
 vforce FORCE 0 0
 * clamp buses from the drawn layout
@@ -51,6 +52,34 @@ end
 echo "cap_max_pf = $cap_max"
 echo "cap_0v_pf = $cap_0v"
 echo "cap_3v3_pf = $cap_3v3"
+
+* sweep again with VDD at the corner supply
+* At 3.0 V the P+ diode is 0.3 V forward with the pad at 3.3 V, which the nominal sweep misses.
+let nominal_vdd = @vvdd[dc]
+set nominal = "$&nominal_vdd"
+alter vvdd dc = $&supply
+foreach bias 0 0.3 0.6 0.9 1.2 1.5 1.8 2.1 2.4 2.7 3.0 3.3
+  alter vpad dc = $bias
+  ac lin 1 1meg 1meg
+  let admittance = -i(vpad)/v(pad)
+  let cap = imag(admittance)/(2*pi*real(frequency))*1e12
+  echo "pad at $bias V, VDD at the corner supply: $&cap pF"
+  if $bias = 0
+    set cap_supply_0v = "$&cap"
+    set cap_supply_max = "$&cap"
+  end
+  let largest = $cap_supply_max
+  if cap > largest
+    set cap_supply_max = "$&cap"
+  end
+  set cap_supply_3v3 = "$&cap"
+end
+echo "cap_supply_max_pf = $cap_supply_max"
+echo "cap_supply_0v_pf = $cap_supply_0v"
+echo "cap_supply_3v3_pf = $cap_supply_3v3"
+
+* restore VDD to its nominal
+alter vvdd dc = $nominal
 
 * sweep the on-resistance with the 10 mV offset
 alter rcore 1

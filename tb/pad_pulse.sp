@@ -9,8 +9,13 @@ Haclamp pad_pulse: 1 A, 100 ns into the pad with VDD floating
 .include ../cells/haclamp.spice
 
 * The kit's antenna diodes carry an area-scaled series resistance, so the pad rises to
-* hundreds of volts at 1 A in this model. The source is set for at least 1 A at every corner.
-vsrc src 0 pulse(0 250 10n 5n 5n 100n 1)
+* hundreds of volts at 1 A in this model. The deck runs the source at 140 V, which delivers
+* 0.52 to 0.89 A, and at 300 V, which delivers 1.19 to 1.96 A, over the schematic and the
+* extracted netlists at every corner. It reads the peaks at 1.00 A by linear interpolation
+* in delivered current between the two runs. A run at the amplitude for 1.00 A at slow read
+* within 0.1 V of that on the schematic and on the extracted whole cell.
+.param amplitude=140
+vsrc src 0 pulse(0 {amplitude} 10n 5n 5n 100n 1)
 rsrc src PAD 50
 
 * leave VDD floating and load CORE
@@ -30,20 +35,52 @@ xdut PAD CORE VDD 0 VSS_CLAMP VDDC FORCE GATE_N haclamp
 .control
 set num_threads=1
 
-* run the pulse from zero
-tran 0.05n 250n 0 0.1n uic
-meas tran pad_peak_v max v(pad) from=0 to=250n
-meas tran core_peak_v max v(core) from=0 to=250n
-
-* current delivered over the flat top
+* run the lower amplitude
+* The pad peaks at the end of the flat top (115 ns), so the run stops once the source has fallen.
+tran 0.05n 125n 0 0.1n uic
+meas tran pad_peak_low_v max v(pad) from=0 to=125n
+meas tran core_peak_low_v max v(core) from=0 to=125n
 let source_current = -i(vsrc)
-meas tran pad_current_a avg source_current from=20n to=110n
-
-* find the worst gate oxide voltage
+meas tran pad_current_low_a avg source_current from=20n to=110n
 let pmos_oxide = max(abs(v(pad)), abs(v(core)))
 let nmos_oxide = max(abs(v(vdd)-v(pad)), abs(v(vdd)-v(core)))
 let oxide = max(pmos_oxide, nmos_oxide)
-let oxide_peak = vecmax(oxide)
-echo "oxide_peak_v = $&oxide_peak"
+let oxide_peak_low_v = vecmax(oxide)
+echo "oxide_peak_low_v = $&oxide_peak_low_v"
+set current_low = "$&pad_current_low_a"
+set pad_low = "$&pad_peak_low_v"
+set core_low = "$&core_peak_low_v"
+set oxide_low = "$&oxide_peak_low_v"
+
+* run the higher amplitude
+alterparam amplitude=300
+reset
+tran 0.05n 125n 0 0.1n uic
+meas tran pad_peak_high_v max v(pad) from=0 to=125n
+meas tran core_peak_high_v max v(core) from=0 to=125n
+let source_current = -i(vsrc)
+meas tran pad_current_a avg source_current from=20n to=110n
+let pmos_oxide = max(abs(v(pad)), abs(v(core)))
+let nmos_oxide = max(abs(v(vdd)-v(pad)), abs(v(vdd)-v(core)))
+let oxide = max(pmos_oxide, nmos_oxide)
+let oxide_peak_high_v = vecmax(oxide)
+echo "oxide_peak_high_v = $&oxide_peak_high_v"
+
+* interpolate the peaks to 1.00 A
+* Print no peak unless the two currents bracket 1 A. The error line in its place voids the
+* run, so that a peak is never extrapolated.
+let current_low = $current_low
+let current_high = pad_current_a
+if current_low < 1 & current_high > 1
+  let share = (1 - current_low) / (current_high - current_low)
+  let pad_peak_v = $pad_low + share * (pad_peak_high_v - $pad_low)
+  let core_peak_v = $core_low + share * (core_peak_high_v - $core_low)
+  let oxide_peak_v = $oxide_low + share * (oxide_peak_high_v - $oxide_low)
+  echo "pad_peak_v = $&pad_peak_v"
+  echo "core_peak_v = $&core_peak_v"
+  echo "oxide_peak_v = $&oxide_peak_v"
+else
+  echo "Error: the two amplitudes deliver $&current_low A and $&current_high A, which do not bracket 1 A"
+end
 .endc
 .end

@@ -19,7 +19,7 @@ Fix: the pair drives FORCE_HV directly, with equal 1 um pull-ups, the leakier 20
 `pad_cap` block run, first cut (NMOS 8 um, PMOS 16 um): the gate added 64.5 fF at PAD at typical and 66.6 fF at fast, over its 0.06 pF share. Fix: NMOS 5 um and PMOS 15 um, sized so that the two on-resistance peaks near 1.4 V and 2.2 V come out about equal. The largest on-resistance rose from 644 to 779 ohm at the slow corner.
 
 ## Pad peak voltage, three attempts
-The first pad bench fed 57 V through 50 ohm and delivered only about 0.2 A, so its 47 V pad peak was the figure of a smaller stress. The bench now feeds 250 V through 50 ohm and prints the delivered current, which is 1.10 to 1.12 A at every corner (`signoff sim signoff/haclamp.toml pad_pulse`, schematic). A project row holds it at 1 A or more.
+The first pad bench fed 57 V through 50 ohm and delivered only about 0.2 A, so its 47 V pad peak was the figure of a smaller stress. The bench then fed 250 V through 50 ohm and printed the delivered current, which was 1.10 to 1.12 A at every corner (`signoff sim signoff/haclamp.toml pad_pulse`, schematic). A project row holds it at 1 A or more.
 
 Each part of a kit antenna diode has a fixed product of series resistance and capacitance, whatever its size: 143 ps for the dpantenna's area part, 58 ps for its perimeter, 205 ps and 31 ps for the dantenna's. Placing diodes in series or in parallel leaves the product unchanged. Within the pad capacitance row the P+ diode has at most about 0.7 pF, so its series resistance is at least 80 ohm even if it were all perimeter, and the narrowest stripe the PCell draws (0.78 um) is still mostly area. No geometry within 0.8 pF comes near 7 V at 1 A in this model. The kit also fits both models for reverse bias and leaves out the forward bipolar action, so real silicon would do better than these figures.
 
@@ -31,7 +31,18 @@ The three geometries below were each run with the whole schematic cell at 200 V 
 | 2, striped | 19 x 19 um | ten 0.78 x 46 um stripes | 174 V | 178 V | 0.680 pF |
 | 3, split | 10 x 10 um | 24 x 24 um | 187 V | 189 V | 0.700 pF |
 
-The split moves capacitance from the N+ diode, which sits at 3.3 V reverse bias at the worse end and keeps about 0.6 of its value, to the P+ diode. It gains little, because at these voltages the N+ diode's reverse breakdown (11.6 V) carries part of the pad current too, and a smaller N+ diode loses that path. The striped P+ diode gives both the lowest pad voltage and the most pad capacitance margin, so it is kept. pad_peak stays open with its best figure, about 194 V at 1.1 A.
+The split moves capacitance from the N+ diode, which sits at 3.3 V reverse bias at the worse end and keeps about 0.6 of its value, to the P+ diode. It gains little, because at these voltages the N+ diode's reverse breakdown (11.6 V) carries part of the pad current too, and a smaller N+ diode loses that path. The striped P+ diode gives both the lowest pad voltage and the most pad capacitance margin, so it is kept.
+
+The P+ diode was later cut from ten stripes to seven of the same size, 0.23 pF at zero bias and 27 C. With VDD at 3.0 V and the pad at 3.3 V the P+ diode is 0.3 V forward, and at 125 C the ten stripes put the extracted whole cell at 0.838 pF with VDD at the corner supply, over the 0.8 pF row. The pad bench now reads the pad voltage at 1.00 A itself, interpolated in delivered current between a 140 V and a 300 V run. The figures below come from `signoff sim signoff/haclamp.toml pad_pulse pad_cap --schematic` (whole schematic cell) and `signoff sim signoff/haclamp_cell.toml pad_pulse pad_cap` (extracted whole cell), both with `--samples 0`. The ten-stripe figures come from the same benches run once on the previous drawing, and they match attempt 2 on the schematic within 1 V.
+
+| P+ diode | Netlist | Pad voltage at 1 A, typical | At slow | Pad capacitance, slow | With VDD at 3.0 V, slow |
+|---|---|---|---|---|---|
+| ten 0.78 x 46 um stripes | schematic | 174.2 V | 177.4 V | 0.620 pF | 0.758 pF |
+| ten 0.78 x 46 um stripes | extracted whole cell | 98.6 V | 105.0 V | 0.700 pF | 0.838 pF |
+| seven 0.78 x 46 um stripes, kept | schematic | 200.6 V | 204.6 V | 0.533 pF | 0.609 pF |
+| seven 0.78 x 46 um stripes, kept | extracted whole cell | 106.4 V | 113.6 V | 0.621 pF | 0.687 pF |
+
+The three fewer stripes raise the pad voltage at 1 A by 26 to 27 V on the schematic and by 8 to 9 V on the extracted cell, where the transmission gate's junctions carry more of the current. pad_peak stays open with its best figure, 113.6 V at 1.00 A at slow on the extracted whole cell.
 
 ## Detector RC over its budget at the slow corner
 `block_detector` on the first drawn detector read 1.274 us at the slow corner (extracted, 1.268 us on the schematic), over the 1.25 us budget, because the corner spread of rppd and cap_cmim nearly fills the 0.8 to 1.25 us window. Fix: the rppd segments are 48.5 um in place of 50 um, and the detector now reads 0.81 to 1.24 us (extracted).
