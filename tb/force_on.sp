@@ -25,13 +25,13 @@ xbuf FORCE stim VDDC 0 sg13g2_buf_1
 
 xdut PAD CORE VDD 0 VSS_CLAMP VDDC FORCE GATE_N haclamp
 
-* Limit the step to 0.2 ns because at the fast corner the release otherwise stops with
-* "timestep too small" in the pad diode on the open PAD. With reltol=1e-4 the figures
-* move by under 1 ns and 0.1 mA.
+* Limit the step to 0.5 ns because at the fast corner the release stopped with "timestep too
+* small" in the pad diode on the open PAD with no limit. Against 0.2 ns the figures moved by
+* under 0.2 ns and 0.1 mA at fast and slow_cold. The run stops 0.5 us after the longest window.
 .options method=gear maxord=2 reltol=1e-3 abstol=1e-8 vntol=1e-4 gmin=1e-10
 .control
 set num_threads=1
-tran 0.1n 1.6u 0 0.2n
+tran 0.1n 1u 0 0.5n
 
 * check the settled state before FORCE
 meas tran force_hv_start_v find v(xdut.force_hv) at=50n

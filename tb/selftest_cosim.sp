@@ -46,7 +46,9 @@ xdrive FORCE force_core VDDC 0 sg13g2_buf_1
 .options method=gear maxord=2 reltol=1e-3 abstol=1e-8 vntol=1e-4 gmin=1e-10
 .control
 set num_threads=1
-tran 0.1n 2.6u 0 0.2n
+
+* Hold the step to 0.5 ns. The clock's 0.2 ns edges are breakpoints of their own.
+tran 0.1n 2.6u 0 0.5n
 
 * result at the end, each flag at half of VDDC
 meas tran core_v find v(vddc) at=100n
