@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, from the requirements and the plan alone, by working concrete cases through it by hand. A second set of cases was later read from the plan and the specification. Each finding below is listed with the case that fails, its severity, the fix in the design or the reason for none, and the run in this repository that covers it. A run named as a later part does not exist yet and stands in ``signoff/pending``.
+The plan was reviewed before design work, from the requirements and the plan alone, by working concrete cases through it by hand. A second set of cases was later read from the plan and the specification, and a third from the drawn, extracted cell with its model, logic and documents. Each finding below is listed with the case that fails, its severity, the fix in the design or the reason for none, and the run in this repository that covers it. A fix that is not built yet names its key in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before design work, from the requirements and the plan alo
      - Self-test at slow_cold on a good cell. Comparing the synchronised GATE_N at the end of an 80 ns force window reads a value sampled 40 ns after FORCE rose, while the status path takes up to 73 ns, so a good pad reads as stuck off.
      - serious
      - The controller compares two cycles after release, when the synchroniser holds the value sampled at the end of the window. FORCE to GATE_N falling is budgeted at 60 ns at slow_cold.
-     - ``force_on`` prints ``status_delay_ns`` at every corner. The logic bench with a 70 ns status latency and ``selftest_cosim`` are later parts.
+     - ``force_on`` prints ``status_delay_ns`` at every corner. ``make selftest-bench`` passes a pad model with a 70 ns status latency, and ``selftest_cosim`` prints ``cosim_status_delay_ns`` and passes at every corner.
    * - 2
      - Pad capacitance at the slow corner with two 0.40 pF diodes reaches 0.82 to 0.84 pF, because the reverse-biased diode keeps about 0.6 of its zero-bias value, junctions gain about 10% at 125 C and a bond pad stacked to Metal3 adds about 68 fF.
      - serious
@@ -40,13 +40,13 @@ The plan was reviewed before design work, from the requirements and the plan alo
    * - 6
      - Extraction is capacitance only, so the 0.3 V rail budget never reaches a bench, and a 4.9 V peak would pass while silicon adds about 0.4 V at 125 C.
      - serious
-     - Both clamp buses are the kit's Rparasitic in the benches, counted by ``layout/draw.py`` from the drawn rails into ``tb/bus_resistance.spice``.
+     - Both clamp buses are the kit's Rparasitic in the benches, counted by ``layout/draw.py`` from the drawn rails into ``tb/bus_resistance_base.spice`` and ``tb/bus_resistance_wide.spice``.
      - ``vdd_pulse`` prints ``bus_drop_v`` and the project row ``bus_drop`` holds it to the counted resistance times the plateau current within 2%.
    * - 7
      - FORCE_HV stuck high. With VDDC at 0 both shifter pull-downs are off, and a lost core supply or a clock stopped mid-window leaves the latch high, so the clamp draws about 1 A from a stiff supply with no end.
      - serious
      - A one-shot in the driver ends any force 150 to 400 ns after FORCE_HV rises. The shifter is sized to power up low.
-     - ``ramp`` runs from both preset shifter states. ``force_on`` holds FORCE high and prints ``force_window_ns``. The run that drops VDDC mid-window and the logic bench that stops the clock are later parts.
+     - ``ramp`` runs from both preset shifter states. ``force_on`` holds FORCE high and prints ``force_window_ns``. ``force_loss`` drops VDDC 40 ns into the window (row ``force_loss_off``), and ``make selftest-bench`` stops the clock 30 ns into a window for 2 us.
    * - 8
      - Under 1 A into the pad, the transmission gate's drain junctions carry much of the current, because PSP gives them no series resistance and a linear current above IMAX. The pad peak then depends on how the gate is netlisted, and the PMOS oxide sees the whole pad voltage.
      - serious
@@ -61,7 +61,7 @@ The plan was reviewed before design work, from the requirements and the plan alo
      - At the fast corner a stage 1 skewed toward its NMOS trips early and holds the gate for about 117 ns against a 105 ns flat top.
      - minor
      - Stage 1 is balanced, with its trip point at least a third of VDD.
-     - ``vdd_pulse`` at every corner (``gate_margin_v``). A 400 ns pulse printing the release time is a later make target.
+     - ``vdd_pulse`` at every corner (``gate_margin_v``). The 400 ns pulse that prints the release time is not built (``pulse_release_time``).
    * - 11
      - The self-test release at fast and hot, 3.0 V, presents the detector with a droop of 0.24 V or more, beyond what the step row exercises.
      - minor
@@ -71,7 +71,7 @@ The plan was reviewed before design work, from the requirements and the plan alo
      - The transmission gate at its capacitance budget has about 0.15 to 0.3 kohm, near the kit's secondary ESD resistor, so noise and bandwidth are not free.
      - minor
      - The datasheet reports the gate's on-resistance over 0 to 3.3 V and its noise.
-     - ``pad_cap`` prints ``tgate_ron_max_ohm``. The noise run is a later part.
+     - ``pad_cap`` prints ``tgate_ron_max_ohm``, and ``tgate_noise`` estimates the noise at CORE from .noise on the extracted whole cell.
    * - 13
      - A 3000 um clamp at the fast process and 125 C may leak about 30 uA.
      - note
@@ -81,7 +81,7 @@ The plan was reviewed before design work, from the requirements and the plan alo
      - The level_up pull-down has only 1.08 V of gate drive at slow_cold, about 20 uA/um against the PMOS's 180 uA/um.
      - note
      - The pull-downs are about ten times the pull-ups' W/L.
-     - ``force_on`` at slow_cold prints ``status_delay_ns``. ``selftest_cosim`` is a later part.
+     - ``force_on`` and ``selftest_cosim`` at slow_cold, and the ``force_flip`` row of ``block_level_up`` in ``signoff/blocks.toml``.
    * - 15
      - The binding rows are judged on a hand-wired schematic top, while each drawn leaf block carries only a row of its own. A drawn PAD wire that adds 0.15 pF, or a shorted GATE wire, would pass every check.
      - serious
@@ -116,14 +116,14 @@ The plan was reviewed before design work, from the requirements and the plan alo
      - A guard-ring fault that sets the spacing parameter below its minimum stops the build, which is no catch.
      - serious
      - The layout fault ``ring_from_centre`` places the ring from the diode's centre, which the parameter check cannot see. ``layout/check_rules.py`` measures the drawn spacing from the polygons.
-     - The ``faults`` check of ``signoff/haclamp_cell.toml``, where it fails ``guard_ring_spacing``.
+     - The ``faults`` check of ``signoff/haclamp_cell.toml``, where the kit's DRC fails. The fault ``ring_outer_edge`` takes the ring's width off the spacing, which DRC passes, and fails the rows ``guard_ring_spacing`` and ``guard_ring_variant``.
    * - 22
      - With mismatch the level shifter's power-up state could flip, because only the leakage ratio of its pull-downs sets it.
      - minor
      - The project row ``ramp_off_mismatch`` runs the ramp from both preset states over 10 samples.
      - ``ramp`` with 10 mismatch samples in both configurations.
    * - 23
-     - With a stiff supply the force window is shorter than its 150 ns plan (98 ns at fast with a 1 ohm feed in ``block_driver``).
+     - With a stiff supply the force window is shorter than its 150 ns plan (98 ns at fast and 132 ns at typical with a 1 ohm feed in ``block_driver``).
      - minor
      - Kept, and listed as ``one_shot_stiff_supply``. The self-test samples the status 80 ns after FORCE rises, and FORCE to GATE_N takes at most 7 ns on the extracted cell, so the window still covers the sample.
      - ``force_on`` prints ``force_window_ns`` and ``status_delay_ns`` at every corner.
