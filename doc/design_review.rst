@@ -137,3 +137,78 @@ The plan was reviewed before design work, from the requirements and the plan alo
      - minor
      - None. The sliding 10 ns mean reads it as 37 uA, within the 100 uA row, and the clamp channel stays off.
      - ``step`` on the extracted whole cell at every corner.
+   * - 26
+     - With VDDC at 0 V both pull-downs of level_up are off, and the pair can rest part-way: FORCE_HV read 1.38 to 1.55 V at the end of the whole-cell ramp from the high preset, and VDD then drew about 218 uA through the one-shot's input inverter. After VDDC was lost in a force window, VDD drew 22 uA for as long as VDDC stayed off.
+     - serious
+     - KEEPER_FIX
+     - ``core_off`` runs four cases at every corner (VDD ramped with VDDC at 0 V from both shifter states, and VDDC dropped with VDD held from FORCE low and high) under the rows ``core_off_current`` (1 uA at typical) and ``core_off_current_corners`` (10 uA). ``force_loss`` prints the settled VDD current under ``force_loss_current`` and ``force_loss_current_corners``.
+   * - 27
+     - With VDD at the specification's 3.0 V and the pad at 3.3 V the P+ diode is forward-biased by 0.3 V, and the extracted whole cell read 0.838 pF at slow.
+     - serious
+     - The P+ diode is seven stripes of 0.78 x 46 um in place of ten (0.23 pF at zero bias and 27 C). The pad voltage at 1 A of the new geometry is recorded beside the three earlier attempts in ``doc/failures.md``.
+     - ``pad_cap`` sweeps the pad a second time with VDD at the corner's supply, under the row ``pad_cap_supply`` at every corner in all three configurations.
+   * - 28
+     - The N+ diode's VSS return runs through a 1 um Metal3 line, 6 Via3 cuts and a 1.5 um Metal4 riser (about 5 ohm), so 1 A puts about 167 mA through each cut. The P+ diode lands on VDD through one 1 um ring strip. Capacitance-only extraction cannot see either.
+     - serious
+     - Not built yet. The pad path and both clamp buses are to be sized and counted for 2 A.
+     - ``pad_path_2a`` in ``signoff/pending``.
+   * - 29
+     - The transmission gate's NMOS drain on PAD lies 0.93 um from the PMOS n-well with one substrate tie, the same lateral npn that the N+ diode's ring spacing guards. The rule script measures the nearest n-well edge only, so a ring with one side deleted still reads 6.0 um.
+     - serious
+     - Not built yet. Every N+ area on PAD is to be spaced and ringed, and the script is to check closed rings.
+     - ``pad_rings_closed`` in ``signoff/pending``.
+   * - 30
+     - The cell is 189 x 285 um with its bond pad inside, against the kit's 80 x 180 um pad cells, and VDDC reaches no edge, so it cannot sit in the kit's pad ring.
+     - serious
+     - Not built yet.
+     - ``pad_ring_site`` in ``signoff/pending``.
+   * - 31
+     - The 1 A pulse and each HBM step peak within the first nanosecond of the edge, so the model agreement row holds the plateau and not the overshoot that sets every HBM figure, and the HBM sweep uses one rise time.
+     - serious
+     - Not built yet. The model is to be held to 10% on one transistor HBM step as well, and the sweep run at both ends of the rise-time range.
+     - ``model_hbm_agreement`` in ``signoff/pending``. The datasheet gives the HBM figures as the model's, each set by the edge.
+   * - 32
+     - The datasheet's only ESD figure was a model HBM peak, PAD was not marked unrated though it misses its row, and CDM, latch-up and the other pad modes were absent.
+     - serious
+     - The datasheet has an ESD ratings and coverage table, one row for each pin pair and stress, with "not rated" wherever nothing was run.
+     - Reading ``doc/datasheet.md``.
+   * - 33
+     - With VDD fed through 1 ohm the one-shot window is 98 ns at fast and 132 ns at typical, and the forced clamp draws over 1 A for the whole window.
+     - serious
+     - Not built yet. The forced gate is to be driven to a bounded level.
+     - ``one_shot_stiff_supply`` and ``force_pulse`` in ``signoff/pending``.
+   * - 34
+     - On the extracted cell the step's raw excess is about 420 uA at the edge, displacement current through the clamp's wiring, and the 10 ns mean shows only 37 uA of it.
+     - minor
+     - ``step`` prints the raw peak (``clamp_excess_peak_ua``) and the clamp gate's peak (``gate_peak_v``) beside the mean.
+     - The rows ``step_gate_peak`` (at most 0.1 V at every corner) and ``step_gate_peak_mismatch`` (10 samples).
+   * - 35
+     - The pad bench on the extracted cell delivered 1.65 to 1.72 A, so the recorded pad voltage belonged to more than 1 A.
+     - minor
+     - ``pad_pulse`` runs 140 V and 300 V through 50 ohm and interpolates the pad voltage, the core voltage and the oxide voltage linearly in delivered current to 1.00 A. The deck stops with an error if the two currents do not bracket 1 A.
+     - ``pad_pulse`` at every corner, with ``pad_current`` holding the higher amplitude's current at 1 A or more.
+   * - 36
+     - On a fresh clone ``make``, the README's main command, failed, because the main bench needs the drawn leaves and nothing drew them.
+     - minor
+     - The main target draws the layout first.
+     - The README's two commands on a fresh clone.
+   * - 37
+     - This table called runs that exist "later parts", and had no rows for the model, the HBM sweep or the flow.
+     - minor
+     - Each row names its run, or the key of the part not built.
+     - Reading this table.
+   * - 38
+     - The logic bench's pad model ends the gate when FORCE falls, where the cell's one-shot holds it 205 to 331 ns. Start during a test is untested, gate_n is timed with an input delay although it is asynchronous, and the model's clamp current is 75 pA at zero drain voltage.
+     - minor
+     - Not built yet.
+     - ``logic_repairs`` in ``signoff/pending``.
+   * - 39
+     - A wide variant held only to the base minimum passes while it stays at 6 um, and one configuration name for both variants lets the second run empty the first's folder.
+     - minor
+     - ``layout/check_rules.py`` holds each variant to its own minimum (5 um base, 12 um wide), and the whole-cell configuration runs as ``haclamp_cell-base`` and ``haclamp_cell-wide``.
+     - The row ``guard_ring_variant`` in both runs, and both ring faults, which fail it in either variant.
+   * - 40
+     - With two variants the whole-cell runs alone took about 140 CPU minutes, over what a 2-core machine can run in CI's two hours.
+     - minor
+     - The benches stop once their figures are read and hold their time steps no finer than the figures need, each change recorded beside the ``tran`` line with the figures it moved.
+     - ``.ci/run`` prints its elapsed and CPU time.

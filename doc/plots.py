@@ -15,6 +15,7 @@ import numpy as np  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = ["typical", "slow", "fast", "slow_cold"]
 BIAS_LINE = re.compile(r"^pad at ([-\d.eE+]+) V: ([-\d.eE+]+) pF$")
+SUPPLY_LINE = re.compile(r"^pad at ([-\d.eE+]+) V, VDD at the corner supply: ([-\d.eE+]+) pF$")
 
 
 def read_table(path):
@@ -39,7 +40,7 @@ def vdd_pulse(runs, out):
     axes[1].set_ylabel("Clamp current (A)")
     axes[1].set_xlabel("Time (ns)")
     axes[1].legend(fontsize=6)
-    figure.suptitle("1 A, 100 ns into VDD, extracted whole cell", fontsize=9)
+    figure.suptitle("1 A, 100 ns into VDD, extracted whole cell, base variant", fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=110)
     print(f"wrote {out}", file=sys.stderr)
@@ -48,19 +49,24 @@ def vdd_pulse(runs, out):
 def pad_cap(runs, out):
     figure, axis = plt.subplots(figsize=(6, 3.2))
     for corner in CORNERS:
-        points = []
+        sweeps = {BIAS_LINE: [], SUPPLY_LINE: []}
         with open(os.path.join(runs, "pad_cap", corner, "run.log")) as handle:
             for line in handle:
-                match = BIAS_LINE.match(line.strip())
-                if match:
-                    points.append((float(match.group(1)), float(match.group(2))))
-        if len(points) < 2:
-            raise ValueError(f"pad_cap at {corner}: no bias sweep in the log")
-        bias, cap = zip(*points)
-        axis.plot(bias, cap, marker="o", markersize=3, label=corner)
+                for pattern, points in sweeps.items():
+                    match = pattern.match(line.strip())
+                    if match:
+                        points.append((float(match.group(1)), float(match.group(2))))
+        if min(len(points) for points in sweeps.values()) < 2:
+            raise ValueError(f"pad_cap at {corner}: a bias sweep is missing from the log")
+        bias, cap = zip(*sweeps[BIAS_LINE])
+        line, = axis.plot(bias, cap, marker="o", markersize=3, label=f"{corner}, VDD 3.3 V")
+        if corner in ("slow", "slow_cold"):
+            bias, cap = zip(*sweeps[SUPPLY_LINE])
+            axis.plot(bias, cap, marker="s", markersize=3, linestyle="--", color=line.get_color(),
+                      label=f"{corner}, VDD 3.0 V")
     axis.set_xlabel("Pad bias (V)")
     axis.set_ylabel("Pad capacitance (pF)")
-    axis.set_title("Pad capacitance at 1 MHz, VDD 3.3 V, extracted whole cell", fontsize=9)
+    axis.set_title("Pad capacitance at 1 MHz, extracted whole cell, base variant", fontsize=9)
     axis.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(out, dpi=110)
@@ -92,7 +98,7 @@ def hbm(results, out):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the datasheet plots from the sign-off runs.")
-    parser.add_argument("--runs", default=os.path.join(ROOT, "build", "signoff", "haclamp_cell", "spec"),
+    parser.add_argument("--runs", default=os.path.join(ROOT, "build", "signoff", "haclamp_cell-base", "spec"),
                         help="spec folder of a whole-cell sign-off run")
     parser.add_argument("--out", default=os.path.join(ROOT, "doc"))
     arguments = parser.parse_args(argv)

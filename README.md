@@ -121,11 +121,18 @@ The model has been held against the transistors on the 1 A pulse only, and its H
 
 ![Whole cell](doc/layout.png)
 
-`make layout` runs layout/draw.py, which draws each leaf block from the kit's PCells into build/gds/BLOCK.gds and assembles the whole cell haclamp (189 x 285 um) into build/gds/haclamp.gds. It also counts both clamp buses from the drawing into tb/bus_resistance.spice (0.059 ohm for VDD and 0.037 ohm for the return at 27 C). The picture comes from `python3 layout/picture.py build/gds/haclamp.gds doc/layout.png --cell haclamp`.
+`make layout` runs layout/draw.py once for each variant. It draws each leaf block from the kit's PCells into build/gds/VARIANT/BLOCK.gds and assembles the whole cell haclamp into build/gds/VARIANT/haclamp.gds, with VARIANT base or wide. It also counts both clamp buses from the drawing into tb/bus_resistance_VARIANT.spice (generated, 0.059 ohm for VDD and 0.037 ohm for the return at 27 C in both variants). The picture comes from `python3 layout/picture.py build/gds/base/haclamp.gds doc/layout.png --cell haclamp`.
 
 From the top, the cell holds the 70 um bond pad on TopMetal1 and TopMetal2, the pad diodes with their guard rings and the transmission gate, the clamp as two rows of 15 unit fingers with its gate fed from both ends, a channel of Metal3 rails and tracks, and the detector, driver and level shifters. VDD runs on TopMetal2 and VSS_CLAMP on TopMetal1 out to both cell edges, where the pad ring rails join them.
 
-The N+ diode sits in a P+ ring at VSS inside an N+/n-well ring at VDD. The spacing from the diode to the n-well ring is NDIODE_RING_SPACING in layout/pad_diodes.py (6.0 um), and the script refuses a value below 5.0 um. The parasitic lateral npn between the diode and the ring carries ND-mode current that extraction cannot show, and the kit's rules allow the ring as close as about 2.2 um. layout/check_rules.py measures the drawn spacing from the polygons, together with LU.b at the farthest point of every N+ area and the wide-line spacing rules, and checks that the GDS draws the pad diodes of the extracted netlist.
+The N+ diode sits in a P+ ring at VSS inside an N+/n-well ring at VDD. The parasitic lateral npn between the diode (emitter, at PAD), the p-well (base, at VSS) and the ring (collector, at VDD) carries ND-mode current, which no kit model and no extraction holds. The kit's rules allow the ring as close as about 2.2 um, so the spacing is a parameter of layout/pad_diodes.py with a floor of its own, and the cell comes in two variants that differ only in that spacing.
+
+| Variant | Ring spacing | Floor | Cell size |
+|---|---|---|---|
+| base | 6.0 um | 5.0 um | 189.1 x 285.3 um |
+| wide | 12.0 um | 12.0 um | 189.1 x 285.3 um |
+
+The wide variant doubles the gap, which lowers the gain of the parasitic npn (about as the inverse square of its base width while transport across the p-well limits it). That benefit is not simulated, because no kit model or extraction holds the npn, so both variants show the same figures in every bench. The wider diode block still fits under the bond pad beside the transmission gate, within the width that the clamp sets, so both variants have the same area. The script refuses a spacing below the variant's floor. layout/check_rules.py measures the drawn spacing from the polygons against the floor of the variant it is told, together with LU.b at the farthest point of every N+ area and the wide-line spacing rules, and checks that the GDS draws the pad diodes of the extracted netlist.
 
 ## Operation
 
@@ -205,6 +212,6 @@ To pass the tests, which are the unit tests, the layout build and the whole sign
 make check
 ```
 
-The three configurations are signoff/haclamp.toml (kind models: every locked row, on the extracted leaf blocks wired by the hand-written top), signoff/blocks.toml (kind analog: DRC, LVS and one row on each leaf alone) and signoff/haclamp_cell.toml (kind analog: the binding rows, the layout rules and the planted faults on the extracted whole cell). The two logic benches run alone with `signoff sim signoff/haclamp.toml selftest_bench selftest_reset`. A single testbench at another corner can be run with `signoff sim signoff/haclamp.toml BENCH --corner slow`. The clamp_model bench loads build/model/clamp.osdi, so run `make model` (which `make check` does through its sign-off step) and `make layout` before it. `make hbm` runs the longer HBM sweep into model/hbm_results.md. The corners are typical (tt, 3.3 V, 25 C), slow (ss, 3.0 V, 125 C), fast (ff, 3.6 V, -40 C) and slow_cold (ss, 3.0 V, -40 C).
+The three configurations are signoff/haclamp.toml (kind models: every locked row, on the extracted leaf blocks of the base variant wired by the hand-written top), signoff/blocks.toml (kind analog: DRC, LVS and one row on each leaf alone) and signoff/haclamp_cell.toml (kind analog: the binding rows, the layout rules and the planted faults on the extracted whole cell). The whole-cell configuration runs once for each variant, as haclamp_cell-base by default and as haclamp_cell-wide with `signoff run signoff/haclamp_cell.toml -D variant=wide`, and `make check` runs both. The two logic benches run alone with `signoff sim signoff/haclamp.toml selftest_bench selftest_reset`. A single testbench at another corner can be run with `signoff sim signoff/haclamp.toml BENCH --corner slow`. The clamp_model bench loads build/model/clamp.osdi, so run `make model` (which `make check` does through its sign-off step) and `make layout` before it. `make hbm` runs the longer HBM sweep into model/hbm_results.md. The corners are typical (tt, 3.3 V, 25 C), slow (ss, 3.0 V, 125 C), fast (ff, 3.6 V, -40 C) and slow_cold (ss, 3.0 V, -40 C).
 
 `make flow` takes the self-test controller (rtl/selftest.sv) through the kit's stock OpenROAD flow in build/flow/, with three cores and a fixed seed, in about two minutes. It then times 6_final.odb in openroad once for each corner, with the kit's slow or fast Liberty, the flow's extracted SPEF and a 5% derate, early and late. Inputs and outputs have a fifth of the 20 ns period outside the block. The script prints violations, setup_slack_ns and hold_slack_ns, which the command bench selftest_flow holds to the flow rows. The violations are the router's final DRC count, a fresh DRC and antenna check of the final database, the KLayout rules of the flow's own deck, and slew, capacitance and fanout at both corners. The deck's 13 global density rules are printed apart and left out, because they hold for the chip with its fill, not for a block on its own.
