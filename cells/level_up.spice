@@ -21,4 +21,24 @@ xp2 FORCE_HV FORCE_HV_B VDD VDD sg13_hv_pmos w=1u l=0.5u
 * the leakier pull-down, so the pair powers up low even when FORCE_HV starts 1.5 V above FORCE_HV_B.
 xcap_low FORCE_HV VSS cap_cmim w=7u l=7u
 xcap_high FORCE_HV_B VDD cap_cmim w=7u l=7u
+
+* core-off keepers
+* While VDDC is off the pair rests wherever leakage leaves it, and FORCE_HV part-way up makes
+* the one-shot input inverter draw current from VDD. The keepers pull the pair low whenever
+* neither pull-down is on, and draw current only while the pair is high.
+
+* low keeper, FORCE_HV to VSS with its gate at VDD
+* Four 0.3/30 um devices in series stand for one 0.3/120 um channel, too long for the block.
+* They pass 0.85 uA at typical (1.5 uA at fast) with FORCE_HV at VDD, under the 1 uA core-off
+* budget even with the pair left high, and xp2 outdrives them 180 times at slow_cold.
+xkeep_low1 FORCE_HV VDD STACK1 VSS sg13_hv_nmos w=0.3u l=30u
+xkeep_low2 STACK1 VDD STACK2 VSS sg13_hv_nmos w=0.3u l=30u
+xkeep_low3 STACK2 VDD STACK3 VSS sg13_hv_nmos w=0.3u l=30u
+xkeep_low4 STACK3 VDD VSS VSS sg13_hv_nmos w=0.3u l=30u
+
+* high keeper, FORCE_HV_B to VDD with its gate at VSS
+* When VDDC falls with FORCE at 1, FORCE_HV_B floats low and xp2 holds FORCE_HV high against the
+* low keeper for good. This keeper lifts FORCE_HV_B within about 0.5 us, so the pair falls low.
+* 0.3/30 um passes 1.0 uA at typical, and xn1 outdrives it 250 times at slow_cold.
+xkeep_high FORCE_HV_B VSS VDD VDD sg13_hv_pmos w=0.3u l=30u
 .ends level_up

@@ -25,7 +25,22 @@ NTAP_VDDC = (28.0, -1.5, 6.0)
 # power-up capacitors, 7 x 7 um: x, top plate net, bottom plate net
 CAPS = [(2.0, "FORCE_HV", "VSS"), (22.2, "FORCE_HV_B", "VDD")]
 CAP_Y = 27.0
-LANDING_TOP = 36.0
+LANDING_TOP = 55.0
+
+# keepers in rows above the capacitors: name, kind, (w, l, ng), x, y
+# The low keeper is four devices in series, from FORCE_HV in the bottom row to VSS in the top
+# one, joined by Metal1 links at LINK_X on the left and by Metal2 on the right.
+LOW_KEEPER = [
+    ("xkeep_low1", "nmosHV", (0.3, 30.0, 1), 3.0, 37.5),
+    ("xkeep_low2", "nmosHV", (0.3, 30.0, 1), 3.0, 40.5),
+    ("xkeep_low3", "nmosHV", (0.3, 30.0, 1), 3.0, 43.5),
+    ("xkeep_low4", "nmosHV", (0.3, 30.0, 1), 3.0, 46.5),
+]
+HIGH_KEEPER = ("xkeep_high", "pmosHV", (0.3, 30.0, 1), 4.0, 52.5)
+LINK_X = 2.4
+# tap strips of the keepers: left, right, bottom
+KEEPER_PTAP = (-2.5, 34.0, 48.5)
+KEEPER_NTAP = (3.5, 34.0, 50.5)
 
 
 def stub(cell, x, bottom, net):
@@ -76,6 +91,8 @@ def draw(layout):
         stub(cell, top[0] + 0.05, TRACKS[top_net], top_net)
         kit.rect(cell, "Metal2", top[0] + 0.05, TRACKS[top_net], top[0] + 0.05 + STUB, top[1] + 0.1)
 
+    draw_keepers(layout, cell)
+
     # port landings, supplies on top and FORCE below
     risers = {"VSS": PTAP[0], "VDD": NTAP_VDD[0]}
     for net, x in risers.items():
@@ -95,3 +112,69 @@ def draw(layout):
     kit.via1_pad(cell, *ports["VDDC"][1])
     kit.label_ports(cell, ports)
     return cell, ports
+
+
+def draw_keepers(layout, cell):
+    """The core-off keepers, their taps and their links to the tracks and the supply risers."""
+    vss_x, vdd_x = PTAP[0], NTAP_VDD[0]
+
+    # low keeper rows
+    rows = []
+    for _, kind, size, x, y in LOW_KEEPER:
+        device, geometry = kit.mos(layout, kind, *size)
+        kit.place(cell, device, x, y)
+        gate = geometry["gate"]
+        kit.via1_pad(cell, vdd_x, y + gate[1] - 0.02, vdd_x + 1.0, y + gate[3] + 0.02)
+        rows.append((x, y, geometry))
+
+    # link the series devices
+    for lower, upper in ((rows[0], rows[1]), (rows[2], rows[3])):
+        for x, y, geometry in (lower, upper):
+            even = geometry["even"]
+            kit.rect(cell, "Metal1", LINK_X, y + even[1], x + even[2], y + even[3])
+        kit.rect(cell, "Metal1", LINK_X, lower[1] + lower[2]["even"][1], LINK_X + 0.3,
+                 upper[1] + upper[2]["even"][3])
+    x, y, geometry = rows[1]
+    odd = geometry["odd"]
+    kit.rect(cell, "Metal2", x + odd[0], y + odd[1], x + odd[2], rows[2][1] + odd[3])
+
+    # drop FORCE_HV to its track
+    x, y, geometry = rows[0]
+    odd = geometry["odd"]
+    track = TRACKS["FORCE_HV"]
+    kit.rect(cell, "Metal2", x + odd[0], track, x + odd[2], y + odd[3])
+    kit.rect(cell, "Via2", x + odd[0] + 0.05, track + 0.105, x + odd[0] + 0.24, track + 0.295)
+
+    # substrate tie and VSS end
+    left, right, bottom = KEEPER_PTAP
+    kit.place(cell, kit.tap_strip(layout, "ptap1", right - left, 1.0), left, bottom)
+    kit.via1_pad(cell, vss_x, bottom, vss_x + 1.0, bottom + 1.0)
+    x, y, geometry = rows[3]
+    odd = geometry["odd"]
+    kit.rect(cell, "Metal2", x + odd[0], y + odd[1], x + odd[2], bottom + 0.95)
+    kit.via1_pad(cell, x + odd[0], bottom + 0.05, x + odd[2], bottom + 0.95)
+
+    # n-well tie on VDD
+    left, right, bottom = KEEPER_NTAP
+    kit.place(cell, kit.tap_strip(layout, "ntap1", right - left, 1.0), left, bottom)
+    kit.via1_pad(cell, vdd_x, bottom + 0.05, vdd_x + 1.0, bottom + 0.95)
+
+    # high keeper and its well
+    _, kind, size, x, y = HIGH_KEEPER
+    device, geometry = kit.mos(layout, kind, *size)
+    kit.place(cell, device, x, y)
+    box = kit.bbox_um(device, "NWell")
+    kit.rect(cell, "NWell", left - 0.24, bottom - 0.24, x + box[2], y + box[3])
+    even = geometry["even"]
+    kit.rect(cell, "Metal1", x + even[0], bottom + 0.5, x + even[2], y + even[3])
+
+    # gate to the VSS riser
+    gate = geometry["gate"]
+    kit.via1_pad(cell, x + gate[0], y + gate[1] - 0.02, x + gate[0] + STUB, y + gate[3] + 0.02)
+    kit.rect(cell, "Metal2", vss_x, y + gate[1] - 0.02, x + gate[0] + STUB, y + gate[3] + 0.02)
+
+    # drop FORCE_HV_B to its track
+    odd = geometry["odd"]
+    track = TRACKS["FORCE_HV_B"]
+    kit.rect(cell, "Metal2", x + odd[0], track, x + odd[2], y + odd[3])
+    kit.rect(cell, "Via2", x + odd[0] + 0.05, track + 0.105, x + odd[0] + 0.24, track + 0.295)

@@ -1,0 +1,96 @@
+Haclamp core_off: VDD current with the core supply off
+.include ../cells/pad_diodes.spice
+.include ../cells/detector.spice
+.include ../cells/driver.spice
+.include ../cells/clamp.spice
+.include ../cells/tgate.spice
+.include ../cells/level_up.spice
+.include ../cells/level_down.spice
+.include ../cells/haclamp.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* case settings
+* The ramp cases keep VDDC at 0. The drop cases bring VDDC up in 1 us and VDD in 10 us, with
+* FORCE low or high from the start, and drop VDDC at 20 us with VDD held.
+.param ramp_time=100u core_on=0 force_high=0 drop_time=20u
+.param preset_high=0 preset_low=0
+
+* supplies
+vsup sup 0 pwl(0 0 {ramp_time} {vdd})
+rsup sup FEED 1
+vcore core_feed 0 pwl(0 0 1u {core_on*vddc} {drop_time} {core_on*vddc} {drop_time + 10n} 0)
+rcore core_feed VDDC 1
+
+* clamp buses from the drawn layout
+xbus_vdd FEED VDD Rparasitic r={rbus_vdd}
+xbus_return VSS_CLAMP RETURN Rparasitic r={rbus_return}
+vret RETURN 0 0
+
+* core driver on the core supply
+* A high FORCE is set before VDD ramps, so FORCE_HV rises with VDD and the one-shot fires only
+* weakly near 1 V of VDD, with at most about 50 mA in the clamp. A FORCE edge with VDD up drives
+* up to 0.86 A through the 1 ohm feed, and that run stopped in the pad diode at the fast corner.
+vstim stim 0 {force_high*vddc}
+xbuf FORCE stim VDDC 0 sg13g2_buf_1
+
+* pad and core held low by the board
+rpad PAD 0 100k
+rcore_pin CORE 0 100k
+xdut PAD CORE VDD 0 VSS_CLAMP VDDC FORCE GATE_N haclamp
+
+* shifter preset for the ramp cases, as in the ramp bench
+ihigh 0 xdut.force_hv pwl(0 0 1u {preset_high} 30u {preset_high} 31u 0)
+ilow 0 xdut.force_hv_b pwl(0 0 1u {preset_low} 30u {preset_low} 31u 0)
+
+.options method=gear maxord=2 reltol=1e-4 abstol=1e-12 vntol=1e-6 gmin=1e-12
+.control
+set num_threads=1
+save i(vsup) v(xdut.force_hv)
+
+* a, VDD ramp from the low preset
+alterparam preset_low=1u
+reset
+tran 100n 120u 0 1u uic
+let supply_current = -i(vsup)*1e6
+meas tran ramp_low_current_ua avg supply_current from=110u to=120u
+meas tran ramp_low_force_hv_v find v(xdut.force_hv) at=120u
+set ramp_low = $&ramp_low_current_ua
+
+* b, VDD ramp from the high preset
+alterparam preset_low=0
+alterparam preset_high=1u
+reset
+tran 100n 120u 0 1u uic
+let supply_current = -i(vsup)*1e6
+meas tran ramp_high_current_ua avg supply_current from=110u to=120u
+meas tran ramp_high_force_hv_v find v(xdut.force_hv) at=120u
+set ramp_high = $&ramp_high_current_ua
+
+* c, VDDC dropped with FORCE low
+* After a drop from FORCE high the keepers need up to about 20 us at the slow corner to pull
+* the shifter low, so both drop cases read the current 20 to 30 us after the drop.
+alterparam preset_high=0
+alterparam ramp_time=10u
+alterparam core_on=1
+reset
+tran 10n 50u 0 200n uic
+let supply_current = -i(vsup)*1e6
+meas tran drop_low_current_ua avg supply_current from=40u to=50u
+meas tran drop_low_force_hv_v find v(xdut.force_hv) at=50u
+set drop_low = $&drop_low_current_ua
+
+* d, VDDC dropped with FORCE high
+alterparam force_high=1
+reset
+tran 10n 50u 0 200n uic
+let supply_current = -i(vsup)*1e6
+meas tran drop_high_current_ua avg supply_current from=40u to=50u
+meas tran drop_high_force_hv_v find v(xdut.force_hv) at=50u
+set drop_high = $&drop_high_current_ua
+
+* worst case as a magnitude
+compose currents values $ramp_low $ramp_high $drop_low $drop_high
+let worst = vecmax(abs(currents))
+echo "core_off_current_ua = $&worst"
+.endc
+.end

@@ -65,3 +65,10 @@ These were seen in block runs outside CI and are not fixed.
 
 - With a stiff supply the force window falls below 150 ns at fast: 112 ns with a 0.1 ohm feed on the first-cut schematic, 98 ns with a 1 ohm feed in `block_driver` (extracted). The force rows feed VDD through 10 ohm as the specification does, where the window is 205 to 331 ns on the extracted whole cell.
 - Below about 1.2 V of VDD at ss and -40 C the delay inverter of the one-shot trips high, because the hv NMOS threshold there is above the PMOS one. A fast FORCE_HV edge at such a supply would make a pulse. The shifter drives FORCE_HV without a buffer to avoid such an edge at power-up.
+
+## Force shifter left high or part-way with the core supply off
+`core_off` and `force_loss` on the extracted leaves before the fix (`signoff sim signoff/haclamp.toml`, all four corners): with VDDC at 0 both pull-downs of level_up are off, so nothing set the pair. At the end of the ramp from the high preset FORCE_HV rested at 1.19 to 1.44 V, and VDD drew 87 to 300 uA through the one-shot's input inverter (172 uA at typical). With VDDC dropped while FORCE was high, FORCE_HV_B floated low and xp2 held FORCE_HV at VDD. After VDDC was lost in a force window, VDD still drew 26 to 40 uA 4 to 5 us after FORCE rose.
+
+Fix: two always-on weak keepers in level_up. Four 0.3/30 um NMOS in series, gates at VDD, pull FORCE_HV to VSS and pass 0.85 uA at typical with FORCE_HV at VDD. With that keeper alone, `core_off` on the schematic still left the pair latched high after the drop from FORCE high, with FORCE_HV at VDD and the keeper drawing 0.47 to 1.48 uA for good. A 0.3/30 um PMOS from FORCE_HV_B to VDD, gate at VSS, now lifts FORCE_HV_B once xn1 lets go, and the pair falls low. On the extracted leaves `core_off` reads at most 0.019 uA and `force_loss` at most 0.22 uA, both at slow, and the extracted whole cell reads 0.020 and 0.22 uA. `block_level_up` flips in at most 4.4 ns against both keepers (extracted).
+
+The keepers discharge the one-shot's delay capacitor through FORCE_HV, so the shifter takes several microseconds to settle. `force_loss` now runs to 5 us at its 0.2 ns step and reads the current from 4 to 5 us, where only the tail of the one-shot input inverter's current is left. A second run with 20 ns steps to 20 us would have reached the leakage floor, but it stopped in the pad diode at the clamp release at some corners and with some tolerance settings, so it was dropped. For the same reason `core_off` raises FORCE before VDD ramps in its last case, because a FORCE edge with VDD up drove up to 0.86 A through the 1 ohm feed and stopped the extracted whole cell at the fast corner.
