@@ -83,3 +83,9 @@ These were seen in block runs outside CI and are not fixed.
 Fix: two always-on weak keepers in level_up. Four 0.3/30 um NMOS in series, gates at VDD, pull FORCE_HV to VSS and pass 0.85 uA at typical with FORCE_HV at VDD. With that keeper alone, `core_off` on the schematic still left the pair latched high after the drop from FORCE high, with FORCE_HV at VDD and the keeper drawing 0.47 to 1.48 uA for good. A 0.3/30 um PMOS from FORCE_HV_B to VDD, gate at VSS, now lifts FORCE_HV_B once xn1 lets go, and the pair falls low. On the extracted leaves `core_off` reads at most 0.019 uA and `force_loss` at most 0.22 uA, both at slow, and the extracted whole cell reads 0.020 and 0.22 uA. `block_level_up` flips in at most 4.4 ns against both keepers (extracted).
 
 The keepers discharge the one-shot's delay capacitor through FORCE_HV, so the shifter takes several microseconds to settle. `force_loss` now runs to 5 us at its 0.2 ns step and reads the current from 4 to 5 us, where only the tail of the one-shot input inverter's current is left. A second run with 20 ns steps to 20 us would have reached the leakage floor, but it stopped in the pad diode at the clamp release at some corners and with some tolerance settings, so it was dropped. For the same reason `core_off` raises FORCE before VDD ramps in its last case, because a FORCE edge with VDD up drove up to 0.86 A through the 1 ohm feed and stopped the extracted whole cell at the fast corner.
+
+## Ring faults passed in the wide variant
+The first run of the wide variant (`signoff run signoff/haclamp_cell.toml -D variant=wide`) failed its faults check. `ring_outer_edge` leaves 10 um in the wide variant, which the 5 um row `guard_ring_spacing` passes, and `ring_from_centre` puts the wide ring 2.5 um from the diode, which the kit DRC passes. Fix: the row `guard_ring_variant` holds the measured spacing to the minimum of the variant built (5 um base, 12 um wide, stated in layout/check_rules.py apart from the drawing script), and both faults now aim at it. Each fails it in both variants.
+
+## Force-loss run stopped at a coarser step
+`force_loss` on the extracted whole cell with its step held to 0.5 ns in place of 0.2 ns stopped with a time step too small at typical, at the clamp release (353 ns) in the area part of the P+ diode, and at fast at the first time point. At 0.4 ns it finished at typical. The bench keeps 0.2 ns, which ran at every corner on both netlists, and costs about three minutes a corner.
