@@ -116,7 +116,7 @@ The plan was reviewed before design work, from the requirements and the plan alo
      - A guard-ring fault that sets the spacing parameter below its minimum stops the build, which is no catch.
      - serious
      - The layout fault ``ring_from_centre`` places the ring from the diode's centre, which the parameter check cannot see. ``layout/check_rules.py`` measures the drawn spacing from the polygons.
-     - The ``faults`` check of ``signoff/haclamp_cell.toml`` in both variants, where ``ring_from_centre`` and ``ring_outer_edge`` (the ring's width taken off the spacing) fail the row ``guard_ring_variant``. In the base variant ``ring_from_centre`` also fails the kit's DRC, and ``ring_outer_edge`` passes it.
+     - The ``faults`` check of ``signoff/haclamp_cell.toml``. ``ring_outer_edge`` (the ring's width taken off the spacing) passes the kit's DRC and fails the row ``guard_ring_variant`` in both variants. ``ring_from_centre`` fails the kit's DRC in the base variant. In the wide variant it passes DRC and stands as a listed miss in ``signoff/pending``, because the rule script's 2.5 um there fails ``guard_ring_variant``, which the fault cannot name.
    * - 22
      - With mismatch the level shifter's power-up state could flip, because only the leakage ratio of its pull-downs sets it.
      - minor

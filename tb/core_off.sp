@@ -42,7 +42,10 @@ xdut PAD CORE VDD 0 VSS_CLAMP VDDC FORCE GATE_N haclamp
 ihigh 0 xdut.force_hv pwl(0 0 1u {preset_high} 30u {preset_high} 31u 0)
 ilow 0 xdut.force_hv_b pwl(0 0 1u {preset_low} 30u {preset_low} 31u 0)
 
-.options method=gear maxord=2 reltol=1e-4 abstol=1e-12 vntol=1e-6 gmin=1e-12
+* Use the ramp bench's tolerances. At reltol 1e-4 and abstol 1e-12 the seven-stripe P+ diode
+* stopped the run with a time step too small mid-ramp at typical, and 0.1 nA still resolves
+* a current held to 1 uA.
+.options method=gear maxord=2 reltol=1e-3 abstol=1e-10 vntol=1e-5 gmin=1e-12
 .control
 set num_threads=1
 save i(vsup) v(xdut.force_hv)
@@ -50,7 +53,7 @@ save i(vsup) v(xdut.force_hv)
 * a, VDD ramp from the low preset
 alterparam preset_low=1u
 reset
-tran 100n 120u 0 1u uic
+tran 10n 120u 0 200n uic
 let supply_current = -i(vsup)*1e6
 meas tran ramp_low_current_ua avg supply_current from=110u to=120u
 meas tran ramp_low_force_hv_v find v(xdut.force_hv) at=120u
@@ -60,7 +63,7 @@ set ramp_low = $&ramp_low_current_ua
 alterparam preset_low=0
 alterparam preset_high=1u
 reset
-tran 100n 120u 0 1u uic
+tran 10n 120u 0 200n uic
 let supply_current = -i(vsup)*1e6
 meas tran ramp_high_current_ua avg supply_current from=110u to=120u
 meas tran ramp_high_force_hv_v find v(xdut.force_hv) at=120u

@@ -24,6 +24,10 @@ vret RETURN 0 0
 vstim stim 0 pwl(0 0 100n 0 101n {vddc})
 xbuf FORCE stim VDDC 0 sg13g2_buf_1
 
+* pad and core held low by the board
+* With both pins open the extracted whole cell stopped at its first time point at fast.
+rpad PAD 0 100k
+rcore_pin CORE 0 100k
 xdut PAD CORE VDD 0 VSS_CLAMP VDDC FORCE GATE_N haclamp
 
 .options method=gear maxord=2 reltol=1e-3 abstol=1e-8 vntol=1e-4 gmin=1e-10

@@ -23,6 +23,10 @@ vret RETURN 0 0
 vstim stim 0 pulse(0 {vddc} 100n 1n 1n 1u 10u)
 xbuf FORCE stim VDDC 0 sg13g2_buf_1
 
+* pad and core held low by the board
+* With both pins open the extracted whole cell stopped at its first time point at fast.
+rpad PAD 0 100k
+rcore_pin CORE 0 100k
 xdut PAD CORE VDD 0 VSS_CLAMP VDDC FORCE GATE_N haclamp
 
 * Limit the step to 0.5 ns because at the fast corner the release stopped with "timestep too

@@ -85,7 +85,7 @@ Fix: two always-on weak keepers in level_up. Four 0.3/30 um NMOS in series, gate
 The keepers discharge the one-shot's delay capacitor through FORCE_HV, so the shifter takes several microseconds to settle. `force_loss` now runs to 5 us at its 0.2 ns step and reads the current from 4 to 5 us, where only the tail of the one-shot input inverter's current is left. A second run with 20 ns steps to 20 us would have reached the leakage floor, but it stopped in the pad diode at the clamp release at some corners and with some tolerance settings, so it was dropped. For the same reason `core_off` raises FORCE before VDD ramps in its last case, because a FORCE edge with VDD up drove up to 0.86 A through the 1 ohm feed and stopped the extracted whole cell at the fast corner.
 
 ## Ring faults passed in the wide variant
-The first run of the wide variant (`signoff run signoff/haclamp_cell.toml -D variant=wide`) failed its faults check. `ring_outer_edge` leaves 10 um in the wide variant, which the 5 um row `guard_ring_spacing` passes, and `ring_from_centre` puts the wide ring 2.5 um from the diode, which the kit DRC passes. Fix: the row `guard_ring_variant` holds the measured spacing to the minimum of the variant built (5 um base, 12 um wide, stated in layout/check_rules.py apart from the drawing script), and both faults now aim at it. Each fails it in both variants.
+The first run of the wide variant (`signoff run signoff/haclamp_cell.toml -D variant=wide`) failed its faults check. `ring_outer_edge` leaves 10 um in the wide variant, which the 5 um row `guard_ring_spacing` passes, and `ring_from_centre` puts the wide ring 2.5 um from the diode, which the kit DRC passes. Fix: the row `guard_ring_variant` holds the measured spacing to the minimum of the variant built (5 um base, 12 um wide, stated in layout/check_rules.py apart from the drawing script), and `ring_outer_edge` now aims at it and fails it in both variants. `ring_from_centre` was aimed at it too, but in the base variant the ring then lands on the diode, the cell cannot be extracted, and the row gives no value, which is no catch. It stays aimed at the kit DRC, which catches it in the base variant, and its miss in the wide variant is listed in `signoff/pending`.
 
 ## Force-loss run stopped at a coarser step
 `force_loss` on the extracted whole cell with its step held to 0.5 ns in place of 0.2 ns stopped with a time step too small at typical, at the clamp release (353 ns) in the area part of the P+ diode, and at fast at the first time point. At 0.4 ns it finished at typical. The bench keeps 0.2 ns, which ran at every corner on both netlists, and costs about three minutes a corner.
