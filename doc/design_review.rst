@@ -140,7 +140,7 @@ The plan was reviewed before design work, from the requirements and the plan alo
    * - 26
      - With VDDC at 0 V both pull-downs of level_up are off, and the pair can rest part-way: FORCE_HV read 1.38 to 1.55 V at the end of the whole-cell ramp from the high preset, and VDD then drew about 218 uA through the one-shot's input inverter. After VDDC was lost in a force window, VDD drew 22 uA for as long as VDDC stayed off.
      - serious
-     - KEEPER_FIX
+     - level_up carries two always-on weak keepers: four 0.3/30 um NMOS in series from FORCE_HV to VSS with their gates at VDD, and one 0.3/30 um PMOS from FORCE_HV_B to VDD with its gate at VSS. The PMOS lets the pair fall low when VDDC is lost while FORCE is high, which the NMOS alone cannot. The pair overpowers both at slow_cold, and they draw current only while FORCE is high.
      - ``core_off`` runs four cases at every corner (VDD ramped with VDDC at 0 V from both shifter states, and VDDC dropped with VDD held from FORCE low and high) under the rows ``core_off_current`` (1 uA at typical) and ``core_off_current_corners`` (10 uA). ``force_loss`` prints the settled VDD current under ``force_loss_current`` and ``force_loss_current_corners``.
    * - 27
      - With VDD at the specification's 3.0 V and the pad at 3.3 V the P+ diode is forward-biased by 0.3 V, and the extracted whole cell read 0.838 pF at slow.

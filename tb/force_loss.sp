@@ -30,7 +30,10 @@ rpad PAD 0 100k
 rcore_pin CORE 0 100k
 xdut PAD CORE VDD 0 VSS_CLAMP VDDC FORCE GATE_N haclamp
 
-.options method=gear maxord=2 reltol=1e-3 abstol=1e-8 vntol=1e-4 gmin=1e-10
+* Run at reltol 1e-4 with the step held to 0.2 ns. At reltol 1e-3 the extracted whole cell
+* stopped with a time step too small in a diode at the clamp release at slow, and a 0.1 ns
+* step did not help.
+.options method=gear maxord=2 reltol=1e-4 abstol=1e-8 vntol=1e-4 gmin=1e-10
 .control
 set num_threads=1
 tran 0.1n 5u 0 0.2n
