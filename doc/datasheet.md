@@ -65,19 +65,19 @@ Every figure below is from the extracted whole cell of the base variant, in `sig
 | Pad capacitance at the corner supply (pad_cap_supply) | same, VDD at 3.0, 3.3 or 3.6 V | 0.560 pF | 0.586 pF | 0.687 pF | at most 0.8 pF |
 | Standby current (standby) | VDD plus VDDC, clamp idle, typical only | | 0.00012 uA | | at most 1 uA |
 | Standby current at 125 C (standby_hot) | same, all corners at 125 C | 0.017 uA | | 0.22 uA | at most 10 uA (stretch) |
-| VDD current with the core off (core_off_current) | worst of four power sequences, VDDC at 0 V | @@CO_MIN | @@CO_TYP | @@CO_MAX | at most 1 uA at typical, 10 uA at every corner |
-| Forced clamp current (force_current) | VDD fed at 3.3 V through 10 ohm, 60 ns after FORCE | @@FC_MIN | @@FC_TYP | @@FC_MAX | at least 100 mA |
-| Force window (force_window) | FORCE held high, same feed | @@FW_MIN | @@FW_TYP | @@FW_MAX | 150 to 400 ns |
-| FORCE to GATE_N falling (status_delay) | same feed | @@SD_MIN | @@SD_TYP | @@SD_MAX | at most 60 ns |
-| Clamp off after a lost core supply (force_loss_off) | VDDC lost 40 ns into the window | @@FL_MIN | @@FL_TYP | @@FL_MAX | at most 400 ns |
-| VDD current after a lost core supply (force_loss_current) | 4 to 5 us after FORCE rose | @@FLC_MIN | @@FLC_TYP | @@FLC_MAX | at most 1 uA at typical, 10 uA at every corner |
+| VDD current with the core off (core_off_current) | worst of four power sequences, VDDC at 0 V | 0.0002 uA | 0.0003 uA | 0.020 uA | at most 1 uA at typical, 10 uA at every corner |
+| Forced clamp current (force_current) | VDD fed at 3.3 V through 10 ohm, 60 ns after FORCE | 179 mA | 193 mA | 205 mA | at least 100 mA |
+| Force window (force_window) | FORCE held high, same feed | 206 ns | 249 ns | 332 ns | 150 to 400 ns |
+| FORCE to GATE_N falling (status_delay) | same feed | 2.6 ns | 3.9 ns | 7.1 ns | at most 60 ns |
+| Clamp off after a lost core supply (force_loss_off) | VDDC lost 40 ns into the window | 210 ns | 255 ns | 343 ns | at most 400 ns |
+| VDD current after a lost core supply (force_loss_current) | 4 to 5 us after FORCE rose | 0.019 uA | 0.029 uA | 0.22 uA | at most 1 uA at typical, 10 uA at every corner |
 | Substrate tie distance (latchup_tie_distance) | farthest point of any N+ area, drawn layout | | 12.1 um | | at most 20 um |
 | Wide-line spacing violations (wide_line_spacing) | Metal1 to Metal5 and TopMetal2, drawn layout | | 0 | | 0 |
 | Guard-ring spacing (guard_ring_spacing, guard_ring_variant) | N+ diode to n-well ring, drawn layout | | 6.0 um | | at least 5 um in the base variant, 12 um in the wide |
 | Self-test co-simulated (selftest_pass) | rtl/selftest.sv in d_cosim against the cell, `signoff/haclamp.toml` | 1 | 1 | 1 | at least 1 |
 | Self-test bench failures (logic_bench) | Icarus, RTL against the pad model | | 0 | | 0 |
 | Unknown outputs after reset (logic_reset) | Icarus, RTL | | 0 | | 0 |
-| Model against transistors (model_agreement) | peak VDD on the 1 A pulse, `clamp_model` in `signoff/haclamp.toml` | @@MA_MIN | @@MA_TYP | @@MA_MAX | at most 10% |
+| Model against transistors (model_agreement) | peak VDD on the 1 A pulse, `clamp_model` in `signoff/haclamp.toml` | 0.13% | 2.76% | 3.67% | at most 10% |
 | Flow violations (flow_violations) | controller through the stock OpenROAD flow, `make flow` | | 0 | | 0 |
 | Setup slack (flow_setup_slack) | 20 ns clock, slow and fast corners, 5% derate | 14.38 ns | | 15.21 ns | at least 0 ns |
 | Hold slack (flow_hold_slack) | same | 0.127 ns | | 0.369 ns | at least 0 ns |
@@ -98,8 +98,8 @@ The cell comes in two variants, drawn by the same script from the same cells. Th
 | Pad capacitance at the corner supply (pad_cap_supply) | 0.687 pF (slow) | 0.689 pF (slow) |
 | Peak pad voltage at 1.00 A (pad_peak) | 114 V (slow) | 114 V (slow) |
 | Step current above leakage (step_off) | 37.1 uA (slow) | 37.1 uA (slow) |
-| VDD current with the core off (core_off_current) | @@CO_BASE | @@CO_WIDE |
-| Forced clamp current, lowest (force_current) | @@FC_BASE | @@FC_WIDE |
+| VDD current with the core off (core_off_current) | 0.020 uA (slow) | 0.020 uA (slow) |
+| Forced clamp current, lowest (force_current) | 179 mA (slow) | 179 mA (slow) |
 
 The figures come from `signoff run signoff/haclamp_cell.toml` and `signoff run signoff/haclamp_cell.toml -D variant=wide`, each on its own extracted whole cell. The wider guard ring adds about 2 fF at PAD.
 
@@ -165,13 +165,13 @@ The self-test controller rtl/selftest.sv runs on the core clock at 50 MHz. A ris
 | slow_release | GATE_N rose later than 1 us, but within 4 us |
 | stuck_on | GATE_N did not rise within 4 us |
 
-The analog one-shot ends any force @@FW_RANGE after FORCE rises, so a stopped clock or a lost core supply cannot hold the clamp on. While FORCE is active, VDD sags by 1.8 to 2.1 V behind a 10 ohm feed, so run the self-test at power-up while your analog front end is idle.
+The analog one-shot ends any force 206 to 332 ns after FORCE rises, so a stopped clock or a lost core supply cannot hold the clamp on. While FORCE is active, VDD sags by 1.8 to 2.1 V behind a 10 ohm feed, so run the self-test at power-up while your analog front end is idle.
 
 ## Integration
 
 Place the cell in the pad ring with VDD on TopMetal2 and VSS_CLAMP on TopMetal1 running through both cell edges. Tie VSS_CLAMP to VSS at the pad ring, and keep the resistance of that tie and of the VDD rail to the supply pins small beside the cell's own 0.1 ohm, because peak VDD rises by 1 V per ohm at 1 A. Connect CORE to your analog input with the shortest route you can, since every fF of CORE wiring adds to the pad's load through the transmission gate. Drive FORCE from core logic on VDDC and read GATE_N into core logic on VDDC. Hold FORCE low when you do not run the self-test. While FORCE is held high after its window, two weak keepers in the level shifter draw 1 to 3 uA from VDD.
 
-You may power VDD while VDDC is off, in either order. With VDDC at 0 V the level shifter's keepers pull FORCE_HV low, also when VDDC falls while FORCE is high, and VDD then draws at most @@CO_MAX_ALL over the four power sequences of `core_off` (extracted whole cell).
+You may power VDD while VDDC is off, in either order. With VDDC at 0 V the level shifter's keepers pull FORCE_HV low, also when VDDC falls while FORCE is high, and VDD then draws at most 0.020 uA at the slow corner and 0.0003 uA at typical over the four power sequences of `core_off` (extracted whole cell).
 
 ## Plots
 
