@@ -17,61 +17,74 @@ Haclamp is a 3.3 V analog I/O pad cell for IHP SG13G2. It protects analog pins, 
 
 ## Results
 
-The binding figures come from `signoff run signoff/haclamp_cell.toml`, which extracts the whole drawn cell (layout/draw.py) and runs every bench on it at the four corners (typical, slow, fast, slow_cold), with 10 fixed-seed mismatch samples where a row asks for them. The schematic column comes from `signoff sim signoff/haclamp.toml vdd_pulse pad_pulse pad_split ramp step pad_cap standby force_on --schematic`, which wires the leaf schematics with the hand-written top cell and no top-level wire loads, so the bond pad and the top wiring appear only in the extracted column. Worst is the worst corner's figure. Both runs include the clamp bus resistance counted from the drawing (tb/bus_resistance.spice). The last line of the whole-cell run is SIGNOFF OPEN, and every open item is listed in `signoff/pending`.
+The binding figures come from `signoff run signoff/haclamp_cell.toml` and `signoff run signoff/haclamp_cell.toml -D variant=wide`, which extract each variant's whole drawn cell (layout/draw.py) and run every bench on it at the four corners (typical, slow, fast, slow_cold), with 10 fixed-seed mismatch samples where a row asks for them. The column of extracted leaves comes from `signoff run signoff/haclamp.toml`, which wires the extracted leaf blocks of the base variant with the hand-written top cell, without the bond pad and the top wiring. Worst is the worst corner's figure, at the corner named for the whole cell. Every run includes the clamp bus resistance counted from the drawing (tb/bus_resistance_base.spice and tb/bus_resistance_wide.spice). The last line of each run is SIGNOFF OPEN, and every open item is listed in `signoff/pending`. The force_loss figures of the whole cells come from `signoff sim signoff/haclamp_cell.toml force_loss` at each corner and variant with the bench as committed.
 
-| Row | Figure | Limit | Schematic, worst | Extracted whole cell, worst | At | Status |
-|---|---|---|---|---|---|---|
-| vdd_peak | Peak VDD, 1 A for 100 ns into VDD | at most 5.0 V | 3.32 V | 3.38 V | slow | met |
-| vdd_peak_typical | Peak VDD at the typical corner alone | at most 5.0 V | 2.96 V | 3.03 V | typical | met |
-| gate_hold | Lowest GATE above the clamp threshold over the pulse | at least 0 V | 1.70 V | 1.70 V | fast | met |
-| gate_hold_mismatch | The same over 10 mismatch samples | at least 0 V | 2.03 V | 2.03 V | typical | met |
-| vdd_peak_stretch | Peak VDD (stretch) | at most 4.5 V | 3.32 V | 3.38 V | slow | met |
-| pad_peak | Peak pad voltage, 1 A or more into PAD | at most 7.0 V | 195 V | 168 V | slow | missed, out of reach (pending) |
-| ramp_off | Clamp current above leakage, 100 us ramp to 3.6 V | at most 10 uA | 0.036 uA | 0.076 uA | slow | met |
-| ramp_off_mismatch | The same over 10 mismatch samples | at most 10 uA | 0.009 uA | 0.053 uA | typical | met |
-| step_off | Clamp current above leakage, 300 mV step in 1 ns | at most 100 uA | 0.46 uA | 37.2 uA | slow | met |
-| step_off_mismatch | The same over 10 mismatch samples | at most 100 uA | 0.32 uA | 37.0 uA | typical | met |
-| pad_cap | Largest pad capacitance, bias 0 to 3.3 V | at most 0.8 pF | 0.620 pF | 0.700 pF | slow | met |
-| standby | VDD plus VDDC current, clamp idle | at most 1 uA | 0.00015 uA | 0.00013 uA | typical | met |
-| standby_hot | The same at 125 C (stretch) | at most 10 uA | 0.22 uA | 0.22 uA | fast, 125 C | met |
-| force_current | Forced clamp current, VDD fed at 3.3 V through 10 ohm | at least 100 mA | 179 mA | 179 mA | slow | met |
-| force_window | Clamp window of the force one-shot, FORCE held high | 150 to 400 ns | 199 ns | 205 ns | fast | met |
-| status_delay | FORCE rising to GATE_N falling | at most 60 ns | 5.7 ns | 6.6 ns | slow | met |
-| pulse_current | Plateau current of the VDD pulse | at least 1.0 A | 1.03 A | 1.03 A | slow | met |
-| pad_current | Flat-top current of the pad pulse | at least 1.0 A | 1.11 A | 1.65 A | slow | met |
-| bus_drop | Drop across both clamp buses against the counted resistance times the plateau current | at most 2% | 0.009% | 0.009% | slow | met |
-| latchup_tie_distance | Farthest point of any N+ area outside a well from a substrate tie | at most 20 um | | 12.1 um | layout | met |
-| wide_line_spacing | Wide-line spacing violations, Metal1 to Metal5 and TopMetal2 | 0 | | 0 | layout | met |
-| guard_ring_spacing | Drawn N+ diode to n-well ring spacing | at least 5 um | | 6.0 um | layout | met |
-| pad_diode_share | Share of the pad current in the pad diodes | at least 0.95 | 0.72 | | typical | missed (pending) |
-| logic_bench | Failed checks of the self-test bench around the pad model (Icarus, RTL) | at most 0 | | 0 | RTL | met |
-| logic_reset | Outputs unknown after reset (Icarus, RTL) | at most 0 | | 0 | RTL | met |
-| selftest_pass | Self-test co-simulated in d_cosim with the cell (signoff/haclamp.toml, extracted leaves) | at least 1 | | 1 | all corners | met |
-| force_loss_off | FORCE rising to the clamp off for good, with VDDC lost 40 ns into the window | at most 400 ns | | 336 ns | slow_cold | met |
-| flow_violations | Routing, DRC and antenna violations of the controller in the stock flow (`make flow`) | 0 | | 0 | slow and fast | met |
-| flow_setup_slack | Worst setup slack with a 5% derate | at least 0 ns | | 14.38 ns | slow | met |
-| flow_hold_slack | Worst hold slack with a 5% derate | at least 0 ns | | 0.127 ns | fast | met |
-| model_agreement | Clamp model against the transistors on peak VDD, 1 A pulse | at most 10% | | | fast | met, 3.96% against the extracted leaves (see Clamp model) |
+| Row | Figure | Limit | Extracted leaves, worst | Base whole cell, worst | Wide whole cell, worst | At | Status |
+|---|---|---|---|---|---|---|---|
+| vdd_peak | Peak VDD, 1 A for 100 ns into VDD | at most 5.0 V | 3.37 V | 3.38 V | 3.38 V | slow | met |
+| vdd_peak_typical | Peak VDD at the typical corner alone | at most 5.0 V | 3.03 V | 3.03 V | 3.03 V | typical | met |
+| gate_hold | Lowest GATE above the clamp threshold over the pulse | at least 0 V | 1.70 V | 1.70 V | 1.70 V | fast | met |
+| gate_hold_mismatch | The same over 10 mismatch samples | at least 0 V | 2.03 V | 2.02 V | 2.02 V | typical | met |
+| vdd_peak_stretch | Peak VDD (stretch) | at most 4.5 V | 3.37 V | 3.38 V | 3.38 V | slow | met |
+| pad_peak | Peak pad voltage at 1.00 A into PAD | at most 7.0 V | 114 V | 114 V | 114 V | slow | missed, out of reach (pending) |
+| ramp_off | Clamp current above leakage, 100 us ramp to 3.6 V | at most 10 uA | 0.075 uA | 0.075 uA | 0.075 uA | slow | met |
+| ramp_off_mismatch | The same over 10 mismatch samples | at most 10 uA | 0.062 uA | 0.065 uA | 0.066 uA | typical | met |
+| step_off | Clamp current above leakage, 300 mV step in 1 ns | at most 100 uA | 37.2 uA | 37.1 uA | 37.1 uA | slow | met |
+| step_off_mismatch | The same over 10 mismatch samples | at most 100 uA | 37.1 uA | 37.0 uA | 36.9 uA | typical | met |
+| step_gate_peak | Clamp gate's peak during the step | at most 0.1 V | 7.0 mV | 7.1 mV | 7.1 mV | slow | met |
+| step_gate_peak_mismatch | The same over 10 mismatch samples | at most 0.1 V | 5.0 mV | 5.1 mV | 5.1 mV | typical | met |
+| pad_cap | Largest pad capacitance, bias 0 to 3.3 V, VDD 3.3 V | at most 0.8 pF | 0.551 pF | 0.621 pF | 0.623 pF | slow | met |
+| pad_cap_supply | The same with VDD at the corner's supply | at most 0.8 pF | 0.617 pF | 0.687 pF | 0.689 pF | slow | met |
+| standby | VDD plus VDDC current, clamp idle | at most 1 uA | 0.00012 uA | 0.00012 uA | 0.00012 uA | typical | met |
+| standby_hot | The same at 125 C (stretch) | at most 10 uA | 0.22 uA | 0.22 uA | 0.22 uA | fast, 125 C | met |
+| core_off_current | VDD current with VDDC at 0 V, worst of four power sequences | at most 1 uA | 0.0003 uA | 0.0003 uA | 0.0003 uA | typical | met |
+| core_off_current_corners | The same at every corner | at most 10 uA | 0.019 uA | 0.020 uA | 0.020 uA | slow | met |
+| force_current | Forced clamp current, VDD fed at 3.3 V through 10 ohm | at least 100 mA | 179 mA | 179 mA | 179 mA | slow | met |
+| force_window | Clamp window of the force one-shot, FORCE held high | 150 to 400 ns | 206 to 332 ns | 206 to 332 ns | 206 to 332 ns | fast, slow_cold | met |
+| status_delay | FORCE rising to GATE_N falling | at most 60 ns | 6.8 ns | 7.1 ns | 7.1 ns | slow | met |
+| force_loss_off | FORCE rising to the clamp off for good, with VDDC lost 40 ns into the window | at most 400 ns | 343 ns | 343 ns | 343 ns | slow_cold | met |
+| force_loss_current | VDD current 4 to 5 us after FORCE rose, VDDC lost | at most 1 uA | 0.029 uA | 0.029 uA | 0.029 uA | typical | met |
+| force_loss_current_corners | The same at every corner | at most 10 uA | 0.22 uA | 0.22 uA | 0.22 uA | slow | met |
+| pulse_current | Plateau current of the VDD pulse | at least 1.0 A | 1.03 A | 1.03 A | 1.03 A | slow | met |
+| pad_current | Flat-top current of the pad pulse at 300 V | at least 1.0 A | 1.89 A | 1.89 A | 1.89 A | slow | met |
+| bus_drop | Drop across both clamp buses against the counted resistance times the plateau current | at most 2% | 0.009% | 0.009% | 0.009% | slow | met |
+| latchup_tie_distance | Farthest point of any N+ area outside a well from a substrate tie | at most 20 um | | 12.1 um | 12.1 um | layout | met |
+| wide_line_spacing | Wide-line spacing violations, Metal1 to Metal5 and TopMetal2 | 0 | | 0 | 0 | layout | met |
+| guard_ring_spacing | Drawn N+ diode to n-well ring spacing | at least 5 um | | 6.0 um | 12.0 um | layout | met |
+| guard_ring_variant | The same less the variant's floor (5 um base, 12 um wide) | at least 0 um | | 1.0 um | 0.0 um | layout | met |
+| pad_diode_share | Share of the pad current in the pad diodes | at least 0.95 | 0.34 | | | typical | missed (pending) |
+| logic_bench | Failed checks of the self-test bench around the pad model (Icarus, RTL) | at most 0 | 0 | | | RTL | met |
+| logic_reset | Outputs unknown after reset (Icarus, RTL) | at most 0 | 0 | | | RTL | met |
+| selftest_pass | Self-test co-simulated in d_cosim with the cell | at least 1 | 1 | | | all corners | met |
+| flow_violations | Routing, DRC and antenna violations of the controller in the stock flow (`make flow`) | 0 | 0 | | | slow and fast | met |
+| flow_setup_slack | Worst setup slack with a 5% derate | at least 0 ns | 14.38 ns | | | slow | met |
+| flow_hold_slack | Worst hold slack with a 5% derate | at least 0 ns | 0.127 ns | | | fast | met |
+| model_agreement | Clamp model against the transistors on peak VDD, 1 A pulse | at most 10% | 3.67% | | | fast | met (see Clamp model) |
+| model_rc | Detector RC read by the model's extractor | 0.8 to 1.25 us | 1.24 us | | | slow | met |
 
-The user's guide with every figure at minimum, typical and maximum is doc/datasheet.md. The rows pulse_current, pad_current, bus_drop, force_window, status_delay, force_loss_off, ramp_off_mismatch, the three layout rows and pad_diode_share are the project's own, added beside the locked rows. pad_diode_share runs in `signoff/haclamp.toml` only, where the leaf blocks are cells of their own, and reads 0.39 with the extracted leaves (`signoff run signoff/haclamp.toml`). The extracted transmission gate is 15 finger instances, each with its own PSP junction limit, so it carries more of the pad current than the two-instance schematic. That is also why the extracted pad voltage is lower and the delivered current higher.
+The user's guide with every figure at minimum, typical and maximum is doc/datasheet.md. The rows pulse_current, pad_current, bus_drop, pad_cap_supply, step_gate_peak and its mismatch row, core_off_current and its corner row, force_window, status_delay, force_loss_off, force_loss_current and its corner row, ramp_off_mismatch, the four layout rows, pad_diode_share and model_rc are the project's own, added beside the locked rows. pad_diode_share runs in `signoff/haclamp.toml` only, where the leaf blocks are cells of their own. On the schematic the pad diodes carry 0.68 of the pad current (`signoff sim signoff/haclamp.toml pad_split --schematic` at typical). The extracted transmission gate is 15 finger instances, each with its own PSP junction limit, so it carries more of the pad current than the two-instance schematic, which is also why the extracted pad voltage at 1 A is lower.
 
-The step row reads 37 uA on the extracted cell against 0.5 uA on the schematic. The extracted clamp has 1.23 pF of wiring between its drain and source buses, and the 300 mV, 1 ns edge drives about 0.37 mA through it for 1 ns, which leaves through VSS_CLAMP and averages to 37 uA over the 10 ns window. The clamp channel stays off.
+The step row reads 37 uA on the extracted cell. The extracted clamp has 1.23 pF of wiring between its drain and source buses, and the 300 mV, 1 ns edge drives 405 to 414 uA through it for about 1 ns (clamp_excess_peak_ua), which leaves through VSS_CLAMP and averages to 37 uA over the 10 ns window. The clamp gate rises by at most 7.1 mV, so the channel stays off.
 
-The whole-cell run also prints these figures (extracted, all four corners):
+The whole-cell runs also print these figures (base variant, extracted, all four corners; the wide variant's agree within 2 fF and 0.1 V):
 
 | Figure | Typical | Slow | Fast | Slow_cold |
 |---|---|---|---|---|
 | Plateau current of the VDD pulse (pulse_current_a) | 1.05 A | 1.03 A | 1.05 A | 1.05 A |
 | Drop across both clamp buses (bus_drop_v) | 0.099 V | 0.133 V | 0.077 V | 0.076 V |
-| Pad capacitance at 0 V and 3.3 V bias (cap_0v_pf, cap_3v3_pf) | 0.646, 0.661 pF | 0.680, 0.700 pF | 0.620, 0.634 pF | 0.620, 0.633 pF |
+| Pad capacitance at 0 V and 3.3 V bias, VDD 3.3 V (cap_0v_pf, cap_3v3_pf) | 0.586, 0.560 pF | 0.621, 0.589 pF | 0.562, 0.540 pF | 0.562, 0.539 pF |
+| The same with VDD at the corner's supply (cap_supply_0v_pf, cap_supply_3v3_pf) | 0.586, 0.560 pF | 0.624, 0.687 pF | 0.560, 0.519 pF | 0.565, 0.575 pF |
 | Largest transmission gate on-resistance, 0 to 3.3 V (tgate_ron_max_ohm) | 486 ohm | 779 ohm | 345 ohm | 548 ohm |
-| Core peak, pad pulse (core_peak_v) | 135 V | 121 V | 136 V | 124 V |
-| Largest gate-oxide voltage of the transmission gate, pad pulse (oxide_peak_v) | 164 V | 168 V | 165 V | 167 V |
+| Core peak at 1.00 A into the pad (core_peak_v) | 84 V | 79 V | 85 V | 80 V |
+| Largest gate-oxide voltage of the transmission gate at 1.00 A (oxide_peak_v) | 106 V | 114 V | 107 V | 113 V |
+| Raw peak of the step's clamp excess (clamp_excess_peak_ua) | 410 uA | 414 uA | 405 uA | 405 uA |
 | VDD sag of the forced clamp (vdd_sag_v) | 1.93 V | 1.79 V | 2.05 V | 1.90 V |
 
-The pad pulse row is out of reach with the kit's antenna diode models. Each part of a kit antenna diode has a fixed product of series resistance and capacitance (58 to 205 ps), so a P+ diode within its capacitance share has at least about 80 ohm even if it were all perimeter. The 250 V, 50 ohm source is set to deliver at least 1 A into the cell as built, and the pad then rises to about 170 to 195 V. The transmission gate carries part of the pad current, and its PMOS oxide sees the whole pad voltage. Three diode geometries within the capacitance row were tried, and `doc/failures.md` records them with their figures at 1 A. The striped P+ diode kept here gave both the lowest pad voltage and the most capacitance margin.
+The pad pulse row is out of reach with the kit's antenna diode models. Each part of a kit antenna diode has a fixed product of series resistance and capacitance (58 to 205 ps), so a P+ diode within its capacitance share has at least about 80 ohm even if it were all perimeter. The pad bench feeds 140 V and 300 V through 50 ohm and interpolates the pad voltage linearly in delivered current to 1.00 A, and the pad then reaches 106 to 114 V. The transmission gate carries part of the pad current, and its PMOS oxide sees the whole pad voltage. Four diode geometries within the capacitance row were tried, and `doc/failures.md` records them with their figures at 1 A. The seven-stripe P+ diode kept here meets the pad capacitance with VDD at 3.0 V, where the ten-stripe diode read 0.838 pF.
 
-The crossings outside CI (`make crossings`) run every bench at slow and cold, fast and hot at 3.0 V with a 0.4 V release step, and ss against bcs and ff against wcs passives. Their figures and misses are in `crossings/results.md`.
+The locked pad_peak rows list the three recorded attempts under out_of_reach as text. signoff reads each entry as the name of a record file and prints an error that no such file exists, so the row stands as pending with its best figure rather than as out of reach.
+
+The crossings outside CI (`make crossings`) run every bench at slow and cold, fast and hot at 3.0 V with a 0.4 V release step, and ss against bcs and ff against wcs passives. Their figures and misses are in `crossings/results.md`. They were run before the level shifter's keepers, the seven-stripe P+ diode and the bench time steps of this version, and have not been run again since.
 
 ## Clamp model
 
@@ -95,27 +108,27 @@ The clamp_model bench (model/clamp_model.py, a command bench in signoff/haclamp.
 | Clamp gate ramp with the drain on the supply, and drain ramp with the gate at VSS | c_gd, c_gate_off, c_gate_on, v_inversion |
 | Every block on the rail but the detector, supply ramp with RC tied to VDD | c_rail |
 
-The same bench then runs the transistor cell (the extracted leaves wired by cells/haclamp.spice) and the model on the stimulus of tb/vdd_pulse.sp and prints the error on peak VDD as a magnitude. Last, it runs an HBM sweep on the model alone. Each step charges 100 pF to the step current times 1.5 kohm and discharges it through 1.5 kohm and 7.5 uH into VDD, through both clamp buses. The inductance sets an 8.6 ns rise, so the delivered peak is 0.915 of the step. The bench takes 45 to 60 s a corner on one core, most of it in the transistor pulse run. The figures below come from `signoff sim signoff/haclamp.toml clamp_model --corner typical,slow,fast,slow_cold`.
+The same bench then runs the transistor cell (the extracted leaves wired by cells/haclamp.spice) and the model on the stimulus of tb/vdd_pulse.sp and prints the error on peak VDD as a magnitude. Last, it runs an HBM sweep on the model alone. Each step charges 100 pF to the step current times 1.5 kohm and discharges it through 1.5 kohm and 7.5 uH into VDD, through both clamp buses. The inductance sets an 8.6 ns rise, so the delivered peak is 0.915 of the step. The bench takes 45 to 60 s a corner on one core, most of it in the transistor pulse run. The figures below come from the clamp_model bench of `signoff run signoff/haclamp.toml`.
 
 | Figure | Typical | Slow | Fast | Slow_cold |
 |---|---|---|---|---|
-| Peak VDD, transistors (cell_vdd_peak_v) | 3.025 V | 3.365 V | 2.750 V | 3.176 V |
-| Peak VDD, model (model_vdd_peak_v) | 3.115 V | 3.428 V | 2.859 V | 3.173 V |
-| Error (vdd_peak_error_pct) | 2.97% | 1.86% | 3.96% | 0.09% |
+| Peak VDD, transistors (cell_vdd_peak_v) | 3.027 V | 3.366 V | 2.751 V | 3.173 V |
+| Peak VDD, model (model_vdd_peak_v) | 3.110 V | 3.428 V | 2.852 V | 3.169 V |
+| Error (vdd_peak_error_pct) | 2.76% | 1.85% | 3.67% | 0.13% |
 | Detector RC (model_rc_us) | 1.003 us | 1.236 us | 0.807 us | 1.198 us |
 | Stage 1 trip (model_trip_fraction) | 0.497 | 0.511 | 0.496 | 0.482 |
 | Delay time constant (model_delay_ns) | 0.218 ns | 0.239 ns | 0.200 ns | 0.204 ns |
 | Stage 3 turn-on (model_turn_on_v) | 1.52 V | 1.63 V | 1.41 V | 1.60 V |
 | Driver resistance (model_drive_ohm) | 72 ohm | 99 ohm | 57 ohm | 76 ohm |
-| Rail capacitance (model_rail_pf) | 2.23 pF | 2.29 pF | 2.19 pF | 2.25 pF |
+| Rail capacitance (model_rail_pf) | 2.36 pF | 2.42 pF | 2.33 pF | 2.37 pF |
 | Clamp drain voltage at 1 A (clamp_vds_1a_v) | 2.555 V | 3.052 V | 2.219 V | 2.572 V |
 | Clamp drain voltage at 2 A (clamp_vds_2a_v) | 3.93 V | 4.77 V | 3.36 V | 4.04 V |
-| HBM peak VDD, 0.5 A step (hbm_peak_v_0p5a) | 3.39 V | 3.72 V | 3.08 V | 3.47 V |
-| HBM peak VDD, 1 A step | 3.99 V | 4.42 V | 3.62 V | 4.07 V |
-| HBM peak VDD, 1.5 A step | 4.40 V | 4.93 V | 3.99 V | 4.49 V |
-| HBM peak VDD, 2 A step | 4.74 V | 5.32 V | 4.28 V | 4.81 V |
+| HBM peak VDD, 0.5 A step (hbm_peak_v_0p5a) | 3.36 V | 3.70 V | 3.06 V | 3.44 V |
+| HBM peak VDD, 1 A step | 3.96 V | 4.40 V | 3.59 V | 4.05 V |
+| HBM peak VDD, 1.5 A step | 4.38 V | 4.90 V | 3.96 V | 4.46 V |
+| HBM peak VDD, 2 A step | 4.71 V | 5.30 V | 4.25 V | 4.79 V |
 
-The model has been held against the transistors on the 1 A pulse only, and its HBM figures are the model's. The HBM network feeds the rail like a current source, so it lifts VDD faster in the first nanosecond than the 50 ohm pulse source does, and most of each HBM peak above the clamp's static voltage comes from that edge. `make hbm` runs the bench at every corner with HBM steps of 0.1 A up to 2 A and records them, failures too, in model/hbm_results.md. At the slow corner peak VDD passes 5.0 V from the 1.6 A step on.
+The model has been held against the transistors on the 1 A pulse only, and its HBM figures are the model's. The HBM network feeds the rail like a current source, so it lifts VDD faster in the first nanosecond than the 50 ohm pulse source does, and most of each HBM peak above the clamp's static voltage comes from that edge. `make hbm` runs the bench at every corner with HBM steps of 0.1 A up to 2 A and records them, failures too, in model/hbm_results.md. At the slow corner peak VDD passes 5.0 V from the 1.6 A step on. That record was made before the level shifter's keepers and the seven-stripe P+ diode, which raised the model's rail capacitance by about 0.13 pF and moved the short sweep's peaks in the table above by at most 0.03 V, and `make hbm` has not been run again since.
 
 ## Layout
 

@@ -82,7 +82,7 @@ Every figure below is from the extracted whole cell of the base variant, in `sig
 | Setup slack (flow_setup_slack) | 20 ns clock, slow and fast corners, 5% derate | 14.38 ns | | 15.21 ns | at least 0 ns |
 | Hold slack (flow_hold_slack) | same | 0.127 ns | | 0.369 ns | at least 0 ns |
 
-The step figure is the displacement current of the 1.23 pF of wiring between the clamp's drain and source buses, averaged over 10 ns. Its raw peak is 414 to 421 uA during the 1 ns edge, and the clamp gate rises by at most 7.1 mV, so the channel stays off. The model figures come from model/clamp.va, a Verilog-A model whose parameters the bench extracts from the extracted detector, driver and clamp blocks at each corner.
+The step figure is the displacement current of the 1.23 pF of wiring between the clamp's drain and source buses, averaged over 10 ns. Its raw peak is 405 to 414 uA during the 1 ns edge, and the clamp gate rises by at most 7.1 mV, so the channel stays off. The model figures come from model/clamp.va, a Verilog-A model whose parameters the bench extracts from the extracted detector, driver and clamp blocks at each corner.
 
 ## Variants
 
@@ -123,7 +123,7 @@ The table lists every pin pair and stress, with what was run and where its figur
 
 ### HBM on the clamp model
 
-The clamp model carries an HBM sweep (100 pF through 1.5 kohm and 7.5 uH into VDD, 0.15 to 3 kV), from `make hbm` into model/hbm_results.md. These figures are the model's alone. The model was held against the transistors on the 1 A, 100 ns pulse only, and each HBM peak is set by the first nanosecond of the edge, while the clamp gate is still rising. The 7.5 uH inductance gives one rise time, 8.6 ns, near the gentle end of the standard's 2 to 10 ns, and a faster rise gives higher peaks. On the model, peak VDD stays at or below 5.0 V up to 1.37 A delivered (2.25 kV) at every corner, and reaches 5.32 V at the slow corner at 3 kV (1.83 A delivered), while the fast corner stays at 4.28 V.
+The clamp model carries an HBM sweep (100 pF through 1.5 kohm and 7.5 uH into VDD, 0.15 to 3 kV), from `make hbm` into model/hbm_results.md. These figures are the model's alone. The model was held against the transistors on the 1 A, 100 ns pulse only, and each HBM peak is set by the first nanosecond of the edge, while the clamp gate is still rising. The 7.5 uH inductance gives one rise time, 8.6 ns, near the gentle end of the standard's 2 to 10 ns, and a faster rise gives higher peaks. On the model, peak VDD stays at or below 5.0 V up to 1.37 A delivered (2.25 kV) at every corner, and reaches 5.32 V at the slow corner at 3 kV (1.83 A delivered), while the fast corner stays at 4.28 V. These figures were recorded before the level shifter's keepers and the seven-stripe P+ diode, which move the model's peaks by at most 0.03 V in the clamp_model bench's own four steps.
 
 ![HBM sweep on the model](hbm.png)
 
