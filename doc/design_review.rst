@@ -51,7 +51,7 @@ The plan was reviewed before design work, from the requirements and the plan alo
      - Under 1 A into the pad, the transmission gate's drain junctions carry much of the current, because PSP gives them no series resistance and a linear current above IMAX. The pad peak then depends on how the gate is netlisted, and the PMOS oxide sees the whole pad voltage.
      - serious
      - The transmission gate is written as drawn, one instance per device type. ``pad_pulse`` prints ``pad_peak_v``, ``core_peak_v``, ``diode_share`` and ``oxide_peak_v``.
-     - ``pad_pulse`` at every corner. At typical the pad diodes carry 70% of the pad current and the PMOS oxide sees 46.7 V.
+     - ``pad_pulse`` at every corner. At 1.00 A the PMOS oxide of the extracted whole cell sees 106 to 114 V, and ``pad_split`` puts 0.34 of the pad current in the pad diodes at typical on the extracted leaves (0.68 on the schematic).
    * - 9
      - The kit's antenna diode models have a series resistance that scales inversely with area, so a P+ diode within its capacitance share has at least about 165 ohm, and 7 V at 1 A would need about 1e5 um2 of diode.
      - serious
@@ -91,11 +91,11 @@ The plan was reviewed before design work, from the requirements and the plan alo
      - A pad peak under 7 V can pass through the transmission gate's PSP junctions (about 10 ohm per instance above IMAX) while the 165 ohm pad diodes carry about 1% of the current. The real gate would fail.
      - serious
      - The project row ``pad_diode_share`` requires the pad diodes to carry at least 95% of the pad current, so the pad peak is not counted as met without it.
-     - ``pad_pulse`` at every corner.
+     - ``pad_split`` at every corner in ``signoff/haclamp.toml``.
    * - 17
      - The pad bench fed 57 V through 50 ohm and delivered about 0.2 A, so its 47 V figure belonged to a smaller stress than the row names.
      - serious
-     - The source is 250 V through 50 ohm, and the project row ``pad_current`` holds the delivered flat-top current at 1 A or more. ``pulse_current`` does the same for the VDD pulse.
+     - The source was raised to 250 V through 50 ohm, and later the bench reads the pad at 1.00 A between 140 V and 300 V runs. The project row ``pad_current`` holds the higher run's flat-top current at 1 A or more. ``pulse_current`` does the same for the VDD pulse.
      - ``pad_pulse`` and ``vdd_pulse`` at every corner in both configurations.
    * - 18
      - The kit's Rparasitic in the top cell's schematic cannot be matched by any layout, and only the VDD half of the clamp path was counted.
@@ -128,7 +128,7 @@ The plan was reviewed before design work, from the requirements and the plan alo
      - Kept, and listed as ``one_shot_stiff_supply``. The self-test samples the status 80 ns after FORCE rises, and FORCE to GATE_N takes at most 7 ns on the extracted cell, so the window still covers the sample.
      - ``force_on`` prints ``force_window_ns`` and ``status_delay_ns`` at every corner.
    * - 24
-     - The extracted transmission gate is 15 finger instances, each with its own PSP junction limit, so it carries 60% of the pad current and the pad diodes 39%.
+     - The extracted transmission gate is 15 finger instances, each with its own PSP junction limit, so it carries 66% of the pad current and the pad diodes 34%.
      - serious
      - None in the design. The row ``pad_diode_share`` stays open, and the pad figures stand as those of the extracted netlist.
      - ``pad_split`` at every corner in ``signoff/haclamp.toml``.
