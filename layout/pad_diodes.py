@@ -29,7 +29,7 @@ NDIODE_RING_MIN = 5.0
 # Wide variant
 # Twice the base spacing, and the variant refuses less. The npn's gain falls at least as the
 # inverse of its base width, and about as its inverse square while transport across the
-# p-well limits it, so doubling the gap cuts the gain two to four times for 12 um more height.
+# p-well limits it, so doubling the gap cuts the gain two to four times for 12 um more block width.
 WIDE_RING_SPACING = 12.0
 WIDE_RING_MIN = 12.0
 

@@ -30,8 +30,9 @@ rcore_pin CORE 0 100k
 xdut PAD CORE VDD 0 VSS_CLAMP VDDC FORCE GATE_N haclamp
 
 * Limit the step to 0.5 ns because at the fast corner the release stopped with "timestep too
-* small" in the pad diode on the open PAD with no limit. Against 0.2 ns the figures moved by
-* under 0.2 ns and 0.1 mA at fast and slow_cold. The run stops 0.5 us after the longest window.
+* small" in the pad diode with no limit, when PAD was still open. Against 0.2 ns the figures
+* moved by under 0.2 ns and 0.1 mA at fast and slow_cold. The run stops 0.5 us after the
+* longest window.
 .options method=gear maxord=2 reltol=1e-3 abstol=1e-8 vntol=1e-4 gmin=1e-10
 .control
 set num_threads=1

@@ -88,4 +88,4 @@ The keepers discharge the one-shot's delay capacitor through FORCE_HV, so the sh
 The first run of the wide variant (`signoff run signoff/haclamp_cell.toml -D variant=wide`) failed its faults check. `ring_outer_edge` leaves 10 um in the wide variant, which the 5 um row `guard_ring_spacing` passes, and `ring_from_centre` puts the wide ring 2.5 um from the diode, which the kit DRC passes. Fix: the row `guard_ring_variant` holds the measured spacing to the minimum of the variant built (5 um base, 12 um wide, stated in layout/check_rules.py apart from the drawing script), and `ring_outer_edge` now aims at it and fails it in both variants. `ring_from_centre` was aimed at it too, but in the base variant the ring then lands on the diode, the cell cannot be extracted, and the row gives no value, which is no catch. It stays aimed at the kit DRC, which catches it in the base variant, and its miss in the wide variant is listed in `signoff/pending`.
 
 ## Force-loss run stopped at the clamp release
-`force_loss` on the extracted whole cell stopped with a time step too small in a different place at each change. With its step held to 0.5 ns in place of 0.2 ns it stopped at typical at the clamp release (353 ns), in the area part of the P+ diode. With the seven-stripe P+ diode and the keepers at 0.2 ns, it stopped at fast at the first time point while PAD and CORE were open. With both pins held low through 100 kohm, as in the ramp and standby benches, it stopped at slow at the clamp release (448 ns) in a diode's internal node, and a 0.1 ns step stopped there too. Fix: the bench keeps 0.2 ns, holds the pins low through the board, and runs at reltol 1e-4, which finished at every corner on the extracted leaves and on both variants' whole cells, at about two and a half minutes a corner. `force_on` and `core_off` hold the pins the same way, and `core_off` takes the ramp bench's tolerances, because at reltol 1e-4 and abstol 1e-12 it stopped mid-ramp at typical in the P+ diode.
+`force_loss` on the extracted whole cell stopped with a time step too small in a different place at each change. With its step held to 0.5 ns in place of 0.2 ns it stopped at typical at the clamp release (353 ns), in the area part of the P+ diode. With the seven-stripe P+ diode and the keepers at 0.2 ns, it stopped at fast at the first time point while PAD and CORE were open. With both pins held low through 100 kohm, as in the ramp and standby benches, it stopped at slow at the clamp release (448 ns) in a diode's internal node, and a 0.1 ns step stopped there too. Fix: the bench keeps 0.2 ns, holds the pins low through the board, and runs at reltol 1e-4, which finished at every corner on the extracted leaves and on both variants' whole cells, at about two and a half minutes a corner. `force_on`, with its step held to 0.5 ns and both pins open, stopped at its first time point at fast on the extracted whole cell in the same run, so it holds the pins the same way and then finished at every corner. `core_off` holds them too, and `core_off` takes the ramp bench's tolerances, because at reltol 1e-4 and abstol 1e-12 it stopped mid-ramp at typical in the P+ diode.
