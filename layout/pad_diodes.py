@@ -12,7 +12,7 @@ import pya  # noqa: E402
 import kit  # noqa: E402
 
 # Diode sizes, one (w, l) in um for each PCell, equal to the schematic
-N_DIODES = [(19.0, 19.0)]
+N_DIODES = [(36.0, 10.0)]
 P_DIODES = [(0.78, 46.0)] * 7
 
 # The P+ stripes sit at the kit's 0.21 um Activ spacing, which also gives the least PAD
@@ -40,20 +40,17 @@ VARIANTS = {
 }
 
 # Guard rings
+# The diodes' own rings are 2 um wide, so that four rows of Via1 along three sides of each
+# carry the 2 A stress current within the cut rule.
 TAP_WIDTH = 1.0
+TIE_RING = 2.0
+PTAP_RING = 2.0
 PTAP_GAP = 1.0
 NWELL_RING_WIDTH = 2.0
 NWELL_TIE_ENCLOSURE = 0.5
 PTIE_GAP = 1.0
 WELL_GAP = 1.5
 STRAP_CLEARANCE = 1.0
-
-# PAD Metal2 band across the diodes
-# Metal2 covers only a 10 um band over the diodes, which carries 1 A at 0.1 A per um of
-# width. A band over the whole height of the N+ diode's Metal1 added about 6 fF of PAD
-# wiring in extraction.
-PAD_BAND = 10.0
-PAD_BAND_INSET = 0.5
 
 # Kit rules the ring placement depends on
 METAL1_GROWTH = 0.05
@@ -68,7 +65,7 @@ CORNER_GAP = 0.4
 
 def spacing_floor():
     """Smallest N+ diode to n-well ring spacing that the cell and the kit allow."""
-    ptap_outer = PTAP_GAP + TAP_WIDTH
+    ptap_outer = PTAP_GAP + PTAP_RING
     kit_floor = max(ptap_outer + NWELL_TO_PTAP,
                     ptap_outer + NBULAY_TO_PTAP + NBULAY_REACH - NWELL_TIE_ENCLOSURE)
     return max(NDIODE_RING_MIN, kit_floor)
@@ -98,12 +95,6 @@ def row_size(diodes, gap=0.0):
     return width, height
 
 
-def band_inset(metal):
-    """Inset of the PAD band and its cuts on a diode's Metal1, none on a stripe too narrow for it."""
-    size, _, _, margin, _ = kit.CUT_RULES["Via1"]
-    return PAD_BAND_INSET if metal[2] - metal[0] >= 2 * (PAD_BAND_INSET + margin) + size else 0.0
-
-
 def place_diodes(cell, kind, diodes, x, y_centre, gap=0.0):
     """Place one kind of diode in a row from x, centred on y_centre; return Activ and Metal1 boxes."""
     layout = cell.layout()
@@ -116,45 +107,6 @@ def place_diodes(cell, kind, diodes, x, y_centre, gap=0.0):
         metal.append(shift(kit.bbox_um(diode, "Metal1"), x, y))
         x += w + gap
     return activ, metal
-
-
-def ring_sides(layout, kind, outer, width):
-    """Metal1 boxes of the four strips that kit.tap_ring draws inside outer."""
-    x1, y1, x2, y2 = outer
-    horizontal = kit.bbox_um(kit.tap_strip(layout, kind, x2 - x1, width), "Metal1")
-    vertical = kit.bbox_um(kit.tap_strip(layout, kind, width, y2 - y1 - 2 * width - 2 * CORNER_GAP), "Metal1")
-    return {
-        "bottom": shift(horizontal, x1, y1),
-        "top": shift(horizontal, x1, y2 - width),
-        "left": shift(vertical, x1, y1 + width + CORNER_GAP),
-        "right": shift(vertical, x2 - width, y1 + width + CORNER_GAP),
-    }
-
-
-def ring_rail(cell, kind, outer, width, crossed=None, band=None):
-    """A tap ring with Metal2 over its sides, split where the PAD band crosses one side."""
-    kit.tap_ring(cell, kind, *outer, width)
-    sides = ring_sides(cell.layout(), kind, outer, width)
-    x1, y1, x2, y2 = outer
-    strips = {"bottom": (x1, y1, x2, y1 + width), "top": (x1, y2 - width, x2, y2),
-              "left": (x1, y1, x1 + width, y2), "right": (x2 - width, y1, x2, y2)}
-    size, _, _, margin, _ = kit.CUT_RULES["Via1"]
-    for name, strip in strips.items():
-        metal = sides[name]
-        pieces = [(strip, metal)]
-        if name == crossed:
-            low, high = band[1] - STRAP_CLEARANCE, band[3] + STRAP_CLEARANCE
-            pieces = [((strip[0], strip[1], strip[2], low), (metal[0], metal[1], metal[2], low)),
-                      ((strip[0], high, strip[2], strip[3]), (metal[0], high, metal[2], metal[3]))]
-        for metal2, metal1 in pieces:
-            if metal2[3] > metal2[1]:
-                kit.rect(cell, "Metal2", *metal2)
-
-            # skip a piece too short for one cut, as where the band covers a whole side
-            if min(metal1[2] - metal1[0], metal1[3] - metal1[1]) >= size + 2 * margin:
-                kit.cut_array(cell, "Via1", metal1[0] + margin, metal1[1] + margin,
-                              metal1[2] - margin, metal1[3] - margin)
-    return strips
 
 
 def ring_box(cell, name, outer, width):
@@ -209,6 +161,51 @@ def check_latchup(cell):
                          f"beyond the {LATCHUP_REACH} um allowed")
 
 
+def ring_metal(cell, outer, width, sides):
+    """Metal2 over the named sides of a tap ring, joined to its Metal1 by Via1 along their length."""
+    x1, y1, x2, y2 = outer
+    strips = {"bottom": (x1, y1, x2, y1 + width), "top": (x1, y2 - width, x2, y2),
+              "left": (x1, y1, x1 + width, y2), "right": (x2 - width, y1, x2, y2)}
+    size, _, _, margin, _ = kit.CUT_RULES["Via1"]
+    inset = 0.21 + margin
+    drawn = {}
+    for name in sides:
+        strip = strips[name]
+        kit.rect(cell, "Metal1", *grow(strip, -0.21))
+        kit.rect(cell, "Metal2", *strip)
+        cuts = strip
+        if name in ("left", "right"):
+            # leave the corners to the top and bottom sides' cuts
+            cuts = (strip[0], y1 + width, strip[2], y2 - width)
+        kit.cut_array(cell, "Via1", cuts[0] + inset, cuts[1] + inset, cuts[2] - inset, cuts[3] - inset)
+        drawn[name] = strip
+    return drawn
+
+
+def place_stripes(cell, x, y):
+    """Place the P+ stripes lying along x, stacked upwards from (x, y); return their Activ box."""
+    layout = cell.layout()
+    boxes = []
+    for w, l in P_DIODES:
+        stripe = kit.pcell(layout, "dpantenna", w=f"{w:g}u", l=f"{l:g}u")
+        kit.place(cell, stripe, x + l, y, rotation=1)
+        boxes.append((x, y, x + l, y + w))
+        y += w + STRIPE_GAP
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes),
+            max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+def pad_plate(cell, active, bottom, via_rows):
+    """The PAD Metal2 plate from the block's lower edge over a diode, with Via1 onto each row's Metal1."""
+    plate = (active[0], bottom, active[2], active[3])
+    kit.rect(cell, "Metal2", *plate)
+    margin = kit.CUT_RULES["Via1"][3]
+    for row in via_rows:
+        kit.rect(cell, "Metal1", *row)
+        kit.cut_array(cell, "Via1", row[0] + margin, row[1] + margin, row[2] - margin, row[3] - margin)
+    return plate
+
+
 def draw(layout, variant="base"):
     if variant not in VARIANTS:
         raise ValueError(f"unknown variant {variant!r}, expected one of {', '.join(VARIANTS)}")
@@ -216,67 +213,63 @@ def draw(layout, variant="base"):
     check_spacing(spacing, minimum)
     cell = layout.create_cell("pad_diodes")
 
-    # size both wells
-    # The striped P+ diode is taller than the N+ diode's rings, so the n-well ring spans the
-    # full block height. Its top and bottom strips then line up with the tie ring's for the
-    # VDD joins, and only its left and right sides sit at the set spacing.
+    # size both parts, lower edges on y = 0 where the pad plates enter
     n_width, n_height = row_size(N_DIODES)
-    _, p_height = row_size(P_DIODES, STRIPE_GAP)
-    tie_reach = PTIE_GAP + TAP_WIDTH + NWELL_TIE_ENCLOSURE
+    stripes_height = sum(w for w, _ in P_DIODES) + STRIPE_GAP * (len(P_DIODES) - 1)
+    stripes_width = max(l for _, l in P_DIODES)
+    tie_reach = PTIE_GAP + TIE_RING + NWELL_TIE_ENCLOSURE
     guard_reach = spacing + NWELL_RING_WIDTH
-    height = kit.snap(max(n_height + 2 * guard_reach, p_height + 2 * tie_reach))
-    guard_width = kit.snap(n_width + 2 * guard_reach)
-    tie_x = guard_width + WELL_GAP
-    centre = kit.snap(height / 2)
+    p_well = (0.0, 0.0, kit.snap(stripes_width + 2 * tie_reach), kit.snap(stripes_height + 2 * tie_reach))
+    n_left = p_well[2] + WELL_GAP
+    guard_outer = (n_left, 0.0, kit.snap(n_left + n_width + 2 * guard_reach),
+                   kit.snap(n_height + 2 * guard_reach))
 
-    # place the diodes
-    n_activ, n_metal = place_diodes(cell, "dantenna", N_DIODES, guard_reach, centre)
-    p_activ, p_metal = place_diodes(cell, "dpantenna", P_DIODES, tie_x + tie_reach, centre, STRIPE_GAP)
-    n_box = (min(b[0] for b in n_activ), min(b[1] for b in n_activ),
-             max(b[2] for b in n_activ), max(b[3] for b in n_activ))
-    p_box = (min(b[0] for b in p_activ), min(b[1] for b in p_activ),
-             max(b[2] for b in p_activ), max(b[3] for b in p_activ))
+    # P+ stripes in their n-well, tie ring at VDD
+    p_box = place_stripes(cell, tie_reach, tie_reach)
+    kit.rect(cell, "NWell", *p_well)
+    tie_outer = grow(p_well, -NWELL_TIE_ENCLOSURE)
+    kit.tap_ring(cell, "ntap1", *tie_outer, TIE_RING)
+    p_vdd = ring_metal(cell, tie_outer, TIE_RING, ("left", "right", "top"))
 
-    # connect the diodes to PAD on Metal2
-    margin = kit.CUT_RULES["Via1"][3]
-    metals = [grow(box, METAL1_GROWTH) for box in n_metal + p_metal]
-    low, high = max(m[1] for m in metals), min(m[3] for m in metals)
-    if PAD_BAND < high - low:
-        low, high = kit.snap(centre - PAD_BAND / 2), kit.snap(centre + PAD_BAND / 2)
-    band = (metals[0][0] + band_inset(metals[0]), low, metals[-1][2] - band_inset(metals[-1]), high)
-    kit.rect(cell, "Metal2", *band)
-    for metal in metals:
-        inset = band_inset(metal)
-        kit.rect(cell, "Metal1", *metal)
-        kit.cut_array(cell, "Via1", metal[0] + inset + margin, low + margin,
-                      metal[2] - inset - margin, high - margin)
-
-    # draw the P+ ring at VSS around the N+ diode
-    ptap_outer = grow(n_box, PTAP_GAP + TAP_WIDTH)
-    vss = ring_rail(cell, "ptap1", ptap_outer, TAP_WIDTH, "right", band)["bottom"]
-
-    # draw the n-well ring around it, placed from the diode's edge
-    guard_outer = (n_box[0] - guard_reach, 0.0, n_box[2] + guard_reach, height)
+    # N+ diode, its P+ ring at VSS and the n-well ring at VDD, placed from the diode's edge
+    n_activ, n_metal = place_diodes(cell, "dantenna", N_DIODES, guard_outer[0] + guard_reach,
+                                    guard_reach + n_height / 2)
+    n_box = n_activ[0]
+    ptap_outer = grow(n_box, PTAP_GAP + PTAP_RING)
+    kit.tap_ring(cell, "ptap1", *ptap_outer, PTAP_RING)
+    n_vss = ring_metal(cell, ptap_outer, PTAP_RING, ("left", "right", "top"))
     ring_box(cell, "NWell", guard_outer, NWELL_RING_WIDTH)
     guard_tap = grow(guard_outer, -NWELL_TIE_ENCLOSURE)
-    guard_sides = ring_rail(cell, "ntap1", guard_tap, TAP_WIDTH, "right", band)
+    kit.tap_ring(cell, "ntap1", *guard_tap, TAP_WIDTH)
+    guard = ring_metal(cell, guard_tap, TAP_WIDTH, ("left", "right", "top"))
 
-    # draw the P+ diode's n-well and tie ring
-    tie_outer = (p_box[0] - tie_reach, 0.0, p_box[2] + tie_reach, height)
-    kit.rect(cell, "NWell", *tie_outer)
-    tie_tap = grow(tie_outer, -NWELL_TIE_ENCLOSURE)
-    tie_sides = ring_rail(cell, "ntap1", tie_tap, TAP_WIDTH, "left", band)
+    # join the guard ring to the tie ring at VDD on Metal2
+    link_top = min(p_vdd["top"][3], guard["left"][3])
+    kit.rect(cell, "Metal2", p_vdd["right"][2], link_top - TIE_RING, guard["left"][0], link_top)
 
-    # join the two n-well rings at VDD across the gap
-    for side in ("bottom", "top"):
-        left, right = guard_sides[side], tie_sides[side]
-        kit.rect(cell, "Metal2", left[2], left[1], right[0], left[3])
-    first, last = guard_sides["bottom"], tie_sides["bottom"]
-    vdd = (first[0], first[1], last[2], first[3])
+    # pad plates from the lower edge over both diodes
+    stripe_rows = []
+    y = p_box[1]
+    for w, _ in P_DIODES:
+        stripe_rows.append(grow((p_box[0] + 0.14, y + 0.14, p_box[2] - 0.14, y + w - 0.14), METAL1_GROWTH))
+        y += w + STRIPE_GAP
+    p_plate = pad_plate(cell, p_box, 0.0, stripe_rows)
+    n_plate = pad_plate(cell, n_box, 0.0, [grow(n_metal[0], METAL1_GROWTH)])
 
     # label the port landings
-    ports = {"PAD": ("Metal2", band), "VDD": ("Metal2", vdd), "VSS": ("Metal2", vss)}
-    for name, (metal, box) in ports.items():
+    ports = {
+        "PAD": ("Metal2", p_plate),
+        "PAD_N": ("Metal2", n_plate),
+        "VDD": ("Metal2", p_vdd["top"]),
+        "VDD_LEFT": ("Metal2", p_vdd["left"]),
+        "VDD_RIGHT": ("Metal2", p_vdd["right"]),
+        "VSS": ("Metal2", n_vss["top"]),
+        "VSS_LEFT": ("Metal2", n_vss["left"]),
+        "VSS_RIGHT": ("Metal2", n_vss["right"]),
+        "GUARD": ("Metal2", guard["top"]),
+    }
+    for name in ("PAD", "VDD", "VSS"):
+        metal, box = ports[name]
         kit.label(cell, metal, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2, name, box)
 
     check_latchup(cell)

@@ -10,7 +10,7 @@ PMOS_X = 6.0
 TIE_BOTTOM, TIE_TOP = -3.0, 4.0
 
 
-def draw(layout):
+def draw(layout, variant="base"):
     cell = layout.create_cell("tgate")
     nmos, n_geometry = kit.mos(layout, "nmosHV", *NMOS)
     pmos, p_geometry = kit.mos(layout, "pmosHV", *PMOS)

@@ -1,294 +1,594 @@
-# Haclamp whole cell
+# Haclamp whole cell on the kit's pad-ring site
+
+import math
+
+import pya
 
 import kit
+import level_up
+import rails
 
-# channel widths and rail sizes (um)
-LEFT = 12.0
-ROW_Y = 10.0
-GAP = 6.0
-RAIL = 3.0
-TRACK = 1.0
-# The pad-side VDD line keeps 5 um from the clamp's wide TopMetal2 plate (TM2.bR).
-PAD_VDD_SPACE = 5.5
-# bond pad to any Activ (Pad.d1R, 11.2 um)
-PAD_CLEARANCE = 12.0
-RETURN_RAIL_EXTRA = 5.0
-PAD_SIZE = 70.0
-NECK = 12.0
+HEIGHT = rails.HEIGHT
 
-# left channel: VDD strap and VSS riser (x ranges)
-VDD_STRAP = (6.0, 9.0)
-VSS_RISER = (10.0, 11.5)
+# side margins, clamp placement (um)
+# The clamp array's width sets the cell's. Its TopMetal2 plate lands on the lower iovdd
+# TopMetal2 rail (67.5 to 90) and its source spine on the VSS_CLAMP rail.
+CLAMP_LEFT = 3.0
+CLAMP_Y = 63.0
+CORE_TRACK = 1.0
+EDGE = 1.5
 
-# core supply line under the row, Metal4 (y range)
-CORE_SUPPLY = (4.0, 6.0)
+# Rail stubs at the side edges keep the kit's rectangles whole (um)
+STUB = 2.0
 
-# top-level metals
-SIGNAL = "Metal3"
-RISER = "Metal4"
+# pad edge strip, the kit's pin rectangle and the lateral strip on Metal3 to TopMetal1
+PAD_PIN = (5.0, 0.0, 75.0, 3.0)
+PAD_STRIP_TOP = 5.0
+PAD_BLOCK_X = 4.0
+PAD_BLOCK_Y = 4.0
+TGATE_GAP = 2.0
+
+# TopMetal2 straps from the pad-side VDD rings to the clamp's plate
+VDD_STRAP = 10.0
+
+# rail joins inside the cell: VSS rails (y), iovdd TopMetal2 bridges (x), core rail jogs
+VSS_JOIN = (20.0, 130.0)
+VDD_BRIDGES = (12.0, 76.0, 138.0)
+BRIDGE = 6.0
+JOG = 2.0
+
+# inner band, left to right: detector, GATE channel, driver, level_up; level_down above the detector
+INNER_Y = 92.0
+DETECTOR_X = 2.0
+GATE_CHANNEL = 1.0
+CHANNEL_GAP = 1.0
+DRIVER_GAP = 3.0
+LEVEL_UP_GAP = 2.5
+LEVEL_UP_TOP = 161.0
+LEVEL_DOWN_Y = 166.0
+LEVEL_DOWN_X = 44.0
+# width of the level shifter's Metal3 tracks
+LEVEL_UP_TRACK = 0.4
+
+# inner edge pins: Metal2 to the edge, a Metal3 piece above the core rail
+PIN_M3 = (178.6, 180.0)
+
+# smallest margin of a cut array inside its box (um)
+CUT_MARGIN = 0.15
+
+# Via fill between rail layers: a window of this width every PITCH um, and the stubs
+FILL_WIDTH = 3.0
+FILL_PITCH = 20.0
+
+# stress current of the pad path sizing (A), the top of the HBM sweep
+STRESS = 2.0
+
+
+def shift_box(box, x, y):
+    return (box[0] + x, box[1] + y, box[2] + x, box[3] + y)
+
+
+def grow(box, margin):
+    return (box[0] - margin, box[1] - margin, box[2] + margin, box[3] + margin)
 
 
 class Top:
-    """The whole cell under assembly, with the placed blocks and their port landings."""
+    """The whole cell under assembly: placed blocks, nets of the drawn metal, stress paths."""
 
-    def __init__(self, layout, blocks):
+    def __init__(self, layout, blocks, width):
         self.layout = layout
         self.cell = layout.create_cell("haclamp")
         self.blocks = blocks
-        self.origin = {}
-        self.resistance = {"VDD": 0.0, "VSS_CLAMP": 0.0}
+        self.width = width
+        self.trans = {}
+        self.same = {}
+        self.keepout = {}
+        self.cuts_drawn = {}
+        self.rail = {}
+        self.paths = {}
+        self.resistance = {}
+        self.pins = []
+        self.stub = STUB
 
-    def place(self, name, x, y):
+    # placement
+    def place(self, name, x, y, flip=False):
         cell, _ = self.blocks[name]
-        kit.place(self.cell, cell, x, y)
-        self.origin[name] = (x, y)
+        trans = pya.DTrans(0, flip, x, y)
+        self.cell.insert(pya.DCellInstArray(cell.cell_index(), trans))
+        self.trans[name] = trans
+
+    def map(self, name, box):
+        trans = self.trans[name]
+        a = trans * pya.DPoint(box[0], box[1])
+        b = trans * pya.DPoint(box[2], box[3])
+        return (min(a.x, b.x), min(a.y, b.y), max(a.x, b.x), max(a.y, b.y))
 
     def box(self, name):
-        x, y = self.origin[name]
-        left, bottom, right, top = kit.bbox_um(self.blocks[name][0])
-        return left + x, bottom + y, right + x, top + y
+        return self.map(name, kit.bbox_um(self.blocks[name][0]))
 
     def port(self, name, net):
-        x, y = self.origin[name]
         metal, box = self.blocks[name][1][net]
-        return metal, (box[0] + x, box[1] + y, box[2] + x, box[3] + y)
+        return metal, self.map(name, box)
 
-    def rect(self, metal, x1, y1, x2, y2):
-        return kit.rect(self.cell, metal, x1, y1, x2, y2)
+    # drawing with nets
+    def rect(self, metal, box, net=None):
+        box = (min(box[0], box[2]), min(box[1], box[3]), max(box[0], box[2]), max(box[1], box[3]))
+        kit.rect(self.cell, metal, *box)
+        if net is not None:
+            self.same.setdefault((metal, net), pya.Region()).insert(rails.region(box))
+        return box
 
-    def cuts(self, lower, box):
-        """Cuts between a metal and the one above it over a box."""
-        cut = kit.CUTS[kit.METALS.index(lower)]
+    def avoid(self, metal, box):
+        """Keep rails of every net off a box on one metal."""
+        self.keepout.setdefault(metal, pya.Region()).insert(rails.region(box))
+
+    def cuts(self, cut, box):
+        # Arrays that meet at a box edge keep the large-array spacing between them.
         _, _, _, below, above = kit.CUT_RULES[cut]
-        margin = max(below, above)
-        return kit.cut_array(self.cell, cut, box[0] + margin, box[1] + margin, box[2] - margin, box[3] - margin)
+        margin = max(below, above, CUT_MARGIN)
+        count = kit.cut_array(self.cell, cut, box[0] + margin, box[1] + margin, box[2] - margin, box[3] - margin)
+        self.cuts_drawn.setdefault(cut, pya.Region()).insert(rails.region(box))
+        return count
 
-    def stack(self, box, bottom, top, landing=None):
-        """Metals from the one above bottom up to top over a box, with every cut between.
+    def stack(self, box, bottom, top, net, landing=None):
+        """Metals above bottom up to top over a box, cuts at every level; the cut count per level.
 
-        Where a landing is given, the lowest cuts stay inside it, because the bottom
-        metal under the rest of the box may belong to another net.
+        Where a landing is given, the lowest cuts stay inside it, because the bottom metal
+        under the rest of the box may belong to another net.
         """
         low, high = kit.METALS.index(bottom), kit.METALS.index(top)
         for level in range(low + 1, high + 1):
-            self.rect(kit.METALS[level], *box)
-        if landing is not None:
-            self.rect(kit.METALS[low + 1], *landing)
+            self.rect(kit.METALS[level], box, net)
+        counts = {}
         for level in range(low, high):
-            self.cuts(kit.METALS[level], landing if landing is not None and level == low else box)
+            counts[kit.CUTS[level]] = self.cuts(kit.CUTS[level], landing if landing and level == low else box)
+        return counts
 
-    def rise(self, name, net, top=RISER):
-        """Take a block's Metal2 landing up to the riser metal and return its box."""
-        metal, box = self.port(name, net)
-        self.stack(box, metal, top)
-        return box
-
-    def wire(self, metal, x1, y1, x2, y2):
-        self.rect(metal, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-
-    def label(self, metal, box, text):
-        kit.label(self.cell, metal, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2, text, box)
+    def label(self, metal, box, text, pin=True):
+        kit.label(self.cell, metal, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2, text, box if pin else None)
 
     def tag(self, name, net, text):
         """Label an inner net in the top cell on its landing, for the benches that read it."""
         metal, box = self.port(name, net)
-        self.rect(metal, *box)
+        self.rect(metal, box)
         kit.label(self.cell, metal, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2, text)
 
+    # stress paths for the rule script
+    def conductor(self, path, metal, line, current, why):
+        self.paths.setdefault(path, {"conductors": [], "cuts": []})["conductors"].append(
+            {"metal": metal, "line": [round(value, 3) for value in line], "current_a": round(current, 4),
+             "why": why})
 
-def riser(top, name, net, reach, x_range=None):
-    """A Metal4 riser from a block landing up to y = reach, on part of the landing if given."""
-    box = top.rise(name, net)
-    x1, x2 = x_range if x_range else (box[0], box[2])
-    top.wire(RISER, x1, box[1], x2, reach)
-    return x1, x2
+    def cut_group(self, path, cut, box, count, current, why):
+        self.paths.setdefault(path, {"conductors": [], "cuts": []})["cuts"].append(
+            {"cut": cut, "box": [round(value, 3) for value in box], "current_a": round(current, 4),
+             "count_drawn": count, "why": why})
+
+    def add_ohm(self, path, ohm):
+        self.resistance[path] = self.resistance.get(path, 0.0) + ohm
 
 
-def drop(top, x_range, rail):
-    """Join a Metal4 riser to the Metal3 rail it ends on."""
-    top.cuts(SIGNAL, (x_range[0], rail[0], x_range[1], rail[1]))
+def count_cuts(top, cut, box):
+    """Cuts of one layer drawn inside a box, blocks included."""
+    drawn = pya.Region(top.cell.begin_shapes_rec(kit.layer(top.layout, cut)))
+    return (drawn & rails.region(box)).count()
 
 
-def side(top, name, net, x_range, rail):
-    """Leave a landing sideways on Metal3 to a riser at x_range, up to a Metal3 rail."""
-    metal, box = top.port(name, net)
-    top.stack(box, metal, SIGNAL)
-    top.wire(SIGNAL, x_range[0], box[1], box[2], box[3])
-    top.wire(RISER, x_range[0], box[1], x_range[1], rail[1])
-    top.cuts(SIGNAL, (x_range[0], box[1], x_range[1], box[3]))
-    drop(top, x_range, rail)
-    return list(x_range)
+def stack_ohm(counts):
+    return sum(kit.cut_ohm(cut, count) for cut, count in counts.items())
+
+
+def record_stack(top, path, box, counts, current, why):
+    for cut, count in counts.items():
+        top.cut_group(path, cut, box, count, current, why)
+
+
+# ------------------------------------------------------------------ rails
+
+def draw_rails(top):
+    """Run every kit rail across the cell on its own layers, clear of other nets' metal."""
+    width = top.width
+    pieces = {}
+    for net, metal, y1, y2 in rails.rails():
+        band = rails.region((0.0, y1, width, y2))
+        drawn = pya.Region(top.cell.begin_shapes_rec(kit.layer(top.layout, metal))).merged()
+        foreign = drawn - top.same.get((metal, net), pya.Region())
+        foreign += top.keepout.get(metal, pya.Region())
+        clear = kit.um(rails.CLEARANCE[metal])
+        blocked = foreign.sized(clear)
+        stubs = rails.region((0.0, y1, STUB, y2)) + rails.region((width - STUB, y1, width, y2))
+        if not (blocked & stubs).is_empty():
+            raise RuntimeError(f"{metal} of another net comes within {rails.CLEARANCE[metal]} um of the "
+                               f"{net} rail stub at the cell edge ({y1} to {y2} um)")
+        half = kit.um(rails.SLIVER / 2)
+        piece = (band - blocked).sized(-half).sized(half) & band
+        piece += stubs
+        pieces.setdefault((net, metal), pya.Region()).insert(piece)
+    for (net, metal), piece in pieces.items():
+        piece.merge()
+        top.cell.shapes(kit.layer(top.layout, metal)).insert(piece)
+        top.rail[(net, metal)] = piece
+
+    # label each supply on its Metal3 stubs
+    labelled = set()
+    for net, metal, y1, y2 in rails.rails():
+        if metal == "Metal3" and net not in labelled:
+            top.label("Metal3", (0.0, y1, STUB, y2), net)
+            labelled.add(net)
+
+    # join each rail's layers at the stubs and in windows along the cell
+    windows = rails.region((0.0, 0.0, STUB, HEIGHT)) + rails.region((width - STUB, 0.0, width, HEIGHT))
+    x = STUB + FILL_PITCH / 2
+    while x + FILL_WIDTH < width - STUB:
+        windows += rails.region((x, 0.0, x + FILL_WIDTH, HEIGHT))
+        x += FILL_PITCH
+    for (net, metal), piece in pieces.items():
+        if metal not in rails.CUT_ABOVE:
+            continue
+        above = kit.METALS[kit.METALS.index(metal) + 1]
+        if (net, above) not in pieces:
+            continue
+        cut = rails.CUT_ABOVE[metal]
+        overlap = piece & pieces[(net, above)]
+        joint = (overlap & windows) + overlap.not_interacting(windows)
+        drawn = pya.Region(top.cell.begin_shapes_rec(kit.layer(top.layout, cut)))
+        joint -= (drawn + top.cuts_drawn.get(cut, pya.Region())).sized(kit.um(1.0))
+        size, _, _, below, over = kit.CUT_RULES[cut]
+        margin = max(below, over, CUT_MARGIN)
+        for box in rails.boxes_of(joint):
+            if min(box[2] - box[0], box[3] - box[1]) >= size + 2 * margin:
+                kit.cut_array(top.cell, cut, box[0] + margin, box[1] + margin, box[2] - margin, box[3] - margin)
+
+
+def rail_ohm(top, net, y1, y2, x1=0.0, x2=None, step=0.5):
+    """Resistance of a rail along x, from one side edge to the other unless told, its layers in parallel."""
+    x2 = top.width if x2 is None else x2
+    total = 0.0
+    x = x1
+    while x < x2 - 1e-9:
+        dx = min(step, x2 - x)
+        slab = rails.region((x, y1, x + dx, y2))
+        conductance = 0.0
+        for (rail_net, metal), piece in top.rail.items():
+            if rail_net != net:
+                continue
+            height = (piece & slab).area() * kit.DBU * kit.DBU / dx
+            conductance += height / kit.SHEET[metal]
+        if conductance <= 0.0:
+            raise RuntimeError(f"the {net} rail between {y1} and {y2} um is cut through at x = {x:.1f} um")
+        total += dx / conductance
+        x += dx
+    return total
+
+
+# ------------------------------------------------------------------ pad side
+
+def pad_strip(top, right):
+    """The PAD pin at the outer edge and the strip that carries the pad current along it."""
+    top.rect("Metal2", PAD_PIN, "PAD")
+    strip = (PAD_BLOCK_X, 0.0, right, PAD_STRIP_TOP)
+    for metal in ("Metal3", "Metal4", "Metal5", "TopMetal1"):
+        top.rect(metal, strip, "PAD")
+    top.rect("TopMetal2", PAD_PIN, "PAD")
+    for cut in ("Via3", "Via4", "TopVia1"):
+        top.cuts(cut, strip)
+    top.cuts("TopVia2", PAD_PIN)
+    for metal in kit.METALS[1:]:
+        top.label(metal, PAD_PIN, "PAD")
+        top.pins.append(("PAD", metal, PAD_PIN))
+    return strip
+
+
+def strip_share(top, path, x, current, why):
+    """Record the pad strip's cross-section at x, the current split by each layer's conductance."""
+    layers = ("Metal3", "Metal4", "Metal5", "TopMetal1")
+    conductance = {metal: 1.0 / kit.SHEET[metal] for metal in layers}
+    total = sum(conductance.values())
+    for metal in layers:
+        top.conductor(path, metal, (x, 0.1, x, PAD_STRIP_TOP - 0.1), current * conductance[metal] / total, why)
+
+
+def strip_ohm(length):
+    layers = ("Metal3", "Metal4", "Metal5", "TopMetal1")
+    per_square = 1.0 / sum(1.0 / kit.SHEET[metal] for metal in layers)
+    return per_square * length / PAD_STRIP_TOP
+
+
+def plate_entry(top, path, plate, why):
+    """Join a Metal2 pad plate to the strip with Via2 under it, and record its entry."""
+    tongue = (plate[0], 0.0, plate[2], plate[1] + 0.5)
+    top.rect("Metal2", tongue, "PAD")
+    via = (plate[0], 0.0, plate[2], PAD_PIN[3])
+    count = top.cuts("Via2", via)
+    top.cut_group(path, "Via2", via, count, STRESS, why)
+    top.conductor(path, "Metal2", (plate[0], plate[1] + 1.0, plate[2], plate[1] + 1.0), STRESS,
+                  "the whole pad current enters the plate across its lower edge")
+    top.add_ohm(path, kit.cut_ohm("Via2", count) + kit.wire_ohm("Metal2", (plate[3] - plate[1]) / 3,
+                                                                   plate[2] - plate[0]))
+    return count
+
+
+def ring_sides(top, names):
+    """A ring's top side and its left and right sides cut off below it, so no two overlap."""
+    upper = top.port("pad_diodes", names[0])[1]
+    sides = [upper]
+    for name in names[1:]:
+        box = top.port("pad_diodes", name)[1]
+        sides.append((box[0], max(box[1], PAD_STRIP_TOP + rails.CLEARANCE["TopMetal1"]), box[2], upper[1]))
+    return sides
+
+
+def ring_stack(top, path, sides, top_metal, net, why):
+    """Stack cuts from Metal2 over ring sides up to top_metal; record and count them."""
+    counts_all = {}
+    for side in sides:
+        counts = top.stack(side, "Metal2", top_metal, net)
+        for cut, count in counts.items():
+            counts_all[cut] = counts_all.get(cut, 0) + count
+    via1 = sum(count_cuts(top, "Via1", side) for side in sides)
+    counts_all = {"Via1": via1, **counts_all}
+    for cut, count in counts_all.items():
+        box = (min(s[0] for s in sides), min(s[1] for s in sides), max(s[2] for s in sides),
+               max(s[3] for s in sides))
+        top.cut_group(path, cut, box, count, STRESS, why)
+    top.add_ohm(path, stack_ohm(counts_all))
+    return counts_all
+
+
+def vdd_strap(top, path, landing, clamp_plate):
+    """A TopMetal2 strap from a pad-side VDD landing up into the clamp's plate."""
+    centre = (landing[0] + landing[2]) / 2
+    strap = (centre - VDD_STRAP / 2, landing[1], centre + VDD_STRAP / 2, clamp_plate[1] + 2.0)
+    top.rect("TopMetal2", strap, "VDD")
+    top.conductor(path, "TopMetal2", (strap[0], (strap[1] + strap[3]) / 2, strap[2], (strap[1] + strap[3]) / 2),
+                  STRESS, "one strap carries the whole pad current to the clamp")
+    top.add_ohm(path, kit.wire_ohm("TopMetal2", strap[3] - strap[1], VDD_STRAP))
+    return strap
+
+
+def draw_pad_side(top, clamp_plate):
+    pad_cell, pad_ports = top.blocks["pad_diodes"]
+    top.place("pad_diodes", PAD_BLOCK_X, PAD_BLOCK_Y)
+    pad_box = top.box("pad_diodes")
+    gate_cell, _ = top.blocks["tgate"]
+    gate_left, gate_bottom = kit.bbox_um(gate_cell)[:2]
+    top.place("tgate", pad_box[2] + TGATE_GAP - gate_left, PAD_BLOCK_Y - gate_bottom)
+    _, gate_pad = top.port("tgate", "PAD")
+    strip = pad_strip(top, max(gate_pad[2], pad_box[2]))
+
+    # P+ diode: plate from the strip, tie ring stacked to TopMetal2, strap to the clamp
+    _, p_plate = top.port("pad_diodes", "PAD")
+    plate_entry(top, "pad_vdd", p_plate, "Via2 under the P+ diode's plate joins it to the strip")
+    sides = ring_sides(top, ("VDD", "VDD_LEFT", "VDD_RIGHT"))
+    ring_stack(top, "pad_vdd", sides, "TopMetal1", "VDD",
+               "each level's cuts over three sides of the tie ring share the pad current")
+    landing = (sides[0][0] + 6.0, sides[0][1], sides[0][2], sides[0][3])
+    right = (sides[2][0], PAD_PIN[3] + rails.CLEARANCE["TopMetal2"], sides[2][2], sides[2][3])
+    counts = {}
+    for box in (landing, right):
+        top.rect("TopMetal2", box, "VDD")
+        counts[box] = top.cuts("TopVia2", box)
+    for box, count in counts.items():
+        top.cut_group("pad_vdd", "TopVia2", box, count, STRESS * count / sum(counts.values()),
+                      "TopVia2 over the top and right sides share the current by count")
+    top.add_ohm("pad_vdd", kit.cut_ohm("TopVia2", sum(counts.values())))
+    vdd_strap(top, "pad_vdd", landing, clamp_plate)
+    top.add_ohm("pad_vdd", strip_ohm(max(0.0, p_plate[0] - PAD_PIN[0])))
+
+    # N+ diode: plate from the strip, P+ ring into the VSS rail
+    _, n_plate = top.port("pad_diodes", "PAD_N")
+    plate_entry(top, "pad_vss", n_plate, "Via2 under the N+ diode's plate joins it to the strip")
+    sides = ring_sides(top, ("VSS", "VSS_LEFT", "VSS_RIGHT"))
+    ring_stack(top, "pad_vss", sides, "Metal3", "VSS", "Via1 and Via2 over three sides of the P+ ring into the rail")
+    inside = (sides[1][2] + 1.0, n_plate[1], sides[2][0] - 1.0, sides[0][1] - 1.0)
+    top.avoid("Metal3", inside)
+    if n_plate[2] > PAD_PIN[2]:
+        strip_share(top, "pad_vss", PAD_PIN[2] + 0.5, STRESS, "the strip carries the N+ diode's share past the pin")
+        top.add_ohm("pad_vss", strip_ohm(n_plate[0] - PAD_PIN[2]))
+
+    # transmission gate: a pad strap over its rings on Metal3 to Metal5, down onto its landing
+    strap = (gate_pad[0], 0.0, gate_pad[2], gate_pad[3])
+    for metal in ("Metal3", "Metal4", "Metal5"):
+        top.rect(metal, strap, "PAD")
+    count = top.cuts("Via2", gate_pad)
+    top.cut_group("pad_tgate", "Via2", gate_pad, count, STRESS, "Via2 onto the gate's landing")
+    for cut in ("Via3", "Via4"):
+        top.cuts(cut, (strap[0], PAD_STRIP_TOP + 0.5, strap[2], strap[3]))
+    width = gate_pad[2] - gate_pad[0]
+    for metal in ("Metal3", "Metal4", "Metal5"):
+        top.conductor("pad_tgate", metal, (strap[0], PAD_STRIP_TOP + 0.5, strap[2], PAD_STRIP_TOP + 0.5),
+                      STRESS / 3, "three equal metals of the strap share the current")
+    strip_share(top, "pad_tgate", PAD_PIN[2] + 0.5, STRESS, "the strip carries the gate's share past the pin")
+    top.add_ohm("pad_tgate", strip_ohm(gate_pad[0] - PAD_PIN[2]) + kit.cut_ohm("Via2", count)
+                + kit.wire_ohm("Metal3", strap[3] - PAD_STRIP_TOP, 3 * width))
+    _, gate_vss = top.port("tgate", "VSS")
+    counts = top.stack(gate_vss, "Metal2", "Metal3", "VSS")
+    record_stack(top, "pad_tgate", gate_vss, counts, STRESS, "the gate's P+ ring into the VSS rail")
+    _, gate_vdd = top.port("tgate", "VDD")
+    centre = ((gate_vdd[0] + gate_vdd[2]) / 2, (gate_vdd[1] + gate_vdd[3]) / 2)
+    island = (centre[0] - 2.0, centre[1] - 2.0, centre[0] + 2.0, centre[1] + 2.0)
+    counts = top.stack(island, "Metal2", "TopMetal2", "VDD", landing=gate_vdd)
+    record_stack(top, "pad_tgate", island, counts, STRESS, "the gate's n-well ring up to the strap")
+    top.add_ohm("pad_tgate", stack_ohm(counts))
+    vdd_strap(top, "pad_tgate", island, clamp_plate)
+    return strip
+
+
+# ------------------------------------------------------------------ whole cell
+
+def cell_width(blocks):
+    clamp = kit.bbox_um(blocks["clamp"][0])
+    return math.ceil(CLAMP_LEFT + (clamp[2] - clamp[0]) + 1.0 + CORE_TRACK + EDGE)
 
 
 def draw(layout, blocks):
-    top = Top(layout, blocks)
-    row = ["detector", "driver", "level_up", "level_down"]
+    width = cell_width(blocks)
+    top = Top(layout, blocks, width)
 
-    # bottom row, bottoms aligned
-    x = LEFT
-    for name in row:
-        left, bottom, right, _ = kit.bbox_um(blocks[name][0])
-        top.place(name, x - left, ROW_Y - bottom)
-        x += right - left + GAP
-    row_top = max(top.box(name)[3] for name in row)
-
-    # channel rails and tracks over the row, Metal3
-    vss_rail = (row_top + 4.0, row_top + 4.0 + RAIL)
-    vdd_rail = (vss_rail[1] + 2.0, vss_rail[1] + 2.0 + RAIL)
-    gate_track = (vdd_rail[1] + 2.0, vdd_rail[1] + 4.0)
-    rc_track = (gate_track[1] + 1.5, gate_track[1] + 1.5 + TRACK)
-    force_track = (rc_track[1] + 1.5, rc_track[1] + 1.5 + TRACK)
-    channel_top = force_track[1] + 3.0
-
-    # clamp above the channel
-    clamp_cell = blocks["clamp"][0]
-    left, bottom, right, upper = kit.bbox_um(clamp_cell)
-    top.place("clamp", LEFT - left + 4.0, channel_top - bottom)
+    # clamp in the middle band
+    clamp = kit.bbox_um(blocks["clamp"][0])
+    top.place("clamp", CLAMP_LEFT - clamp[0], CLAMP_Y)
     clamp_box = top.box("clamp")
-    width = max(x, clamp_box[2] + 8.0)
-    for rail in (vss_rail, vdd_rail):
-        top.wire(SIGNAL, 0.0, rail[0], width, rail[1])
+    _, plate = top.port("clamp", "VDD")
+    plate = (plate[0], plate[1] - 21.0, plate[2], plate[3])
+    top.same.setdefault(("TopMetal2", "VDD"), pya.Region()).insert(rails.region(top.box("clamp")))
+    _, spine = top.port("clamp", "VSS_CLAMP")
+    top.same.setdefault(("TopMetal1", "VSS_CLAMP"), pya.Region()).insert(rails.region(spine))
 
-    # supplies of the bottom row
-    # The driver's VSS and GATE landings lie under its VDD landing, so they leave
-    # sideways on Metal3 into the gap on the driver's left and rise there.
-    gap_x = top.box("driver")[0] - GAP
-    sideways = {"VSS": (gap_x + 0.5, gap_x + 1.5), "GATE": (gap_x + 3.0, gap_x + 5.0)}
-    for name in row:
-        for net, rail in (("VSS", vss_rail), ("VDD", vdd_rail)):
-            if net not in blocks[name][1]:
-                continue
-            if name == "driver" and net == "VSS":
-                side(top, name, net, sideways[net], rail)
-            else:
-                drop(top, riser(top, name, net, rail[1]), rail)
+    # pad side in the outer band
+    draw_pad_side(top, plate)
 
-    # detector RC to the driver, FORCE_HV from the shifter to the driver
-    for net, track in (("RC", rc_track), ("FORCE_HV", force_track)):
-        ends = []
-        for name in ("detector", "driver") if net == "RC" else ("level_up", "driver"):
-            span = riser(top, name, net, track[1])
-            drop(top, span, track)
-            ends += span
-        top.wire(SIGNAL, min(ends), track[0], max(ends), track[1])
-
-    # GATE from the driver to the status shifter and both clamp ends
-    ends = []
-    ends += side(top, "driver", "GATE", sideways["GATE"], gate_track)
-    span = riser(top, "level_down", "GATE", gate_track[1])
-    drop(top, span, gate_track)
-    ends += span
-    _, clamp_gate = top.port("clamp", "GATE")
-    gate_x = (2.0, 5.0)
-    top.wire(SIGNAL, gate_x[0], gate_track[0], max(ends), gate_track[1])
-    top.wire(RISER, gate_x[0], gate_track[0], gate_x[1], clamp_gate[3])
-    top.cuts(SIGNAL, (gate_x[0], gate_track[0], gate_x[1], gate_track[1]))
-    top.stack(clamp_gate, "Metal2", SIGNAL)
-    top.wire(SIGNAL, gate_x[0], clamp_gate[1], clamp_gate[2], clamp_gate[3])
-    top.cuts(SIGNAL, (gate_x[0], clamp_gate[1], gate_x[1], clamp_gate[3]))
-
-    # clamp buses run out to both cell edges as the pad ring rails
-    _, vdd_landing = top.port("clamp", "VDD")
-    _, return_landing = top.port("clamp", "VSS_CLAMP")
-    vdd_bus = (0.0, vdd_landing[1], width, vdd_landing[3])
-    return_bus = (0.0, return_landing[1] - RETURN_RAIL_EXTRA, width, return_landing[3])
-    top.rect("TopMetal2", *vdd_bus)
-    top.rect("TopMetal1", *return_bus)
-    top.label("TopMetal2", (0.5, vdd_bus[1] + 0.5, 4.5, vdd_bus[3] - 0.5), "VDD")
-    top.label("TopMetal1", (0.5, return_bus[1] + 0.5, 4.5, return_bus[3] - 0.5), "VSS_CLAMP")
-    for net, bus, landing, metal in (("VDD", vdd_bus, vdd_landing, "TopMetal2"),
-                                     ("VSS_CLAMP", return_bus, return_landing, "TopMetal1")):
-        height = bus[3] - bus[1]
-        left_ohm = kit.wire_ohm(metal, landing[0] - bus[0], height)
-        right_ohm = kit.wire_ohm(metal, bus[2] - landing[2], height)
-        top.resistance[net] = left_ohm * right_ohm / (left_ohm + right_ohm)
-
-    # channel VDD up the left channel to the TopMetal2 rail and on to the pad side
-    strap = (VDD_STRAP[0], vdd_rail[0], VDD_STRAP[1], vdd_rail[1])
-    top.stack(strap, SIGNAL, "TopMetal2")
-    pad_vdd = (vdd_bus[3] + PAD_VDD_SPACE, vdd_bus[3] + PAD_VDD_SPACE + 2.2)
-    top.rect("TopMetal2", strap[0], strap[1], strap[2], pad_vdd[1])
-
-    # clamp ring to the channel VSS on a riser in the left channel
+    # clamp substrate ring and both VSS rails joined down the left margin
     _, clamp_vss = top.port("clamp", "VSS")
-    top.stack(clamp_vss, "Metal2", SIGNAL)
-    top.wire(SIGNAL, VSS_RISER[0], clamp_vss[1], clamp_vss[2], clamp_vss[3])
-    top.cuts(SIGNAL, (VSS_RISER[0], clamp_vss[1], VSS_RISER[1], clamp_vss[3]))
-    top.label(SIGNAL, (0.5, vss_rail[0] + 0.5, 2.5, vss_rail[1] - 0.5), "VSS")
+    line = (EDGE - 0.5, VSS_JOIN[0] - 1.5, EDGE + 1.0, VSS_JOIN[1] + 1.5)
+    top.rect("Metal2", (line[0], clamp_vss[1], clamp_vss[2], clamp_vss[3]), "VSS")
+    top.rect("Metal2", line, "VSS")
+    for y in VSS_JOIN:
+        top.stack((line[0], y - 1.5, line[2], y + 1.5), "Metal2", "Metal3", "VSS")
 
-    # pad diodes and transmission gate over the VDD rail
-    diode_cell = blocks["pad_diodes"][0]
-    _, vdd_strap = blocks["pad_diodes"][1]["VDD"]
-    diode_y = pad_vdd[0] - vdd_strap[1]
-    top.place("pad_diodes", LEFT - kit.bbox_um(diode_cell)[0], diode_y)
-    diodes = top.box("pad_diodes")
-    _, strap_landing = top.port("pad_diodes", "VDD")
-    top.stack((strap_landing[0] + 0.5, strap_landing[1], strap_landing[2] - 0.5, strap_landing[1] + 2.2),
-              "Metal2", "TopMetal2", landing=strap_landing)
-    gate_cell = blocks["tgate"][0]
-    _, gate_vdd = blocks["tgate"][1]["VDD"]
-    top.place("tgate", diodes[2] + GAP - kit.bbox_um(gate_cell)[0], pad_vdd[0] - gate_vdd[1])
-    _, gate_vdd = top.port("tgate", "VDD")
-    top.stack((gate_vdd[0] - 0.6, pad_vdd[0], gate_vdd[2] + 0.6, pad_vdd[1]), "Metal2", "TopMetal2",
-              landing=gate_vdd)
-    top.rect("TopMetal2", strap[0], pad_vdd[0], gate_vdd[2] + 0.6, pad_vdd[1])
+    # both iovdd rails joined on TopMetal2 across their gap
+    for x in VDD_BRIDGES:
+        top.rect("TopMetal2", (x, 85.0, x + BRIDGE, 100.0), "VDD")
 
-    # bond pad, and its neck down to the diodes' PAD band
-    pad = top.layout.create_cell("bondpad", kit.LIBRARY, {"shape": "square", "diameter": f"{PAD_SIZE:g}u",
-                                                         "topMetal": "TM2", "bottomMetal": "TM1",
-                                                         "padPin": "PAD"})
-    pad_centre = (LEFT + PAD_SIZE / 2, diodes[3] + PAD_CLEARANCE + PAD_SIZE / 2)
-    kit.place(top.cell, pad, *pad_centre)
-    _, band = top.port("pad_diodes", "PAD")
-    band_stack = (band[0] + 1.0, band[1] + 1.0, band[2] - 1.0, band[3] - 1.0)
-    top.stack(band_stack, "Metal2", "TopMetal1", landing=band_stack)
-    neck = ((band[0] + band[2]) / 2 - NECK / 2, band_stack[1], (band[0] + band[2]) / 2 + NECK / 2,
-            pad_centre[1] - PAD_SIZE / 2 + 1.0)
-    top.rect("TopMetal1", *neck)
-    top.label("TopMetal2", (pad_centre[0] - 2, pad_centre[1] - 2, pad_centre[0] + 2, pad_centre[1] + 2), "PAD")
+    # each core rail's Metal3 joined to its Metal4, which lie on the other's heights
+    for x in (STUB + 2.0, width - STUB - 8.0):
+        core_jogs(top, x)
 
-    # transmission gate PAD up to the band on Metal3
-    _, gate_pad = top.port("tgate", "PAD")
-    top.stack(gate_pad, "Metal2", SIGNAL)
-    pad_y = (band_stack[1] + band_stack[3]) / 2
-    top.wire(SIGNAL, gate_pad[0], gate_pad[1], gate_pad[2], pad_y + 0.5)
-    top.wire(SIGNAL, band_stack[2] - 1.0, pad_y - 0.5, gate_pad[2], pad_y + 0.5)
+    draw_inner(top, clamp_box)
+    draw_rails(top)
+    return top
 
-    # CORE out to the right edge
-    _, core = top.port("tgate", "CORE")
-    top.stack(core, "Metal2", SIGNAL)
-    top.wire(SIGNAL, core[0], core[1], width, core[3])
-    top.label(SIGNAL, (width - 1.5, core[1], width - 0.5, core[3]), "CORE")
 
-    # pad-side VSS on Metal3, then down the left channel to the channel rail
-    _, diode_vss = top.port("pad_diodes", "VSS")
-    _, gate_vss = top.port("tgate", "VSS")
-    top.stack(diode_vss, "Metal2", SIGNAL)
-    top.stack(gate_vss, "Metal2", SIGNAL)
-    vss_line = (diode_vss[1], diode_vss[3])
-    top.wire(SIGNAL, VSS_RISER[0], vss_line[0], gate_vss[2], vss_line[1])
-    top.wire(SIGNAL, gate_vss[0], gate_vss[1], gate_vss[2], vss_line[1])
-    top.wire(RISER, VSS_RISER[0], vss_rail[0], VSS_RISER[1], vss_line[1])
-    top.cuts(SIGNAL, (VSS_RISER[0], vss_rail[0], VSS_RISER[1], vss_rail[1]))
-    top.cuts(SIGNAL, (VSS_RISER[0], vss_line[0], VSS_RISER[1], vss_line[1]))
+def core_jogs(top, x):
+    """Metal4 fingers that reach each core rail's Metal3 across the other net's Metal4."""
+    vddc = (x, 150.0, x + JOG, 177.0)
+    top.rect("Metal4", vddc, "VDDC")
+    top.cuts("Via3", (x, 161.0, x + JOG, 177.0))
+    vssc = (x + JOG + 2.0, 141.0, x + 2 * JOG + 2.0, 170.0)
+    top.rect("Metal4", vssc, "VSSC")
+    top.cuts("Via3", (vssc[0], 141.0, vssc[2], 157.0))
 
-    # core-side ports below the row
-    for name, net in (("level_up", "FORCE"), ("level_down", "GATE_N")):
-        _, landing = top.port(name, net)
-        top.stack(landing, "Metal2", SIGNAL)
-        top.wire(SIGNAL, landing[0], 0.0, landing[2], landing[3])
-        top.label(SIGNAL, (landing[0], 0.5, landing[2], 1.5), net)
-    ends = []
+
+def draw_inner(top, clamp_box):
+    blocks = top.blocks
+    width = top.width
+
+    # detector, driver and level_up side by side over the clamp, level_down over the detector
+    det = kit.bbox_um(blocks["detector"][0])
+    top.place("detector", DETECTOR_X - det[0], INNER_Y - det[1])
+    gate_x = top.box("detector")[2] + CHANNEL_GAP
+    drv = kit.bbox_um(blocks["driver"][0])
+    top.place("driver", gate_x + GATE_CHANNEL + CHANNEL_GAP - drv[0], INNER_Y - drv[1])
+    up = kit.bbox_um(blocks["level_up"][0])
+    top.place("level_up", top.box("driver")[2] + LEVEL_UP_GAP - up[0], LEVEL_UP_TOP, flip=True)
+    down = kit.bbox_um(blocks["level_down"][0])
+    top.place("level_down", LEVEL_DOWN_X - down[0], LEVEL_DOWN_Y, flip=True)
+    for name in ("detector", "driver", "level_up", "level_down"):
+        box = top.box(name)
+        if box[2] > width - EDGE - CORE_TRACK - 1.0 or box[3] > HEIGHT - 2.0:
+            raise RuntimeError(f"{name} at {box} does not fit the cell")
+
+    # VDD landings straight up into the VDD rail, or a Metal4 riser down to it
+    for name in ("detector", "level_up"):
+        _, box = top.port(name, "VDD")
+        top.stack(box, "Metal2", "Metal3", "VDD")
+    _, box = top.port("driver", "VDD")
+    riser = (box[0], 110.0, box[0] + 2.0, box[3])
+    top.stack((box[0], box[1], box[0] + 2.0, box[3]), "Metal2", "Metal4", "VDD")
+    top.rect("Metal4", riser, "VDD")
+
+    # VSS landings to the inner VSS rail
+    _, box = top.port("driver", "VSS")
+    top.stack(box, "Metal2", "Metal3", "VSS")
+    _, box = top.port("detector", "VSS")
+    riser = (box[0], box[1], box[2], 133.0)
+    top.stack(box, "Metal2", "Metal4", "VSS")
+    top.rect("Metal4", riser, "VSS")
+    _, box = top.port("level_up", "VSS")
+    column = (box[0] - 1.5, box[1], box[0] - 0.5, 131.0)
+    top.rect("Metal2", (column[0], box[1], box[2], box[3]), "VSS")
+    top.rect("Metal2", column, "VSS")
+    top.stack((column[0], 127.0, column[2], 131.0), "Metal2", "Metal3", "VSS")
+    _, box = top.port("level_down", "VSS")
+    top.rect("Metal2", (box[0], 127.0, box[2], box[3]), "VSS")
+    top.stack((box[0], 127.0, box[2], 131.0), "Metal2", "Metal3", "VSS")
+
+    # core supplies into the core rails on Metal3
     for name in ("level_up", "level_down"):
-        _, landing = top.port(name, "VDDC")
-        top.stack(landing, "Metal2", RISER)
-        top.wire(RISER, landing[0], CORE_SUPPLY[0], landing[2], landing[3])
-        ends += [landing[0], landing[2]]
-    top.wire(RISER, min(ends), CORE_SUPPLY[0], max(ends), CORE_SUPPLY[1])
-    top.label(RISER, (min(ends), CORE_SUPPLY[0], min(ends) + 1.0, CORE_SUPPLY[1]), "VDDC")
+        _, box = top.port(name, "VDDC")
+        top.stack(box, "Metal2", "Metal3", "VDDC")
+        if "VSSC" in blocks[name][1]:
+            _, box = top.port(name, "VSSC")
+            top.stack(box, "Metal2", "Metal3", "VSSC")
+
+    # RC from the detector along the clamp's top, up a Metal4 riser to the driver
+    _, rc_det = top.port("detector", "RC")
+    _, rc_drv = top.port("driver", "RC")
+    track = (rc_det[0], 90.6, rc_drv[2], 91.4)
+    top.stack(rc_det, "Metal2", "Metal3", "RC")
+    top.rect("Metal3", (rc_det[0], track[1], rc_det[2], rc_det[3]), "RC")
+    top.rect("Metal3", track, "RC")
+    column = (rc_drv[0], track[1], rc_drv[2], rc_drv[3])
+    top.rect("Metal4", column, "RC")
+    top.cuts("Via3", (rc_drv[0], track[1], rc_drv[2], track[3]))
+    top.stack(rc_drv, "Metal2", "Metal4", "RC")
+    top.avoid("Metal3", grow(track, 0.5))
+
+    # FORCE_HV from the shifter's track end to the driver on Metal3
+    track_y = level_up.TRACKS["FORCE_HV"]
+    hv = top.map("level_up", (level_up.TRACK_LEFT, track_y, level_up.TRACK_LEFT + 1.0,
+                              track_y + LEVEL_UP_TRACK))
+    _, hv_drv = top.port("driver", "FORCE_HV")
+    top.rect("Metal3", (hv_drv[0], hv[1], hv[2], hv[3]), "FORCE_HV")
+    top.rect("Metal3", (hv_drv[0], hv[1], hv_drv[2], hv_drv[3]), "FORCE_HV")
+    top.cuts("Via2", hv_drv)
+
+    # GATE down the channel into the clamp's top gate line, up to the status shifter
+    _, gate = top.port("driver", "GATE")
+    gate_line = CLAMP_Y + kit.bbox_um(blocks["clamp"][0], "Metal2")[3] - 0.5
+    channel = (gate_x, gate_line, gate_x + GATE_CHANNEL, gate[3])
+    top.rect("Metal2", (channel[0], gate[1], gate[2], gate[3]), "GATE")
+    top.rect("Metal2", channel, "GATE")
+    _, status = top.port("level_down", "GATE")
+    top.stack(gate, "Metal2", "Metal3", "GATE")
+    top.rect("Metal3", (status[0], gate[1], gate[2], gate[3]), "GATE")
+    top.rect("Metal3", (status[0], gate[1], status[2], status[3]), "GATE")
+    top.stack(status, "Metal2", "Metal3", "GATE")
+
+    # inner edge pins
+    _, core = top.port("tgate", "CORE")
+    x = width - EDGE - CORE_TRACK
+    top.stack(core, "Metal2", "Metal3", "CORE")
+    top.rect("Metal3", (core[0], core[1], x + CORE_TRACK, core[3]), "CORE")
+    top.cuts("Via2", (x, core[1], x + CORE_TRACK, core[3]))
+    jog = HEIGHT - 5.0
+    pin_x = width - STUB - rails.CLEARANCE["Metal3"] - 2.0 - CORE_TRACK
+    top.rect("Metal2", (x, core[1], x + CORE_TRACK, jog + CORE_TRACK), "CORE")
+    top.rect("Metal2", (pin_x, jog, x + CORE_TRACK, jog + CORE_TRACK), "CORE")
+    edge_pin(top, (pin_x, jog, pin_x + CORE_TRACK, HEIGHT), "CORE")
+    for name, net in (("level_up", "FORCE"), ("level_down", "GATE_N")):
+        _, box = top.port(name, net)
+        edge_pin(top, (box[0], box[1], box[2], HEIGHT), net)
 
     # inner nets that the benches read
     for name, net in (("driver", "GATE"), ("detector", "RC"), ("level_up", "FORCE_HV"),
                       ("level_up", "FORCE_HV_B")):
         top.tag(name, net, net)
-    return top
+
+
+def edge_pin(top, line, net):
+    """A Metal2 line to the inner edge with a Metal3 piece above the core rail, as the kit's pins."""
+    top.rect("Metal2", line, net)
+    piece = (line[0], PIN_M3[0], line[2], PIN_M3[1])
+    top.rect("Metal3", piece, net)
+    top.cuts("Via2", piece)
+    top.label("Metal2", (line[0], HEIGHT - 1.0, line[2], HEIGHT), net)
+    top.label("Metal3", piece, net)
+    top.pins += [(net, "Metal2", (line[0], HEIGHT - 1.0, line[2], HEIGHT)), (net, "Metal3", piece)]
+
+
+def bus_ohm(top, net, y1, y2, landing):
+    """A clamp bus from both side edges to the ends of its landing, the two sides in parallel."""
+    left = rail_ohm(top, net, y1, y2, 0.0, landing[0])
+    right = rail_ohm(top, net, y1, y2, landing[2], top.width)
+    return left * right / (left + right)
