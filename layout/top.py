@@ -28,6 +28,11 @@ PAD_BLOCK_X = 4.0
 PAD_BLOCK_Y = 4.0
 TGATE_GAP = 2.0
 
+# The lower rail metals keep clear of the pad plates, and the rail's lower edge keeps
+# back from the pad strip, to hold PAD's wiring capacitance down (um).
+PLATE_CLEARANCE = 1.5
+RAIL_CUTBACK = 9.0
+
 # TopMetal2 straps from the pad-side VDD rings to the clamp's plate
 VDD_STRAP = 10.0
 
@@ -204,8 +209,10 @@ def draw_rails(top):
         piece = (band - blocked).sized(-half).sized(half) & band
         piece += stubs
         pieces.setdefault((net, metal), pya.Region()).insert(piece)
-    for (net, metal), piece in pieces.items():
+    for piece in pieces.values():
         piece.merge()
+    drop_floating(pieces, width)
+    for (net, metal), piece in pieces.items():
         top.cell.shapes(kit.layer(top.layout, metal)).insert(piece)
         top.rail[(net, metal)] = piece
 
@@ -238,6 +245,29 @@ def draw_rails(top):
         for box in rails.boxes_of(joint):
             if min(box[2] - box[0], box[3] - box[1]) >= size + 2 * margin:
                 kit.cut_array(top.cell, cut, box[0] + margin, box[1] + margin, box[2] - margin, box[3] - margin)
+
+
+def drop_floating(pieces, width):
+    """Keep only rail pieces joined to a side edge's stub through the layers of their own net."""
+    edges = rails.region((0.0, 0.0, STUB, HEIGHT)) + rails.region((width - STUB, 0.0, width, HEIGHT))
+    for net in {net for net, _ in pieces}:
+        metals = [metal for metal in kit.METALS if (net, metal) in pieces]
+        joined = {metal: pieces[(net, metal)].interacting(edges) for metal in metals}
+        grown = True
+        while grown:
+            grown = False
+            for index, metal in enumerate(metals):
+                reach = pya.Region()
+                for other in metals[max(0, index - 1):index + 2]:
+                    if other != metal and abs(kit.METALS.index(other) - kit.METALS.index(metal)) == 1:
+                        reach += joined[other]
+                more = pieces[(net, metal)].interacting(reach & pieces[(net, metal)]) + joined[metal]
+                more.merge()
+                if more.count() != joined[metal].count() or more.area() != joined[metal].area():
+                    joined[metal] = more
+                    grown = True
+        for metal in metals:
+            pieces[(net, metal)] = joined[metal]
 
 
 def rail_ohm(top, net, y1, y2, x1=0.0, x2=None, step=0.5):
@@ -380,8 +410,12 @@ def draw_pad_side(top, clamp_plate):
     plate_entry(top, "pad_vss", n_plate, "Via2 under the N+ diode's plate joins it to the strip")
     sides = ring_sides(top, ("VSS", "VSS_LEFT", "VSS_RIGHT"))
     ring_stack(top, "pad_vss", sides, "Metal3", "VSS", "Via1 and Via2 over three sides of the P+ ring into the rail")
-    inside = (sides[1][2] + 1.0, n_plate[1], sides[2][0] - 1.0, sides[0][1] - 1.0)
-    top.avoid("Metal3", inside)
+    # keep the rails' lower metals off both plates and back from the strip, for PAD's capacitance
+    for plate in (p_plate, n_plate):
+        for metal in ("Metal3", "Metal4"):
+            top.avoid(metal, grow(plate, PLATE_CLEARANCE))
+    for metal in ("Metal3", "Metal4", "Metal5", "TopMetal1"):
+        top.avoid(metal, (STUB + rails.CLEARANCE[metal] + 0.5, PAD_STRIP_TOP, strip[2] + 1.0, RAIL_CUTBACK))
     if n_plate[2] > PAD_PIN[2]:
         strip_share(top, "pad_vss", PAD_PIN[2] + 0.5, STRESS, "the strip carries the N+ diode's share past the pin")
         top.add_ohm("pad_vss", strip_ohm(n_plate[0] - PAD_PIN[2]))
