@@ -1,6 +1,8 @@
-# Own layout rule checks (layout/check_rules.py): LU.b, wide-line spacing, guard ring.
-# Each case is drawn as plain rectangles with klayout.db into tmp_path at test time.
+# Own layout rule checks (layout/check_rules.py): LU.b, wide-line spacing, the rings of every
+# N+ area on PAD and the pad path's current. Each case is drawn as plain rectangles and labels
+# with klayout.db into tmp_path at test time.
 
+import json
 import os
 import subprocess
 import sys
@@ -14,34 +16,30 @@ sys.path.insert(0, LAYOUT_DIR)
 import check_rules as cr  # noqa: E402
 
 ACTIV, PSD, NWELL, RECOG = (1, 0), (14, 0), (31, 0), (99, 31)
+GATPOLY, CONT, VIA1 = (5, 0), (6, 0), (19, 0)
 M1, M2, TM2 = (8, 0), (10, 0), (134, 0)
+M1_LABEL, M2_LABEL = (8, 25), (10, 25)
+SIDES = ["bottom", "top", "left", "right"]
 
 
 def draw(path, shapes, cell="TOP"):
-    """Write shapes [(layer, (x1, y1, x2, y2) in um), ...] as one cell of a GDS file."""
+    """Write [(layer, (x1, y1, x2, y2)) or (layer, text, (x, y)), ...] in um as one cell of a GDS file."""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(cell)
-    for (layer, datatype), box in shapes:
-        top.shapes(layout.layer(layer, datatype)).insert(db.DBox(*box))
+    for item in shapes:
+        (layer, datatype), shape = item[0], item[1]
+        target = top.shapes(layout.layer(layer, datatype))
+        if isinstance(shape, str):
+            target.insert(db.DText(shape, *item[2]))
+        else:
+            target.insert(db.DBox(*shape))
     layout.write(str(path))
     return str(path)
 
 
 def layers_of(tmp_path, shapes):
     return cr.Layers(draw(tmp_path / "case.gds", shapes), "TOP")
-
-
-def diode_in_ring(x, y, spacing, size=10.0, ring=2.0):
-    """A dantenna-like N+ diode (Activ + Recog.diode) at (x, y) in an NWell ring."""
-    inner = (x - spacing, y - spacing, x + size + spacing, y + size + spacing)
-    x1, y1, x2, y2 = inner
-    return [(ACTIV, (x, y, x + size, y + size)),
-            (RECOG, (x - 0.02, y - 0.02, x + size + 0.02, y + size + 0.02)),
-            (NWELL, (x1 - ring, y1 - ring, x2 + ring, y1)),
-            (NWELL, (x1 - ring, y2, x2 + ring, y2 + ring)),
-            (NWELL, (x1 - ring, y1, x1, y2)),
-            (NWELL, (x2, y1, x2 + ring, y2))]
 
 
 def run(*args):
@@ -127,40 +125,181 @@ def test_wide_space_topmetal2(tmp_path, run, expected):
     assert wide_count(tmp_path, shapes, "topmetal2") == expected
 
 
-# ---------------------------------------------------------------- guard ring
+# ---------------------------------------------------------------- rings of N+ areas on PAD
 
-def test_guard_ring_spacing(tmp_path):
-    layers = layers_of(tmp_path, diode_in_ring(0, 0, 6.0))
-    assert cr.guard_ring_spacing_um(layers) == pytest.approx(6.0, abs=0.01)
+def grow(box, margin):
+    return (box[0] - margin, box[1] - margin, box[2] + margin, box[3] + margin)
+
+
+def ring(outer, width, corner_gap=0.0, skip=None):
+    """Four strips inside outer, the side strips corner_gap short of the end strips, one side left out."""
+    x1, y1, x2, y2 = outer
+    strips = {"bottom": (x1, y1, x2, y1 + width), "top": (x1, y2 - width, x2, y2),
+              "left": (x1, y1 + width + corner_gap, x1 + width, y2 - width - corner_gap),
+              "right": (x2 - width, y1 + width + corner_gap, x2, y2 - width - corner_gap)}
+    return {side: box for side, box in strips.items() if side != skip}
+
+
+def contacts(strip):
+    """Three 0.16 um contacts along the middle of a strip."""
+    x1, y1, x2, y2 = strip
+    cx, cy = (x1 + x2) / 2, (y1 + y2) / 2
+    if x2 - x1 > y2 - y1:
+        centres = [(x1 + (x2 - x1) * k / 4, cy) for k in (1, 2, 3)]
+    else:
+        centres = [(cx, y1 + (y2 - y1) * k / 4) for k in (1, 2, 3)]
+    return [(CONT, (x - 0.08, y - 0.08, x + 0.08, y + 0.08)) for x, y in centres]
+
+
+def pad_diode(x, y, spacing, size=10.0, label=M1_LABEL, p_skip=None, p_bare=None, p_gap=0.4,
+              n_skip=None, n_bare=None, n_tie_skip=None):
+    """An N+ diode on PAD at (x, y) in a contacted P+ ring, inside an n-well ring with a contacted tie.
+
+    The P+ ring sits 1 um off the diode and is 1 um wide, with the kit's 0.4 um corner gaps. The
+    n-well ring starts spacing um off the diode and is 2 um wide, with a 1 um tie 0.5 um inside it.
+    """
+    diode = (x, y, x + size, y + size)
+    cx, cy = x + size / 2, y + size / 2
+    shapes = [(ACTIV, diode), (RECOG, grow(diode, 0.02)), (M1, diode),
+              (CONT, (cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08))]
+    if label is not None:
+        shapes.append((label, "PAD", (cx, cy)))
+
+    # P+ ring
+    for side, strip in ring(grow(diode, 2.0), 1.0, p_gap, p_skip).items():
+        shapes += [(ACTIV, strip), (PSD, grow(strip, 0.1))]
+        if side != p_bare:
+            shapes += contacts(strip)
+
+    # n-well ring and its tie
+    well = grow(diode, spacing + 2.0)
+    shapes += [(NWELL, strip) for strip in ring(well, 2.0, 0.0, n_skip).values()]
+    for side, strip in ring(grow(well, -0.5), 1.0, 0.4, n_skip or n_tie_skip).items():
+        shapes.append((ACTIV, strip))
+        if side != n_bare:
+            shapes += contacts(strip)
+    return shapes
+
+
+def rings_of(tmp_path, shapes):
+    return cr.pad_guard_rings(layers_of(tmp_path, shapes))
+
+
+def test_good_double_ring_passes(tmp_path):
+    count, opened, spacing = rings_of(tmp_path, pad_diode(0, 0, 6.0))
+    assert (count, opened) == (1, 0)
+    assert spacing == pytest.approx(6.0, abs=0.01)
+
+
+@pytest.mark.parametrize("side", SIDES)
+def test_p_ring_side_missing_fails(tmp_path, side):
+    assert rings_of(tmp_path, pad_diode(0, 0, 6.0, p_skip=side))[:2] == (1, 1)
+
+
+@pytest.mark.parametrize("side", SIDES)
+def test_p_ring_side_without_contacts_fails(tmp_path, side):
+    assert rings_of(tmp_path, pad_diode(0, 0, 6.0, p_bare=side))[:2] == (1, 1)
+
+
+@pytest.mark.parametrize("gap, opened", [(0.0, 0), (0.4, 0), (1.0, 1)])
+def test_p_ring_corner_gap(tmp_path, gap, opened):
+    # The kit's tap rings leave 0.4 um at each corner; a wider gap is an open ring.
+    assert rings_of(tmp_path, pad_diode(0, 0, 6.0, p_gap=gap))[:2] == (1, opened)
+
+
+@pytest.mark.parametrize("side", SIDES)
+def test_nwell_ring_side_missing_fails(tmp_path, side):
+    count, opened, spacing = rings_of(tmp_path, pad_diode(0, 0, 6.0, n_skip=side))
+    assert (count, opened) == (1, 1)
+    assert spacing == pytest.approx(6.0, abs=0.01)   # the nearest n-well alone cannot see it
+
+
+@pytest.mark.parametrize("side", SIDES)
+def test_nwell_tie_side_missing_fails(tmp_path, side):
+    assert rings_of(tmp_path, pad_diode(0, 0, 6.0, n_tie_skip=side))[:2] == (1, 1)
+
+
+@pytest.mark.parametrize("side", SIDES)
+def test_nwell_tie_side_without_contacts_fails(tmp_path, side):
+    assert rings_of(tmp_path, pad_diode(0, 0, 6.0, n_bare=side))[:2] == (1, 1)
+
+
+def test_n_plus_off_pad_is_ignored(tmp_path):
+    stray = [(ACTIV, (40, 0, 45, 5)), (M1, (40, 0, 45, 5)), (CONT, (42.4, 2.4, 42.56, 2.56)),
+             (M1_LABEL, "CORE", (42.5, 2.5))]
+    count, opened, spacing = rings_of(tmp_path, pad_diode(0, 0, 6.0) + stray)
+    assert (count, opened) == (1, 0)
+    assert spacing == pytest.approx(6.0, abs=0.01)
+
+
+def test_pad_found_through_metal1_and_via1(tmp_path):
+    # A Metal2 strap labelled PAD crosses both diodes' Metal1; only the first has Via1 under it.
+    strap = [(M2, (-20, 4, 90, 6)), (M2_LABEL, "PAD", (-19, 5)), (VIA1, (4.9, 4.9, 5.1, 5.1))]
+    shapes = pad_diode(0, 0, 6.0, label=None) + pad_diode(60, 0, 4.0, label=None) + strap
+    count, opened, spacing = rings_of(tmp_path, shapes)
+    assert (count, opened) == (1, 0)
+    assert spacing == pytest.approx(6.0, abs=0.01)
+
+
+def test_label_on_drawing_layer(tmp_path):
+    assert rings_of(tmp_path, pad_diode(0, 0, 6.0, label=M1))[:2] == (1, 0)
+
+
+def test_gate_splits_drain_from_source(tmp_path):
+    # NMOS with its drain on PAD at the left, its source 2 um from an n-well at the right.
+    nmos = [(ACTIV, (0, 0, 3, 1)), (GATPOLY, (1, -0.3, 1.5, 1.3)),
+            (CONT, (0.42, 0.42, 0.58, 0.58)), (M1, (0.3, 0.3, 0.7, 0.7)), (M1_LABEL, "PAD", (0.5, 0.5)),
+            (CONT, (2.17, 0.42, 2.33, 0.58)), (M1, (2.05, 0.3, 2.45, 0.7)),
+            (NWELL, (5, -2, 8, 3))]
+    count, opened, spacing = rings_of(tmp_path, nmos)
+    assert (count, opened) == (1, 1)
+    assert spacing == pytest.approx(4.0, abs=0.01)
 
 
 @pytest.mark.parametrize("first, second", [(6.0, 4.0), (4.0, 6.0)])
 def test_guard_ring_reports_smaller(tmp_path, first, second):
-    layers = layers_of(tmp_path, diode_in_ring(0, 0, first) + diode_in_ring(100, 0, second))
-    assert cr.guard_ring_spacing_um(layers) == pytest.approx(4.0, abs=0.01)
+    count, opened, spacing = rings_of(tmp_path, pad_diode(0, 0, first) + pad_diode(100, 0, second))
+    assert (count, opened) == (2, 0)
+    assert spacing == pytest.approx(4.0, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(None, "left"), ("left", None)])
+def test_open_ring_counted_in_either_order(tmp_path, first, second):
+    shapes = pad_diode(0, 0, 6.0, p_skip=first) + pad_diode(100, 0, 6.0, p_skip=second)
+    assert rings_of(tmp_path, shapes)[:2] == (2, 1)
 
 
 # ---------------------------------------------------------------- command line
 
+
 def test_command_line_figures(tmp_path):
-    tie = [(ACTIV, (-30, 0, -29, 10)), (PSD, (-30.2, -0.2, -28.8, 10.2))]
-    path = draw(tmp_path / "cell.gds", diode_in_ring(0, 0, 6.0) + tie
+    path = draw(tmp_path / "cell.gds", pad_diode(0, 0, 6.0)
                 + [(M1, (-40, 0, -30, 0.5)), (M1, (-36, 0.7, -34, 0.9))])
     code, figures, _ = run(path, "--cell", "TOP", "--ndiode-min", "5")
     assert code == 0
+    assert figures["pad_n_areas"] == 1
+    assert figures["pad_rings_open"] == 0
     assert figures["guard_ring_spacing_um"] == pytest.approx(6.0, abs=0.01)
     assert figures["guard_ring_margin_um"] == pytest.approx(1.0, abs=0.01)
-    assert figures["lub_distance_um"] == pytest.approx(39.0, abs=0.05)   # x = 10 to -29
+    assert figures["lub_distance_um"] == pytest.approx(6.0, abs=0.05)   # diode centre to its P+ ring
     assert figures["wide_space_violations"] == 1
     assert figures["wide_space_violations_metal1"] == 1
     assert figures["wide_space_violations_topmetal2"] == 0
+    assert not any(name.startswith("pad_path") for name in figures)
+
+
+def test_command_line_open_ring(tmp_path):
+    path = draw(tmp_path / "cell.gds", pad_diode(0, 0, 6.0, n_skip="left"))
+    code, figures, stderr = run(path, "--cell", "TOP")
+    assert code == 0
+    assert figures["pad_rings_open"] == 1
+    assert "no closed n-well ring" in stderr
 
 
 @pytest.mark.parametrize("variant, spacing, margin", [("base", 6.0, 1.0), ("wide", 6.0, -6.0),
                                                       ("wide", 13.0, 1.0)])
 def test_variant_minimum(tmp_path, variant, spacing, margin):
-    tie = [(ACTIV, (-30, 0, -29, 10)), (PSD, (-30.2, -0.2, -28.8, 10.2))]
-    path = draw(tmp_path / "cell.gds", diode_in_ring(0, 0, spacing) + tie)
+    path = draw(tmp_path / "cell.gds", pad_diode(0, 0, spacing))
     code, figures, _ = run(path, "--cell", "TOP", "--variant", variant)
     assert code == 0
     assert figures["guard_ring_spacing_um"] == pytest.approx(spacing, abs=0.01)
@@ -168,7 +307,7 @@ def test_variant_minimum(tmp_path, variant, spacing, margin):
 
 
 def test_unknown_variant_fails(tmp_path):
-    path = draw(tmp_path / "cell.gds", diode_in_ring(0, 0, 6.0))
+    path = draw(tmp_path / "cell.gds", pad_diode(0, 0, 6.0))
     code, _, _ = run(path, "--cell", "TOP", "--variant", "narrow")
     assert code != 0
 
@@ -179,17 +318,168 @@ def garbled(tmp_path):
     return str(path)
 
 
-@pytest.mark.parametrize("case", ["missing", "garbled", "no_cell", "no_activ", "no_diode"])
+def label_in_child(path):
+    """The good diode in the top cell, with its PAD label moved into a child cell."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top, child = layout.create_cell("TOP"), layout.create_cell("CHILD")
+    for (layer, datatype), shape, *rest in pad_diode(0, 0, 6.0):
+        if isinstance(shape, str):
+            child.shapes(layout.layer(layer, datatype)).insert(db.DText(shape, *rest[0]))
+        else:
+            top.shapes(layout.layer(layer, datatype)).insert(db.DBox(*shape))
+    child.shapes(layout.layer(*M1)).insert(db.DBox(4, 4, 6, 6))
+    top.insert(db.CellInstArray(child.cell_index(), db.Trans()))
+    layout.write(str(path))
+    return str(path)
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled", "no_cell", "no_activ", "no_label",
+                                  "label_in_child", "label_off_metal", "no_n_plus_on_pad"])
 def test_bad_input_fails(tmp_path, case):
-    good = diode_in_ring(0, 0, 6.0)
+    good = pad_diode(0, 0, 6.0)
+    unlabelled = pad_diode(0, 0, 6.0, label=None)
     path, cell = {
         "missing": (str(tmp_path / "none.gds"), "TOP"),
         "garbled": (garbled(tmp_path), "TOP"),
         "no_cell": (draw(tmp_path / "a.gds", good), "OTHER"),
-        "no_activ": (draw(tmp_path / "b.gds", [(M1, (0, 0, 1, 1))]), "TOP"),
-        "no_diode": (draw(tmp_path / "c.gds", [s for s in good if s[0] != RECOG]), "TOP"),
+        "no_activ": (draw(tmp_path / "b.gds", [(M1, (0, 0, 1, 1)), (M1_LABEL, "PAD", (0.5, 0.5))]), "TOP"),
+        "no_label": (draw(tmp_path / "c.gds", unlabelled), "TOP"),
+        "label_in_child": (label_in_child(tmp_path / "d.gds"), "TOP"),
+        "label_off_metal": (draw(tmp_path / "e.gds", unlabelled + [(M1_LABEL, "PAD", (-50, -50))]), "TOP"),
+        "no_n_plus_on_pad": (draw(tmp_path / "f.gds", unlabelled + [(M1, (-50, -50, -45, -45)),
+                                                                    (M1_LABEL, "PAD", (-48, -48))]), "TOP"),
     }[case]
     code, figures, stderr = run(path, "--cell", cell)
+    assert code != 0
+    assert figures == {}
+    assert "error" in stderr
+
+
+# ---------------------------------------------------------------- pad path current
+
+def strap(x, width, layer=M2):
+    return [(layer, (x, 0, x + width, 50))]
+
+
+def via_array(x, y, nx, ny, pitch=0.41):
+    return [(VIA1, (x + i * pitch, y + j * pitch, x + i * pitch + 0.19, y + j * pitch + 0.19))
+            for i in range(nx) for j in range(ny)]
+
+
+def path_file(tmp_path, conductors=(), cuts=(), stress=2.0, resistance=0.12, name="pad_vdd"):
+    data = {"stress_a": stress,
+            "paths": [{"name": name, "resistance_ohm": resistance,
+                       "conductors": [{"metal": metal, "line": line, "current_a": current, "why": "test"}
+                                      for metal, line, current in conductors],
+                       "cuts": [{"cut": cut, "box": box, "current_a": current, "why": "test"}
+                                for cut, box, current in cuts]}]}
+    path = tmp_path / "pad_path.json"
+    path.write_text(json.dumps(data))
+    return str(path)
+
+
+VIAS = via_array(100, 10, 3, 4)
+VIA_BOX = [99.9, 9.9, 101.2, 11.6]
+
+
+@pytest.mark.parametrize("layer, metal, width, thickness", [
+    (M2, "Metal2", 4.0, 0.49), (M1, "Metal1", 4.0, 0.42), (TM2, "TopMetal2", 6.0, 3.0)])
+def test_strap_density(tmp_path, layer, metal, width, thickness):
+    layers = layers_of(tmp_path, strap(0, width, layer) + VIAS)
+    figures = dict(cr.pad_path_figures(layers, path_file(
+        tmp_path, [(metal, [-1, 25, width + 1, 25], 2.0)], [("Via1", VIA_BOX, 0.06)])))
+    expected = 2.0 / (width * 1e-4 * thickness * 1e-4)   # A over cm2
+    assert figures["pad_path_current_density"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_cut_count_and_current(tmp_path):
+    layers = layers_of(tmp_path, strap(0, 4) + VIAS + via_array(100, 20, 2, 2))
+    assert cr.cut_count(layers, "Via1", VIA_BOX) == 12
+    figures = dict(cr.pad_path_figures(layers, path_file(
+        tmp_path, [("Metal2", [-1, 25, 5, 25], 2.0)], [("Via1", VIA_BOX, 0.06)])))
+    per_cut_limit = 1.5e7 * 0.0361e-8                      # A
+    assert figures["pad_path_cut_current"] == pytest.approx(0.06 / 12 / per_cut_limit, rel=1e-3)
+
+
+@pytest.mark.parametrize("line, width", [([-1, 25, 8, 25], 4.0),    # midpoint on the 4 um strip
+                                         ([-1, 25, 13, 25], 2.0)])  # midpoint on the 2 um strip
+def test_line_measures_the_strip_under_it(tmp_path, line, width):
+    layers = layers_of(tmp_path, strap(0, 4) + strap(5, 2))
+    assert cr.line_width_um(layers, "Metal2", line) == pytest.approx(width, abs=1e-3)
+
+
+def test_line_subtracts_slits(tmp_path):
+    layers = layers_of(tmp_path, strap(0, 10) + [((10, 24), (4, 10, 5, 40))])
+    assert cr.line_width_um(layers, "Metal2", [-1, 25, 11, 25]) == pytest.approx(9.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_conductor_in_either_order(tmp_path, order):
+    lines = [("Metal2", [-1, 25, 5, 25], 2.0), ("Metal2", [9, 25, 13, 25], 2.0)][::order]
+    layers = layers_of(tmp_path, strap(0, 4) + strap(10, 2) + VIAS)
+    figures = dict(cr.pad_path_figures(layers, path_file(tmp_path, lines, [("Via1", VIA_BOX, 0.06)])))
+    assert figures["pad_path_current_density"] == pytest.approx(2.0 / (2e-4 * 0.49e-4), rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_cut_in_either_order(tmp_path, order):
+    small = [99.9, 19.9, 100.8, 20.8]                       # the 2 x 2 array
+    cuts = [("Via1", VIA_BOX, 0.06), ("Via1", small, 0.02)][::order]
+    layers = layers_of(tmp_path, strap(0, 4) + VIAS + via_array(100, 20, 2, 2))
+    figures = dict(cr.pad_path_figures(layers, path_file(tmp_path, [("Metal2", [-1, 25, 5, 25], 2.0)], cuts)))
+    assert figures["pad_path_cut_current"] == pytest.approx(0.02 / 4 / (1.5e7 * 0.0361e-8), rel=1e-3)
+
+
+def good_cell(tmp_path):
+    return draw(tmp_path / "cell.gds", pad_diode(0, 0, 6.0) + strap(200, 4) + via_array(300, 10, 3, 4))
+
+
+GOOD_CUT = ("Via1", [299.9, 9.9, 301.2, 11.6], 0.06)
+GOOD_LINE = ("Metal2", [199, 25, 205, 25], 2.0)
+
+
+def test_command_line_pad_path(tmp_path):
+    code, figures, stderr = run(good_cell(tmp_path), "--cell", "TOP", "--pad-path",
+                                path_file(tmp_path, [GOOD_LINE], [GOOD_CUT]))
+    assert code == 0
+    assert figures["pad_path_current_density"] == pytest.approx(2.0 / (4e-4 * 0.49e-4), rel=1e-3)
+    assert figures["pad_path_cut_current"] == pytest.approx(0.005 / (1.5e7 * 0.0361e-8), rel=1e-3)
+    assert figures["pad_path_drop_v_pad_vdd"] == pytest.approx(0.12)
+    assert "pad path pad_vdd: worst conductor" in stderr
+    assert "pad path pad_vdd: worst cut" in stderr
+
+
+@pytest.mark.parametrize("case", ["missing", "empty", "garbled", "no_paths", "line_over_space",
+                                  "line_ends_inside", "cut_box_empty", "low_stress", "unknown_metal",
+                                  "bad_name"])
+def test_bad_pad_path_fails(tmp_path, case):
+    if case in ("empty", "garbled"):
+        path = tmp_path / "pad_path.json"
+        path.write_text("" if case == "empty" else '{"stress_a": 2.0, "paths": [')
+        path = str(path)
+    elif case == "missing":
+        path = str(tmp_path / "none.json")
+    elif case == "no_paths":
+        path = tmp_path / "pad_path.json"
+        path.write_text('{"stress_a": 2.0, "paths": []}')
+        path = str(path)
+    else:
+        line, cut, stress, name = GOOD_LINE, GOOD_CUT, 2.0, "pad_vdd"
+        if case == "line_over_space":
+            line = ("Metal2", [150, 25, 160, 25], 2.0)
+        elif case == "line_ends_inside":
+            line = ("Metal2", [199, 25, 203, 25], 2.0)
+        elif case == "cut_box_empty":
+            cut = ("Via1", [350, 10, 360, 20], 0.06)
+        elif case == "low_stress":
+            stress, line, cut = 1.0, ("Metal2", [199, 25, 205, 25], 1.0), ("Via1", GOOD_CUT[1], 0.03)
+        elif case == "unknown_metal":
+            line = ("Metal9", GOOD_LINE[1], 2.0)
+        elif case == "bad_name":
+            name = "pad vdd"
+        path = path_file(tmp_path, [line], [cut], stress=stress, name=name)
+    code, figures, stderr = run(good_cell(tmp_path), "--cell", "TOP", "--pad-path", path)
     assert code != 0
     assert figures == {}
     assert "error" in stderr
@@ -205,11 +495,8 @@ X1 PAD VDD dpantenna l=46u w=0.78u
 """
 
 
-TIE = [(ACTIV, (-30, 0, -29, 10)), (PSD, (-30.2, -0.2, -28.8, 10.2))]
-
-
 def test_netlist_diodes_match(tmp_path):
-    gds = draw(tmp_path / "cell.gds", diode_in_ring(0, 0, 6.0) + TIE)
+    gds = draw(tmp_path / "cell.gds", pad_diode(0, 0, 6.0))
     netlist = tmp_path / "cell.spice"
     netlist.write_text(NETLIST)
     code, figures, _ = run(gds, "--cell", "TOP", "--netlist", str(netlist))
@@ -219,7 +506,7 @@ def test_netlist_diodes_match(tmp_path):
 
 @pytest.mark.parametrize("case", ["two_listed", "other_cell", "missing"])
 def test_netlist_mismatch_fails(tmp_path, case):
-    gds = draw(tmp_path / "cell.gds", diode_in_ring(0, 0, 6.0) + TIE)
+    gds = draw(tmp_path / "cell.gds", pad_diode(0, 0, 6.0))
     netlist = tmp_path / "cell.spice"
     text = {"two_listed": NETLIST.replace("X1", "X2 VSS PAD dantenna l=5u w=5u\nX1"),
             "other_cell": NETLIST.replace("TOP", "OTHER"),

@@ -89,3 +89,12 @@ The first run of the wide variant (`signoff run signoff/haclamp_cell.toml -D var
 
 ## Force-loss run stopped at the clamp release
 `force_loss` on the extracted whole cell stopped with a time step too small in a different place at each change. With its step held to 0.5 ns in place of 0.2 ns it stopped at typical at the clamp release (353 ns), in the area part of the P+ diode. With the seven-stripe P+ diode and the keepers at 0.2 ns, it stopped at fast at the first time point while PAD and CORE were open. With both pins held low through 100 kohm, as in the ramp and standby benches, it stopped at slow at the clamp release (448 ns) in a diode's internal node, and a 0.1 ns step stopped there too. Fix: the bench keeps 0.2 ns, holds the pins low through the board, and runs at reltol 1e-4, which finished at every corner on the extracted leaves and on both variants' whole cells, at about two and a half minutes a corner. `force_on`, with its step held to 0.5 ns and both pins open, stopped at its first time point at fast on the extracted whole cell in the same run, so it holds the pins the same way and then finished at every corner. `core_off` holds them too, and `core_off` takes the ramp bench's tolerances, because at reltol 1e-4 and abstol 1e-12 it stopped mid-ramp at typical in the P+ diode.
+
+## P+ ring read as open at its corners
+The first closed-ring check in layout/check_rules.py, run on build/gds/base/haclamp.gds (drawn layout), found no closed P+ ring around the N+ diode. kit.tap_ring stops each side strip 0.4 um short of the end strips, so that the contacts of touching strips keep Cnt.b, and joins them on Metal1 only. The merged tie Activ is then four strips with no hole. Fix: the script bridges gaps narrower than 0.5 um in the P+ tie Activ before it looks for the ring's hole. A ring with a side left out leaves a gap as long as that side and still fails, and a test holds a 1 um corner gap open.
+
+## Transmission gate's N+ drain on PAD without rings
+`python3 layout/check_rules.py build/gds/base/haclamp.gds --cell haclamp --variant base` (drawn layout), with the check applied to every N+ area on PAD, finds four such areas. The N+ diode sits in closed rings at 6.000 um from the nearest n-well (12.000 um in the wide variant). The transmission gate's three NMOS drain strips have neither a closed P+ ring nor a closed n-well ring, and the nearest lies 1.720 um from the PMOS n-well, so the script reads pad_rings_open = 3 and guard_ring_spacing_um = 1.720 in both variants. Open: the gate's NMOS is to sit in a P+ ring at VSS at the ring spacing from any n-well, and its PMOS in an n-well ring at VDD.
+
+## Planted ring fault broke Via1 enclosure
+The first draft of tests/faults/ring_side_missing.patch left out only the tap strip of one ring side and kept that side's Metal2 and Via1. `signoff run signoff/blocks.toml` on the patched copy failed DRC in pad_diodes (V1.c1, 436 places), because the Via1 arrays then sat on the narrow corner Metal1 alone. Fix: the fault's loop leaves out the side's strip, Metal2 and Via1 together, and the patched leaves pass DRC, LVS and extraction.
