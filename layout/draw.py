@@ -94,9 +94,10 @@ def main(argv=None):
 
     # stress paths for the rule script
     paths = {"stress_a": top.STRESS, "paths": []}
+    counted = {"pad_vdd": "rpad_vdd", "pad_vss": "rpad_vss", "pad_tgate": "rpad_tgate",
+               "clamp_vdd": "rbus_vdd", "clamp_return": "rbus_return"}
     for name, path_items in whole.paths.items():
-        ohm = values.get("rpad_" + name.split("_", 1)[1], whole.resistance.get(name, 0.0))
-        paths["paths"].append({"name": name, "resistance_ohm": round(ohm, 5), **path_items})
+        paths["paths"].append({"name": name, "resistance_ohm": round(values[counted[name]], 5), **path_items})
     with open(os.path.join(arguments.out, "pad_path.json"), "w") as handle:
         json.dump(paths, handle, indent=1)
 

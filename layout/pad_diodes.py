@@ -40,11 +40,11 @@ VARIANTS = {
 }
 
 # Guard rings
-# The diodes' own rings are 2 um wide, so that four rows of Via1 along three sides of each
+# The diodes' own rings are 2.5 um wide, so that four rows of Via1 along three sides of each
 # carry the 2 A stress current within the cut rule.
 TAP_WIDTH = 1.0
-TIE_RING = 2.0
-PTAP_RING = 2.0
+TIE_RING = 2.5
+PTAP_RING = 2.5
 PTAP_GAP = 1.0
 NWELL_RING_WIDTH = 2.0
 NWELL_TIE_ENCLOSURE = 0.5

@@ -33,6 +33,9 @@ TGATE_GAP = 2.0
 PLATE_CLEARANCE = 1.5
 RAIL_CUTBACK = 9.0
 
+# The P+ diode's stack reaches this far above its tie ring, for TopVia1 and TopVia2 (um).
+STACK_REACH = 2.0
+
 # TopMetal2 straps from the pad-side VDD rings to the clamp's plate
 VDD_STRAP = 10.0
 
@@ -315,7 +318,7 @@ def strip_share(top, path, x, current, why):
     conductance = {metal: 1.0 / kit.SHEET[metal] for metal in layers}
     total = sum(conductance.values())
     for metal in layers:
-        top.conductor(path, metal, (x, 0.1, x, PAD_STRIP_TOP - 0.1), current * conductance[metal] / total, why)
+        top.conductor(path, metal, (x, -0.5, x, PAD_STRIP_TOP + 0.5), current * conductance[metal] / total, why)
 
 
 def strip_ohm(length):
@@ -328,10 +331,10 @@ def plate_entry(top, path, plate, why):
     """Join a Metal2 pad plate to the strip with Via2 under it, and record its entry."""
     tongue = (plate[0], 0.0, plate[2], plate[1] + 0.5)
     top.rect("Metal2", tongue, "PAD")
-    via = (plate[0], 0.0, plate[2], PAD_PIN[3])
+    via = (plate[0], 0.0, plate[2], plate[1] + 0.5)
     count = top.cuts("Via2", via)
     top.cut_group(path, "Via2", via, count, STRESS, why)
-    top.conductor(path, "Metal2", (plate[0], plate[1] + 1.0, plate[2], plate[1] + 1.0), STRESS,
+    top.conductor(path, "Metal2", (plate[0] - 0.5, plate[1] + 1.0, plate[2] + 0.5, plate[1] + 1.0), STRESS,
                   "the whole pad current enters the plate across its lower edge")
     top.add_ohm(path, kit.cut_ohm("Via2", count) + kit.wire_ohm("Metal2", (plate[3] - plate[1]) / 3,
                                                                    plate[2] - plate[0]))
@@ -348,21 +351,25 @@ def ring_sides(top, names):
     return sides
 
 
-def ring_stack(top, path, sides, top_metal, net, why):
-    """Stack cuts from Metal2 over ring sides up to top_metal; record and count them."""
-    counts_all = {}
-    for side in sides:
-        counts = top.stack(side, "Metal2", top_metal, net)
+def ring_stack(top, path, sides, top_metal, net, why, reach=0.0):
+    """Stack cuts from Metal2 over ring sides up to top_metal; record and count them.
+
+    The first side's upper metals reach beyond the ring by reach, for more top cuts.
+    """
+    per_side = []
+    for index, side in enumerate(sides):
+        box = (side[0], side[1], side[2], side[3] + reach) if index == 0 else side
+        counts = {"Via1": count_cuts(top, "Via1", side), **top.stack(box, "Metal2", top_metal, net, landing=side)}
+        per_side.append((box, counts))
+    totals = {}
+    for _, counts in per_side:
         for cut, count in counts.items():
-            counts_all[cut] = counts_all.get(cut, 0) + count
-    via1 = sum(count_cuts(top, "Via1", side) for side in sides)
-    counts_all = {"Via1": via1, **counts_all}
-    for cut, count in counts_all.items():
-        box = (min(s[0] for s in sides), min(s[1] for s in sides), max(s[2] for s in sides),
-               max(s[3] for s in sides))
-        top.cut_group(path, cut, box, count, STRESS, why)
-    top.add_ohm(path, stack_ohm(counts_all))
-    return counts_all
+            totals[cut] = totals.get(cut, 0) + count
+    for box, counts in per_side:
+        for cut, count in counts.items():
+            top.cut_group(path, cut, box, count, STRESS * count / totals[cut], why)
+    top.add_ohm(path, stack_ohm(totals))
+    return totals
 
 
 def vdd_strap(top, path, landing, clamp_plate):
@@ -370,7 +377,8 @@ def vdd_strap(top, path, landing, clamp_plate):
     centre = (landing[0] + landing[2]) / 2
     strap = (centre - VDD_STRAP / 2, landing[1], centre + VDD_STRAP / 2, clamp_plate[1] + 2.0)
     top.rect("TopMetal2", strap, "VDD")
-    top.conductor(path, "TopMetal2", (strap[0], (strap[1] + strap[3]) / 2, strap[2], (strap[1] + strap[3]) / 2),
+    top.conductor(path, "TopMetal2", (strap[0] - 0.5, (strap[1] + strap[3]) / 2, strap[2] + 0.5,
+                                      (strap[1] + strap[3]) / 2),
                   STRESS, "one strap carries the whole pad current to the clamp")
     top.add_ohm(path, kit.wire_ohm("TopMetal2", strap[3] - strap[1], VDD_STRAP))
     return strap
@@ -391,8 +399,9 @@ def draw_pad_side(top, clamp_plate):
     plate_entry(top, "pad_vdd", p_plate, "Via2 under the P+ diode's plate joins it to the strip")
     sides = ring_sides(top, ("VDD", "VDD_LEFT", "VDD_RIGHT"))
     ring_stack(top, "pad_vdd", sides, "TopMetal1", "VDD",
-               "each level's cuts over three sides of the tie ring share the pad current")
-    landing = (sides[0][0] + 6.0, sides[0][1], sides[0][2], sides[0][3])
+               "each level's cuts over three sides of the tie ring share the pad current by count",
+               reach=STACK_REACH)
+    landing = (sides[0][0] + 6.0, sides[0][1], sides[0][2], sides[0][3] + STACK_REACH)
     right = (sides[2][0], PAD_PIN[3] + rails.CLEARANCE["TopMetal2"], sides[2][2], sides[2][3])
     counts = {}
     for box in (landing, right):
@@ -430,7 +439,7 @@ def draw_pad_side(top, clamp_plate):
         top.cuts(cut, (strap[0], PAD_STRIP_TOP + 0.5, strap[2], strap[3]))
     width = gate_pad[2] - gate_pad[0]
     for metal in ("Metal3", "Metal4", "Metal5"):
-        top.conductor("pad_tgate", metal, (strap[0], PAD_STRIP_TOP + 0.5, strap[2], PAD_STRIP_TOP + 0.5),
+        top.conductor("pad_tgate", metal, (strap[0] - 0.5, PAD_STRIP_TOP + 0.5, strap[2] + 0.5, PAD_STRIP_TOP + 0.5),
                       STRESS / 3, "three equal metals of the strap share the current")
     strip_share(top, "pad_tgate", PAD_PIN[2] + 0.5, STRESS, "the strip carries the gate's share past the pin")
     top.add_ohm("pad_tgate", strip_ohm(gate_pad[0] - PAD_PIN[2]) + kit.cut_ohm("Via2", count)
@@ -490,6 +499,13 @@ def draw(layout, blocks):
 
     draw_inner(top, clamp_box)
     draw_rails(top)
+
+    # both clamp buses where they leave the cell's edges, each taking the whole stress
+    for path, net, metal, (y1, y2) in (("clamp_vdd", "VDD", "TopMetal2", (67.5, 90.0)),
+                                       ("clamp_return", "VSS_CLAMP", "TopMetal1", (34.5, 60.0))):
+        for x in (STUB / 2, width - STUB / 2):
+            top.conductor(path, metal, (x, y1 - 0.5, x, y2 + 0.5), STRESS,
+                          "the whole clamp current through one edge's rail on this metal alone")
     return top
 
 
