@@ -91,6 +91,6 @@ The first run of the wide variant (`signoff run signoff/haclamp_cell.toml -D var
 `force_loss` on the extracted whole cell stopped with a time step too small in a different place at each change. With its step held to 0.5 ns in place of 0.2 ns it stopped at typical at the clamp release (353 ns), in the area part of the P+ diode. With the seven-stripe P+ diode and the keepers at 0.2 ns, it stopped at fast at the first time point while PAD and CORE were open. With both pins held low through 100 kohm, as in the ramp and standby benches, it stopped at slow at the clamp release (448 ns) in a diode's internal node, and a 0.1 ns step stopped there too. Fix: the bench keeps 0.2 ns, holds the pins low through the board, and runs at reltol 1e-4, which finished at every corner on the extracted leaves and on both variants' whole cells, at about two and a half minutes a corner. `force_on`, with its step held to 0.5 ns and both pins open, stopped at its first time point at fast on the extracted whole cell in the same run, so it holds the pins the same way and then finished at every corner. `core_off` holds them too, and `core_off` takes the ramp bench's tolerances, because at reltol 1e-4 and abstol 1e-12 it stopped mid-ramp at typical in the P+ diode.
 
 ## Ringed transmission gate over its capacitance share in the wide variant
-The block_tgate bench on the extracted wide drawing, first ringed layout, through a copy of the blocks configuration pointed at the wide GDS: gate_cap read 61.2 fF at fast, over the 0.06 pF row. The base drawing read 56.8 fF. The PAD landing ran the whole block width (44.8 um wide, 32.8 um base), and each device's CORE line rose on its own to a CORE bar above the rings. In the kit's extraction Metal2 over the substrate costs about 18 aF per um² and 35 aF per um of edge, so the landing alone held about 6 fF in the wide variant.
+The block_tgate bench on the extracted wide drawing, first ringed layout, through a copy of the blocks configuration trimmed to tgate and pointed at the wide GDS: gate_cap read 61.2 fF at fast, over the 0.06 pF row. The base drawing read 56.8 fF. The PAD landing ran the whole block width (44.8 um wide, 32.8 um base), and each device's CORE line rose on its own to a CORE bar above the rings. In the kit's extraction Metal2 over the substrate costs about 18 aF per um² and 35 aF per um of edge, so the landing alone held about 6 fF in the wide variant.
 
 Fix: the PAD straps leave from the nearer ends of the two drain bars, and the landing spans the two straps only (18.1 um wide, 12.1 um base). The NMOS's source bar runs across on Metal2 to the PMOS's CORE line, so one line rises to a 1 x 1 um CORE landing. gate_cap at fast, the worst corner, is now 55.6 fF (wide) and 52.6 fF (base), both from extracted layout.
