@@ -1,5 +1,5 @@
 * Haclamp analog I/O pad cell
-.subckt haclamp PAD CORE VDD VSS VSS_CLAMP VDDC FORCE GATE_N
+.subckt haclamp PAD CORE VDD VSS VSS_CLAMP VDDC VSSC FORCE GATE_N
 
 * pad protection and signal path
 xpad PAD VDD VSS pad_diodes
@@ -11,7 +11,7 @@ xdrv VDD VSS RC FORCE_HV GATE driver
 xclamp VDD GATE VSS_CLAMP VSS clamp
 
 * force and status
-xup VDDC VDD VSS FORCE FORCE_HV FORCE_HV_B level_up
-xdown VDDC VSS GATE GATE_N level_down
+xup VDDC VSSC VDD VSS FORCE FORCE_HV FORCE_HV_B level_up
+xdown VDDC VSSC VSS GATE GATE_N level_down
 
 .ends haclamp

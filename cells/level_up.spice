@@ -1,9 +1,10 @@
 * Force bit level shifter, VDDC to VDD
-.subckt level_up VDDC VDD VSS FORCE FORCE_HV FORCE_HV_B
+.subckt level_up VDDC VSSC VDD VSS FORCE FORCE_HV FORCE_HV_B
 
 * input inverter on the core supply
 * PMOS twice the NMOS for a trip near mid-rail at 1.08 V, both small beside the 20 um gate they drive
-xinn FORCE_B FORCE VSS VSS sg13_hv_nmos w=2u l=0.45u
+* source on the core ground, body on the substrate
+xinn FORCE_B FORCE VSSC VSS sg13_hv_nmos w=2u l=0.45u
 xinp FORCE_B FORCE VDDC VDDC sg13_hv_pmos w=4u l=0.4u
 
 * cross-coupled pair

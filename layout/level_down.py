@@ -6,6 +6,7 @@ NMOS = (4.0, 0.45, 1)
 PMOS = (2.0, 0.4, 1)
 PMOS_X = 3.5
 TIE_BOTTOM, TIE_TOP = -3.0, 6.0
+VSSC_LANDING = (-0.6, -2.6, 0.4, -1.6)
 
 
 def draw(layout):
@@ -14,9 +15,14 @@ def draw(layout):
     pmos, p_geometry = kit.mos(layout, "pmosHV", *PMOS)
     ptap_x, ntap_x = kit.cmos_pair(cell, nmos, pmos, PMOS_X, TIE_BOTTOM, TIE_TOP)
 
-    # sources to their ties
+    # NMOS source down to the core ground landing
+    # Draw no tie on VSSC. Extraction makes every substrate tie one net, so a VSSC tie would
+    # short VSSC to VSS.
     n_even, p_even = n_geometry["even"], p_geometry["even"]
-    kit.rect(cell, "Metal1", ptap_x + 0.21, n_even[1], n_even[2], n_even[3])
+    kit.rect(cell, "Metal1", n_even[0], VSSC_LANDING[3], n_even[2], n_even[3])
+    kit.via1_pad(cell, *VSSC_LANDING)
+
+    # PMOS source to its tie
     kit.rect(cell, "Metal1", PMOS_X + p_even[0], p_even[1], ntap_x + 0.79, p_even[3])
 
     # drains to GATE_N
@@ -42,7 +48,8 @@ def draw(layout):
     kit.via1_pad(cell, *vss_landing)
     kit.via1_pad(cell, *vddc_landing)
 
-    ports = {"VDDC": ("Metal2", vddc_landing), "VSS": ("Metal2", vss_landing),
-             "GATE": ("Metal2", in_landing), "GATE_N": ("Metal2", out_landing)}
+    ports = {"VDDC": ("Metal2", vddc_landing), "VSSC": ("Metal2", VSSC_LANDING),
+             "VSS": ("Metal2", vss_landing), "GATE": ("Metal2", in_landing),
+             "GATE_N": ("Metal2", out_landing)}
     kit.label_ports(cell, ports)
     return cell, ports

@@ -4,7 +4,7 @@ import kit
 
 # name, kind, (w, l, ng), x, gate net, drain net, source net
 DEVICES = [
-    ("xinn", "nmosHV", (2.0, 0.45, 1), 0.0, "FORCE", "FORCE_B", "VSS"),
+    ("xinn", "nmosHV", (2.0, 0.45, 1), 0.0, "FORCE", "FORCE_B", "VSSC"),
     ("xn1", "nmosHV", (10.0, 0.45, 1), 4.0, "FORCE", "FORCE_HV_B", "VSS"),
     ("xn2", "nmosHV", (20.0, 0.45, 1), 8.0, "FORCE_B", "FORCE_HV", "VSS"),
     ("xp1", "pmosHV", (1.0, 0.5, 1), 11.0, "FORCE_HV", "FORCE_HV_B", "VDD"),
@@ -18,9 +18,18 @@ TRACK_LEFT, TRACK_RIGHT = -1.0, 37.0
 STUB = 0.4
 
 # taps: x of the strip, bottom, top
-PTAP = (-2.5, -1.5, 29.0)
+PTAP = (-2.5, -2.47, 29.0)
 NTAP_VDD = (19.0, -1.5, 29.0)
 NTAP_VDDC = (28.0, -1.5, 6.0)
+
+# Metal1 source bars: bottom, top
+# The VSS bar runs below the others to pass under the input inverter's VSSC source.
+SOURCE_BARS = {"VSS": (-2.35, -2.05), "VDD": (-1.3, -1.0), "VDDC": (-1.3, -1.0)}
+
+# core ground: Via1 pad at the input inverter's source, Metal2 line along the bottom, landing
+VSSC_PAD = (0.3, -1.75, 0.9, -1.3)
+VSSC_LINE = (-2.5, -2.1)
+VSSC_LANDING = (29.5, -2.5, 30.5, -1.5)
 
 # power-up capacitors, 7 x 7 um: x, top plate net, bottom plate net
 CAPS = [(2.0, "FORCE_HV", "VSS"), (22.2, "FORCE_HV_B", "VDD")]
@@ -52,7 +61,7 @@ def stub(cell, x, bottom, net):
 
 def draw(layout):
     cell = layout.create_cell("level_up")
-    supplies = {"VSS": [], "VDD": [], "VDDC": []}
+    supplies = {"VSS": [], "VDD": [], "VDDC": [], "VSSC": []}
 
     # devices, each gate and drain rising to its track
     for _, kind, size, x, gate_net, drain_net, source_net in DEVICES:
@@ -78,9 +87,22 @@ def draw(layout):
 
     # sources to their taps on Metal1
     taps = {"VSS": PTAP[0], "VDD": NTAP_VDD[0], "VDDC": NTAP_VDDC[0]}
-    for net, strips in supplies.items():
+    for net, (bottom, top) in SOURCE_BARS.items():
+        strips = supplies[net]
+        for x in strips:
+            kit.rect(cell, "Metal1", x, bottom, x + 0.16, -1.0)
         ends = strips + [taps[net] + 0.21, taps[net] + 0.79]
-        kit.rect(cell, "Metal1", min(ends), -1.3, max(ends) + 0.16, -1.0)
+        kit.rect(cell, "Metal1", min(ends), bottom, max(ends) + 0.16, top)
+
+    # input inverter's source to the core ground landing
+    # Draw no tie on VSSC. Extraction makes every substrate tie one net, so a VSSC tie would
+    # short VSSC to VSS.
+    source = supplies["VSSC"][0]
+    kit.rect(cell, "Metal1", source, VSSC_PAD[1], VSSC_PAD[0], -1.0)
+    kit.via1_pad(cell, *VSSC_PAD)
+    kit.rect(cell, "Metal2", VSSC_PAD[0], VSSC_LINE[0], VSSC_PAD[2], VSSC_PAD[3])
+    kit.rect(cell, "Metal2", VSSC_PAD[0], VSSC_LINE[0], VSSC_LANDING[2], VSSC_LINE[1])
+    kit.rect(cell, "Metal2", *VSSC_LANDING)
 
     # capacitors, bottom plates on the taps, top plates to their tracks
     for x, top_net, bottom_net in CAPS:
@@ -106,6 +128,7 @@ def draw(layout):
         "VSS": ("Metal2", (PTAP[0], LANDING_TOP - 1.0, PTAP[0] + 1.0, LANDING_TOP)),
         "VDD": ("Metal2", (NTAP_VDD[0], LANDING_TOP - 1.0, NTAP_VDD[0] + 1.0, LANDING_TOP)),
         "VDDC": ("Metal2", (NTAP_VDDC[0], NTAP_VDDC[1], NTAP_VDDC[0] + 1.0, NTAP_VDDC[1] + 1.0)),
+        "VSSC": ("Metal2", VSSC_LANDING),
     }
     for net in ("FORCE_HV_B", "FORCE_HV"):
         kit.rect(cell, "Metal3", *ports[net][1])

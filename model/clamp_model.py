@@ -212,8 +212,8 @@ xdrv RAIL 0 RAIL FORCE_HV GATE driver
 vforce FORCE_HV 0 0
 xpad PAD RAIL 0 pad_diodes
 xtg PAD CORE RAIL 0 tgate
-xup 0 RAIL 0 0 UP UP_B level_up
-xdown 0 0 GATE GATE_N level_down
+xup 0 0 RAIL 0 0 UP UP_B level_up
+xdown 0 0 0 GATE GATE_N level_down
 .options method=gear reltol=1e-4
 """, """\
 tran 0.05n 24n 0 0.2n
@@ -299,9 +299,10 @@ def run_cell(folder):
     note("transistor cell on the 1 A pulse")
     return run_pulse(folder, "cell_pulse", f"""\
 .include {TOP}
-vvddc VDDC 0 0
-vforce FORCE 0 0
-xdut PAD CORE VDD 0 VSS_CLAMP VDDC FORCE GATE_N haclamp
+vvddc VDDC vssc 0
+vvssc vssc 0 0
+vforce FORCE vssc 0
+xdut PAD CORE VDD 0 VSS_CLAMP VDDC vssc FORCE GATE_N haclamp
 """)
 
 

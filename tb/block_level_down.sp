@@ -3,13 +3,14 @@ Haclamp block_level_down: status fall with the clamp gate at the sagged VDD
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * GATE rises to the 1.2 V that the forced clamp leaves on VDD
-vcore VDDC 0 {vddc}
+vcore VDDC vssc {vddc}
+vvssc vssc 0 0
 vgate drive 0 pulse(0 {1.2 + 0} 20n 5n 5n 200n 400n)
 rgate drive GATE 100
-xdut VDDC 0 GATE GATE_N level_down
+xdut VDDC vssc 0 GATE GATE_N level_down
 
 * core logic input
-xload sense GATE_N VDDC 0 sg13g2_inv_1
+xload sense GATE_N VDDC vssc sg13g2_inv_1
 
 .options method=gear reltol=1e-4
 .control

@@ -3,12 +3,13 @@ Haclamp block_level_up: force bit flip with the one-shot's input as load
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 vsup VDD 0 {vdd}
-vcore VDDC 0 {vddc}
+vcore VDDC vssc {vddc}
+vvssc vssc 0 0
 
 * core driver
 vstim stim 0 pulse(0 {vddc} 100n 1n 1n 100n 400n)
-xbuf FORCE stim VDDC 0 sg13g2_buf_1
-xdut VDDC VDD 0 FORCE FORCE_HV FORCE_HV_B level_up
+xbuf FORCE stim VDDC vssc sg13g2_buf_1
+xdut VDDC vssc VDD 0 FORCE FORCE_HV FORCE_HV_B level_up
 
 * one-shot input inverter of the driver
 xloadn load FORCE_HV 0 0 sg13_hv_nmos w=1u l=0.45u

@@ -18,8 +18,9 @@ Haclamp core_off: VDD current with the core supply off
 * supplies
 vsup sup 0 pwl(0 0 {ramp_time} {vdd})
 rsup sup FEED 1
-vcore core_feed 0 pwl(0 0 1u {core_on*vddc} {drop_time} {core_on*vddc} {drop_time + 10n} 0)
+vcore core_feed vssc pwl(0 0 1u {core_on*vddc} {drop_time} {core_on*vddc} {drop_time + 10n} 0)
 rcore core_feed VDDC 1
+vvssc vssc 0 0
 
 * clamp buses from the drawn layout
 xbus_vdd FEED VDD Rparasitic r={rbus_vdd}
@@ -31,12 +32,12 @@ vret RETURN 0 0
 * weakly near 1 V of VDD, with at most about 50 mA in the clamp. A FORCE edge with VDD up drives
 * up to 0.86 A through the 1 ohm feed, and that run stopped in the pad diode at the fast corner.
 vstim stim 0 {force_high*vddc}
-xbuf FORCE stim VDDC 0 sg13g2_buf_1
+xbuf FORCE stim VDDC vssc sg13g2_buf_1
 
 * pad and core held low by the board
 rpad PAD 0 100k
 rcore_pin CORE 0 100k
-xdut PAD CORE VDD 0 VSS_CLAMP VDDC FORCE GATE_N haclamp
+xdut PAD CORE VDD 0 VSS_CLAMP VDDC vssc FORCE GATE_N haclamp
 
 * shifter preset for the ramp cases, as in the ramp bench
 ihigh 0 xdut.force_hv pwl(0 0 1u {preset_high} 30u {preset_high} 31u 0)

@@ -12,8 +12,9 @@ Haclamp force_loss: core supply lost in the middle of a force window
 * supplies, VDDC falling to 0 V 40 ns into the window
 vsupply supply 0 {3.3 + 0}
 rsupply supply FEED 10
-vcore core_feed 0 pwl(0 {vddc} 140n {vddc} 150n 0)
+vcore core_feed vssc pwl(0 {vddc} 140n {vddc} 150n 0)
 rcore core_feed VDDC 1
+vvssc vssc 0 0
 
 * clamp buses from the drawn layout
 xbus_vdd FEED VDD Rparasitic r={rbus_vdd}
@@ -22,13 +23,13 @@ vret RETURN 0 0
 
 * core driver on the same core supply, FORCE raised at 100 ns and never released
 vstim stim 0 pwl(0 0 100n 0 101n {vddc})
-xbuf FORCE stim VDDC 0 sg13g2_buf_1
+xbuf FORCE stim VDDC vssc sg13g2_buf_1
 
 * pad and core held low by the board
 * With both pins open the extracted whole cell stopped at its first time point at fast.
 rpad PAD 0 100k
 rcore_pin CORE 0 100k
-xdut PAD CORE VDD 0 VSS_CLAMP VDDC FORCE GATE_N haclamp
+xdut PAD CORE VDD 0 VSS_CLAMP VDDC vssc FORCE GATE_N haclamp
 
 * Run at reltol 1e-4 with the step held to 0.2 ns. At reltol 1e-3 the extracted whole cell
 * stopped with a time step too small in a diode at the clamp release at slow, and a 0.1 ns

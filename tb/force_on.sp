@@ -12,8 +12,9 @@ Haclamp force_on: forced clamp current with VDD fed at 3.3 V through 10 ohm
 * supplies
 vsupply supply 0 {3.3 + 0}
 rsupply supply FEED 10
-vcore core_feed 0 {vddc}
+vcore core_feed vssc {vddc}
 rcore core_feed VDDC 1
+vvssc vssc 0 0
 * clamp buses from the drawn layout
 xbus_vdd FEED VDD Rparasitic r={rbus_vdd}
 xbus_return VSS_CLAMP RETURN Rparasitic r={rbus_return}
@@ -21,13 +22,13 @@ vret RETURN 0 0
 
 * core driver, FORCE held for 1 us so that the one-shot ends the window
 vstim stim 0 pulse(0 {vddc} 100n 1n 1n 1u 10u)
-xbuf FORCE stim VDDC 0 sg13g2_buf_1
+xbuf FORCE stim VDDC vssc sg13g2_buf_1
 
 * pad and core held low by the board
 * With both pins open the extracted whole cell stopped at its first time point at fast.
 rpad PAD 0 100k
 rcore_pin CORE 0 100k
-xdut PAD CORE VDD 0 VSS_CLAMP VDDC FORCE GATE_N haclamp
+xdut PAD CORE VDD 0 VSS_CLAMP VDDC vssc FORCE GATE_N haclamp
 
 * Limit the step to 0.5 ns because at the fast corner the release stopped with "timestep too
 * small" in the pad diode with no limit, when PAD was still open. Against 0.2 ns the figures

@@ -7,6 +7,7 @@ Haclamp pad_cap: pad capacitance and transmission gate resistance
 .include ../cells/level_up.spice
 .include ../cells/level_down.spice
 .include ../cells/haclamp.spice
+.include bondpad.spice
 
 * drive the pad through 50 ohm
 vpad bias 0 dc 0 ac 1
@@ -15,13 +16,17 @@ rpad bias PAD 50
 * hold VDD at its nominal, then at the corner supply
 vvdd FEED 0 {3.3 + 0}
 .csparam supply={vdd}
-vvddc VDDC 0 {vddc}
-vforce FORCE 0 0
+vvddc VDDC vssc {vddc}
+vvssc vssc 0 0
+vforce FORCE vssc 0
 * clamp buses from the drawn layout
 xbus_vdd FEED VDD Rparasitic r={rbus_vdd}
 xbus_return VSS_CLAMP RETURN Rparasitic r={rbus_return}
 vret RETURN 0 0
-xdut PAD CORE VDD 0 VSS_CLAMP VDDC FORCE GATE_N haclamp
+xdut PAD CORE VDD 0 VSS_CLAMP VDDC vssc FORCE GATE_N haclamp
+
+* bond pad, outboard of the cell in the pad ring
+cbondpad PAD 0 {cbondpad}
 
 * CORE sits 10 mV below PAD. The 1 Tohm resistor leaves it open for the AC runs and
 * is altered to 1 ohm for the on-resistance sweep.

@@ -7,6 +7,7 @@ Haclamp pad_pulse: 1 A, 100 ns into the pad with VDD floating
 .include ../cells/level_up.spice
 .include ../cells/level_down.spice
 .include ../cells/haclamp.spice
+.include bondpad.spice
 
 * The kit's antenna diodes carry an area-scaled series resistance, so the pad rises to
 * hundreds of volts at 1 A in this model. The deck runs the source at 140 V, which delivers
@@ -16,16 +17,25 @@ Haclamp pad_pulse: 1 A, 100 ns into the pad with VDD floating
 * within 0.1 V of that on the schematic and on the extracted whole cell.
 .param amplitude=140
 vsrc src 0 pulse(0 {amplitude} 10n 5n 5n 100n 1)
-rsrc src PAD 50
+rsrc src BOND 50
+
+* bond pad and the counted pad path
+* With VDD floating, the current from the P+ diode reaches the clamp inside net VDD and crosses
+* no port. The path is one series chain, so its counted metal (pad strap, P+ diode, its ring and
+* straps to the clamp drains) goes in series with the source, and the pad peak is read at BOND,
+* the bond pad, upstream of it.
+cbondpad BOND 0 {cbondpad}
+xpad_path BOND PAD Rparasitic r={rpad_vdd}
 
 * leave VDD floating and load CORE
 xbus_vdd FEED VDD Rparasitic r={rbus_vdd}
 xbus_return VSS_CLAMP RETURN Rparasitic r={rbus_return}
 vret RETURN 0 0
-vvddc VDDC 0 0
-vforce FORCE 0 0
+vvddc VDDC vssc 0
+vvssc vssc 0 0
+vforce FORCE vssc 0
 ccore CORE 0 1p
-xdut PAD CORE VDD 0 VSS_CLAMP VDDC FORCE GATE_N haclamp
+xdut PAD CORE VDD 0 VSS_CLAMP VDDC vssc FORCE GATE_N haclamp
 
 * Start from zero with uic and the vdd_pulse options. The step is held to 0.1 ns, because ss
 * transistors with bcs passives stopped in the N+ diode's perimeter part with a time step too
@@ -38,7 +48,7 @@ set num_threads=1
 * run the lower amplitude
 * The pad peaks at the end of the flat top (115 ns), so the run stops once the source has fallen.
 tran 0.05n 125n 0 0.1n uic
-meas tran pad_peak_low_v max v(pad) from=0 to=125n
+meas tran pad_peak_low_v max v(bond) from=0 to=125n
 meas tran core_peak_low_v max v(core) from=0 to=125n
 let source_current = -i(vsrc)
 meas tran pad_current_low_a avg source_current from=20n to=110n
@@ -56,7 +66,7 @@ set oxide_low = "$&oxide_peak_low_v"
 alterparam amplitude=300
 reset
 tran 0.05n 125n 0 0.1n uic
-meas tran pad_peak_high_v max v(pad) from=0 to=125n
+meas tran pad_peak_high_v max v(bond) from=0 to=125n
 meas tran core_peak_high_v max v(core) from=0 to=125n
 let source_current = -i(vsrc)
 meas tran pad_current_a avg source_current from=20n to=110n

@@ -6,15 +6,19 @@ Haclamp pad_split: share of the pad current in the pad diodes
 .include ../cells/tgate.spice
 .include ../cells/level_up.spice
 .include ../cells/level_down.spice
+.include bondpad.spice
 
-* same stress as pad_pulse
+* same stress as pad_pulse, with its bond pad and counted pad path in series
 vsrc src 0 pulse(0 250 10n 5n 5n 100n 1)
-rsrc src PAD 50
+rsrc src BOND 50
+cbondpad BOND 0 {cbondpad}
+xpad_path BOND PAD Rparasitic r={rpad_vdd}
 xbus_vdd FEED VDD Rparasitic r={rbus_vdd}
 xbus_return VSS_CLAMP RETURN Rparasitic r={rbus_return}
 vret RETURN 0 0
-vvddc VDDC 0 0
-vforce FORCE 0 0
+vvddc VDDC vssc 0
+vvssc vssc 0 0
+vforce FORCE vssc 0
 ccore CORE 0 1p
 
 * leaf blocks wired as in the top cell, with an ammeter on each PAD pin
@@ -27,8 +31,8 @@ xtg PAD_GATE CORE VDD 0 tgate
 xdet VDD RC 0 detector
 xdrv VDD 0 RC FORCE_HV GATE driver
 xclamp VDD GATE VSS_CLAMP 0 clamp
-xup VDDC VDD 0 FORCE FORCE_HV FORCE_HV_B level_up
-xdown VDDC 0 GATE GATE_N level_down
+xup VDDC vssc VDD 0 FORCE FORCE_HV FORCE_HV_B level_up
+xdown VDDC vssc 0 GATE GATE_N level_down
 
 .options method=gear maxord=2 reltol=1e-4 abstol=1e-8 vntol=1e-4 gmin=1e-10
 .control

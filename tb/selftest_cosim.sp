@@ -12,12 +12,13 @@ Haclamp selftest_cosim: self-test controller in d_cosim against the transistor c
 * supplies, VDD fed at the corner supply through 10 ohm
 vsupply supply 0 {vdd}
 rsupply supply FEED 10
-vcore core_feed 0 {vddc}
+vcore core_feed vssc {vddc}
 rcore core_feed VDDC 1
+vvssc vssc 0 0
 xbus_vdd FEED VDD Rparasitic r={rbus_vdd}
 xbus_return VSS_CLAMP RETURN Rparasitic r={rbus_return}
 vret RETURN 0 0
-xdut PAD CORE VDD 0 VSS_CLAMP VDDC FORCE GATE_N haclamp
+xdut PAD CORE VDD 0 VSS_CLAMP VDDC vssc FORCE GATE_N haclamp
 
 * core clock at 50 MHz, reset released at 200 ns, start at 500 ns
 vclock clock 0 pulse(0 {vddc} 5n 0.2n 0.2n 9.8n 20n)
@@ -25,7 +26,7 @@ vreset reset 0 pwl(0 0 200n 0 200.2n {vddc})
 vstart start 0 pwl(0 0 503n 0 503.2n {vddc})
 
 * status read through a core buffer
-xsense GATE_N_CORE GATE_N VDDC 0 sg13g2_buf_1
+xsense GATE_N_CORE GATE_N VDDC vssc sg13g2_buf_1
 
 * controller, compiled by make selftest-cosim-build
 .model to_logic adc_bridge(in_low={vddc/2} in_high={vddc/2})
@@ -41,7 +42,7 @@ rstuck_on stuck_on 0 1meg
 rslow slow 0 1meg
 
 * FORCE driven through a core buffer
-xdrive FORCE force_core VDDC 0 sg13g2_buf_1
+xdrive FORCE force_core VDDC vssc sg13g2_buf_1
 
 .options method=gear maxord=2 reltol=1e-3 abstol=1e-8 vntol=1e-4 gmin=1e-10
 .control

@@ -10,17 +10,18 @@ Haclamp standby: supply current with the clamp idle
 
 vsup sup 0 {vdd}
 rsup sup FEED 1
-vcore supc 0 {vddc}
+vcore supc vssc {vddc}
 rsupc supc VDDC 1
+vvssc vssc 0 0
 * clamp buses from the drawn layout
 xbus_vdd FEED VDD Rparasitic r={rbus_vdd}
 xbus_return VSS_CLAMP RETURN Rparasitic r={rbus_return}
 vret RETURN 0 0
-vforce FORCE 0 0
+vforce FORCE vssc 0
 * pad and core held low by the board
 rpad PAD 0 100k
 rcore CORE 0 100k
-xdut PAD CORE VDD 0 VSS_CLAMP VDDC FORCE GATE_N haclamp
+xdut PAD CORE VDD 0 VSS_CLAMP VDDC vssc FORCE GATE_N haclamp
 
 .options method=gear maxord=2 reltol=1e-4 abstol=1e-13 vntol=1e-6 gmin=1e-13
 .control

@@ -16,12 +16,13 @@ rsup sup FEED 1
 xbus_vdd FEED VDD Rparasitic r={rbus_vdd}
 xbus_return VSS_CLAMP RETURN Rparasitic r={rbus_return}
 vret RETURN 0 0
-vvddc VDDC 0 {vddc}
-vforce FORCE 0 0
+vvddc VDDC vssc {vddc}
+vvssc vssc 0 0
+vforce FORCE vssc 0
 * pad and core held low by the board
 rpad PAD 0 100k
 rcore CORE 0 100k
-xdut PAD CORE VDD 0 VSS_CLAMP VDDC FORCE GATE_N haclamp
+xdut PAD CORE VDD 0 VSS_CLAMP VDDC vssc FORCE GATE_N haclamp
 
 .options method=gear maxord=2 reltol=1e-4 abstol=1e-10 vntol=1e-5 gmin=1e-12
 .control

@@ -7,18 +7,23 @@ Haclamp tgate_noise: transmission gate noise at mid-rail, estimated from .noise
 .include ../cells/level_up.spice
 .include ../cells/level_down.spice
 .include ../cells/haclamp.spice
+.include bondpad.spice
 
 * a quiet 50 ohm source at 1.65 V on PAD, CORE into 1 pF, VDD at the corner supply
 vpad bias 0 dc 1.65 ac 1
 rpad bias PAD 50
 vvdd FEED 0 {vdd}
-vvddc VDDC 0 {vddc}
-vforce FORCE 0 0
+vvddc VDDC vssc {vddc}
+vvssc vssc 0 0
+vforce FORCE vssc 0
 xbus_vdd FEED VDD Rparasitic r={rbus_vdd}
 xbus_return VSS_CLAMP RETURN Rparasitic r={rbus_return}
 vret RETURN 0 0
-xdut PAD CORE VDD 0 VSS_CLAMP VDDC FORCE GATE_N haclamp
+xdut PAD CORE VDD 0 VSS_CLAMP VDDC vssc FORCE GATE_N haclamp
 ccore CORE 0 1p
+
+* bond pad, outboard of the cell in the pad ring
+cbondpad PAD 0 {cbondpad}
 
 .options method=gear reltol=1e-4
 .control

@@ -19,9 +19,10 @@ vret RETURN 0 0
 * both buses in series under 1 A, which reads their resistance at the corner temperature
 xbus_count COUNT 0 Rparasitic r={rbus_vdd + rbus_return}
 icount 0 COUNT 1
-vvddc VDDC 0 0
-vforce FORCE 0 0
-xdut PAD CORE VDD 0 VSS_CLAMP VDDC FORCE GATE_N haclamp
+vvddc VDDC vssc 0
+vvssc vssc 0 0
+vforce FORCE vssc 0
+xdut PAD CORE VDD 0 VSS_CLAMP VDDC vssc FORCE GATE_N haclamp
 
 * one unit finger at VDS 0.1 V for the clamp threshold
 vtd td 0 0.1

@@ -89,3 +89,12 @@ The first run of the wide variant (`signoff run signoff/haclamp_cell.toml -D var
 
 ## Force-loss run stopped at the clamp release
 `force_loss` on the extracted whole cell stopped with a time step too small in a different place at each change. With its step held to 0.5 ns in place of 0.2 ns it stopped at typical at the clamp release (353 ns), in the area part of the P+ diode. With the seven-stripe P+ diode and the keepers at 0.2 ns, it stopped at fast at the first time point while PAD and CORE were open. With both pins held low through 100 kohm, as in the ramp and standby benches, it stopped at slow at the clamp release (448 ns) in a diode's internal node, and a 0.1 ns step stopped there too. Fix: the bench keeps 0.2 ns, holds the pins low through the board, and runs at reltol 1e-4, which finished at every corner on the extracted leaves and on both variants' whole cells, at about two and a half minutes a corner. `force_on`, with its step held to 0.5 ns and both pins open, stopped at its first time point at fast on the extracted whole cell in the same run, so it holds the pins the same way and then finished at every corner. `core_off` holds them too, and `core_off` takes the ramp bench's tolerances, because at reltol 1e-4 and abstol 1e-12 it stopped mid-ramp at typical in the P+ diode.
+
+## Core-side devices returned on the pad ground
+The core-side NMOS sources of both level shifters (level_up's input inverter, level_down's pull-down) sat on VSS. In the kit's pad ring the core ground is a net apart from iovss (Design review of the Haclamp plan, finding 38), so the VDDC devices had no return to their own ground. No bench showed it, because every deck tied both grounds to node 0. Fix: the cell has a port VSSC, and both sources moved to it with their bodies left on VSS. No tie is drawn on VSSC, because extraction joins every substrate tie into one net. `signoff run signoff/blocks.toml` passes DRC and LVS on both blocks with VSSC a net of its own, and force_flip reads at most 4.39 ns and status_fall at most 1.04 ns over the four corners (extracted).
+
+## Pad benches without the bond pad
+`pad_cap` on the extracted leaves (`signoff sim signoff/haclamp.toml pad_cap`) read 0.517 pF at typical and 0.617 pF at slow with VDD at the corner supply. No leaf holds the bond pad, and the kit's bondpad model is an empty subcircuit. The pad ring's bondpad_70x70 is 70 x 70 um on Metal2 to TopMetal2, and Metal2, its lowest plate, shields the rest from the substrate. Fix: the pad benches put a fixed 98.8 fF from the bond pad to ground, worked out from the kit's Magic extraction data for Metal2 to substrate (18.180 aF/um2 over 4900 um2 and 34.798 aF/um over 280 um). `pad_cap` now reads 0.616 pF at typical and 0.716 pF at slow with VDD at the corner supply (extracted leaves), against 0.8 pF.
+
+## Pad path metal outside the pad bench
+With VDD floating, the current from the P+ diode reaches the clamp inside net VDD and crosses no port, so `pad_pulse` had no place for that metal's resistance. Fix: `pad_pulse` and `pad_split` put the drawing's counted pad path resistance (rpad_vdd) in series with the source as the kit's Rparasitic, and `pad_pulse` reads the pad peak at the bond pad, upstream of it. With a trial 0.1 ohm in place of the counted value, the pad voltage at 1 A moved from 106.34 to 106.44 V at typical (extracted leaves).
