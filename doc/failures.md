@@ -102,3 +102,13 @@ The first draft of tests/faults/ring_side_missing.patch left out only the tap st
 The block_tgate bench on the extracted wide drawing, first ringed layout, through a copy of the blocks configuration trimmed to tgate and pointed at the wide GDS: gate_cap read 61.2 fF at fast, over the 0.06 pF row. The base drawing read 56.8 fF. The PAD landing ran the whole block width (44.8 um wide, 32.8 um base), and each device's CORE line rose on its own to a CORE bar above the rings. In the kit's extraction Metal2 over the substrate costs about 18 aF per um² and 35 aF per um of edge, so the landing alone held about 6 fF in the wide variant.
 
 Fix: the PAD straps leave from the nearer ends of the two drain bars, and the landing spans the two straps only (18.1 um wide, 12.1 um base). The NMOS's source bar runs across on Metal2 to the PMOS's CORE line, so one line rises to a 1 x 1 um CORE landing. gate_cap at fast, the worst corner, is now 55.6 fF (wide) and 52.6 fF (base), both from extracted layout.
+
+## Core-side devices returned on the pad ground
+The core-side NMOS sources of both level shifters (level_up's input inverter, level_down's pull-down) sat on VSS. In the kit's pad ring the core ground is a net apart from iovss (Design review of the Haclamp plan, finding 38), so the VDDC devices had no return to their own ground. No bench showed it, because every deck tied both grounds to node 0. Fix: the cell has a port VSSC, and both sources moved to it with their bodies left on VSS. No tie is drawn on VSSC, because extraction joins every substrate tie into one net. `signoff run signoff/blocks.toml` passes DRC and LVS on both blocks with VSSC a net of its own, and force_flip reads at most 4.39 ns and status_fall at most 1.04 ns over the four corners (extracted).
+
+## Pad benches without the bond pad
+`pad_cap` on the extracted leaves (`signoff sim signoff/haclamp.toml pad_cap`) read 0.517 pF at typical and 0.617 pF at slow with VDD at the corner supply. No leaf holds the bond pad, and the kit's bondpad model is an empty subcircuit. The pad ring's bondpad_70x70 is 70 x 70 um on Metal2 to TopMetal2, and Metal2, its lowest plate, shields the rest from the substrate. Fix: the pad benches put a fixed 98.8 fF from the bond pad to ground, worked out from the kit's Magic extraction data for Metal2 to substrate (18.180 aF/um2 over 4900 um2 and 34.798 aF/um over 280 um). `pad_cap` now reads 0.616 pF at typical and 0.716 pF at slow with VDD at the corner supply (extracted leaves), against 0.8 pF.
+
+## Pad path metal outside the pad bench
+With VDD floating, the current from the P+ diode reaches the clamp inside net VDD and crosses no port, so `pad_pulse` had no place for that metal's resistance. Fix: `pad_pulse` and `pad_split` put the drawing's counted pad path resistance (rpad_vdd) in series with the source as the kit's Rparasitic, and `pad_pulse` reads the pad peak at the bond pad, upstream of it. With a trial 0.1 ohm in place of the counted value, the pad voltage at 1 A moved from 106.34 to 106.44 V at typical (extracted leaves).
+
