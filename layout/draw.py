@@ -62,7 +62,7 @@ def main(argv=None):
     print(f"drawing haclamp, {variant} variant", file=sys.stderr)
     layout = kit.new_layout()
     blocks = {name: draw_block(layout, name, variant) for name in BLOCKS}
-    whole = top.draw(layout, blocks)
+    whole = top.draw(layout, blocks, variant)
     path = os.path.join(arguments.out, "haclamp.gds")
     kit.write(layout, whole.cell, path)
     x1, y1, x2, y2 = kit.bbox_um(whole.cell)
@@ -84,6 +84,7 @@ def main(argv=None):
         "rpad_vdd": whole.resistance["pad_vdd"],
         "rpad_vss": whole.resistance["pad_vss"] + top.rail_ohm(whole, "VSS", 7.0, 32.5) / 4,
         "rpad_tgate": whole.resistance["pad_tgate"],
+        "rpad_tgate_vss": whole.resistance["pad_tgate_vss"],
     }
     for name, net, low, high in RAILS:
         values[name] = top.rail_ohm(whole, net, low, high)
@@ -94,7 +95,7 @@ def main(argv=None):
 
     # stress paths for the rule script
     paths = {"stress_a": top.STRESS, "paths": []}
-    counted = {"pad_vdd": "rpad_vdd", "pad_vss": "rpad_vss", "pad_tgate": "rpad_tgate",
+    counted = {"pad_vdd": "rpad_vdd", "pad_vss": "rpad_vss", "pad_tgate": "rpad_tgate", "pad_tgate_vss": "rpad_tgate_vss",
                "clamp_vdd": "rbus_vdd", "clamp_return": "rbus_return"}
     for name, path_items in whole.paths.items():
         paths["paths"].append({"name": name, "resistance_ohm": round(values[counted[name]], 5), **path_items})
@@ -115,7 +116,8 @@ def write_buses(path, variant, values):
         handle.write("* drains, rbus_return from the sources to the VSS_CLAMP rail at both edges. rpad_vdd is the\n")
         handle.write("* pad strip, the P+ diode's plate, its tie ring's cuts and the strap into the clamp's plate;\n")
         handle.write("* rpad_vss the strip, the N+ diode's plate, its ring's cuts and a quarter of the VSS rail;\n")
-        handle.write("* rpad_tgate the transmission gate's pad strap and its n-well ring's strap. The rail_ values\n")
+        handle.write("* rpad_tgate the transmission gate's pad strap and its n-well ring's strap, rpad_tgate_vss its\n")
+        handle.write("* P+ ring's cuts into the VSS rail. The rail_ values\n")
         handle.write("* are each rail from one side edge to the other, its drawn layers in parallel.\n")
         for name, value in values.items():
             handle.write(f".param {name} = {value:.5f}\n")

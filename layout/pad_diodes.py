@@ -13,7 +13,7 @@ import kit  # noqa: E402
 
 # Diode sizes, one (w, l) in um for each PCell, equal to the schematic
 N_DIODES = [(30.0, 9.0)]
-P_DIODES = [(0.78, 46.0)] * 7
+P_DIODES = [(0.78, 32.0)] * 10
 
 # The P+ stripes sit at the kit's 0.21 um Activ spacing, which also gives the least PAD
 # capacitance. Gaps of 0.5 um added about 4 fF of PAD wiring in extraction.
@@ -271,6 +271,9 @@ def draw(layout, variant="base"):
     for name in ("PAD", "VDD", "VSS"):
         metal, box = ports[name]
         kit.label(cell, metal, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2, name, box)
+
+    # the two plates join on the whole cell's pad strip, so both carry the PAD label
+    kit.label(cell, "Metal2", (n_plate[0] + n_plate[2]) / 2, (n_plate[1] + n_plate[3]) / 2, "PAD", n_plate)
 
     check_latchup(cell)
     return cell, ports

@@ -14,9 +14,12 @@ from pad_diodes import VARIANTS, grow, shift  # noqa: E402
 NMOS = (5.0, 0.45, 5)
 PMOS = (15.0, 0.4, 10)
 
-# Guard rings, drawn as the pad diodes' are
-TAP_WIDTH = pad_diodes.TAP_WIDTH
-NWELL_RING_WIDTH = pad_diodes.NWELL_RING_WIDTH
+# Guard rings, drawn as the pad diodes' are but with wider ties, whose Metal2 holds more
+# columns of cuts, because the rings carry the pad current to VDD and VSS. The P+ ring lies
+# in the spacing to the n-well, so its width costs no block area.
+TAP_WIDTH = 2.0
+PTAP_WIDTH = 3.9
+NWELL_RING_WIDTH = TAP_WIDTH + 2 * pad_diodes.NWELL_TIE_ENCLOSURE
 NWELL_TIE_ENCLOSURE = pad_diodes.NWELL_TIE_ENCLOSURE
 CORNER_GAP = pad_diodes.CORNER_GAP
 
@@ -33,7 +36,7 @@ PTAP_CLEARANCE = 0.5
 PMOS_CLEARANCE = 1.0
 
 # PAD landing below the rings and CORE landing above them
-PAD_HEIGHT = 3.0
+PAD_HEIGHT = 8.0
 PAD_MIN_WIDTH = 12.0
 CORE_WIDTH = 1.0
 CORE_HEIGHT = 1.0
@@ -123,7 +126,7 @@ def tap_ring(cell, kind, outer, walls=(), foreign=()):
     """
     layout = cell.layout()
     x1, y1, x2, y2 = outer
-    width = TAP_WIDTH
+    width = PTAP_WIDTH if kind == "ptap1" else TAP_WIDTH
     inset = RING_METAL1_INSET
 
     # draw the strips
@@ -184,7 +187,7 @@ def build(layout, variant="base"):
     nmos_cell, n_local = kit.mos(layout, "nmosHV", *NMOS)
     _, p_local = kit.mos(layout, "pmosHV", *PMOS)
     n_size = kit.bbox_um(nmos_cell, "Activ")
-    ptap_local = grow(n_local["box"], PTAP_CLEARANCE + TAP_WIDTH)
+    ptap_local = grow(n_local["box"], PTAP_CLEARANCE + PTAP_WIDTH)
     ptap_reach = max(-ptap_local[0], -ptap_local[1], ptap_local[2] - n_size[2], ptap_local[3] - n_size[3])
     check_spacing(spacing, minimum, ptap_reach)
 
@@ -254,7 +257,7 @@ def build(layout, variant="base"):
     # PMOS gate across the wall to the P+ ring at VSS
     kit.via1_pad(cell, *p_gate_pad)
     ptap_outer = shift(ptap_local, n_x, n_y)
-    vss_strap = (ptap_outer[2] - TAP_WIDTH / 2, p_gate_pad[1] - 0.1, p_gate_pad[2], p_gate_pad[3] + 0.1)
+    vss_strap = (ptap_outer[2] - PTAP_WIDTH / 2, p_gate_pad[1] - 0.1, p_gate_pad[2], p_gate_pad[3] + 0.1)
     kit.rect(cell, "Metal2", *vss_strap)
 
     # draw the rings

@@ -7,6 +7,7 @@ import pya
 import kit
 import level_up
 import rails
+import tgate
 
 HEIGHT = rails.HEIGHT
 
@@ -32,6 +33,12 @@ TGATE_GAP = 2.0
 # back from the pad strip, to hold PAD's wiring capacitance down (um).
 PLATE_CLEARANCE = 1.5
 RAIL_CUTBACK = 9.0
+
+# The gate's n-well ring stack reaches above the ring for its strap's landing, the strap
+# rises on TopMetal1 under the VSS rail's TopMetal2 and turns to TopMetal2 above it (um).
+GATE_STACK_REACH = 2.0
+GATE_STRAP = 8.0
+GATE_SWITCH = (40.0, 50.0)
 
 # The P+ diode's stack reaches this far above its tie ring, for TopVia1 and TopVia2 (um).
 STACK_REACH = 2.0
@@ -83,7 +90,7 @@ def grow(box, margin):
 class Top:
     """The whole cell under assembly: placed blocks, nets of the drawn metal, stress paths."""
 
-    def __init__(self, layout, blocks, width):
+    def __init__(self, layout, blocks, width, variant):
         self.layout = layout
         self.cell = layout.create_cell("haclamp")
         self.blocks = blocks
@@ -97,6 +104,7 @@ class Top:
         self.resistance = {}
         self.pins = []
         self.stub = STUB
+        self.variant = variant
 
     # placement
     def place(self, name, x, y, flip=False):
@@ -372,15 +380,15 @@ def ring_stack(top, path, sides, top_metal, net, why, reach=0.0):
     return totals
 
 
-def vdd_strap(top, path, landing, clamp_plate):
+def vdd_strap(top, path, landing, clamp_plate, width=VDD_STRAP):
     """A TopMetal2 strap from a pad-side VDD landing up into the clamp's plate."""
     centre = (landing[0] + landing[2]) / 2
-    strap = (centre - VDD_STRAP / 2, landing[1], centre + VDD_STRAP / 2, clamp_plate[1] + 2.0)
+    strap = (centre - width / 2, landing[1], centre + width / 2, clamp_plate[1] + 2.0)
     top.rect("TopMetal2", strap, "VDD")
     top.conductor(path, "TopMetal2", (strap[0] - 0.5, (strap[1] + strap[3]) / 2, strap[2] + 0.5,
                                       (strap[1] + strap[3]) / 2),
                   STRESS, "one strap carries the whole pad current to the clamp")
-    top.add_ohm(path, kit.wire_ohm("TopMetal2", strap[3] - strap[1], VDD_STRAP))
+    top.add_ohm(path, kit.wire_ohm("TopMetal2", strap[3] - strap[1], width))
     return strap
 
 
@@ -444,17 +452,74 @@ def draw_pad_side(top, clamp_plate):
     strip_share(top, "pad_tgate", PAD_PIN[2] + 0.5, STRESS, "the strip carries the gate's share past the pin")
     top.add_ohm("pad_tgate", strip_ohm(gate_pad[0] - PAD_PIN[2]) + kit.cut_ohm("Via2", count)
                 + kit.wire_ohm("Metal3", strap[3] - PAD_STRIP_TOP, 3 * width))
-    _, gate_vss = top.port("tgate", "VSS")
-    counts = top.stack(gate_vss, "Metal2", "Metal3", "VSS")
-    record_stack(top, "pad_tgate", gate_vss, counts, STRESS, "the gate's P+ ring into the VSS rail")
-    _, gate_vdd = top.port("tgate", "VDD")
-    centre = ((gate_vdd[0] + gate_vdd[2]) / 2, (gate_vdd[1] + gate_vdd[3]) / 2)
-    island = (centre[0] - 2.0, centre[1] - 2.0, centre[0] + 2.0, centre[1] + 2.0)
-    counts = top.stack(island, "Metal2", "TopMetal2", "VDD", landing=gate_vdd)
-    record_stack(top, "pad_tgate", island, counts, STRESS, "the gate's n-well ring up to the strap")
-    top.add_ohm("pad_tgate", stack_ohm(counts))
-    vdd_strap(top, "pad_tgate", island, clamp_plate)
+    gate_x, gate_y = top.trans["tgate"].disp.x, top.trans["tgate"].disp.y
+    ring = {}
+    for net, boxes in tgate.rails(top.variant).items():
+        merged = pya.Region()
+        for box in boxes:
+            merged.insert(rails.region(shift_box(box, gate_x, gate_y)))
+        # the n-well ring's pieces carry TopVia1 islands, the P+ ring's only Via2
+        least = 1.9 if net == "VDD" else 0.6
+        ring[net] = [box for box in rails.boxes_of(merged) if min(box[2] - box[0], box[3] - box[1]) >= least]
+    gate_ring_stack(top, ring, clamp_plate)
     return strip
+
+
+def gate_ring_stack(top, ring, clamp_plate):
+    """The gate's rings up to their rails: P+ into the VSS rail, n-well up a TopMetal2 strap.
+
+    The n-well ring's stack leaves out its upper side over the NMOS, so that the VSS rail
+    reaches the P+ ring inside it.
+    """
+    counts = {}
+    for piece in ring["VSS"]:
+        for cut, count in {"Via1": count_cuts(top, "Via1", piece),
+                           **top.stack(piece, "Metal2", "Metal3", "VSS", landing=piece)}.items():
+            counts.setdefault(cut, []).append((piece, count))
+    record_shares(top, "pad_tgate_vss", counts, "the gate's P+ ring into the VSS rail, shared by count")
+    top.add_ohm("pad_tgate_vss", sum(kit.cut_ohm(cut, sum(c for _, c in items)) for cut, items in counts.items()))
+
+    upper = max(box[3] for box in ring["VDD"])
+    pieces = [box for box in ring["VDD"]
+              if not (box[3] == upper and box[0] == min(b[0] for b in ring["VDD"]))]
+    counts = {}
+    landings = []
+    for piece in pieces:
+        box = piece
+        if piece[3] == upper:
+            box = (piece[0], piece[1], piece[2], piece[3] + GATE_STACK_REACH)
+            landings.append(box)
+        for cut, count in {"Via1": count_cuts(top, "Via1", piece),
+                           **top.stack(box, "Metal2", "TopMetal1", "VDD", landing=piece)}.items():
+            counts.setdefault(cut, []).append((box, count))
+    record_shares(top, "pad_tgate", counts, "the gate's n-well ring up to its strap, shared by count")
+    top.add_ohm("pad_tgate", sum(kit.cut_ohm(cut, sum(c for _, c in items)) for cut, items in counts.items()))
+
+    # TopMetal1 strap up past the VSS rail, whose TopMetal2 passes over the gate, then TopMetal2
+    top_landing = [box for box in landings if box[3] == upper + GATE_STACK_REACH][0]
+    reach = top.width - STUB - rails.CLEARANCE["TopMetal2"] - GATE_STRAP / 2 - 1.0
+    centre = min((top_landing[0] + top_landing[2]) / 2, reach)
+    switch_low = max(GATE_SWITCH[0], top_landing[1])
+    switch_high = switch_low + GATE_SWITCH[1] - GATE_SWITCH[0]
+    low = (centre - GATE_STRAP / 2, top_landing[1], centre + GATE_STRAP / 2, switch_high)
+    top.rect("TopMetal1", low, "VDD")
+    switch = (low[0], switch_low, low[2], switch_high)
+    top.rect("TopMetal2", switch, "VDD")
+    count = top.cuts("TopVia2", switch)
+    top.cut_group("pad_tgate", "TopVia2", switch, count, STRESS, "TopVia2 from the TopMetal1 strap to the TopMetal2 one")
+    middle = (low[1] + low[3]) / 2
+    top.conductor("pad_tgate", "TopMetal1", (low[0] - 0.5, middle, low[2] + 0.5, middle), STRESS,
+                  "one strap carries the whole current")
+    top.add_ohm("pad_tgate", kit.cut_ohm("TopVia2", count) + kit.wire_ohm("TopMetal1", low[3] - low[1], GATE_STRAP))
+    vdd_strap(top, "pad_tgate", switch, clamp_plate, width=GATE_STRAP)
+
+
+def record_shares(top, path, counts, why):
+    for cut, items in counts.items():
+        total = sum(count for _, count in items)
+        for box, count in items:
+            if count:
+                top.cut_group(path, cut, box, count, STRESS * count / total, why)
 
 
 # ------------------------------------------------------------------ whole cell
@@ -464,9 +529,9 @@ def cell_width(blocks):
     return math.ceil(CLAMP_LEFT + (clamp[2] - clamp[0]) + 1.0 + CORE_TRACK + EDGE)
 
 
-def draw(layout, blocks):
+def draw(layout, blocks, variant):
     width = cell_width(blocks)
-    top = Top(layout, blocks, width)
+    top = Top(layout, blocks, width, variant)
 
     # clamp in the middle band
     clamp = kit.bbox_um(blocks["clamp"][0])
@@ -567,9 +632,9 @@ def draw_inner(top, clamp_box):
     for name in ("level_up", "level_down"):
         _, box = top.port(name, "VDDC")
         top.stack(box, "Metal2", "Metal3", "VDDC")
-        if "VSSC" in blocks[name][1]:
-            _, box = top.port(name, "VSSC")
-            top.stack(box, "Metal2", "Metal3", "VSSC")
+        # VSSC lies on Metal4 at these heights, over the VDDC Metal3
+        _, box = top.port(name, "VSSC")
+        top.stack(box, "Metal2", "Metal4", "VSSC")
 
     # RC from the detector along the clamp's top, up a Metal4 riser to the driver
     _, rc_det = top.port("detector", "RC")
@@ -608,9 +673,7 @@ def draw_inner(top, clamp_box):
     # inner edge pins
     _, core = top.port("tgate", "CORE")
     x = width - EDGE - CORE_TRACK
-    top.stack(core, "Metal2", "Metal3", "CORE")
-    top.rect("Metal3", (core[0], core[1], x + CORE_TRACK, core[3]), "CORE")
-    top.cuts("Via2", (x, core[1], x + CORE_TRACK, core[3]))
+    top.rect("Metal2", (core[0], core[1], x + CORE_TRACK, core[3]), "CORE")
     jog = HEIGHT - 5.0
     pin_x = width - STUB - rails.CLEARANCE["Metal3"] - 2.0 - CORE_TRACK
     top.rect("Metal2", (x, core[1], x + CORE_TRACK, jog + CORE_TRACK), "CORE")

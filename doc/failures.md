@@ -98,6 +98,7 @@ The first closed-ring check in layout/check_rules.py, run on build/gds/base/hacl
 
 ## Planted ring fault broke Via1 enclosure
 The first draft of tests/faults/ring_side_missing.patch left out only the tap strip of one ring side and kept that side's Metal2 and Via1. `signoff run signoff/blocks.toml` on the patched copy failed DRC in pad_diodes (V1.c1, 436 places), because the Via1 arrays then sat on the narrow corner Metal1 alone. Fix: the fault's loop leaves out the side's strip, Metal2 and Via1 together, and the patched leaves pass DRC, LVS and extraction.
+
 ## Ringed transmission gate over its capacitance share in the wide variant
 The block_tgate bench on the extracted wide drawing, first ringed layout, through a copy of the blocks configuration trimmed to tgate and pointed at the wide GDS: gate_cap read 61.2 fF at fast, over the 0.06 pF row. The base drawing read 56.8 fF. The PAD landing ran the whole block width (44.8 um wide, 32.8 um base), and each device's CORE line rose on its own to a CORE bar above the rings. In the kit's extraction Metal2 over the substrate costs about 18 aF per um² and 35 aF per um of edge, so the landing alone held about 6 fF in the wide variant.
 
