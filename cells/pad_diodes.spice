@@ -1,10 +1,10 @@
 * Pad diodes
 .subckt pad_diodes PAD VDD VSS
 
-* N+/p-well diode, 0.25 pF at zero bias and 27 C: with the bond pad's 85 fF at PAD the
-* capacitance row has no room for the 0.35 pF budget. 30 um wide, so that the pad plate
-* entering along that side carries 2 A within the metal rule.
-xdn VSS PAD dantenna l=9u w=30u
+* N+/p-well diode, 0.23 pF at zero bias and 27 C: with the bond pad's 99 fF and the pad
+* path's wiring at PAD the capacitance row has no room for the 0.35 pF budget. 30 um wide,
+* so that the pad plate entering along that side carries 2 A within the metal rule.
+xdn VSS PAD dantenna l=8u w=30u
 
 * P+/n-well diode in ten stripes, 0.23 pF at zero bias and 27 C to stay within 0.25 pF.
 * With VDD at 3.0 V and the pad at 3.3 V it is 0.3 V forward and nearly 1.5 times that at 125 C.

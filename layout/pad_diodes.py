@@ -12,7 +12,7 @@ import pya  # noqa: E402
 import kit  # noqa: E402
 
 # Diode sizes, one (w, l) in um for each PCell, equal to the schematic
-N_DIODES = [(30.0, 9.0)]
+N_DIODES = [(30.0, 8.0)]
 P_DIODES = [(0.78, 32.0)] * 10
 
 # The P+ stripes sit at the kit's 0.21 um Activ spacing, which also gives the least PAD
