@@ -435,7 +435,7 @@ def draw_pad_side(top, clamp_plate):
         top.avoid(metal, (STUB + rails.CLEARANCE[metal] + 0.5, PAD_STRIP_TOP, strip[2] + 1.0, RAIL_CUTBACK))
     if n_plate[2] > PAD_PIN[2]:
         strip_share(top, "pad_vss", PAD_PIN[2] + 0.5, STRESS, "the strip carries the N+ diode's share past the pin")
-        top.add_ohm("pad_vss", strip_ohm(n_plate[0] - PAD_PIN[2]))
+        top.add_ohm("pad_vss", strip_ohm(max(0.0, (n_plate[0] + n_plate[2]) / 2 - PAD_PIN[2])))
 
     # transmission gate: a pad strap over its rings on Metal3 to Metal5, down onto its landing
     strap = (gate_pad[0], 0.0, gate_pad[2], gate_pad[3])
@@ -450,7 +450,7 @@ def draw_pad_side(top, clamp_plate):
         top.conductor("pad_tgate", metal, (strap[0] - 0.5, PAD_STRIP_TOP + 0.5, strap[2] + 0.5, PAD_STRIP_TOP + 0.5),
                       STRESS / 3, "three equal metals of the strap share the current")
     strip_share(top, "pad_tgate", PAD_PIN[2] + 0.5, STRESS, "the strip carries the gate's share past the pin")
-    top.add_ohm("pad_tgate", strip_ohm(gate_pad[0] - PAD_PIN[2]) + kit.cut_ohm("Via2", count)
+    top.add_ohm("pad_tgate", strip_ohm(max(0.0, (gate_pad[0] + gate_pad[2]) / 2 - PAD_PIN[2])) + kit.cut_ohm("Via2", count)
                 + kit.wire_ohm("Metal3", strap[3] - PAD_STRIP_TOP, 3 * width))
     gate_x, gate_y = top.trans["tgate"].disp.x, top.trans["tgate"].disp.y
     ring = {}

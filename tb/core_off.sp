@@ -34,9 +34,12 @@ vret RETURN 0 0
 vstim stim 0 {force_high*vddc}
 xbuf FORCE stim VDDC vssc sg13g2_buf_1
 
-* pad and core held low by the board
-rpad PAD 0 100k
-rcore_pin CORE 0 100k
+* pad and core held low by a 1 kohm source on the board
+* Through 100 kohm the pad floated near 0.1 V at 125 C on the P+ diode's leakage, and the
+* extracted whole cell stopped with a time step too small in the N+ diode; a 1 kohm source
+* holds it.
+rpad PAD 0 1k
+rcore_pin CORE 0 1k
 xdut PAD CORE VDD 0 VSS_CLAMP VDDC vssc FORCE GATE_N haclamp
 
 * shifter preset for the ramp cases, as in the ramp bench

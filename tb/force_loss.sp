@@ -25,10 +25,13 @@ vret RETURN 0 0
 vstim stim 0 pwl(0 0 100n 0 101n {vddc})
 xbuf FORCE stim VDDC vssc sg13g2_buf_1
 
-* pad and core held low by the board
+* pad and core held low by a 1 kohm source on the board
+* Through 100 kohm the pad floated near 0.1 V at 125 C on the P+ diode's leakage, and the
+* extracted whole cell stopped with a time step too small in the N+ diode; a 1 kohm source
+* holds it.
 * With both pins open the extracted whole cell stopped at its first time point at fast.
-rpad PAD 0 100k
-rcore_pin CORE 0 100k
+rpad PAD 0 1k
+rcore_pin CORE 0 1k
 xdut PAD CORE VDD 0 VSS_CLAMP VDDC vssc FORCE GATE_N haclamp
 
 * Run at reltol 1e-4 with the step held to 0.2 ns. At reltol 1e-3 the extracted whole cell

@@ -19,9 +19,12 @@ vret RETURN 0 0
 vvddc VDDC vssc 0
 vvssc vssc 0 0
 vforce FORCE vssc 0
-* pad and core held low by the board
-rpad PAD 0 100k
-rcore CORE 0 100k
+* pad and core held low by a 1 kohm source on the board
+* Through 100 kohm the pad floated near 0.1 V at 125 C on the P+ diode's leakage, and the
+* extracted whole cell stopped with a time step too small in the N+ diode; a 1 kohm source
+* holds it.
+rpad PAD 0 1k
+rcore CORE 0 1k
 xdut PAD CORE VDD 0 VSS_CLAMP VDDC vssc FORCE GATE_N haclamp
 
 * shifter preset

@@ -20,6 +20,11 @@ xbus_return VSS_CLAMP RETURN Rparasitic r={rbus_return}
 vret RETURN 0 0
 xdut PAD CORE VDD 0 VSS_CLAMP VDDC vssc FORCE GATE_N haclamp
 
+* PAD and CORE held low through the board, as in the ramp and standby benches; left open,
+* the first time point stopped at fast in the P+ diode
+rpad PAD 0 100k
+rcore_pin CORE 0 100k
+
 * core clock at 50 MHz, reset released at 200 ns, start at 500 ns
 vclock clock 0 pulse(0 {vddc} 5n 0.2n 0.2n 9.8n 20n)
 vreset reset 0 pwl(0 0 200n 0 200.2n {vddc})

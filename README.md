@@ -134,18 +134,58 @@ The model has been held against the transistors on the 1 A pulse only, and its H
 
 ![Whole cell](doc/layout.png)
 
-`make layout` runs layout/draw.py once for each variant. It draws each leaf block from the kit's PCells into build/gds/VARIANT/BLOCK.gds and assembles the whole cell haclamp into build/gds/VARIANT/haclamp.gds, with VARIANT base or wide. It also counts both clamp buses from the drawing into tb/bus_resistance_VARIANT.spice (generated, 0.059 ohm for VDD and 0.037 ohm for the return at 27 C in both variants). The picture comes from `python3 layout/picture.py build/gds/base/haclamp.gds doc/layout.png --cell haclamp`.
+`make layout` runs layout/draw.py once for each variant. It draws each leaf block from the kit's PCells into build/gds/VARIANT/BLOCK.gds and assembles the whole cell haclamp into build/gds/VARIANT/haclamp.gds, with VARIANT base or wide. For each variant it also writes the cell's LEF (haclamp.lef), the stress paths for the rule script (pad_path.json), a short abutment row with the kit's fillers (abut_row.gds), and the counted metal resistances into tb/bus_resistance_VARIANT.spice (generated, committed with its generator). The picture comes from `python3 layout/picture.py build/gds/base/haclamp.gds doc/layout.png --cell haclamp`.
 
-From the top, the cell holds the 70 um bond pad on TopMetal1 and TopMetal2, the pad diodes with their guard rings and the transmission gate, the clamp as two rows of 15 unit fingers with its gate fed from both ends, a channel of Metal3 rails and tracks, and the detector, driver and level shifters. VDD runs on TopMetal2 and VSS_CLAMP on TopMetal1 out to both cell edges, where the pad ring rails join them.
+### Pad-ring site
 
-The N+ diode sits in a P+ ring at VSS inside an N+/n-well ring at VDD. The parasitic lateral npn between the diode (emitter, at PAD), the p-well (base, at VSS) and the ring (collector, at VDD) carries ND-mode current, which no kit model and no extraction holds. The kit's rules allow the ring as close as about 2.2 um, so the spacing is a parameter of layout/pad_diodes.py with a floor of its own, and the cell comes in two variants that differ only in that spacing.
+The cell sits on the kit's I/O site sg13g2_ioSite, 180 um high and 158 um wide in both variants, beside the kit's 80 um pad cells in the stock flow's pad ring. The clamp array (two rows of 15 unit fingers, 151 um wide) sets the width; the 80 um of one kit pad would need the clamp folded into more rows with slotted plates and the inner blocks restacked, which was not done. The cell draws no bond pad of its own. The flow places bondpad_70x70 outboard of the outer edge, 5 um in from the cell's left side, over the PAD pin.
+
+layout/rails.py reads every rail rectangle of the kit's filler sg13g2_Filler200 from the kit's LEF, layer by layer, and runs it across the cell on its own layers, so that the two core rails change places between Metal3 and Metal4 as the kit's do. Inside the cell each rail leaves out its metal wherever another net's metal lies within its clearance (1 um on Metal3 to Metal5, 2 um on TopMetal1, 5 um on TopMetal2), keeps the kit's rectangles whole for 2 um at each side edge, drops any piece that no longer reaches an edge through its own layers, and joins its layers with cut arrays at the edges and every 20 um.
+
+| Kit rail | Height (um) | Haclamp net | Counted across the cell (ohm, 27 C) |
+|---|---|---|---|
+| iovss | 7 to 32.5 | VSS | 0.134 (rail_vss) |
+| iovss | 34.5 to 60 | VSS_CLAMP | 0.057 (rail_vss_clamp) |
+| iovdd | 66 to 91.5 and 93.5 to 119 | VDD | 0.034 (rail_vdd) |
+| iovss | 126 to 134 | VSS | 0.25 (rail_vss_inner) |
+| vss, vdd | 140 to 158 and 160 to 178, swapped between Metal3 and Metal4 | VSSC, VDDC | 0.12 each (rail_vssc, rail_vddc) |
+
+From the outer edge inwards, the cell holds the pad strip, the P+ diode, the N+ diode and the transmission gate under the outer VSS rail; the clamp under the VSS_CLAMP and lower VDD rails, its sources on the VSS_CLAMP rail's TopMetal1 and its drains on a TopMetal2 plate that is the lower VDD rail; and the detector, driver and both level shifters under the upper VDD rail, the inner VSS rail and the core rails.
+
+| Pin | Edge | Layers | Position (um) |
+|---|---|---|---|
+| PAD | outer (y = 0) | Metal2 to TopMetal2 | x 5 to 75, as the kit's pad cells |
+| CORE | inner (y = 180) | Metal2, Metal3 | x 152 to 153 |
+| FORCE | inner | Metal2, Metal3 | x 113.15 to 114.15 |
+| GATE_N | inner | Metal2, Metal3 | x 48.13 to 49.13 |
+| VDD, VSS, VSS_CLAMP, VDDC, VSSC | both sides | the kit's rail layers | as the kit's rails, above |
+
+The abutment row in signoff/blocks.toml (a kit filler, Haclamp, a filler, Haclamp mirrored, a filler, drawn by layout/row.py from the kit's GDS) passes the kit's DRC, and its LVS against cells/abut_row.spice finds iovdd, iovss, the core vdd and the core vss as four distinct nets, each one net across every joint, and VSS_CLAMP as one net of its own. The kit's fillers do not join the two wide iovss rails; in a ring the kit's power pads do, so VSS_CLAMP joins iovss only through the neighbours.
+
+### Pad path at 2 A
+
+Every conductor and cut array from the pad strip through each diode and the transmission gate to its rail, and both clamp buses at the cell edges, is sized for 2 A, the top of the HBM sweep. The metal rule is at most 1.5e7 A/cm2 by the kit's metal thicknesses (the kit's parasitic ITF), half the fusing density of an aluminium line under a 100 ns pulse (Short-Time Failure of Metal Interconnect Caused by Current Pulses, IEEE Electron Device Letters, 1993). The cut rule, stated in layout/check_rules.py, applies the same density to each cut's drawn area from the same ITF (about 3.8 mA a contact, 5.4 mA a Via1 to Via4, 26 mA a TopVia1 and 122 mA a TopVia2), which is conservative for tungsten plugs. layout/top.py records each path's conductors and cut arrays with the current the drawing gives them, and layout/check_rules.py measures the drawn widths and counts the drawn cuts from the GDS.
+
+| Path | Route | Counted resistance at 27 C | Drop at 1 A |
+|---|---|---|---|
+| pad_vdd | pad strip, the P+ diode's plate, its tie ring's cuts up to TopMetal1, a TopMetal2 strap into the clamp's plate | 0.165 ohm (rpad_vdd) | 0.165 V |
+| pad_vss | pad strip, the N+ diode's plate, its P+ ring's cuts into the VSS rail, a quarter of that rail | 0.062 ohm (rpad_vss) | 0.062 V |
+| pad_tgate | the gate's pad strap on Metal3 to Metal5, its n-well ring's cuts, a TopMetal1 strap under the VSS rail's TopMetal2, then TopMetal2 into the clamp's plate | 0.33 ohm (rpad_tgate) | 0.33 V |
+| pad_tgate_vss | the gate's P+ ring's cuts into the VSS rail | 0.019 ohm (rpad_tgate_vss) | 0.019 V |
+| clamp_vdd, clamp_return | the clamp buses to both side edges | 0.019 and 0.014 ohm (rbus_vdd, rbus_return) | |
+
+With VDD floating, the pad current from the P+ diode reaches the clamp inside net VDD and crosses no port, so pad_pulse puts rpad_vdd in series with its 50 ohm source and reads the pad voltage upstream of it. The largest current density at 2 A is 1.36e7 A/cm2, at the N+ diode's plate where the current enters it (pad_path_current_density), and the largest current per cut is 0.86 of the rule (base) and 0.82 (wide), on the Via2 under the transmission gate's pad landing (pad_path_cut_current); both from `signoff run signoff/haclamp_cell.toml`, drawn layout.
+
+### Rings and variants
+
+Every N+ area on PAD, the N+ diode and the transmission gate's NMOS drain, sits in a closed P+ ring at VSS inside a closed n-well ring at VDD, and the transmission gate's PMOS sits in its own closed n-well ring. The parasitic lateral npn between an N+ area on PAD (emitter), the p-well (base, at VSS) and the n-well ring (collector, at VDD) carries ND-mode current, which no kit model and no extraction holds. The kit's rules allow the ring as close as about 2.2 um, so the spacing is a parameter that layout/pad_diodes.py and layout/tgate.py take from one table, with a floor of its own, and the cell comes in two variants that differ only in that spacing.
 
 | Variant | Ring spacing | Floor | Cell size |
 |---|---|---|---|
-| base | 6.0 um | 5.0 um | 189.1 x 285.3 um |
-| wide | 12.0 um | 12.0 um | 189.1 x 285.3 um |
+| base | 6.0 um | 5.0 um | 158 x 180 um |
+| wide | 12.0 um | 12.0 um | 158 x 180 um |
 
-The wide variant doubles the gap, which lowers the gain of the parasitic npn (about as the inverse square of its base width while transport across the p-well limits it). That benefit is not simulated, because no kit model or extraction holds the npn, so both variants show the same figures in every bench. The wider diode block still fits under the bond pad beside the transmission gate, within the width that the clamp sets, so both variants have the same area. The script refuses a spacing below the variant's floor. layout/check_rules.py measures the drawn spacing from the polygons against the floor of the variant it is told, together with LU.b at the farthest point of every N+ area and the wide-line spacing rules, and checks that the GDS draws the pad diodes of the extracted netlist.
+The wide variant doubles the gap, which lowers the gain of the parasitic npn (about as the inverse square of its base width while transport across the p-well limits it). That benefit is not simulated, because no kit model or extraction holds the npn. The wider rings cost width in the outer band, which both variants fit. layout/check_rules.py finds every N+ area connected to PAD from the drawing, measures its distance to the nearest n-well against the floor of the variant it is told, and checks that it lies in a closed P+ ring with contacts on every side and in a closed n-well ring with ties on every side, so a ring with a side missing fails. It also measures LU.b at the farthest point of every N+ area, the wide-line spacing rules, and the pad path at 2 A. The kit's area-scaled antenna diode models do not reward perimeter, so stripes serve the N+ diode only in layout, not in the pad figures.
 
 ## Operation
 
