@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, from the requirements and the plan alone, by working concrete cases through it by hand. A second set of cases was later read from the plan and the specification, and a third from the drawn, extracted cell with its model, logic and documents. Each finding below is listed with the case that fails, its severity, the fix in the design or the reason for none, and the run in this repository that covers it. A fix that is not built yet names its key in ``signoff/pending``.
+The plan was reviewed before design work, from the requirements and the plan alone, by working concrete cases through it by hand. A second set of cases was later read from the plan and the specification, a third from the drawn, extracted cell with its model, logic and documents, and a fourth (rows 41 to 43, with rows 28 to 30) from the plan revised for the pad-ring site. Each finding below is listed with the case that fails, its severity, the fix in the design or the reason for none, and the run in this repository that covers it. A fix that is not built yet names its key in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -145,23 +145,23 @@ The plan was reviewed before design work, from the requirements and the plan alo
    * - 27
      - With VDD at the specification's 3.0 V and the pad at 3.3 V the P+ diode is forward-biased by 0.3 V, and the extracted whole cell read 0.838 pF at slow.
      - serious
-     - The P+ diode is seven stripes of 0.78 x 46 um in place of ten (0.23 pF at zero bias and 27 C). The pad voltage at 1 A of the new geometry is recorded beside the three earlier attempts in ``doc/failures.md``.
+     - The P+ diode is ten stripes of 0.78 x 32 um (0.23 pF at zero bias and 27 C) and the N+ diode 30 x 8 um (0.23 pF), with the bond pad's 99 fF added in the pad benches. The pad voltage at 1 A of each geometry is recorded beside the three earlier attempts in ``doc/failures.md``.
      - ``pad_cap`` sweeps the pad a second time with VDD at the corner's supply, under the row ``pad_cap_supply`` at every corner in all three configurations.
    * - 28
      - The N+ diode's VSS return runs through a 1 um Metal3 line, 6 Via3 cuts and a 1.5 um Metal4 riser (about 5 ohm), so 1 A puts about 167 mA through each cut. The P+ diode lands on VDD through one 1 um ring strip. Capacitance-only extraction cannot see either.
      - serious
-     - Not built yet. The pad path and both clamp buses are to be sized and counted for 2 A.
-     - ``pad_path_2a`` in ``signoff/pending``.
+     - Every conductor and cut array from the pad strip through each diode and the transmission gate to its rail, and both clamp buses at the cell's edges, is sized for 2 A: at most 1.5e7 A/cm2 in metal by the kit's thicknesses, and the same density over each cut's drawn area. The N+ diode's P+ ring and the P+ diode's tie ring are 2.5 um wide with Via1 to Via2 (and up to TopMetal1 for the tie ring) along three sides. The drawing counts each path's resistance into ``tb/bus_resistance_VARIANT.spice``, and ``pad_pulse`` puts ``rpad_vdd`` in series with its source, because with VDD floating the P+ diode's current reaches the clamp without crossing a port.
+     - ``layout/check_rules.py`` measures the drawn widths and counts the drawn cuts of each recorded path: rows ``pad_path_current_density`` (1.36e7 A/cm2) and ``pad_path_cut_current`` (0.86 of the rule, base; 0.82, wide) in ``signoff/haclamp_cell.toml``, which also prints each path's drop at 1 A; ``pad_pulse`` at every corner.
    * - 29
      - The transmission gate's NMOS drain on PAD lies 0.93 um from the PMOS n-well with one substrate tie, the same lateral npn that the N+ diode's ring spacing guards. The rule script measures the nearest n-well edge only, so a ring with one side deleted still reads 6.0 um.
      - serious
-     - Not built yet. Every N+ area on PAD is to be spaced and ringed, and the script is to check closed rings.
-     - ``pad_rings_closed`` in ``signoff/pending``.
+     - The transmission gate's NMOS sits in a closed P+ ring at VSS inside a closed n-well ring at the variant's spacing (6 um base, 12 um wide), and its PMOS in its own closed n-well ring. The rule script finds every N+ area connected to PAD from the drawing, measures its spacing to the nearest n-well and checks for a closed P+ ring with contacts on every side and a closed n-well ring with ties on every side.
+     - Rows ``guard_ring_spacing``, ``guard_ring_variant`` and ``pad_rings_closed`` (0 open of 4 areas, both variants); rule-script tests with each side of either ring removed; the planted fault ``ring_side_missing``, which the row ``pad_rings_closed`` catches in both variants.
    * - 30
      - The cell is 189 x 285 um with its bond pad inside, against the kit's 80 x 180 um pad cells, and VDDC reaches no edge, so it cannot sit in the kit's pad ring.
      - serious
-     - Not built yet.
-     - ``pad_ring_site`` in ``signoff/pending``.
+     - The cell is 158 x 180 um on the kit's site sg13g2_ioSite, PAD on the outer edge at the kit's pin position with the flow's bond pad outboard, CORE, FORCE and GATE_N on the inner edge, and every rail copied from the kit's filler LEF layer by layer, with a core ground port VSSC. The drawing writes the cell's LEF. The clamp array's width sets the cell's; the 80 um aim is not reached.
+     - The ``lef`` check of ``signoff/haclamp_cell.toml`` against the kit's site; the row ``abut_row`` in ``signoff/blocks.toml`` (kit fillers and two cells, one mirrored), DRC clean and LVS matched with four distinct supply nets and VSS_CLAMP apart.
    * - 31
      - The 1 A pulse and each HBM step peak within the first nanosecond of the edge, so the model agreement row holds the plateau and not the overshoot that sets every HBM figure, and the HBM sweep uses one rise time.
      - serious
@@ -212,3 +212,18 @@ The plan was reviewed before design work, from the requirements and the plan alo
      - minor
      - The benches stop once their figures are read and hold their time steps no finer than the figures need, each change recorded beside the ``tran`` line with the figures it moved.
      - ``.ci/run`` prints its elapsed and CPU time.
+   * - 41
+     - The kit's core rails change places between Metal3 and Metal4 (the kit's filler LEF), so rails drawn on every layer short VDDC to the core ground through each neighbour while DRC passes, and the stock flow's ring keeps iovss and the core vss apart.
+     - serious
+     - ``layout/rails.py`` copies every rail rectangle from the kit's LEF layer by layer, Metal4 fingers join each core rail's Metal3 to its upper layers inside the cell, and the level shifters' core-side sources use the new port VSSC, which taps no substrate.
+     - The row ``abut_row`` in ``signoff/blocks.toml``: LVS of the row against ``cells/abut_row.spice`` with four distinct supply nets.
+   * - 42
+     - The bond pad leaves the cell, and the kit's bondpad model is empty, so no bench would see the pad's capacitance.
+     - serious
+     - The pad benches add the flow's bondpad_70x70 as a fixed 98.8 fF capacitor (``tb/bondpad.spice``, from the kit's Magic extraction data for Metal2 to substrate). The N+ diode was cut to 0.23 pF and the rails keep their lower metals off the pad plates, so that the pad capacitance stays within 0.8 pF.
+     - ``pad_cap`` at every corner on both variants: ``pad_cap_supply`` 0.778 pF (base) and 0.792 pF (wide) at slow.
+   * - 43
+     - With VDD floating, the pad path's metal resistance inside net VDD cannot be placed from a bench.
+     - minor
+     - ``pad_pulse`` puts the counted ``rpad_vdd`` in series with its source and reads the pad upstream of it; the rule script prints each path's drop at 1 A.
+     - ``pad_pulse`` at every corner; the rule script's ``pad_path_drop_v_*`` figures.

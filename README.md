@@ -1,6 +1,6 @@
 # Haclamp
 
-Haclamp is a 3.3 V analog I/O pad cell for IHP SG13G2. It protects analog pins, such as sensor inputs and clock references, where a series ESD resistor would cost noise and bandwidth. Two small diodes steer pad charge onto the rails, and an RC-triggered, gate-driven sg13_hv NMOS between VDD and VSS takes the current, holding VDD at or below 5.0 V while 1 A enters the rail for 100 ns. The only element between the pad and the core is a CMOS transmission gate. Every device is the kit's sg13_hv MOS, rppd, cap_cmim, dantenna or dpantenna.
+Haclamp is a 3.3 V analog I/O pad cell for IHP SG13G2. It protects analog pins, such as sensor inputs and clock references, where a series ESD resistor would cost noise and bandwidth. Two small diodes steer pad charge onto the rails, and an RC-triggered, gate-driven sg13_hv NMOS between VDD and VSS takes the current, holding VDD at or below 5.0 V while 1 A enters the rail for 100 ns. The only element between the pad and the core is a CMOS transmission gate. Every device is the kit's sg13_hv MOS, rppd, cap_cmim, dantenna or dpantenna. The cell is 158 x 180 um on the kit's I/O site and drops into the stock flow's pad ring beside the kit's own pad cells, with the flow's bond pad outboard (see Layout).
 
 ```
  VDD ──┬───────────┬──────────────────────────────────┬──────────┐
@@ -17,74 +17,79 @@ Haclamp is a 3.3 V analog I/O pad cell for IHP SG13G2. It protects analog pins, 
 
 ## Results
 
-The binding figures come from `signoff run signoff/haclamp_cell.toml` and `signoff run signoff/haclamp_cell.toml -D variant=wide`, which extract each variant's whole drawn cell (layout/draw.py) and run every bench on it at the four corners (typical, slow, fast, slow_cold), with 10 fixed-seed mismatch samples where a row asks for them. The column of extracted leaves comes from `signoff run signoff/haclamp.toml`, which wires the extracted leaf blocks of the base variant with the hand-written top cell, without the bond pad and the top wiring. Worst is the worst corner's figure, at the corner named for the whole cell. Every run includes the clamp bus resistance counted from the drawing (tb/bus_resistance_base.spice and tb/bus_resistance_wide.spice). The last line of each run is SIGNOFF OPEN, and every open item is listed in `signoff/pending`. The force_loss figures of the whole cells come from `signoff sim signoff/haclamp_cell.toml force_loss` at each corner and variant with the bench as committed.
+The binding figures come from `signoff run signoff/haclamp_cell.toml` and `signoff run signoff/haclamp_cell.toml -D variant=wide`, which extract each variant's whole drawn cell (layout/draw.py) and run every bench on it at the four corners (typical, slow, fast, slow_cold), with 10 fixed-seed mismatch samples where a row asks for them. The column of extracted leaves comes from `signoff run signoff/haclamp.toml`, which wires the extracted leaf blocks of the base variant with the hand-written top cell, without the top wiring; the pad benches add the bond pad's capacitance in every configuration. Worst is the worst corner's figure, at the corner named for the whole cell. Every run includes the clamp bus and pad path resistances counted from the drawing (tb/bus_resistance_base.spice and tb/bus_resistance_wide.spice). The figures come from the final `.ci/run` on a clean clone; the last line of each whole-cell and models run is SIGNOFF OPEN, blocks ends SIGNOFF PASS, and every open item is listed in `signoff/pending`.
 
 | Row | Figure | Limit | Extracted leaves, worst | Base whole cell, worst | Wide whole cell, worst | At | Status |
 |---|---|---|---|---|---|---|---|
-| vdd_peak | Peak VDD, 1 A for 100 ns into VDD | at most 5.0 V | 3.37 V | 3.38 V | 3.38 V | slow | met |
-| vdd_peak_typical | Peak VDD at the typical corner alone | at most 5.0 V | 3.03 V | 3.03 V | 3.03 V | typical | met |
-| gate_hold | Lowest GATE above the clamp threshold over the pulse | at least 0 V | 1.70 V | 1.70 V | 1.70 V | fast | met |
-| gate_hold_mismatch | The same over 10 mismatch samples | at least 0 V | 2.03 V | 2.02 V | 2.02 V | typical | met |
-| vdd_peak_stretch | Peak VDD (stretch) | at most 4.5 V | 3.37 V | 3.38 V | 3.38 V | slow | met |
-| pad_peak | Peak pad voltage at 1.00 A into PAD | at most 7.0 V | 114 V | 114 V | 114 V | slow | missed, out of reach (pending) |
-| ramp_off | Clamp current above leakage, 100 us ramp to 3.6 V | at most 10 uA | 0.075 uA | 0.075 uA | 0.075 uA | slow | met |
+| vdd_peak | Peak VDD, 1 A for 100 ns into VDD | at most 5.0 V | 3.37 V | 3.41 V | 3.41 V | slow | met |
+| vdd_peak_typical | Peak VDD at the typical corner alone | at most 5.0 V | 3.03 V | 3.07 V | 3.07 V | typical | met |
+| gate_hold | Lowest GATE above the clamp threshold over the pulse | at least 0 V | 1.68 V | 1.68 V | 1.68 V | fast | met |
+| gate_hold_mismatch | The same over 10 mismatch samples | at least 0 V | 2.00 V | 2.00 V | 2.00 V | typical | met |
+| vdd_peak_stretch | Peak VDD (stretch) | at most 4.5 V | 3.37 V | 3.41 V | 3.41 V | slow | met |
+| pad_peak | Peak pad voltage at 1.00 A into PAD | at most 7.0 V | 132 V | 119 V | 119 V | slow_cold, slow | missed, out of reach (pending) |
+| ramp_off | Clamp current above leakage, 100 us ramp to 3.6 V | at most 10 uA | 0.075 uA | 0.077 uA | 0.078 uA | slow | met |
 | ramp_off_mismatch | The same over 10 mismatch samples | at most 10 uA | 0.062 uA | 0.065 uA | 0.066 uA | typical | met |
-| step_off | Clamp current above leakage, 300 mV step in 1 ns | at most 100 uA | 37.2 uA | 37.1 uA | 37.1 uA | slow | met |
-| step_off_mismatch | The same over 10 mismatch samples | at most 100 uA | 37.1 uA | 37.0 uA | 36.9 uA | typical | met |
-| step_gate_peak | Clamp gate's peak during the step | at most 0.1 V | 7.0 mV | 7.1 mV | 7.1 mV | slow | met |
-| step_gate_peak_mismatch | The same over 10 mismatch samples | at most 0.1 V | 5.0 mV | 5.1 mV | 5.1 mV | typical | met |
-| pad_cap | Largest pad capacitance, bias 0 to 3.3 V, VDD 3.3 V | at most 0.8 pF | 0.551 pF | 0.621 pF | 0.623 pF | slow | met |
-| pad_cap_supply | The same with VDD at the corner's supply | at most 0.8 pF | 0.617 pF | 0.687 pF | 0.689 pF | slow | met |
-| standby | VDD plus VDDC current, clamp idle | at most 1 uA | 0.00012 uA | 0.00012 uA | 0.00012 uA | typical | met |
+| step_off | Clamp current above leakage, 300 mV step in 1 ns | at most 100 uA | 36.7 uA | 38.0 uA | 38.8 uA | slow | met |
+| step_off_mismatch | The same over 10 mismatch samples | at most 100 uA | 36.5 uA | 37.9 uA | 38.6 uA | typical | met |
+| step_gate_peak | Clamp gate's peak during the step | at most 0.1 V | 7.1 mV | 7.3 mV | 7.3 mV | slow | met |
+| step_gate_peak_mismatch | The same over 10 mismatch samples | at most 0.1 V | 5.1 mV | 5.2 mV | 5.2 mV | typical | met |
+| pad_cap | Largest pad capacitance, bias 0 to 3.3 V, VDD 3.3 V, bond pad included | at most 0.8 pF | 0.424 pF | 0.680 pF | 0.694 pF | slow | met |
+| pad_cap_supply | The same with VDD at the corner's supply | at most 0.8 pF | 0.521 pF | 0.778 pF | 0.792 pF | slow | met |
+| standby | VDD plus VDDC current, clamp idle | at most 1 uA | 0.00013 uA | 0.00013 uA | 0.00013 uA | typical | met |
 | standby_hot | The same at 125 C (stretch) | at most 10 uA | 0.22 uA | 0.22 uA | 0.22 uA | fast, 125 C | met |
-| core_off_current | VDD current with VDDC at 0 V, worst of four power sequences | at most 1 uA | 0.0003 uA | 0.0003 uA | 0.0003 uA | typical | met |
+| core_off_current | VDD current with VDDC at 0 V, worst of four power sequences | at most 1 uA | 0.0004 uA | 0.0004 uA | 0.0004 uA | typical | met |
 | core_off_current_corners | The same at every corner | at most 10 uA | 0.019 uA | 0.020 uA | 0.020 uA | slow | met |
-| force_current | Forced clamp current, VDD fed at 3.3 V through 10 ohm | at least 100 mA | 179 mA | 179 mA | 179 mA | slow | met |
-| force_window | Clamp window of the force one-shot, FORCE held high | 150 to 400 ns | 206 to 332 ns | 206 to 332 ns | 206 to 332 ns | fast, slow_cold | met |
-| status_delay | FORCE rising to GATE_N falling | at most 60 ns | 6.8 ns | 7.1 ns | 7.1 ns | slow | met |
-| force_loss_off | FORCE rising to the clamp off for good, with VDDC lost 40 ns into the window | at most 400 ns | 343 ns | 343 ns | 343 ns | slow_cold | met |
-| force_loss_current | VDD current 4 to 5 us after FORCE rose, VDDC lost | at most 1 uA | 0.029 uA | 0.029 uA | 0.029 uA | typical | met |
-| force_loss_current_corners | The same at every corner | at most 10 uA | 0.22 uA | 0.22 uA | 0.22 uA | slow | met |
-| pulse_current | Plateau current of the VDD pulse | at least 1.0 A | 1.03 A | 1.03 A | 1.03 A | slow | met |
-| pad_current | Flat-top current of the pad pulse at 300 V | at least 1.0 A | 1.89 A | 1.89 A | 1.89 A | slow | met |
-| bus_drop | Drop across both clamp buses against the counted resistance times the plateau current | at most 2% | 0.009% | 0.009% | 0.009% | slow | met |
+| force_current | Forced clamp current, VDD fed at 3.3 V through 10 ohm | at least 100 mA | 180 mA | 180 mA | 180 mA | slow | met |
+| force_window | Clamp window of the force one-shot, FORCE held high | 150 to 400 ns | 207 to 333 ns | 216 to 344 ns | 216 to 344 ns | fast, slow_cold | met |
+| status_delay | FORCE rising to GATE_N falling | at most 60 ns | 6.8 ns | 7.2 ns | 7.2 ns | slow | met |
+| force_loss_off | FORCE rising to the clamp off for good, with VDDC lost 40 ns into the window | at most 400 ns | 343 ns | 354 ns | 354 ns | slow_cold | met |
+| force_loss_current | VDD current 4 to 5 us after FORCE rose, VDDC lost | at most 1 uA | 0.032 uA | 0.035 uA | 0.035 uA | typical | met |
+| force_loss_current_corners | The same at every corner | at most 10 uA | 0.22 uA | 0.52 uA | 0.52 uA | slow | met |
+| pulse_current | Plateau current of the VDD pulse | at least 1.0 A | 1.04 A | 1.04 A | 1.04 A | slow | met |
+| pad_current | Flat-top current of the pad pulse at 300 V | at least 1.0 A | 1.67 A | 1.82 A | 1.82 A | slow_cold, slow | met |
+| bus_drop | Drop across both clamp buses against the counted resistance times the plateau current | at most 2% | 0.008% | 0.008% | 0.008% | slow | met |
 | latchup_tie_distance | Farthest point of any N+ area outside a well from a substrate tie | at most 20 um | | 12.1 um | 12.1 um | layout | met |
 | wide_line_spacing | Wide-line spacing violations, Metal1 to Metal5 and TopMetal2 | 0 | | 0 | 0 | layout | met |
-| guard_ring_spacing | Drawn N+ diode to n-well ring spacing | at least 5 um | | 6.0 um | 12.0 um | layout | met |
+| guard_ring_spacing | Drawn spacing from every N+ area on PAD to the nearest n-well | at least 5 um | | 6.0 um | 12.0 um | layout | met |
 | guard_ring_variant | The same less the variant's floor (5 um base, 12 um wide) | at least 0 um | | 1.0 um | 0.0 um | layout | met |
-| pad_diode_share | Share of the pad current in the pad diodes | at least 0.95 | 0.34 | | | typical | missed (pending) |
+| pad_rings_closed | N+ areas on PAD without a closed P+ ring and a closed n-well ring | 0 | | 0 of 4 | 0 of 4 | layout | met |
+| pad_path_current_density | Largest current density at 2 A in the pad paths and clamp buses | at most 1.5e7 A/cm2 | | 1.36e7 | 1.36e7 | layout | met |
+| pad_path_cut_current | Largest current per cut at 2 A, as a share of the cut rule | at most 1.0 | | 0.86 | 0.82 | layout | met |
+| pad_diode_share | Share of the pad current in the pad diodes | at least 0.95 | 0.23 | | | typical | missed (pending) |
 | logic_bench | Failed checks of the self-test bench around the pad model (Icarus, RTL) | at most 0 | 0 | | | RTL | met |
 | logic_reset | Outputs unknown after reset (Icarus, RTL) | at most 0 | 0 | | | RTL | met |
 | selftest_pass | Self-test co-simulated in d_cosim with the cell | at least 1 | 1 | | | all corners | met |
 | flow_violations | Routing, DRC and antenna violations of the controller in the stock flow (`make flow`) | 0 | 0 | | | slow and fast | met |
 | flow_setup_slack | Worst setup slack with a 5% derate | at least 0 ns | 14.38 ns | | | slow | met |
 | flow_hold_slack | Worst hold slack with a 5% derate | at least 0 ns | 0.127 ns | | | fast | met |
-| model_agreement | Clamp model against the transistors on peak VDD, 1 A pulse | at most 10% | 3.67% | | | fast | met (see Clamp model) |
-| model_rc | Detector RC read by the model's extractor | 0.8 to 1.25 us | 1.24 us | | | slow | met |
+| model_agreement | Clamp model against the transistors on peak VDD, 1 A pulse | at most 10% | 3.75% | | | fast | met (see Clamp model) |
+| model_rc | Detector RC read by the model's extractor | 0.8 to 1.25 us | 0.81 to 1.24 us | | | fast, slow | met |
 
-The user's guide with every figure at minimum, typical and maximum is doc/datasheet.md. The rows pulse_current, pad_current, bus_drop, pad_cap_supply, step_gate_peak and its mismatch row, core_off_current and its corner row, force_window, status_delay, force_loss_off, force_loss_current and its corner row, ramp_off_mismatch, the four layout rows, pad_diode_share and model_rc are the project's own, added beside the locked rows. pad_diode_share runs in `signoff/haclamp.toml` only, where the leaf blocks are cells of their own. On the schematic the pad diodes carry 0.68 of the pad current (`signoff sim signoff/haclamp.toml pad_split --schematic` at typical). The extracted transmission gate is 15 finger instances, each with its own PSP junction limit, so it carries more of the pad current than the two-instance schematic, which is also why the extracted pad voltage at 1 A is lower.
+The user's guide with every figure at minimum, typical and maximum is doc/datasheet.md. The rows pulse_current, pad_current, bus_drop, pad_cap_supply, step_gate_peak and its mismatch row, core_off_current and its corner row, force_window, status_delay, force_loss_off, force_loss_current and its corner row, ramp_off_mismatch, the seven layout rows, pad_diode_share and model_rc are the project's own, added beside the locked rows. pad_diode_share runs in `signoff/haclamp.toml` only, where the leaf blocks are cells of their own. On the schematic the pad diodes carried 0.68 of the pad current with the earlier, larger N+ diode (`signoff sim signoff/haclamp.toml pad_split --schematic` at typical, not rerun since). The extracted transmission gate is finger instances, each with its own PSP junction limit, so it carries more of the pad current than the two-instance schematic, which is also why the extracted pad voltage at 1 A is lower.
 
-The step row reads 37 uA on the extracted cell. The extracted clamp has 1.23 pF of wiring between its drain and source buses, and the 300 mV, 1 ns edge drives 405 to 414 uA through it for about 1 ns (clamp_excess_peak_ua), which leaves through VSS_CLAMP and averages to 37 uA over the 10 ns window. The clamp gate rises by at most 7.1 mV, so the channel stays off.
+The step row reads 38 uA on the extracted cell. The clamp's wiring between its drain and source buses takes displacement current from the 300 mV, 1 ns edge, 415 to 424 uA for about 1 ns (clamp_excess_peak_ua), which leaves through VSS_CLAMP and averages to 38 uA over the 10 ns window. The clamp gate rises by at most 7.3 mV, so the channel stays off.
 
-The whole-cell runs also print these figures (base variant, extracted, all four corners; the wide variant's agree within 2 fF and 0.1 V):
+The whole-cell runs also print these figures (base variant, extracted, all four corners, from the same runs):
 
 | Figure | Typical | Slow | Fast | Slow_cold |
 |---|---|---|---|---|
-| Plateau current of the VDD pulse (pulse_current_a) | 1.05 A | 1.03 A | 1.05 A | 1.05 A |
-| Drop across both clamp buses (bus_drop_v) | 0.099 V | 0.133 V | 0.077 V | 0.076 V |
-| Pad capacitance at 0 V and 3.3 V bias, VDD 3.3 V (cap_0v_pf, cap_3v3_pf) | 0.586, 0.560 pF | 0.621, 0.589 pF | 0.562, 0.540 pF | 0.562, 0.539 pF |
-| The same with VDD at the corner's supply (cap_supply_0v_pf, cap_supply_3v3_pf) | 0.586, 0.560 pF | 0.624, 0.687 pF | 0.560, 0.519 pF | 0.565, 0.575 pF |
+| Plateau current of the VDD pulse (pulse_current_a) | 1.05 A | 1.04 A | 1.05 A | 1.05 A |
+| Drop across both clamp buses (bus_drop_v) | 0.034 V | 0.045 V | 0.026 V | 0.026 V |
+| Pad capacitance at 0 V and 3.3 V bias, VDD 3.3 V (cap_0v_pf, cap_3v3_pf) | 0.632, 0.652 pF | 0.655, 0.680 pF | 0.615, 0.633 pF | 0.615, 0.633 pF |
+| The same with VDD at the corner's supply (cap_supply_0v_pf, cap_supply_3v3_pf) | 0.632, 0.652 pF | 0.659, 0.778 pF | 0.612, 0.612 pF | 0.618, 0.668 pF |
 | Largest transmission gate on-resistance, 0 to 3.3 V (tgate_ron_max_ohm) | 486 ohm | 779 ohm | 345 ohm | 548 ohm |
-| Core peak at 1.00 A into the pad (core_peak_v) | 84 V | 79 V | 85 V | 80 V |
-| Largest gate-oxide voltage of the transmission gate at 1.00 A (oxide_peak_v) | 106 V | 114 V | 107 V | 113 V |
-| Raw peak of the step's clamp excess (clamp_excess_peak_ua) | 410 uA | 414 uA | 405 uA | 405 uA |
-| VDD sag of the forced clamp (vdd_sag_v) | 1.93 V | 1.79 V | 2.05 V | 1.90 V |
+| Core peak at 1.00 A into the pad (core_peak_v) | 88 V | 82 V | 89 V | 84 V |
+| Largest gate-oxide voltage of the transmission gate at 1.00 A (oxide_peak_v) | 111 V | 118 V | 112 V | 118 V |
+| Raw peak of the step's clamp excess (clamp_excess_peak_ua) | 415 uA | 424 uA | 416 uA | 419 uA |
+| VDD sag of the forced clamp (vdd_sag_v) | 1.94 V | 1.80 V | 2.05 V | 1.91 V |
 
-The pad pulse row is out of reach with the kit's antenna diode models. Each part of a kit antenna diode has a fixed product of series resistance and capacitance (58 to 205 ps), so a P+ diode within its capacitance share has at least about 80 ohm even if it were all perimeter. The pad bench feeds 140 V and 300 V through 50 ohm and interpolates the pad voltage linearly in delivered current to 1.00 A, and the pad then reaches 106 to 114 V. The transmission gate carries part of the pad current, and its PMOS oxide sees the whole pad voltage. Four diode geometries within the capacitance row were tried, and `doc/failures.md` records them with their figures at 1 A. The seven-stripe P+ diode kept here meets the pad capacitance with VDD at 3.0 V, where the ten-stripe diode read 0.838 pF.
+The pad capacitance of the whole cell includes the bond pad's 98.8 fF (tb/bondpad.spice) and 110 fF of pad-path wiring to VSS, VDD and CORE in the extracted netlist (base); the wide variant's larger rings and gate add 14 fF, leaving 8 fF to the row at slow.
+
+The pad pulse row is out of reach with the kit's antenna diode models. Each part of a kit antenna diode has a fixed product of series resistance and capacitance (58 to 205 ps), so a P+ diode within its capacitance share has at least about 80 ohm even if it were all perimeter. The pad bench feeds 140 V and 300 V through 50 ohm and the counted pad path (rpad_vdd), with the bond pad's capacitance at the pad, and interpolates the pad voltage linearly in delivered current to 1.00 A; the pad then reaches 111 to 119 V on the whole cell and up to 132 V on the extracted leaves. The transmission gate carries part of the pad current, and its PMOS oxide sees nearly the whole pad voltage. Four diode geometries within the capacitance row were tried earlier, and `doc/failures.md` records them and the present one (ten 0.78 x 32 um P+ stripes and a 30 x 8 um N+ diode, each 0.23 pF) with their figures at 1 A.
 
 The locked pad_peak rows list the three recorded attempts under out_of_reach as text. signoff reads each entry as the name of a record file and prints an error that no such file exists, so the row stands as pending with its best figure rather than as out of reach.
 
-The crossings outside CI (`make crossings`) run every bench at slow and cold, fast and hot at 3.0 V with a 0.4 V release step, and ss against bcs and ff against wcs passives. Their figures and misses are in `crossings/results.md`. They were run before the level shifter's keepers, the seven-stripe P+ diode and the bench time steps of this version, and have not been run again since.
+The crossings outside CI (`make crossings`) run every bench at slow and cold, fast and hot at 3.0 V with a 0.4 V release step, and ss against bcs and ff against wcs passives. Their figures and misses are in `crossings/results.md`. They were run before the level shifter's keepers, the move to the pad-ring site and the bench changes since, and have not been run again.
 
 ## Clamp model
 
@@ -112,23 +117,23 @@ The same bench then runs the transistor cell (the extracted leaves wired by cell
 
 | Figure | Typical | Slow | Fast | Slow_cold |
 |---|---|---|---|---|
-| Peak VDD, transistors (cell_vdd_peak_v) | 3.027 V | 3.366 V | 2.751 V | 3.173 V |
-| Peak VDD, model (model_vdd_peak_v) | 3.110 V | 3.428 V | 2.852 V | 3.169 V |
-| Error (vdd_peak_error_pct) | 2.76% | 1.85% | 3.67% | 0.13% |
+| Peak VDD, transistors (cell_vdd_peak_v) | 3.029 V | 3.370 V | 2.753 V | 3.175 V |
+| Peak VDD, model (model_vdd_peak_v) | 3.112 V | 3.377 V | 2.856 V | 3.170 V |
+| Error (vdd_peak_error_pct) | 2.75% | 0.23% | 3.75% | 0.14% |
 | Detector RC (model_rc_us) | 1.003 us | 1.236 us | 0.807 us | 1.198 us |
 | Stage 1 trip (model_trip_fraction) | 0.497 | 0.511 | 0.496 | 0.482 |
 | Delay time constant (model_delay_ns) | 0.218 ns | 0.239 ns | 0.200 ns | 0.204 ns |
 | Stage 3 turn-on (model_turn_on_v) | 1.52 V | 1.63 V | 1.41 V | 1.60 V |
 | Driver resistance (model_drive_ohm) | 72 ohm | 99 ohm | 57 ohm | 76 ohm |
-| Rail capacitance (model_rail_pf) | 2.36 pF | 2.42 pF | 2.33 pF | 2.37 pF |
+| Rail capacitance (model_rail_pf) | 2.27 pF | 2.32 pF | 2.25 pF | 2.29 pF |
 | Clamp drain voltage at 1 A (clamp_vds_1a_v) | 2.555 V | 3.052 V | 2.219 V | 2.572 V |
 | Clamp drain voltage at 2 A (clamp_vds_2a_v) | 3.93 V | 4.77 V | 3.36 V | 4.04 V |
-| HBM peak VDD, 0.5 A step (hbm_peak_v_0p5a) | 3.36 V | 3.70 V | 3.06 V | 3.44 V |
-| HBM peak VDD, 1 A step | 3.96 V | 4.40 V | 3.59 V | 4.05 V |
-| HBM peak VDD, 1.5 A step | 4.38 V | 4.90 V | 3.96 V | 4.46 V |
-| HBM peak VDD, 2 A step | 4.71 V | 5.30 V | 4.25 V | 4.79 V |
+| HBM peak VDD, 0.5 A step (hbm_peak_v_0p5a) | 3.38 V | 3.72 V | 3.07 V | 3.46 V |
+| HBM peak VDD, 1 A step | 3.98 V | 4.42 V | 3.61 V | 4.06 V |
+| HBM peak VDD, 1.5 A step | 4.39 V | 4.91 V | 3.97 V | 4.48 V |
+| HBM peak VDD, 2 A step | 4.72 V | 5.30 V | 4.26 V | 4.80 V |
 
-The model has been held against the transistors on the 1 A pulse only, and its HBM figures are the model's. The HBM network feeds the rail like a current source, so it lifts VDD faster in the first nanosecond than the 50 ohm pulse source does, and most of each HBM peak above the clamp's static voltage comes from that edge. `make hbm` runs the bench at every corner with HBM steps of 0.1 A up to 2 A and records them, failures too, in model/hbm_results.md. At the slow corner peak VDD passes 5.0 V from the 1.6 A step on. That record was made before the level shifter's keepers and the seven-stripe P+ diode, which raised the model's rail capacitance by about 0.13 pF and moved the short sweep's peaks in the table above by at most 0.03 V, and `make hbm` has not been run again since.
+The model has been held against the transistors on the 1 A pulse only, and its HBM figures are the model's. The HBM network feeds the rail like a current source, so it lifts VDD faster in the first nanosecond than the 50 ohm pulse source does, and most of each HBM peak above the clamp's static voltage comes from that edge. `make hbm` runs the bench at every corner with HBM steps of 0.1 A up to 2 A and records them, failures too, in model/hbm_results.md. At the slow corner peak VDD passes 5.0 V from the 1.6 A step on. That record was made before the level shifter's keepers and the move to the pad-ring site, and `make hbm` has not been run again since.
 
 ## Layout
 
@@ -237,9 +242,9 @@ The planted fault tests/faults/sample_early.patch moves the compare one cycle ea
 | Folder | Contents |
 |---|---|
 | cells/ | One hand-written SPICE subcircuit for each block, and the top cell haclamp.spice that wires them |
-| layout/ | The KLayout drawing script of every block and the whole cell, the own layout rule check and the layout picture |
+| layout/ | The KLayout drawing script of every block, the whole cell on the kit's site with its rails, LEF and abutment row, the own layout rule check and the layout picture |
 | rtl/ | The self-test controller in SystemVerilog |
-| tb/ | ngspice testbenches, one for each group of rows and one for each leaf block, the generated bus resistance include, and the Icarus bench, pad model and reset test of the self-test controller |
+| tb/ | ngspice testbenches, one for each group of rows and one for each leaf block, the bond pad's capacitance, the generated metal resistance include, and the Icarus bench, pad model and reset test of the self-test controller |
 | measure/ | Python measurements that the testbenches call after a run |
 | model/ | The Verilog-A clamp model, its extractor, the clamp_model bench command and the recorded HBM sweep |
 | tests/ | pytest tests of the measurements, the model extraction and the layout rule check, and the planted faults in tests/faults/ |
@@ -265,6 +270,6 @@ To pass the tests, which are the unit tests, the layout build and the whole sign
 make check
 ```
 
-The three configurations are signoff/haclamp.toml (kind models: every locked row, on the extracted leaf blocks of the base variant wired by the hand-written top), signoff/blocks.toml (kind analog: DRC, LVS and one row on each leaf alone) and signoff/haclamp_cell.toml (kind analog: the binding rows, the layout rules and the planted faults on the extracted whole cell). The whole-cell configuration runs once for each variant, as haclamp_cell-base by default and as haclamp_cell-wide with `signoff run signoff/haclamp_cell.toml -D variant=wide`, and `make check` runs both. The two logic benches run alone with `signoff sim signoff/haclamp.toml selftest_bench selftest_reset`. A single testbench at another corner can be run with `signoff sim signoff/haclamp.toml BENCH --corner slow`. The clamp_model bench loads build/model/clamp.osdi, so run `make model` (which `make check` does through its sign-off step) and `make layout` before it. `make hbm` runs the longer HBM sweep into model/hbm_results.md. The corners are typical (tt, 3.3 V, 25 C), slow (ss, 3.0 V, 125 C), fast (ff, 3.6 V, -40 C) and slow_cold (ss, 3.0 V, -40 C).
+The three configurations are signoff/haclamp.toml (kind models: every locked row, on the extracted leaf blocks of the base variant wired by the hand-written top), signoff/blocks.toml (kind analog: DRC, LVS and one row on each leaf alone, and the abutment row with the kit's fillers) and signoff/haclamp_cell.toml (kind analog: the binding rows, the layout rules and the planted faults on the extracted whole cell). The whole-cell configuration runs once for each variant, as haclamp_cell-base by default and as haclamp_cell-wide with `signoff run signoff/haclamp_cell.toml -D variant=wide`, and `make check` runs both. The two logic benches run alone with `signoff sim signoff/haclamp.toml selftest_bench selftest_reset`. A single testbench at another corner can be run with `signoff sim signoff/haclamp.toml BENCH --corner slow`. The clamp_model bench loads build/model/clamp.osdi, so run `make model` (which `make check` does through its sign-off step) and `make layout` before it. `make hbm` runs the longer HBM sweep into model/hbm_results.md. The corners are typical (tt, 3.3 V, 25 C), slow (ss, 3.0 V, 125 C), fast (ff, 3.6 V, -40 C) and slow_cold (ss, 3.0 V, -40 C).
 
 `make flow` takes the self-test controller (rtl/selftest.sv) through the kit's stock OpenROAD flow in build/flow/, with three cores and a fixed seed, in about two minutes. It then times 6_final.odb in openroad once for each corner, with the kit's slow or fast Liberty, the flow's extracted SPEF and a 5% derate, early and late. Inputs and outputs have a fifth of the 20 ns period outside the block. The script prints violations, setup_slack_ns and hold_slack_ns, which the command bench selftest_flow holds to the flow rows. The violations are the router's final DRC count, a fresh DRC and antenna check of the final database, the KLayout rules of the flow's own deck, and slew, capacitance and fanout at both corners. The deck's 13 global density rules are printed apart and left out, because they hold for the chip with its fill, not for a block on its own.

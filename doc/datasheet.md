@@ -21,16 +21,19 @@ A fast edge on VDD finds the detector node RC still near VSS. Stage 1 then drive
 
 ## Ports
 
-| Port | Level | Direction | Function |
-|---|---|---|---|
-| PAD | 0 to VDD | inout | Bond pad, 70 x 70 um on TopMetal1 and TopMetal2 |
-| CORE | 0 to VDD | inout | Pad signal to your analog core, through the transmission gate |
-| VDD | 3.0 to 3.6 V | supply | Pad supply, the protected rail, on TopMetal2 at both cell edges |
-| VSS | 0 V | supply | Ground, substrate and guard rings, on Metal3 |
-| VSS_CLAMP | 0 V | supply | Clamp source return, on TopMetal1 at both cell edges. Tie it to VSS at the pad ring. |
-| VDDC | 1.08 to 1.32 V | supply | Core logic supply |
-| FORCE | VDDC logic | input | 1 forces the clamp on for one bounded window |
-| GATE_N | VDDC logic | output | 1 while the clamp gate is low (clamp off) |
+The cell is 158 x 180 um on the kit's I/O site sg13g2_ioSite. Its outer edge is y = 0, where the stock flow places the bond pad.
+
+| Port | Level | Direction | Function | Edge and layers |
+|---|---|---|---|---|
+| PAD | 0 to VDD | inout | Bond pad connection; the flow's bondpad_70x70 lies outboard | outer edge, x 5 to 75 um, Metal2 to TopMetal2 |
+| CORE | 0 to VDD | inout | Pad signal to your analog core, through the transmission gate | inner edge, x 152 to 153 um, Metal2 and Metal3 |
+| VDD | 3.0 to 3.6 V | supply | Pad supply, the protected rail | both sides, the kit's iovdd rails |
+| VSS | 0 V | supply | Ground, substrate and guard rings | both sides, the kit's outer and inner iovss rails |
+| VSS_CLAMP | 0 V | supply | Clamp source return | both sides, the kit's second iovss rail (34.5 to 60 um) |
+| VDDC | 1.08 to 1.32 V | supply | Core logic supply | both sides, the kit's core vdd rail |
+| VSSC | 0 V | supply | Core logic ground, for the level shifters' core side | both sides, the kit's core vss rail |
+| FORCE | VDDC logic | input | 1 forces the clamp on for one bounded window | inner edge, x 113.15 to 114.15 um, Metal2 and Metal3 |
+| GATE_N | VDDC logic | output | 1 while the clamp gate is low (clamp off) | inner edge, x 48.13 to 49.13 um, Metal2 and Metal3 |
 
 ## Operating conditions
 
@@ -45,63 +48,64 @@ The sign-off corners are typical (tt, 3.3 V, 25 C, VDDC 1.2 V), slow (ss, 3.0 V,
 
 ## Characteristics
 
-Every figure below is from the extracted whole cell of the base variant, in `signoff run signoff/haclamp_cell.toml`, over the four corners, unless its row says otherwise. Minimum and maximum are over the corners, or over the 10 fixed-seed mismatch samples at typical where the row says so. The clamp bus resistance counted from the drawing (0.059 ohm for VDD and 0.037 ohm for the return at 27 C) is in every figure. The wide variant's figures are in Variants.
+Every figure below is from the extracted whole cell of the base variant, in `signoff run signoff/haclamp_cell.toml`, over the four corners, unless its row says otherwise. Minimum and maximum are over the corners, or over the 10 fixed-seed mismatch samples at typical where the row says so. The clamp bus resistance counted from the drawing (0.019 ohm for VDD and 0.014 ohm for the return at 27 C) is in every figure, the pad path's (0.165 ohm) in the pad figures, and the bond pad's 98.8 fF in the pad capacitance. The figures come from the final `.ci/run` on a clean clone. The wide variant's figures are in Variants.
 
 | Row | Condition | Minimum | Typical | Maximum | Limit |
 |---|---|---|---|---|---|
-| Peak VDD (vdd_peak) | 1 A, 100 ns into VDD from 55 V through 50 ohm, 5 ns edges | 2.76 V | 3.03 V | 3.38 V | at most 5.0 V |
-| Clamp gate above threshold (gate_hold) | over the 100 ns flat top | 1.70 V | 2.03 V | 2.56 V | at least 0 V |
-| The same, mismatch (gate_hold_mismatch) | 10 samples at typical | 2.02 V | | 2.03 V | at least 0 V |
-| Plateau current (pulse_current) | same pulse | 1.03 A | 1.05 A | 1.05 A | at least 1.0 A |
-| Peak pad voltage at 1.00 A (pad_peak) | 140 V and 300 V through 50 ohm into PAD, VDD floating, interpolated to 1.00 A | 106 V | 106 V | 114 V | at most 7.0 V, not met |
-| Pad current at 300 V (pad_current) | same pulse | 1.89 A | 1.96 A | 1.96 A | at least 1.0 A |
-| Ramp current above leakage (ramp_off) | 0 to 3.6 V in 100 us, both shifter states | 0.058 uA | 0.058 uA | 0.075 uA | at most 10 uA |
-| The same, mismatch (ramp_off_mismatch) | 10 samples at typical | 0.053 uA | | 0.065 uA | at most 10 uA |
-| Step current above leakage (step_off) | 300 mV step from 3.3 V in 1 ns, 10 ns mean | 36.8 uA | 36.9 uA | 37.1 uA | at most 100 uA |
-| The same, mismatch (step_off_mismatch) | 10 samples at typical | 36.9 uA | | 37.0 uA | at most 100 uA |
-| Clamp gate peak during the step (step_gate_peak) | same step | 3.9 mV | 5.0 mV | 7.1 mV | at most 0.1 V |
-| The same, mismatch (step_gate_peak_mismatch) | 10 samples at typical | 5.0 mV | | 5.1 mV | at most 0.1 V |
-| Pad capacitance (pad_cap) | largest over 0 to 3.3 V bias, VDD 3.3 V, 1 MHz | 0.562 pF | 0.586 pF | 0.621 pF | at most 0.8 pF |
-| Pad capacitance at the corner supply (pad_cap_supply) | same, VDD at 3.0, 3.3 or 3.6 V | 0.560 pF | 0.586 pF | 0.687 pF | at most 0.8 pF |
-| Standby current (standby) | VDD plus VDDC, clamp idle, typical only | | 0.00012 uA | | at most 1 uA |
+| Peak VDD (vdd_peak) | 1 A, 100 ns into VDD from 55 V through 50 ohm, 5 ns edges | 2.79 V | 3.07 V | 3.41 V | at most 5.0 V |
+| Clamp gate above threshold (gate_hold) | over the 100 ns flat top | 1.68 V | 2.00 V | 2.52 V | at least 0 V |
+| The same, mismatch (gate_hold_mismatch) | 10 samples at typical | 2.00 V | | 2.00 V | at least 0 V |
+| Plateau current (pulse_current) | same pulse | 1.04 A | 1.05 A | 1.05 A | at least 1.0 A |
+| Peak pad voltage at 1.00 A (pad_peak) | 140 V and 300 V through 50 ohm and the counted pad path into PAD, VDD floating, interpolated to 1.00 A | 111 V | 111 V | 119 V | at most 7.0 V, not met |
+| Pad current at 300 V (pad_current) | same pulse | 1.82 A | 1.90 A | 1.90 A | at least 1.0 A |
+| Ramp current above leakage (ramp_off) | 0 to 3.6 V in 100 us, both shifter states | 0.059 uA | 0.059 uA | 0.077 uA | at most 10 uA |
+| The same, mismatch (ramp_off_mismatch) | 10 samples at typical | 0.054 uA | | 0.065 uA | at most 10 uA |
+| Step current above leakage (step_off) | 300 mV step from 3.3 V in 1 ns, 10 ns mean | 37.8 uA | 37.9 uA | 38.0 uA | at most 100 uA |
+| The same, mismatch (step_off_mismatch) | 10 samples at typical | 37.9 uA | | 37.9 uA | at most 100 uA |
+| Clamp gate peak during the step (step_gate_peak) | same step | 3.96 mV | 5.17 mV | 7.30 mV | at most 0.1 V |
+| The same, mismatch (step_gate_peak_mismatch) | 10 samples at typical | 5.16 mV | | 5.21 mV | at most 0.1 V |
+| Pad capacitance (pad_cap) | largest over 0 to 3.3 V bias, VDD 3.3 V, 1 MHz, bond pad included | 0.633 pF | 0.652 pF | 0.680 pF | at most 0.8 pF |
+| Pad capacitance at the corner supply (pad_cap_supply) | same, VDD at 3.0, 3.3 or 3.6 V | 0.612 pF | 0.652 pF | 0.778 pF | at most 0.8 pF |
+| Standby current (standby) | VDD plus VDDC, clamp idle, typical only | | 0.00013 uA | | at most 1 uA |
 | Standby current at 125 C (standby_hot) | same, all corners at 125 C | 0.017 uA | | 0.22 uA | at most 10 uA (stretch) |
-| VDD current with the core off (core_off_current) | worst of four power sequences, VDDC at 0 V | 0.0002 uA | 0.0003 uA | 0.020 uA | at most 1 uA at typical, 10 uA at every corner |
-| Forced clamp current (force_current) | VDD fed at 3.3 V through 10 ohm, 60 ns after FORCE | 179 mA | 193 mA | 205 mA | at least 100 mA |
-| Force window (force_window) | FORCE held high, same feed | 206 ns | 249 ns | 332 ns | 150 to 400 ns |
-| FORCE to GATE_N falling (status_delay) | same feed | 2.6 ns | 3.9 ns | 7.1 ns | at most 60 ns |
-| Clamp off after a lost core supply (force_loss_off) | VDDC lost 40 ns into the window | 210 ns | 255 ns | 343 ns | at most 400 ns |
-| VDD current after a lost core supply (force_loss_current) | 4 to 5 us after FORCE rose | 0.019 uA | 0.029 uA | 0.22 uA | at most 1 uA at typical, 10 uA at every corner |
+| VDD current with the core off (core_off_current) | worst of four power sequences, VDDC at 0 V, 1 kohm on PAD and CORE | 0.0003 uA | 0.0004 uA | 0.020 uA | at most 1 uA at typical, 10 uA at every corner |
+| Forced clamp current (force_current) | VDD fed at 3.3 V through 10 ohm, 60 ns after FORCE | 180 mA | 194 mA | 205 mA | at least 100 mA |
+| Force window (force_window) | FORCE held high, same feed | 216 ns | 259 ns | 344 ns | 150 to 400 ns |
+| FORCE to GATE_N falling (status_delay) | same feed | 2.62 ns | 3.98 ns | 7.22 ns | at most 60 ns |
+| Clamp off after a lost core supply (force_loss_off) | VDDC lost 40 ns into the window | 219 ns | 264 ns | 354 ns | at most 400 ns |
+| VDD current after a lost core supply (force_loss_current) | 4 to 5 us after FORCE rose, 1 kohm on PAD and CORE | 0.024 uA | 0.035 uA | 0.52 uA | at most 1 uA at typical, 10 uA at every corner |
 | Substrate tie distance (latchup_tie_distance) | farthest point of any N+ area, drawn layout | | 12.1 um | | at most 20 um |
 | Wide-line spacing violations (wide_line_spacing) | Metal1 to Metal5 and TopMetal2, drawn layout | | 0 | | 0 |
-| Guard-ring spacing (guard_ring_spacing, guard_ring_variant) | N+ diode to n-well ring, drawn layout | | 6.0 um | | at least 5 um in the base variant, 12 um in the wide |
+| Guard-ring spacing (guard_ring_spacing, guard_ring_variant) | every N+ area on PAD to the nearest n-well, drawn layout | | 6.0 um | | at least 5 um in the base variant, 12 um in the wide |
 | Self-test co-simulated (selftest_pass) | rtl/selftest.sv in d_cosim against the cell, `signoff/haclamp.toml` | 1 | 1 | 1 | at least 1 |
 | Self-test bench failures (logic_bench) | Icarus, RTL against the pad model | | 0 | | 0 |
 | Unknown outputs after reset (logic_reset) | Icarus, RTL | | 0 | | 0 |
-| Model against transistors (model_agreement) | peak VDD on the 1 A pulse, `clamp_model` in `signoff/haclamp.toml` | 0.13% | 2.76% | 3.67% | at most 10% |
+| Model against transistors (model_agreement) | peak VDD on the 1 A pulse, `clamp_model` in `signoff/haclamp.toml` | 0.14% | 2.75% | 3.75% | at most 10% |
 | Flow violations (flow_violations) | controller through the stock OpenROAD flow, `make flow` | | 0 | | 0 |
 | Setup slack (flow_setup_slack) | 20 ns clock, slow and fast corners, 5% derate | 14.38 ns | | 15.21 ns | at least 0 ns |
 | Hold slack (flow_hold_slack) | same | 0.127 ns | | 0.369 ns | at least 0 ns |
 
-The step figure is the displacement current of the 1.23 pF of wiring between the clamp's drain and source buses, averaged over 10 ns. Its raw peak is 405 to 414 uA during the 1 ns edge, and the clamp gate rises by at most 7.1 mV, so the channel stays off. The model figures come from model/clamp.va, a Verilog-A model whose parameters the bench extracts from the extracted detector, driver and clamp blocks at each corner.
+The step figure is the displacement current of the wiring between the clamp's drain and source buses, averaged over 10 ns. Its raw peak is 415 to 424 uA during the 1 ns edge, and the clamp gate rises by at most 7.3 mV, so the channel stays off. The model figures come from model/clamp.va, a Verilog-A model whose parameters the bench extracts from the extracted detector, driver and clamp blocks at each corner.
 
 ## Variants
 
-The cell comes in two variants, drawn by the same script from the same cells. They differ only in the spacing from the N+ pad diode to its n-well guard ring, which is the base of the parasitic lateral npn between the diode (emitter, at PAD) and the ring (collector, at VDD). In ND-mode stress (PAD negative, VDD grounded) that npn can carry the pad current into the ring. The wide variant doubles the spacing, which lowers the npn's gain. No kit model or extraction holds the npn, so this benefit is not simulated, and both variants show the same figures within the rounding of every bench. Choose the wide variant for pins that will see ND-mode stress often, since it costs no area here.
+The cell comes in two variants, drawn by the same script from the same cells. They differ only in the spacing from each N+ area on PAD (the N+ pad diode and the transmission gate's NMOS drain) to the nearest n-well, which is the base of the parasitic lateral npn between that area (emitter, at PAD) and the n-well ring (collector, at VDD). In ND-mode stress (PAD negative, VDD grounded) that npn can carry the pad current into the ring. The wide variant doubles the spacing, which lowers the npn's gain. No kit model or extraction holds the npn, so this benefit is not simulated. Both variants fit the same 158 x 180 um site; the wide one's larger rings add 14 fF at PAD. Choose the wide variant for pins that will see ND-mode stress often.
 
 | Figure | Base | Wide |
 |---|---|---|
 | Ring spacing, drawn (guard_ring_spacing) | 6.0 um | 12.0 um |
 | Floor of the variant, held by guard_ring_variant | 5.0 um | 12.0 um |
-| Cell size | 189.1 x 285.3 um | 189.1 x 285.3 um |
-| Peak VDD, worst corner (vdd_peak) | 3.38 V (slow) | 3.38 V (slow) |
-| Pad capacitance, worst corner (pad_cap) | 0.621 pF (slow) | 0.623 pF (slow) |
-| Pad capacitance at the corner supply (pad_cap_supply) | 0.687 pF (slow) | 0.689 pF (slow) |
-| Peak pad voltage at 1.00 A (pad_peak) | 114 V (slow) | 114 V (slow) |
-| Step current above leakage (step_off) | 37.1 uA (slow) | 37.1 uA (slow) |
+| Cell size | 158 x 180 um | 158 x 180 um |
+| Peak VDD, worst corner (vdd_peak) | 3.41 V (slow) | 3.41 V (slow) |
+| Pad capacitance, worst corner (pad_cap) | 0.680 pF (slow) | 0.694 pF (slow) |
+| Pad capacitance at the corner supply (pad_cap_supply) | 0.778 pF (slow) | 0.792 pF (slow) |
+| Peak pad voltage at 1.00 A (pad_peak) | 119 V (slow) | 119 V (slow) |
+| Step current above leakage (step_off) | 38.0 uA (slow) | 38.8 uA (slow) |
 | VDD current with the core off (core_off_current) | 0.020 uA (slow) | 0.020 uA (slow) |
-| Forced clamp current, lowest (force_current) | 179 mA (slow) | 179 mA (slow) |
+| Forced clamp current, lowest (force_current) | 180 mA (slow) | 180 mA (slow) |
+| Largest current per cut at 2 A, share of the rule (pad_path_cut_current) | 0.86 | 0.82 |
 
-The figures come from `signoff run signoff/haclamp_cell.toml` and `signoff run signoff/haclamp_cell.toml -D variant=wide`, each on its own extracted whole cell. The wider guard ring adds about 2 fF at PAD.
+The figures come from `signoff run signoff/haclamp_cell.toml` and `signoff run signoff/haclamp_cell.toml -D variant=wide` in the final `.ci/run`, each on its own extracted whole cell.
 
 ## ESD ratings and coverage
 
@@ -109,10 +113,10 @@ The table lists every pin pair and stress, with what was run and where its figur
 
 | Pins | Stress | What was run | Figure | Source | Rating |
 |---|---|---|---|---|---|
-| VDD to VSS | positive, 100 ns | `vdd_pulse`: 1 A for 100 ns from 55 V through 50 ohm, 5 ns edges, cell unpowered | peak VDD 3.38 V at 1.03 A, slow | extracted whole cell | 1 A for 100 ns with VDD at or below 5.0 V |
+| VDD to VSS | positive, 100 ns | `vdd_pulse`: 1 A for 100 ns from 55 V through 50 ohm, 5 ns edges, cell unpowered | peak VDD 3.41 V at 1.04 A, slow | extracted whole cell | 1 A for 100 ns with VDD at or below 5.0 V |
 | VDD to VSS | negative (VSS positive) | nothing | | | not rated |
 | VDD to VSS | HBM | HBM sweep on the clamp model, below | see below | model | not rated |
-| PAD to VSS | positive, VDD floating (PS) | `pad_pulse`: 140 V and 300 V through 50 ohm for 100 ns | peak pad voltage 114 V at 1.00 A, slow | extracted whole cell | not rated, the 7.0 V row is out of reach with the kit's diode models |
+| PAD to VSS | positive, VDD floating (PS) | `pad_pulse`: 140 V and 300 V through 50 ohm and the counted pad path for 100 ns | peak pad voltage 119 V at 1.00 A, slow | extracted whole cell | not rated, the 7.0 V row is out of reach with the kit's diode models |
 | PAD to VSS | negative (NS) | nothing | | | not rated |
 | PAD to VDD | positive, VDD grounded (PD) | nothing | | | not rated |
 | PAD to VDD | negative, VDD grounded (ND) | nothing, and the parasitic npn that the ring spacing limits is in no model | | | not rated |
@@ -123,7 +127,7 @@ The table lists every pin pair and stress, with what was run and where its figur
 
 ### HBM on the clamp model
 
-The clamp model carries an HBM sweep (100 pF through 1.5 kohm and 7.5 uH into VDD, 0.15 to 3 kV), from `make hbm` into model/hbm_results.md. These figures are the model's alone. The model was held against the transistors on the 1 A, 100 ns pulse only, and each HBM peak is set by the first nanosecond of the edge, while the clamp gate is still rising. The 7.5 uH inductance gives one rise time, 8.6 ns, near the gentle end of the standard's 2 to 10 ns, and a faster rise gives higher peaks. On the model, peak VDD stays at or below 5.0 V up to 1.37 A delivered (2.25 kV) at every corner, and reaches 5.32 V at the slow corner at 3 kV (1.83 A delivered), while the fast corner stays at 4.28 V. These figures were recorded before the level shifter's keepers and the seven-stripe P+ diode, which move the model's peaks by at most 0.03 V in the clamp_model bench's own four steps.
+The clamp model carries an HBM sweep (100 pF through 1.5 kohm and 7.5 uH into VDD, 0.15 to 3 kV), from `make hbm` into model/hbm_results.md. These figures are the model's alone. The model was held against the transistors on the 1 A, 100 ns pulse only, and each HBM peak is set by the first nanosecond of the edge, while the clamp gate is still rising. The 7.5 uH inductance gives one rise time, 8.6 ns, near the gentle end of the standard's 2 to 10 ns, and a faster rise gives higher peaks. On the model, peak VDD stays at or below 5.0 V up to 1.37 A delivered (2.25 kV) at every corner, and reaches 5.32 V at the slow corner at 3 kV (1.83 A delivered), while the fast corner stays at 4.28 V. These figures were recorded before the level shifter's keepers and the move to the pad-ring site, and `make hbm` has not been run since.
 
 ![HBM sweep on the model](hbm.png)
 
@@ -148,11 +152,11 @@ Its noise at CORE, with PAD at 1.65 V behind 50 ohm and CORE loaded by 1 pF, is 
 
 The pad row is not met. With the kit's dantenna and dpantenna models, each part of an antenna diode has a fixed product of series resistance and capacitance, 58 to 205 ps, whatever its size. Within the 0.8 pF pad capacitance row the P+ diode has at most about 0.7 pF, so its series resistance is at least about 80 ohm even if it were all perimeter, and 1 A needs far more than 7 V. The kit also fits both models for reverse bias and leaves out the forward bipolar action, so silicon will do better than these figures, but no figure here shows by how much.
 
-The N+ diode is 19 x 19 um, and the P+ diode is seven stripes of 0.78 x 46 um (0.23 pF at zero bias and 27 C). The P+ diode was cut from ten stripes so that the pad capacitance stays within 0.8 pF with VDD at 3.0 V, where a 3.3 V signal forward-biases it by 0.3 V. Four diode geometries within the capacitance row were run, and doc/failures.md records them with their pad voltage at 1 A.
+The N+ diode is 30 x 8 um and the P+ diode ten stripes of 0.78 x 32 um, each 0.23 pF at zero bias and 27 C. With the bond pad's 99 fF at the pad, the N+ diode was cut below its 0.35 pF budget so that the pad capacitance stays within 0.8 pF with VDD at 3.0 V, where a 3.3 V signal forward-biases the P+ diode by 0.3 V. The kit's antenna diode models scale their series resistance with area only, so stripes serve the layout, not the pad figures. Four earlier diode geometries within the capacitance row were run, and doc/failures.md records them and this one with their pad voltage at 1 A.
 
-The pad bench feeds 140 V and 300 V through 50 ohm and reads the pad voltage where the delivered current is 1.00 A, interpolated linearly between the two runs. On the extracted whole cell the pad then reaches 106 to 114 V, the core side 79 to 85 V, and the transmission gate's PMOS oxide sees the whole pad voltage. On the extracted leaves (`pad_split`) the transmission gate's drain junctions carry about two thirds of the pad current, because PSP makes each of the gate's 15 extracted finger instances linear above its own current limit. Treat the pad figures as those of the models, not of the silicon.
+The pad bench feeds 140 V and 300 V through 50 ohm and reads the pad voltage where the delivered current is 1.00 A, interpolated linearly between the two runs. The bench puts the counted pad path (0.165 ohm) in series with the source and the bond pad's capacitance at the pad. On the extracted whole cell the pad then reaches 111 to 119 V, the core side 82 to 89 V, and the transmission gate's PMOS oxide sees nearly the whole pad voltage. On the extracted leaves (`pad_split`) the transmission gate's drain junctions carry about three quarters of the pad current, because PSP makes each of the gate's 15 extracted finger instances linear above its own current limit. Treat the pad figures as those of the models, not of the silicon.
 
-The N+ diode sits in a P+ ring at VSS inside an N+/n-well ring at VDD, 6.0 um from the diode in the base variant and 12.0 um in the wide one. The drawing script refuses a spacing below the variant's floor.
+Each N+ area on PAD, the N+ diode and the transmission gate's NMOS drain, sits in a closed P+ ring at VSS inside a closed n-well ring at VDD, 6.0 um away in the base variant and 12.0 um in the wide one, and the gate's PMOS sits in its own n-well ring. The drawing script refuses a spacing below the variant's floor. Every conductor and cut from the pad to the rails is sized for 2 A (see the README's Layout section).
 
 ## Self-test
 
@@ -169,9 +173,11 @@ The analog one-shot ends any force 206 to 332 ns after FORCE rises, so a stopped
 
 ## Integration
 
-Place the cell in the pad ring with VDD on TopMetal2 and VSS_CLAMP on TopMetal1 running through both cell edges. Tie VSS_CLAMP to VSS at the pad ring, and keep the resistance of that tie and of the VDD rail to the supply pins small beside the cell's own 0.1 ohm, because peak VDD rises by 1 V per ohm at 1 A. Connect CORE to your analog input with the shortest route you can, since every fF of CORE wiring adds to the pad's load through the transmission gate. Drive FORCE from core logic on VDDC and read GATE_N into core logic on VDDC. Hold FORCE low when you do not run the self-test. While FORCE is held high after its window, two weak keepers in the level shifter draw 1 to 3 uA from VDD.
+The cell is a pad cell of the stock OpenROAD flow's pad ring for ihp-sg13g2. Add build/gds/VARIANT/haclamp.lef (CLASS PAD INOUT, SITE sg13g2_ioSite) and haclamp.gds to the flow's pad libraries, and place the cell in the ring like one of the kit's 80 um pad cells, with the kit's fillers between; the flow places bondpad_70x70 over its PAD pin. Its rails abut the kit's cells layer by layer: VSS on the outer and inner iovss rails, VSS_CLAMP on the second iovss rail, VDD on iovdd, and VDDC and VSSC on the core vdd and vss. The kit's power pads join the two wide iovss rails, so VSS_CLAMP meets VSS through the ring; the kit's fillers alone do not join them. Keep the ring's resistance from the cell to the supply pads small beside the cell's own 0.03 ohm of clamp buses, because peak VDD rises by 1 V per ohm at 1 A.
 
-You may power VDD while VDDC is off, in either order. With VDDC at 0 V the level shifter's keepers pull FORCE_HV low, also when VDDC falls while FORCE is high, and VDD then draws at most 0.020 uA at the slow corner and 0.0003 uA at typical over the four power sequences of `core_off` (extracted whole cell).
+Connect CORE to your analog input with the shortest route you can, since every fF of CORE wiring adds to the pad's load through the transmission gate. Drive FORCE from core logic on VDDC and VSSC and read GATE_N into core logic on the same supplies. Hold FORCE low when you do not run the self-test. While FORCE is held high after its window, two weak keepers in the level shifter draw 1 to 3 uA from VDD. A force pulls the pad supply down for its window: behind 10 ohm VDD sags by 1.8 to 2.1 V, and a stiffer supply feeds more current into the clamp, so run the self-test while the front end is idle.
+
+You may power VDD while VDDC is off, in either order. With VDDC at 0 V the level shifter's keepers pull FORCE_HV low, also when VDDC falls while FORCE is high, and VDD then draws at most 0.020 uA at the slow corner and 0.0004 uA at typical over the four power sequences of `core_off` (extracted whole cell).
 
 ## Plots
 

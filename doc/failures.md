@@ -113,3 +113,24 @@ The core-side NMOS sources of both level shifters (level_up's input inverter, le
 ## Pad path metal outside the pad bench
 With VDD floating, the current from the P+ diode reaches the clamp inside net VDD and crosses no port, so `pad_pulse` had no place for that metal's resistance. Fix: `pad_pulse` and `pad_split` put the drawing's counted pad path resistance (rpad_vdd) in series with the source as the kit's Rparasitic, and `pad_pulse` reads the pad peak at the bond pad, upstream of it. With a trial 0.1 ohm in place of the counted value, the pad voltage at 1 A moved from 106.34 to 106.44 V at typical (extracted leaves).
 
+
+## Pad capacitance after the move to the pad-ring site
+`signoff sim signoff/haclamp_cell.toml pad_cap --corner slow` on the first drawing on the site (extracted, base) read pad_cap_supply 0.750 pF before the bond pad's 99 fF was added. The rails' Metal3 and Metal4 ran over the pad plates, a VSS rail piece cut off by the P+ diode's stack floated over the plate (33 fF to PAD in the extracted netlist), and the pad strip ran 2 um below the VSS rail. Fix: the rails keep their lower metals 1.5 um off both plates and 4 um back from the strip, rail pieces that reach no side edge through their own layers are dropped, and the N+ diode was cut from 0.34 to 0.25 pF and then to 0.23 pF (30 x 8 um) once the ringed transmission gate added its share. pad_cap_supply is now 0.778 pF (base) and 0.792 pF (wide) at slow with the bond pad.
+
+## Pad diodes on the site, recorded beside the three attempts
+With the N+ diode at 30 x 8 um and the P+ diode as ten stripes of 0.78 x 32 um (0.23 pF each at zero bias and 27 C), the bond pad's 99 fF and the counted rpad_vdd in series with the source, `pad_pulse` reads 118.6 V at slow at 1.00 A on the extracted whole cell (both variants) and 131.7 V at slow_cold on the extracted leaves. The row stays out of reach for the reason recorded with the attempts.
+
+## Wide variant wider than the site
+`make layout` for the wide variant stopped: the ringed transmission gate (50.8 um wide with 3 um ties) beside the wide diode block (seven 46 um P+ stripes) ran past the rail stubs at the right edge. Fix: the P+ diode is ten stripes of 32 um, the same capacitance, whose plate is still wide enough for 2 A, and the gate's P+ ring is drawn wider than its n-well ties, because the P+ ring lies inside the ring spacing and costs no block width.
+
+## Transmission gate's stack cut the VSS rail through
+The first stack from the transmission gate's n-well ring up to a TopMetal2 strap closed a VDD wall on every layer of the outer VSS rail across the gate, and layout/draw.py stopped with the VSS rail cut through at x = 130 um. Fix: the gate's stack stops at TopMetal1 and leaves out the ring's side over the NMOS, so the rail reaches the P+ ring inside; a TopMetal1 strap rises under the VSS rail's TopMetal2, which passes over the gate, and turns to TopMetal2 above it.
+
+## Cut arrays overlapping at ring corners
+The first whole cell on the site failed the kit DRC on Via1 to TopVia2 width and space at the corners of the diode rings and the transmission gate's rings, where the stacks over adjacent ring sides overlapped. Fix: the sides are cut into boxes that do not overlap (the left and right sides stop under the top side), and every top-level cut array keeps 0.15 um inside its box, so neighbouring arrays stay 0.3 um apart.
+
+## Whole-cell LVS on the site
+The first extraction of the cell on the site matched no clamp gate and one net too few: the GATE channel stopped 0.6 um above the clamp's top gate line, and the FORCE_HV line, drawn at the level shifter's landing height, touched the FORCE_HV_B landing. Fix: the channel runs down into the clamp's topmost Metal2, and the FORCE_HV line runs on the shifter's own track. The level_down ground stack then floated on the core rails' Metal3 and was routed down to the inner VSS rail on Metal2.
+
+## Diode time steps on the site
+The first full sign-off on the site stopped with a time step too small in `force_loss` at slow (both variants, in the N+ diode at 459 ns), in `core_off` at fast (wide) and in one mismatch sample of `ramp` at typical, each in a pad diode. At slow the pad, held through 100 kohm, floated near 0.1 V on the P+ diode's leakage at 125 C. Changing reltol, abstol, gmin, the step limit, the integration method, or adding the bond pad's capacitance left the force_loss stop at 459 ns. Fix: the three benches hold PAD and CORE through 1 kohm, a source impedance a board presents. force_loss at slow then reads the clamp off 307 ns after FORCE rose and 0.52 uA from VDD afterwards, where the leakage into the held pad adds about 0.3 uA.
