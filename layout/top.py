@@ -24,6 +24,7 @@ STUB = 2.0
 
 # pad edge strip, the kit's pin rectangle and the lateral strip on Metal3 to TopMetal1
 PAD_PIN = (5.0, 0.0, 75.0, 3.0)
+STRIP_METALS = ("Metal3", "Metal4", "Metal5", "TopMetal1")
 PAD_STRIP_TOP = 5.0
 PAD_BLOCK_X = 4.0
 PAD_BLOCK_Y = 4.0
@@ -57,7 +58,6 @@ INNER_Y = 92.0
 DETECTOR_X = 2.0
 GATE_CHANNEL = 1.0
 CHANNEL_GAP = 1.0
-DRIVER_GAP = 3.0
 LEVEL_UP_GAP = 2.5
 LEVEL_UP_TOP = 161.0
 LEVEL_DOWN_Y = 166.0
@@ -160,8 +160,8 @@ class Top:
             counts[kit.CUTS[level]] = self.cuts(kit.CUTS[level], landing if landing and level == low else box)
         return counts
 
-    def label(self, metal, box, text, pin=True):
-        kit.label(self.cell, metal, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2, text, box if pin else None)
+    def label(self, metal, box, text):
+        kit.label(self.cell, metal, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2, text, box)
 
     def tag(self, name, net, text):
         """Label an inner net in the top cell on its landing, for the benches that read it."""
@@ -194,9 +194,20 @@ def stack_ohm(counts):
     return sum(kit.cut_ohm(cut, count) for cut, count in counts.items())
 
 
-def record_stack(top, path, box, counts, current, why):
-    for cut, count in counts.items():
-        top.cut_group(path, cut, box, count, current, why)
+def edge_strips(width):
+    """The cell's two side strips where the rails keep the kit's rectangles, full height."""
+    return rails.region((0.0, 0.0, STUB, HEIGHT)) + rails.region((width - STUB, 0.0, width, HEIGHT))
+
+
+def record_shares(top, path, counts, why):
+    """Record cut arrays that share the stress by count, {cut: [(box, count), ...]}; return the totals."""
+    totals = {}
+    for cut, items in counts.items():
+        totals[cut] = sum(count for _, count in items)
+        for box, count in items:
+            if count:
+                top.cut_group(path, cut, box, count, STRESS * count / totals[cut], why)
+    return totals
 
 
 # ------------------------------------------------------------------ rails
@@ -235,7 +246,7 @@ def draw_rails(top):
             labelled.add(net)
 
     # join each rail's layers at the stubs and in windows along the cell
-    windows = rails.region((0.0, 0.0, STUB, HEIGHT)) + rails.region((width - STUB, 0.0, width, HEIGHT))
+    windows = edge_strips(width)
     x = STUB + FILL_PITCH / 2
     while x + FILL_WIDTH < width - STUB:
         windows += rails.region((x, 0.0, x + FILL_WIDTH, HEIGHT))
@@ -260,7 +271,7 @@ def draw_rails(top):
 
 def drop_floating(pieces, width):
     """Keep only rail pieces joined to a side edge's stub through the layers of their own net."""
-    edges = rails.region((0.0, 0.0, STUB, HEIGHT)) + rails.region((width - STUB, 0.0, width, HEIGHT))
+    edges = edge_strips(width)
     for net in {net for net, _ in pieces}:
         metals = [metal for metal in kit.METALS if (net, metal) in pieces]
         joined = {metal: pieces[(net, metal)].interacting(edges) for metal in metals}
@@ -308,7 +319,7 @@ def pad_strip(top, right):
     """The PAD pin at the outer edge and the strip that carries the pad current along it."""
     top.rect("Metal2", PAD_PIN, "PAD")
     strip = (PAD_BLOCK_X, 0.0, right, PAD_STRIP_TOP)
-    for metal in ("Metal3", "Metal4", "Metal5", "TopMetal1"):
+    for metal in STRIP_METALS:
         top.rect(metal, strip, "PAD")
     top.rect("TopMetal2", PAD_PIN, "PAD")
     for cut in ("Via3", "Via4", "TopVia1"):
@@ -322,24 +333,21 @@ def pad_strip(top, right):
 
 def strip_share(top, path, x, current, why):
     """Record the pad strip's cross-section at x, the current split by each layer's conductance."""
-    layers = ("Metal3", "Metal4", "Metal5", "TopMetal1")
-    conductance = {metal: 1.0 / kit.SHEET[metal] for metal in layers}
+    conductance = {metal: 1.0 / kit.SHEET[metal] for metal in STRIP_METALS}
     total = sum(conductance.values())
-    for metal in layers:
+    for metal in STRIP_METALS:
         top.conductor(path, metal, (x, -0.5, x, PAD_STRIP_TOP + 0.5), current * conductance[metal] / total, why)
 
 
 def strip_ohm(length):
-    layers = ("Metal3", "Metal4", "Metal5", "TopMetal1")
-    per_square = 1.0 / sum(1.0 / kit.SHEET[metal] for metal in layers)
+    per_square = 1.0 / sum(1.0 / kit.SHEET[metal] for metal in STRIP_METALS)
     return per_square * length / PAD_STRIP_TOP
 
 
 def plate_entry(top, path, plate, why):
     """Join a Metal2 pad plate to the strip with Via2 under it, and record its entry."""
-    tongue = (plate[0], 0.0, plate[2], plate[1] + 0.5)
-    top.rect("Metal2", tongue, "PAD")
     via = (plate[0], 0.0, plate[2], plate[1] + 0.5)
+    top.rect("Metal2", via, "PAD")
     count = top.cuts("Via2", via)
     top.cut_group(path, "Via2", via, count, STRESS, why)
     top.conductor(path, "Metal2", (plate[0] - 0.5, plate[1] + 1.0, plate[2] + 0.5, plate[1] + 1.0), STRESS,
@@ -364,18 +372,13 @@ def ring_stack(top, path, sides, top_metal, net, why, reach=0.0):
 
     The first side's upper metals reach beyond the ring by reach, for more top cuts.
     """
-    per_side = []
+    counts = {}
     for index, side in enumerate(sides):
         box = (side[0], side[1], side[2], side[3] + reach) if index == 0 else side
-        counts = {"Via1": count_cuts(top, "Via1", side), **top.stack(box, "Metal2", top_metal, net, landing=side)}
-        per_side.append((box, counts))
-    totals = {}
-    for _, counts in per_side:
-        for cut, count in counts.items():
-            totals[cut] = totals.get(cut, 0) + count
-    for box, counts in per_side:
-        for cut, count in counts.items():
-            top.cut_group(path, cut, box, count, STRESS * count / totals[cut], why)
+        for cut, count in {"Via1": count_cuts(top, "Via1", side),
+                           **top.stack(box, "Metal2", top_metal, net, landing=side)}.items():
+            counts.setdefault(cut, []).append((box, count))
+    totals = record_shares(top, path, counts, why)
     top.add_ohm(path, stack_ohm(totals))
     return totals
 
@@ -393,7 +396,6 @@ def vdd_strap(top, path, landing, clamp_plate, width=VDD_STRAP):
 
 
 def draw_pad_side(top, clamp_plate):
-    pad_cell, pad_ports = top.blocks["pad_diodes"]
     top.place("pad_diodes", PAD_BLOCK_X, PAD_BLOCK_Y)
     pad_box = top.box("pad_diodes")
     gate_cell, _ = top.blocks["tgate"]
@@ -411,14 +413,12 @@ def draw_pad_side(top, clamp_plate):
                reach=STACK_REACH)
     landing = (sides[0][0] + 6.0, sides[0][1], sides[0][2], sides[0][3] + STACK_REACH)
     right = (sides[2][0], PAD_PIN[3] + rails.CLEARANCE["TopMetal2"], sides[2][2], sides[2][3])
-    counts = {}
+    counts = {"TopVia2": []}
     for box in (landing, right):
         top.rect("TopMetal2", box, "VDD")
-        counts[box] = top.cuts("TopVia2", box)
-    for box, count in counts.items():
-        top.cut_group("pad_vdd", "TopVia2", box, count, STRESS * count / sum(counts.values()),
-                      "TopVia2 over the top and right sides share the current by count")
-    top.add_ohm("pad_vdd", kit.cut_ohm("TopVia2", sum(counts.values())))
+        counts["TopVia2"].append((box, top.cuts("TopVia2", box)))
+    totals = record_shares(top, "pad_vdd", counts, "TopVia2 over the top and right sides share the current by count")
+    top.add_ohm("pad_vdd", stack_ohm(totals))
     vdd_strap(top, "pad_vdd", landing, clamp_plate)
     top.add_ohm("pad_vdd", strip_ohm(max(0.0, p_plate[0] - PAD_PIN[0])))
 
@@ -431,7 +431,7 @@ def draw_pad_side(top, clamp_plate):
     for plate in (p_plate, n_plate):
         for metal in ("Metal3", "Metal4"):
             top.avoid(metal, grow(plate, PLATE_CLEARANCE))
-    for metal in ("Metal3", "Metal4", "Metal5", "TopMetal1"):
+    for metal in STRIP_METALS:
         top.avoid(metal, (STUB + rails.CLEARANCE[metal] + 0.5, PAD_STRIP_TOP, strip[2] + 1.0, RAIL_CUTBACK))
     if n_plate[2] > PAD_PIN[2]:
         strip_share(top, "pad_vss", PAD_PIN[2] + 0.5, STRESS, "the strip carries the N+ diode's share past the pin")
@@ -476,8 +476,8 @@ def gate_ring_stack(top, ring, clamp_plate):
         for cut, count in {"Via1": count_cuts(top, "Via1", piece),
                            **top.stack(piece, "Metal2", "Metal3", "VSS", landing=piece)}.items():
             counts.setdefault(cut, []).append((piece, count))
-    record_shares(top, "pad_tgate_vss", counts, "the gate's P+ ring into the VSS rail, shared by count")
-    top.add_ohm("pad_tgate_vss", sum(kit.cut_ohm(cut, sum(c for _, c in items)) for cut, items in counts.items()))
+    totals = record_shares(top, "pad_tgate_vss", counts, "the gate's P+ ring into the VSS rail, shared by count")
+    top.add_ohm("pad_tgate_vss", stack_ohm(totals))
 
     upper = max(box[3] for box in ring["VDD"])
     pieces = [box for box in ring["VDD"]
@@ -492,8 +492,8 @@ def gate_ring_stack(top, ring, clamp_plate):
         for cut, count in {"Via1": count_cuts(top, "Via1", piece),
                            **top.stack(box, "Metal2", "TopMetal1", "VDD", landing=piece)}.items():
             counts.setdefault(cut, []).append((box, count))
-    record_shares(top, "pad_tgate", counts, "the gate's n-well ring up to its strap, shared by count")
-    top.add_ohm("pad_tgate", sum(kit.cut_ohm(cut, sum(c for _, c in items)) for cut, items in counts.items()))
+    totals = record_shares(top, "pad_tgate", counts, "the gate's n-well ring up to its strap, shared by count")
+    top.add_ohm("pad_tgate", stack_ohm(totals))
 
     # TopMetal1 strap up past the VSS rail, whose TopMetal2 passes over the gate, then TopMetal2
     top_landing = [box for box in landings if box[3] == upper + GATE_STACK_REACH][0]
@@ -514,14 +514,6 @@ def gate_ring_stack(top, ring, clamp_plate):
     vdd_strap(top, "pad_tgate", switch, clamp_plate, width=GATE_STRAP)
 
 
-def record_shares(top, path, counts, why):
-    for cut, items in counts.items():
-        total = sum(count for _, count in items)
-        for box, count in items:
-            if count:
-                top.cut_group(path, cut, box, count, STRESS * count / total, why)
-
-
 # ------------------------------------------------------------------ whole cell
 
 def cell_width(blocks):
@@ -537,8 +529,7 @@ def draw(layout, blocks, variant):
     clamp = kit.bbox_um(blocks["clamp"][0])
     top.place("clamp", CLAMP_LEFT - clamp[0], CLAMP_Y)
     clamp_box = top.box("clamp")
-    _, plate = top.port("clamp", "VDD")
-    plate = (plate[0], plate[1] - 21.0, plate[2], plate[3])
+    plate = top.map("clamp", kit.bbox_um(blocks["clamp"][0], "TopMetal2"))
     top.same.setdefault(("TopMetal2", "VDD"), pya.Region()).insert(rails.region(top.box("clamp")))
     _, spine = top.port("clamp", "VSS_CLAMP")
     top.same.setdefault(("TopMetal1", "VSS_CLAMP"), pya.Region()).insert(rails.region(spine))
