@@ -1,4 +1,4 @@
-Haclamp force_on: forced clamp current with VDD fed at 3.3 V through 10 ohm
+Haclamp force_on: forced clamp current and window with VDD fed through 10 ohm and through 1 ohm
 .include ../cells/pad_diodes.spice
 .include ../cells/detector.spice
 .include ../cells/driver.spice
@@ -9,9 +9,11 @@ Haclamp force_on: forced clamp current with VDD fed at 3.3 V through 10 ohm
 .include ../cells/haclamp.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* supplies
+* supplies, 3.3 V through 10 ohm for the sagging feed and the corner supply through 1 ohm for the stiff one
 vsupply supply 0 {3.3 + 0}
 rsupply supply FEED 10
+vstiff stiff 0 {vdd}
+rstiff stiff FEED_STIFF 1
 vcore core_feed vssc {vddc}
 rcore core_feed VDDC 1
 vvssc vssc 0 0
@@ -19,16 +21,23 @@ vvssc vssc 0 0
 xbus_vdd FEED VDD Rparasitic r={rbus_vdd}
 xbus_return VSS_CLAMP RETURN Rparasitic r={rbus_return}
 vret RETURN 0 0
+xbus_vdd_stiff FEED_STIFF VDD_STIFF Rparasitic r={rbus_vdd}
+xbus_return_stiff VSS_CLAMP_STIFF RETURN_STIFF Rparasitic r={rbus_return}
+vret_stiff RETURN_STIFF 0 0
 
 * core driver, FORCE held for 1 us so that the one-shot ends the window
 vstim stim 0 pulse(0 {vddc} 100n 1n 1n 1u 10u)
 xbuf FORCE stim VDDC vssc sg13g2_buf_1
 
-* pad and core held low by the board
-* With both pins open the extracted whole cell stopped at its first time point at fast.
-rpad PAD 0 100k
-rcore_pin CORE 0 100k
+* pad and core held low by a 1 kohm source on the board
+* With both pins open the extracted whole cell stopped at its first time point at fast, and
+* through 100 kohm the schematic stopped in the N+ diode at typical during the window.
+rpad PAD 0 1k
+rcore_pin CORE 0 1k
 xdut PAD CORE VDD 0 VSS_CLAMP VDDC vssc FORCE GATE_N haclamp
+rpad_stiff PAD_STIFF 0 1k
+rcore_stiff CORE_STIFF 0 1k
+xstiff PAD_STIFF CORE_STIFF VDD_STIFF 0 VSS_CLAMP_STIFF VDDC vssc FORCE GATE_N_STIFF haclamp
 
 * Limit the step to 0.5 ns because at the fast corner the release stopped with "timestep too
 * small" in the pad diode with no limit, when PAD was still open. Against 0.2 ns the figures
@@ -51,10 +60,21 @@ let sample_time = force_rise_s + 60n
 meas tran clamp_current_a find i(vret) at=$&sample_time
 meas tran vdd_sample_v find v(feed) at=$&sample_time
 meas tran gate_sample_v find v(xdut.gate) at=$&sample_time
+meas tran stiff_current_a find i(vret_stiff) at=$&sample_time
+meas tran stiff_gate_v find v(xstiff.gate) at=$&sample_time
 let clamp_current_ma = clamp_current_a*1000
+let stiff_current_ma = stiff_current_a*1000
 let vdd_sag_v = 3.3 - vdd_sample_v
 echo "clamp_current_ma = $&clamp_current_ma"
+echo "stiff_current_ma = $&stiff_current_ma"
 echo "vdd_sag_v = $&vdd_sag_v"
+echo "gate_sample_v = $&gate_sample_v"
+echo "stiff_gate_v = $&stiff_gate_v"
+
+* largest clamp current over the window, where the gate settles after the sample
+meas tran stiff_peak_a max i(vret_stiff) from=$&force_rise_s to=1u
+let stiff_peak_ma = stiff_peak_a*1000
+echo "stiff_peak_ma = $&stiff_peak_ma"
 
 * window at half the sampled GATE, to its last fall so that a restart lengthens it
 let gate_half = gate_sample_v/2
@@ -62,6 +82,23 @@ meas tran gate_rise_s when v(xdut.gate)=$&gate_half rise=1
 meas tran gate_fall_s when v(xdut.gate)=$&gate_half fall=last
 let force_window_ns = (gate_fall_s - gate_rise_s)*1e9
 echo "force_window_ns = $&force_window_ns"
+let stiff_half = stiff_gate_v/2
+meas tran stiff_rise_s when v(xstiff.gate)=$&stiff_half rise=1
+meas tran stiff_fall_s when v(xstiff.gate)=$&stiff_half fall=last
+let stiff_window_ns = (stiff_fall_s - stiff_rise_s)*1e9
+echo "stiff_window_ns = $&stiff_window_ns"
+
+* GATE after the window, where a second window from the release step would show
+let after_s = gate_fall_s + 20n
+let stiff_after_s = stiff_fall_s + 20n
+meas tran release_gate_v max v(xdut.gate) from=$&after_s to=1u
+meas tran stiff_release_gate_v max v(xstiff.gate) from=$&stiff_after_s to=1u
+meas tran release_vdd_v max v(feed) from=$&gate_fall_s to=1u
+meas tran release_rc_v find v(xdut.rc) at=$&gate_fall_s
+let release_step_v = release_vdd_v - release_rc_v
+echo "release_gate_v = $&release_gate_v"
+echo "stiff_release_gate_v = $&stiff_release_gate_v"
+echo "release_step_v = $&release_step_v"
 
 * status delay, FORCE to GATE_N at half of VDDC
 meas tran gate_n_fall_s when v(gate_n)=$&core_half fall=1
