@@ -40,7 +40,7 @@ xdut PAD CORE VDD 0 VSS_CLAMP VDDC vssc FORCE GATE_N haclamp
 .options method=gear maxord=2 reltol=1e-4 abstol=1e-8 vntol=1e-4 gmin=1e-10
 .control
 set num_threads=1
-tran 0.1n 5u 0 0.2n
+tran 0.1n 10u 0 0.2n
 
 * time from FORCE rising to the clamp current falling under 1 mA for good
 meas tran core_v find v(vddc) at=50n
@@ -52,11 +52,12 @@ let clamp_off_ns = (clamp_off_s - force_rise_s)*1e9
 echo "clamp_off_ns = $&clamp_off_ns"
 
 * VDD current once the keepers have pulled the shifter low
-* By 4 us the keepers have pulled FORCE_HV to between 0.1 and 0.45 V over the corners. The window
-* reads the tail current of the one-shot input inverter, which falls on to the leakage floor over
-* the next 10 us, too long a run at this time step.
+* With VDDC gone the pair holds FORCE_HV at VDD until its leakage lets go, and the keeper then
+* discharges the one-shot's delay capacitor as well. At slow on the schematic FORCE_HV reached
+* 0.44 V only 8 us after FORCE rose, and the one-shot input inverter drew 19 uA at 4 us, so the
+* current is read from 9 to 10 us.
 let supply_current = -i(vsupply)*1e6
-meas tran settled_vdd_current_ua avg supply_current from=4u to=5u
-meas tran settled_force_hv_v find v(xdut.force_hv) at=4u
+meas tran settled_vdd_current_ua avg supply_current from=9u to=10u
+meas tran settled_force_hv_v find v(xdut.force_hv) at=9u
 .endc
 .end
