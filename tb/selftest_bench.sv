@@ -7,15 +7,19 @@ module selftest_bench;
     localparam real FORCE_WIDTH_NS = 80.0;
     localparam real WINDOW_NS = 205.0;
     localparam real WINDOW_MAX_NS = 400.0;
+    localparam real FAST_SHIFT_NS = 2.0;
+    localparam real SLOW_SHIFT_NS = 20.0;
     localparam real STOP_NS = 2005.0;
     localparam int DONE_LIMIT_CYCLES = 400;
     localparam int QUIET_CYCLES = 500;
+    localparam int HOLD_CYCLES = 100;
 
     logic clk = 1'b0;
     logic clock_enable = 1'b1;
     logic rst_n = 1'b1;
     logic start = 1'b0;
     logic force_clamp;
+    logic force_hv;
     logic busy;
     logic done;
     logic pass;
@@ -29,7 +33,10 @@ module selftest_bench;
     int force_rises = 0;
     realtime force_rise_time = 0.0;
     realtime force_fall_time = 0.0;
+    realtime force_hv_rise_time = 0.0;
     realtime gate_fall_time = 0.0;
+    realtime done_rise_time = 0.0;
+    real good_done_ns = 0.0;
 
     selftest controller (
         .clk,
@@ -47,6 +54,7 @@ module selftest_bench;
 
     pad_model pad (
         .force_clamp,
+        .force_hv,
         .gate,
         .gate_n
     );
@@ -60,7 +68,9 @@ module selftest_bench;
         force_rise_time = $realtime;
     end
     always @(negedge force_clamp) force_fall_time = $realtime;
+    always @(posedge force_hv) force_hv_rise_time = $realtime;
     always @(negedge gate) gate_fall_time = $realtime;
+    always @(posedge done) done_rise_time = $realtime;
 
     // Stop a run that hangs
     initial begin
@@ -109,16 +119,23 @@ module selftest_bench;
         repeat (4) @(negedge clk);
     endtask
 
+    // Time the status path from FORCE, level shift included
+    task automatic set_pad(input logic held_low, input logic held_high, input real shift_ns,
+                           input real status_ns, input real window_ns, input real hold_ns);
+        pad.configure(held_low, held_high, shift_ns, status_ns - shift_ns, window_ns, hold_ns);
+    endtask
+
     task automatic run_case(input string name, input logic held_low, input logic held_high,
-                            input real latency_ns, input real hold_ns, input string expected);
+                            input real shift_ns, input real status_ns, input real hold_ns,
+                            input string expected);
         int rises_before;
         int cycles;
         logic finished;
         real width_ns;
 
-        $display("case %s: latency %0.0f ns, hold %0.0f ns, expect %s",
-                 name, latency_ns, hold_ns, expected);
-        pad.configure(held_low, held_high, latency_ns, WINDOW_NS, hold_ns);
+        $display("case %s: level shift %0.0f ns, status %0.0f ns after FORCE, hold %0.0f ns, expect %s",
+                 name, shift_ns, status_ns, hold_ns, expected);
+        set_pad(held_low, held_high, shift_ns, status_ns, WINDOW_NS, hold_ns);
         rises_before = force_rises;
 
         launch_test();
@@ -146,7 +163,7 @@ module selftest_bench;
         real clamp_ns;
 
         $display("case stopped_clock: one-shot %0.0f ns, clock stopped 30 ns into the window", window_ns);
-        pad.configure(1'b0, 1'b0, 7.0, window_ns, 0.0);
+        set_pad(1'b0, 1'b0, SLOW_SHIFT_NS, 70.0, window_ns, 0.0);
         rises_before = force_rises;
 
         // Stop the clock with FORCE high
@@ -155,12 +172,12 @@ module selftest_bench;
         clock_enable = 1'b0;
         #(STOP_NS);
 
-        clamp_ns = gate_fall_time - force_rise_time;
+        clamp_ns = gate_fall_time - force_hv_rise_time;
         check(force_clamp === 1'b1, "FORCE dropped while the clock was stopped");
         check(gate === 1'b0 && clamp_ns > 0.0 && clamp_ns <= WINDOW_MAX_NS,
-              $sformatf("clamp not ended within 400 ns of FORCE rising (%0.1f ns)", clamp_ns));
+              $sformatf("clamp not ended within 400 ns of FORCE_HV rising (%0.1f ns)", clamp_ns));
         check(gate_n === 1'b1, "status not back at off while FORCE is high");
-        $display("case stopped_clock: clamp ended %0.1f ns after FORCE rose, FORCE still high", clamp_ns);
+        $display("case stopped_clock: clamp ended %0.1f ns after FORCE_HV rose, FORCE still high", clamp_ns);
 
         // Restart it and expect a result
         clock_enable = 1'b1;
@@ -180,6 +197,74 @@ module selftest_bench;
         repeat (5) @(negedge clk);
     endtask
 
+    task automatic run_start_during_test();
+        int rises_before;
+        int cycles;
+        int lost_samples;
+        logic finished;
+        real width_ns;
+        real done_ns;
+
+        $display("case start_during_test: start pulsed in the force window and in the wait, then held over the result");
+        set_pad(1'b0, 1'b0, FAST_SHIFT_NS, 7.0, WINDOW_NS, 0.0);
+        rises_before = force_rises;
+        launch_test();
+
+        // Pulse start inside the force window
+        @(negedge clk) start = 1'b1;
+        @(negedge clk) start = 1'b0;
+        check(force_clamp === 1'b1 && busy === 1'b1, "test not under way at the second start");
+
+        // Pulse start while the controller waits for the release
+        repeat (20) @(negedge clk);
+        check(force_clamp === 1'b0 && busy === 1'b1, "controller not waiting at the third start");
+        start = 1'b1;
+        @(negedge clk) start = 1'b0;
+
+        // Raise start and hold it over the result
+        repeat (10) @(negedge clk);
+        start = 1'b1;
+        wait_done(finished, cycles);
+        check(finished, "no result within the cycle limit");
+        width_ns = force_fall_time - force_rise_time;
+        check(width_ns > FORCE_WIDTH_NS - 0.001 && width_ns < FORCE_WIDTH_NS + 0.001,
+              $sformatf("FORCE high for %0.3f ns, not 80 ns", width_ns));
+        done_ns = done_rise_time - force_rise_time;
+        check(done_ns > good_done_ns - 0.001 && done_ns < good_done_ns + 0.001,
+              $sformatf("result %0.0f ns after FORCE rose, against %0.0f ns undisturbed", done_ns, good_done_ns));
+        check(result_name() == "pass", $sformatf("reported %s", result_name()));
+        $display("case start_during_test: reported %s, %0.0f ns after FORCE rose", result_name(), done_ns);
+
+        // Expect the result held while start stays high, and after it falls
+        lost_samples = 0;
+        repeat (HOLD_CYCLES) begin
+            @(negedge clk);
+            if (done !== 1'b1 || busy !== 1'b0 || force_clamp !== 1'b0 || result_name() != "pass")
+                lost_samples = lost_samples + 1;
+        end
+        start = 1'b0;
+        repeat (HOLD_CYCLES) begin
+            @(negedge clk);
+            if (done !== 1'b1 || busy !== 1'b0 || force_clamp !== 1'b0 || result_name() != "pass")
+                lost_samples = lost_samples + 1;
+        end
+        check(lost_samples == 0, $sformatf("result not held at %0d samples after done", lost_samples));
+        check(force_rises - rises_before == 1, "FORCE raised again by a start during the test");
+        $display("case start_during_test: result held for %0d cycles, FORCE raised %0d time(s)",
+                 2 * HOLD_CYCLES, force_rises - rises_before);
+
+        // Start afresh and expect a normal test
+        launch_test();
+        check(busy === 1'b1 && force_clamp === 1'b1, "busy and FORCE not raised by a new start");
+        wait_done(finished, cycles);
+        check(finished && result_name() == "pass", $sformatf("new test reported %s", result_name()));
+        check(force_rises - rises_before == 2, "FORCE raised other than once by the new start");
+        $display("case start_during_test: new start reported %s", result_name());
+
+        if (!finished) recover();
+        repeat (5) @(negedge clk);
+    endtask
+
     initial begin
         $display("selftest bench: 50 MHz clock, pad one-shot %0.0f ns", WINDOW_NS);
 
@@ -192,15 +277,19 @@ module selftest_bench;
         check(force_clamp === 1'b0 && busy === 1'b0, "FORCE or busy high after reset");
 
         // Run the pad cases
-        run_case("good", 1'b0, 1'b0, 7.0, 0.0, "pass");
-        run_case("good_held", 1'b0, 1'b0, 7.0, 900.0, "pass");
-        run_case("slow_report", 1'b0, 1'b0, 70.0, 0.0, "pass");
-        run_case("stuck_on", 1'b1, 1'b0, 7.0, 0.0, "stuck_on");
-        run_case("stuck_off", 1'b0, 1'b1, 7.0, 0.0, "stuck_off");
-        run_case("slow_release", 1'b0, 1'b0, 7.0, 2000.0, "slow_release");
-        run_case("slow_release_late", 1'b0, 1'b0, 7.0, 3700.0, "slow_release");
-        run_case("release_past_bound", 1'b0, 1'b0, 7.0, 4500.0, "stuck_on");
-        run_case("good_again", 1'b0, 1'b0, 7.0, 0.0, "pass");
+        run_case("good", 1'b0, 1'b0, FAST_SHIFT_NS, 7.0, 0.0, "pass");
+        good_done_ns = done_rise_time - force_rise_time;
+        run_case("good_held", 1'b0, 1'b0, FAST_SHIFT_NS, 7.0, 900.0, "pass");
+        run_case("slow_report", 1'b0, 1'b0, SLOW_SHIFT_NS, 70.0, 0.0, "pass");
+        run_case("stuck_on", 1'b1, 1'b0, FAST_SHIFT_NS, 7.0, 0.0, "stuck_on");
+        run_case("stuck_off", 1'b0, 1'b1, FAST_SHIFT_NS, 7.0, 0.0, "stuck_off");
+        run_case("slow_release", 1'b0, 1'b0, FAST_SHIFT_NS, 7.0, 2000.0, "slow_release");
+        run_case("slow_release_late", 1'b0, 1'b0, FAST_SHIFT_NS, 7.0, 3700.0, "slow_release");
+        run_case("release_past_bound", 1'b0, 1'b0, FAST_SHIFT_NS, 7.0, 4500.0, "stuck_on");
+        run_case("good_again", 1'b0, 1'b0, FAST_SHIFT_NS, 7.0, 0.0, "pass");
+
+        // Start again while a test is under way
+        run_start_during_test();
 
         // Stop the clock inside a force window
         run_stopped_clock(150.0);

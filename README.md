@@ -211,7 +211,7 @@ FORCE, a core-supply input, passes through level_up to FORCE_HV. A one-shot in t
 
 ## Self-test controller
 
-rtl/selftest.sv tests the clamp at power-up through FORCE and GATE_N, on the core clock at 50 MHz. A rising edge on start raises FORCE for 4 cycles (80 ns). Two cycles after FORCE falls, the controller reads GATE_N through its two-flop synchroniser, which then holds the value sampled at the end of the force window, and expects 0. It then waits 1 us and expects GATE_N at 1 on 8 consecutive samples. If the release is late, it keeps watching up to a bound of 4 us after FORCE falls. FORCE is low during and after reset, and only a new rising edge on start raises it again.
+rtl/selftest.sv tests the clamp at power-up through FORCE and GATE_N, on the core clock at 50 MHz. A rising edge on start raises FORCE for 4 cycles (80 ns). Two cycles after FORCE falls, the controller reads GATE_N through its two-flop synchroniser, which then holds the value sampled at the end of the force window, and expects 0. It then waits 1 us and expects GATE_N at 1 on 8 consecutive samples. If the release is late, it keeps watching up to a bound of 4 us after FORCE falls. A rising edge on start while a test is under way is ignored, and the test runs on to its own result, which is held until the next rising edge after it. FORCE is low during and after reset, and only a new rising edge on start raises it again.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -233,9 +233,9 @@ The times below are taken at the GATE_N pin and counted from the clock edge that
 | slow_release | 0 at the end of the force window, then a later run of 8 samples at 1 that ends by 3.96 us |
 | stuck_on | 0 at the end of the force window and no run of 8 samples at 1 by 3.96 us |
 
-`make selftest-bench` runs the controller in Icarus against tb/pad_model.sv, a behavioural pad whose one-shot ends any force 150 to 400 ns after FORCE rises. The cases are a good pad, a pad held on by its detector for 900 ns after release, a status latency of 70 ns, GATE_N stuck at 0 and at 1, releases 2.0, 3.7 and 4.5 us late, and a clock stopped 30 ns into the force window for 2 us with one-shots of 150 and 400 ns. After the clock restarts, the controller must report stuck_off and must not raise FORCE again without a new start. The bench prints `failures = N`. `make selftest-reset` holds reset, asserts it again inside a force window with no clock edge, counts the outputs that are unknown at any sample (`unknown_outputs = N`), and exits non-zero if FORCE is ever high during or after reset. Both targets write into build/logic/.
+`make selftest-bench` runs the controller in Icarus against tb/pad_model.sv, a behavioural pad that follows the driver's force pulse. FORCE reaches FORCE_HV after a level shift, and the clamp gate ends when FORCE_HV falls or when the one-shot's window of 150 to 400 ns after FORCE_HV rises runs out, whichever comes first. The driver's pulse is the NOR of FORCE_B and the one-shot's delayed copy, so the self-test's 80 ns force ends the clamp long before the window would. The cases are a good pad (2 ns level shift, GATE_N 7 ns after FORCE), a pad held on by its detector for 900 ns after release, a slow status path (20 ns level shift, GATE_N 70 ns after FORCE), GATE_N stuck at 0 and at 1, releases 2.0, 3.7 and 4.5 us late, start raised again in the force window and in the wait and then held over the result, and a clock stopped 30 ns into the force window for 2 us with one-shots of 150 and 400 ns. A start during a test must leave FORCE raised once, the result at the same time as an undisturbed test, and the result held for 200 cycles. After the clock restarts, the controller must report stuck_off and must not raise FORCE again without a new start. The bench prints `failures = N`. `make selftest-reset` holds reset, asserts it again inside a force window with no clock edge, counts the outputs that are unknown at any sample (`unknown_outputs = N`), and exits non-zero if FORCE is ever high during or after reset. Both targets write into build/logic/.
 
-The planted fault tests/faults/sample_early.patch moves the compare one cycle earlier, where the synchroniser still holds GATE_N from 60 ns after FORCE rose. The 70 ns latency case then reads stuck_off, and the bench reports `failures = 1`.
+The planted fault tests/faults/sample_early.patch moves the compare one cycle earlier, where the synchroniser still holds GATE_N from 60 ns after FORCE rose. The slow status case then reads stuck_off, and the bench reports `failures = 1`.
 
 ## Files
 
