@@ -16,6 +16,13 @@ set inputs [all_inputs -no_clocks]
 set_input_delay $io_delay -clock core_clock $inputs
 set_output_delay $io_delay -clock core_clock [all_outputs]
 
+# Leave gate_n untimed
+# GATE_N changes with no relation to the clock and only the two-flop synchroniser reads it, so
+# its path is false. The flow's timing script accepts the synchroniser's first flop as the one
+# unconstrained endpoint behind each port in asynchronous_inputs.
+set asynchronous_inputs [get_ports gate_n]
+set_false_path -from $asynchronous_inputs
+
 # Drive and load the ports
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X $inputs
 set_load 0.01 [all_outputs]

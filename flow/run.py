@@ -78,12 +78,57 @@ foreach line [split $report "\n"] {
 }
 puts "figure unannotated_nets $unannotated"
 
-# Count unclocked and unconstrained endpoints
+# Count missing delays, clocks and loops
 sta::redirect_string_begin
-check_setup -verbose
+check_setup -verbose -no_input_delay -no_output_delay -multiple_clock -no_clock -loops -generated_clocks
 set report [sta::redirect_string_end]
 puts $report
-puts "figure setup_warnings [llength [lsearch -all -regexp [split $report "\n"] {\S}]]"
+set warnings [llength [lsearch -all -regexp [split $report "\n"] {\S}]]
+
+# List the unconstrained endpoints
+sta::redirect_string_begin
+check_setup -verbose -unconstrained_endpoints
+set report [sta::redirect_string_end]
+puts $report
+set unconstrained {}
+foreach line [split $report "\n"] {
+  set name [string trim $line]
+  if {$name ne "" && ![string match "Warning:*" $name]} { lappend unconstrained $name }
+}
+
+# Follow a net through buffers and inverters to the pins that it drives
+proc driven_pins {net} {
+  set found {}
+  foreach pin [get_pins -of_objects $net -filter "direction == input"] {
+    set cell [get_cells -of_objects $pin]
+    set master [get_lib_cells -of_objects $cell]
+    if {[get_property $master is_buffer] || [get_property $master is_inverter]} {
+      set output [get_pins -of_objects $cell -filter "direction == output"]
+      set found [concat $found [driven_pins [get_nets -of_objects $output]]]
+    } else {
+      lappend found [get_full_name $pin]
+    }
+  }
+  return $found
+}
+
+# Accept one synchroniser flop behind each asynchronous input
+# An asynchronous input that reaches more than one pin, or a pin that some clock still times,
+# is not behind a synchroniser and counts as a warning.
+set synchronised {}
+if {[info exists ::asynchronous_inputs]} {
+  foreach port $::asynchronous_inputs {
+    set pins [driven_pins [get_nets [get_full_name $port]]]
+    puts "asynchronous input [get_full_name $port] reaches [join $pins {, }]"
+    if {[llength $pins] != 1 || [lsearch -exact $unconstrained [lindex $pins 0]] < 0} { incr warnings }
+    set synchronised [concat $synchronised $pins]
+  }
+}
+foreach name $unconstrained {
+  if {[lsearch -exact $synchronised $name] < 0} { incr warnings }
+}
+puts "figure synchronised_inputs [llength $synchronised]"
+puts "figure setup_warnings $warnings"
 
 # Report the worst paths and the electrical limits
 report_checks -path_delay max -format full_clock_expanded -digits 3

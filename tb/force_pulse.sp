@@ -31,9 +31,10 @@ vret RETURN 0 0
 vstim stim 0 pwl(0 0 100n 0 101n {vddc})
 xbuf FORCE stim VDDC vssc sg13g2_buf_1
 
-* pad and core held low by the board
-rpad PAD 0 100k
-rcore_pin CORE 0 100k
+* pad and core held low by a 1 kohm source on the board
+* Through 100 kohm the schematic stopped in the N+ diode at typical.
+rpad PAD 0 1k
+rcore_pin CORE 0 1k
 xdut PAD CORE VDD 0 VSS_CLAMP VDDC vssc FORCE GATE_N haclamp
 
 * one unit finger at VDS 0.1 V for the clamp threshold
@@ -59,8 +60,7 @@ meas tran supply_v find v(feed) at=95n
 meas tran force_hv_v find v(xdut.force_hv) at=148n
 meas tran gate_forced_v find v(xdut.gate) at=148n
 meas tran vdd_forced_v find v(feed) at=148n
-echo "gate_forced_v = $&gate_forced_v"
-echo "vdd_forced_v = $&vdd_forced_v"
+meas tran rc_forced_v find v(xdut.rc) at=148n
 
 * peak at the feed over the pulse, and the gate over its flat top
 meas tran vdd_peak_v max v(feed) from=150n to=280n

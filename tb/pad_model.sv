@@ -40,9 +40,9 @@ module pad_model (
     // Shift FORCE to the pad supply
     always @(force_clamp) force_hv <= #(shift_ns) force_clamp;
 
-    // The gate follows the driver's PULSE, the NOR of FORCE_B and DELAYED. It ends when the
-    // one-shot's window runs out or when FORCE_HV falls, whichever comes first, because FORCE_B
-    // ends the pulse at once. The driver's own delay is counted in report_ns.
+    // The gate follows the driver's PULSE, which is FORCE_HV AND NOT the one-shot's delayed
+    // copy, so it ends at the earlier of FORCE_HV falling and the window's end. The driver's own
+    // delay is counted in report_ns.
 
     // Turn on and start the one-shot
     always @(posedge force_hv) begin

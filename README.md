@@ -233,7 +233,7 @@ The times below are taken at the GATE_N pin and counted from the clock edge that
 | slow_release | 0 at the end of the force window, then a later run of 8 samples at 1 that ends by 3.96 us |
 | stuck_on | 0 at the end of the force window and no run of 8 samples at 1 by 3.96 us |
 
-`make selftest-bench` runs the controller in Icarus against tb/pad_model.sv, a behavioural pad that follows the driver's force pulse. FORCE reaches FORCE_HV after a level shift, and the clamp gate ends when FORCE_HV falls or when the one-shot's window of 150 to 400 ns after FORCE_HV rises runs out, whichever comes first. The driver's pulse is the NOR of FORCE_B and the one-shot's delayed copy, so the self-test's 80 ns force ends the clamp long before the window would. The cases are a good pad (2 ns level shift, GATE_N 7 ns after FORCE), a pad held on by its detector for 900 ns after release, a slow status path (20 ns level shift, GATE_N 70 ns after FORCE), GATE_N stuck at 0 and at 1, releases 2.0, 3.7 and 4.5 us late, start raised again in the force window and in the wait and then held over the result, and a clock stopped 30 ns into the force window for 2 us with one-shots of 150 and 400 ns. A start during a test must leave FORCE raised once, the result at the same time as an undisturbed test, and the result held for 200 cycles. After the clock restarts, the controller must report stuck_off and must not raise FORCE again without a new start. The bench prints `failures = N`. `make selftest-reset` holds reset, asserts it again inside a force window with no clock edge, counts the outputs that are unknown at any sample (`unknown_outputs = N`), and exits non-zero if FORCE is ever high during or after reset. Both targets write into build/logic/.
+`make selftest-bench` runs the controller in Icarus against tb/pad_model.sv, a behavioural pad that follows the driver's force pulse. FORCE reaches FORCE_HV after a level shift. The driver's pulse is FORCE_HV AND NOT the one-shot's delayed copy of FORCE_HV, so the clamp gate ends at the earlier of FORCE_HV falling and the end of the window, 150 to 400 ns after FORCE_HV rises. The self-test's 80 ns force therefore ends the clamp long before the window would. The cases are a good pad (2 ns level shift, GATE_N 7 ns after FORCE), a pad held on by its detector for 900 ns after release, a slow status path (20 ns level shift, GATE_N 70 ns after FORCE), GATE_N stuck at 0 and at 1, releases 2.0, 3.7 and 4.5 us late, start raised again in the force window and in the wait and then held over the result, and a clock stopped 30 ns into the force window for 2 us with one-shots of 150 and 400 ns. A start during a test must leave FORCE raised once, the result at the same time as an undisturbed test, and the result held for 200 cycles. After the clock restarts, the controller must report stuck_off and must not raise FORCE again without a new start. The bench prints `failures = N`. `make selftest-reset` holds reset, asserts it again inside a force window with no clock edge, counts the outputs that are unknown at any sample (`unknown_outputs = N`), and exits non-zero if FORCE is ever high during or after reset. Both targets write into build/logic/.
 
 The planted fault tests/faults/sample_early.patch moves the compare one cycle earlier, where the synchroniser still holds GATE_N from 60 ns after FORCE rose. The slow status case then reads stuck_off, and the bench reports `failures = 1`.
 
@@ -272,4 +272,4 @@ make check
 
 The three configurations are signoff/haclamp.toml (kind models: every locked row, on the extracted leaf blocks of the base variant wired by the hand-written top), signoff/blocks.toml (kind analog: DRC, LVS and one row on each leaf alone, and the abutment row with the kit's fillers) and signoff/haclamp_cell.toml (kind analog: the binding rows, the layout rules and the planted faults on the extracted whole cell). The whole-cell configuration runs once for each variant, as haclamp_cell-base by default and as haclamp_cell-wide with `signoff run signoff/haclamp_cell.toml -D variant=wide`, and `make check` runs both. The two logic benches run alone with `signoff sim signoff/haclamp.toml selftest_bench selftest_reset`. A single testbench at another corner can be run with `signoff sim signoff/haclamp.toml BENCH --corner slow`. The clamp_model bench loads build/model/clamp.osdi, so run `make model` (which `make check` does through its sign-off step) and `make layout` before it. `make hbm` runs the longer HBM sweep into model/hbm_results.md. The corners are typical (tt, 3.3 V, 25 C), slow (ss, 3.0 V, 125 C), fast (ff, 3.6 V, -40 C) and slow_cold (ss, 3.0 V, -40 C).
 
-`make flow` takes the self-test controller (rtl/selftest.sv) through the kit's stock OpenROAD flow in build/flow/, with three cores and a fixed seed, in about two minutes. It then times 6_final.odb in openroad once for each corner, with the kit's slow or fast Liberty, the flow's extracted SPEF and a 5% derate, early and late. Inputs and outputs have a fifth of the 20 ns period outside the block. The script prints violations, setup_slack_ns and hold_slack_ns, which the command bench selftest_flow holds to the flow rows. The violations are the router's final DRC count, a fresh DRC and antenna check of the final database, the KLayout rules of the flow's own deck, and slew, capacitance and fanout at both corners. The deck's 13 global density rules are printed apart and left out, because they hold for the chip with its fill, not for a block on its own.
+`make flow` takes the self-test controller (rtl/selftest.sv) through the kit's stock OpenROAD flow in build/flow/, with three cores and a fixed seed, in about two minutes. It then times 6_final.odb in openroad once for each corner, with the kit's slow or fast Liberty, the flow's extracted SPEF and a 5% derate, early and late. Inputs and outputs have a fifth of the 20 ns period outside the block. GATE_N changes with no relation to the clock, so the constraints declare the path from gate_n false, and the timing script accepts the synchroniser's first flop as its one unconstrained endpoint. Any other unconstrained endpoint, or a gate_n that reaches more than that flop, counts as a check_setup warning and fails the run. The script prints violations, setup_slack_ns and hold_slack_ns, which the command bench selftest_flow holds to the flow rows. The violations are the router's final DRC count, a fresh DRC and antenna check of the final database, the KLayout rules of the flow's own deck, and slew, capacitance and fanout at both corners. The deck's 13 global density rules are printed apart and left out, because they hold for the chip with its fill, not for a block on its own.
