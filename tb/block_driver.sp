@@ -38,9 +38,12 @@ meas tran gate_3ns_v find v(gatea) at=13n
 let gate_lag_3ns_v = abs(supply_3ns_v - gate_3ns_v)
 echo "gate_lag_3ns_v = $&gate_lag_3ns_v"
 
-* GATE high time at half the supply, to its last fall
-let half_v = supply_v/2
+* GATE high time at half its forced level, to its last fall
+* The force holds GATE at a bounded level well under the supply, so the window is read at half
+* of that level 60 ns into the force.
 meas tran gate_idle_v find v(gateb) at=390n
+meas tran gate_forced_v find v(gateb) at=461n
+let half_v = gate_forced_v/2
 meas tran window_start_s when v(gateb)=$&half_v rise=1
 meas tran window_end_s when v(gateb)=$&half_v fall=last
 let force_window_ns = (window_end_s - window_start_s)*1e9

@@ -96,8 +96,8 @@ meas tran stiff_release_gate_v max v(xstiff.gate) from=$&stiff_after_s to=1u
 meas tran release_vdd_v max v(feed) from=$&gate_fall_s to=1u
 meas tran release_rc_v find v(xdut.rc) at=$&gate_fall_s
 let release_step_v = release_vdd_v - release_rc_v
-echo "release_gate_v = $&release_gate_v"
-echo "stiff_release_gate_v = $&stiff_release_gate_v"
+let release_gate_max_v = max(release_gate_v, stiff_release_gate_v)
+echo "release_gate_max_v = $&release_gate_max_v"
 echo "release_step_v = $&release_step_v"
 
 * status delay, FORCE to GATE_N at half of VDDC

@@ -68,5 +68,15 @@ meas tran gate_min_v min v(xdut.gate) from=155n to=255n
 meas tran pulse_current_a avg i(vret) from=160n to=250n
 let gate_margin = gate_min_v - $vth
 echo "gate_margin_v = $&gate_margin"
+
+* ripple over the flat top, where a driver that lets go of the gate rings with the clamp
+meas tran vdd_top_max max v(feed) from=165n to=250n
+meas tran vdd_top_min min v(feed) from=165n to=250n
+meas tran gate_top_max max v(xdut.gate) from=165n to=250n
+meas tran gate_top_min min v(xdut.gate) from=165n to=250n
+let vdd_ripple_v = vdd_top_max - vdd_top_min
+let gate_ripple_v = gate_top_max - gate_top_min
+echo "vdd_ripple_v = $&vdd_ripple_v"
+echo "gate_ripple_v = $&gate_ripple_v"
 .endc
 .end
