@@ -33,9 +33,11 @@ build/model/clamp.osdi build/model/clamp.va.sha256 &: model/clamp.va
 	openvaf model/clamp.va -o build/model/clamp.osdi
 	sha256sum model/clamp.va | cut -d ' ' -f 1 > build/model/clamp.va.sha256
 
-# HBM sweep on the clamp model at every corner, into model/hbm_results.md
+# HBM sweep on the clamp model at every corner and both rise times, into model/hbm_results.md
+# and doc/hbm.png (HBM_OPTIONS=--schematic extracts the model from the schematic leaves)
+HBM_OPTIONS ?=
 hbm: layout model
-	$(PYTHON) model/hbm_sweep.py
+	$(PYTHON) model/hbm_sweep.py $(HBM_OPTIONS)
 
 # self-test controller through the stock flow, timed at slow and fast
 flow:

@@ -15,10 +15,15 @@
 // log slope of one I-V segment
 `define SLOPE(ia, va, ib, vb) (ln((ib)/(ia))/((vb) - (va)))
 
+// drain shift at one voltage, flat below the first point and linear past the last
+`define DRAIN_SHIFT(v) (x1 + t1*`HINGE((v) - vx1) + (t2 - t1)*`HINGE((v) - vx2) \
+    + (t3 - t2)*`HINGE((v) - vx3) + (t4 - t3)*`HINGE((v) - vx4) + (t5 - t4)*`HINGE((v) - vx5) \
+    + (t6 - t5)*`HINGE((v) - vx6) + (t7 - t6)*`HINGE((v) - vx7) + (t8 - t7)*`HINGE((v) - vx8))
+
 module clamp(vdd, vss, vss_clamp);
     inout vdd, vss, vss_clamp;
     electrical vdd, vss, vss_clamp;
-    electrical rc, delay, gate;
+    electrical rc, delay, gate, slow;
 
     // detector
     parameter real r_det = 500e3 from (0:inf);
@@ -31,8 +36,12 @@ module clamp(vdd, vss, vss_clamp);
     parameter real v_turn_on = 1.5 from (0:inf);
     parameter real r_drive = 50 from (0:inf);
 
-    // clamp capacitances
+    // rail capacitance, part of it behind a resistance
     parameter real c_rail = 2e-12 from [0:inf);
+    parameter real c_rail_slow = 0.0 from [0:inf);
+    parameter real r_rail_slow = 200 from (0:inf);
+
+    // clamp capacitances
     parameter real c_gd = 0.7e-12 from [0:inf);
     parameter real c_gate_off = 3e-12 from (0:inf);
     parameter real c_gate_on = 6e-12 from (0:inf);
@@ -55,8 +64,20 @@ module clamp(vdd, vss, vss_clamp);
     parameter real v13 = 3.25, i13 = 1.5;
     parameter real v14 = 3.90, i14 = 2.0;
 
+    // gate shift that the drain adds above DIBL, rising with the drain voltage
+    parameter real vx1 = 3.0, x1 = 0.0;
+    parameter real vx2 = 3.5, x2 = 0.0;
+    parameter real vx3 = 4.0, x3 = 0.0;
+    parameter real vx4 = 4.5, x4 = 0.0;
+    parameter real vx5 = 5.0, x5 = 0.0;
+    parameter real vx6 = 5.5, x6 = 0.0;
+    parameter real vx7 = 6.0, x7 = 0.0;
+    parameter real vx8 = 6.5, x8 = 0.0;
+    parameter real vx9 = 7.0, x9 = 0.0;
+
     real on, up, vds, vg, veff, lnid;
     real s01, s02, s03, s04, s05, s06, s07, s08, s09, s10, s11, s12, s13;
+    real t1, t2, t3, t4, t5, t6, t7, t8;
 
     analog begin
         // detector RC
@@ -81,14 +102,26 @@ module clamp(vdd, vss, vss_clamp);
         I(gate, vss_clamp) <+ ddt(c_gate_off*V(gate, vss_clamp)
             + (c_gate_on - c_gate_off)*`HINGE(V(gate, vss_clamp) - v_inversion));
 
-        // rail capacitance
+        // Charge the rail capacitance, the slow part through its resistance. The slow part
+        // is mostly the driver's own nodes, which its stages charge through their devices.
         I(vdd, vss) <+ c_rail*ddt(V(vdd, vss));
+        I(vdd, slow) <+ c_rail_slow*ddt(V(vdd, slow));
+        I(slow, vss) <+ V(slow, vss)/r_rail_slow;
 
         // The table is the saturation current at a gate voltage equal to its drain voltage,
-        // so a gate below the drain reads the table at the gate voltage, raised by DIBL.
+        // so a gate below the drain reads the table at the gate voltage, raised by DIBL and
+        // by the drain shift, which impact ionisation sets above about 4 V.
         vds = V(vdd, vss_clamp);
         vg = `SMIN(V(gate, vss_clamp), vds);
-        veff = vg + dibl*(vds - vg);
+        t1 = (x2 - x1)/(vx2 - vx1);
+        t2 = (x3 - x2)/(vx3 - vx2);
+        t3 = (x4 - x3)/(vx4 - vx3);
+        t4 = (x5 - x4)/(vx5 - vx4);
+        t5 = (x6 - x5)/(vx6 - vx5);
+        t6 = (x7 - x6)/(vx7 - vx6);
+        t7 = (x8 - x7)/(vx8 - vx7);
+        t8 = (x9 - x8)/(vx9 - vx8);
+        veff = vg + dibl*(vds - vg) + `DRAIN_SHIFT(vds) - `DRAIN_SHIFT(vg);
 
         // clamp current, piecewise linear in log current
         s01 = `SLOPE(i01, v01, i02, v02);
@@ -117,6 +150,7 @@ module clamp(vdd, vss, vss_clamp);
             + (s11 - s10)*`HINGE(veff - v11)
             + (s12 - s11)*`HINGE(veff - v12)
             + (s13 - s12)*`HINGE(veff - v13);
-        I(vdd, vss_clamp) <+ limexp(lnid);
+        // Scale by the drain's thermal factor so that no current flows without a drain voltage
+        I(vdd, vss_clamp) <+ limexp(lnid)*tanh(vds/(2*$vt));
     end
 endmodule

@@ -22,14 +22,25 @@ OSDI = os.path.join(ROOT, "build", "model", "clamp.osdi")
 OSDI_SOURCE_HASH = os.path.join(ROOT, "build", "model", "clamp.va.sha256")
 TOP = os.path.join(ROOT, "cells", "haclamp.spice")
 
-# HBM network. The series inductance of the usual circuit model gives an 8.6 ns rise, within
-# the 2 to 10 ns that HBM testers are held to, and a peak of 0.915 of the charge voltage over
-# 1.5 kohm, because the capacitor discharges during the rise.
-HBM_OHMS = 1.5e3
-HBM_FARADS = 100e-12
-HBM_HENRIES = 7.5e-6
+# HBM steps of the model sweep, peak currents into a short in amperes
 HBM_STEPS = {"short": (0.5, 1.0, 1.5, 2.0),
              "fine": tuple(round(0.1 * k, 1) for k in range(1, 21))}
+
+# rise times at both ends of the HBM standard's range
+HBM_RISES = (2e-9, 10e-9)
+
+# HBM step held against the transistors, at the fast end of the rise range
+CHECK_STEP_A = 1.0
+CHECK_RISE = 2e-9
+
+# Read the HBM plateau well after the gate has settled, where the current has fallen only a
+# tenth from its peak.
+HBM_PLATEAU = (15e-9, 25e-9)
+HBM_CHECK_STOP = 30e-9
+HBM_SWEEP_STOP = 120e-9
+
+# supply edges of the rail run, from the slew of an HBM edge's first 0.1 ns to a pulse's
+RAIL_EDGES = (0.1e-9, 0.5e-9, 2e-9)
 
 # supply edges of the driver run, in ns from 0 V to the corner supply
 DRIVER_EDGES = (0.35, 1.4)
@@ -45,6 +56,15 @@ rsrc src FEED 50
 xbus_vdd FEED VDD Rparasitic r={rbus_vdd}
 xbus_return VSS_CLAMP RETURN Rparasitic r={rbus_return}
 vret RETURN 0 0
+"""
+
+# transistor cell on the leaves of the run, powered down
+TRANSISTOR_CELL = f"""\
+.include {TOP}
+vvddc VDDC vssc 0
+vvssc vssc 0 0
+vforce FORCE vssc 0
+xdut PAD CORE VDD 0 VSS_CLAMP VDDC vssc FORCE GATE_N haclamp
 """
 
 
@@ -193,42 +213,77 @@ wrdata clamp_ramp.txt v(grg) gate_current v(drd) drain_gate_current
     # Read lowering, gate-drain and gate capacitance
     gate, current = table(folder, "clamp_saturation.txt", ["current"])
     dibl = extract.dibl(iv, gate, current, vdd)
+
+    # Sweep the drain at a fixed gate for the shift that impact ionisation adds
+    shift_gate = float(extract.table_voltage(iv, extract.SHIFT_CURRENT))
+    simulate(folder, "clamp_drain", deck("Haclamp model extraction: clamp drain sweep", f"""\
+vdrain drain 0 0
+vgate gate 0 {shift_gate:.4f}
+xdrain drain gate 0 0 clamp
+""", f"""\
+dc vdrain 0 {extract.SHIFT_VOLTAGES[-1] + 0.2:g} 10m
+let current = -i(vdrain)
+wrdata clamp_drain.txt current
+"""), ["clamp_drain.txt"])
+    drain, drain_current = table(folder, "clamp_drain.txt", ["current"])
+    shift = extract.drain_shift(iv, shift_gate, drain, drain_current, dibl)
+
+    # Take the gate capacitance net of the clamp's own gate-drain part
     time_, gate_ramp, gate_current, drain_ramp, drain_gate_current = table(
         folder, "clamp_ramp.txt", ["v(grg)", "gate_current", "v(drd)", "drain_gate_current"])
     c_gd = extract.charge_capacitance(time_, drain_ramp, drain_gate_current, 0.0, 0.98 * vdd)
     c_off, c_on, v_inversion = extract.gate_capacitance(time_, gate_ramp, gate_current, c_gd)
-    return {"iv": iv, "dibl": dibl, "c_gd": c_gd, "c_gate_off": c_off, "c_gate_on": c_on,
+    return {"iv": iv, "dibl": dibl, "shift": shift, "c_gate_off": c_off, "c_gate_on": c_on,
             "v_inversion": v_inversion}
 
 
-def run_rail(folder, vdd, c_gd):
-    note("rail charge with the driver idle")
-    text = deck("Haclamp model extraction: rail charge", """\
-* every block on the rail but the detector, RC tied to VDD so the driver holds GATE low
-vrail railsrc 0 pwl(0 0 2n 0 22n {vdd})
+def run_rail(folder, vdd):
+    """Rail capacitance with its slow branch, and the whole gate-drain capacitance."""
+    note("rail charge on fast edges")
+
+    # Every block on the rail but the detector, with RC at VSS so that the driver works as it
+    # does on a stress, and GATE held at VSS so that the clamp stays off. The current into
+    # GATE is the gate's coupling to VDD, and the rest charges the rail.
+    edges = []
+    for n, edge in enumerate(RAIL_EDGES, start=1):
+        name = f"rail{n}"
+        stop = 0.1e-9 + edge + 1e-9
+        simulate(folder, name, deck(f"Haclamp model extraction: rail charge, "
+                                    f"{edge * 1e9:g} ns edge", f"""\
+vrail railsrc 0 pwl(0 0 0.1n 0 {0.1 + edge * 1e9:g}n {{vdd}})
 rrail railsrc RAIL 0.1
+vgate GATE 0 0
 xclamp RAIL GATE 0 0 clamp
-xdrv RAIL 0 RAIL FORCE_HV GATE driver
+xdrv RAIL 0 0 FORCE_HV GATE driver
 vforce FORCE_HV 0 0
 xpad PAD RAIL 0 pad_diodes
 xtg PAD CORE RAIL 0 tgate
 xup 0 0 RAIL 0 0 UP UP_B level_up
 xdown 0 0 0 GATE GATE_N level_down
 .options method=gear reltol=1e-4
-""", """\
-tran 0.05n 24n 0 0.2n
-let current = -i(vrail)
-wrdata rail.txt v(rail) current
-""")
-    simulate(folder, "rail", text, ["rail.txt"])
-    time_, rail, current = table(folder, "rail.txt", ["v(rail)", "current"])
-    return extract.charge_capacitance(time_, rail, current, 0.0, 0.98 * vdd) - c_gd
+""", f"""\
+tran {edge / 50 * 1e9:g}n {stop * 1e9:g}n 0 {edge / 20 * 1e9:g}n
+let gate_current = i(vgate)
+let rail_current = -i(vrail) - gate_current
+wrdata {name}.txt v(rail) rail_current gate_current
+"""), [f"{name}.txt"])
+        edges.append(table(folder, f"{name}.txt", ["v(rail)", "rail_current", "gate_current"]))
+    direct, slow, resistance, rms = extract.rail_capacitance(
+        [(time_, rail, current) for time_, rail, current, _ in edges])
+    note(f"  rail fit within {rms:.1%} of the peak current rms")
+
+    # Take the gate-drain capacitance on the fastest edge, before the driver pulls GATE up
+    time_, rail, _, gate_current = edges[int(np.argmin(RAIL_EDGES))]
+    gate_drain = extract.charge_capacitance(time_, rail, gate_current, 0.0, 0.98 * vdd)
+    return {"c_rail": direct, "c_rail_slow": slow, "r_rail_slow": resistance}, gate_drain
 
 
 def run_driver(folder, vdd, caps):
     note("driver trip and edges")
 
-    # Sweep RC at the settled supply, then again finely across the trip
+    # Sweep RC at the settled supply, then again finely from 90% to 10% of GATE
+    # Between stage 2's two trips both stage 3 devices are off and the force pull-up holds
+    # GATE part way, so the fine sweep spans the whole fall rather than the 50% point alone.
     simulate(folder, "driver_trip", deck("Haclamp model extraction: driver trip", """\
 vsupply supply 0 {vdd}
 vrc rc 0 0
@@ -236,10 +291,12 @@ vforce force 0 0
 xtrip supply 0 rc force gate driver
 """, f"""\
 dc vrc 0 {vdd} 2m
-meas dc coarse_trip when v(gate)={vdd / 2} fall=1
-let low = coarse_trip - 0.01
-let high = coarse_trip + 0.01
-dc vrc $&low $&high 0.02m
+meas dc fall_start when v(gate)={0.9 * vdd} fall=1
+meas dc fall_stop when v(gate)={0.1 * vdd} fall=1
+let low = fall_start - 0.01
+let high = fall_stop + 0.01
+let step = (high - low) / 2000
+dc vrc $&low $&high $&step
 wrdata driver_trip.txt v(gate)
 """), ["driver_trip.txt"])
     rc, gate = table(folder, "driver_trip.txt", ["v(gate)"])
@@ -271,14 +328,18 @@ wrdata driver_edge.txt {" ".join(names)}
             "r_drive": resistance, "v_turn_on": turn_on}
 
 
-def model_parameters(detector, clamp, c_rail, driver):
+def model_parameters(detector, clamp, rail, driver):
     """Every parameter of model/clamp.va, by name."""
     r_det, c_det = detector
-    parameters = {"r_det": r_det, "c_det": c_det, **driver, "c_rail": c_rail,
-                  **{key: value for key, value in clamp.items() if key != "iv"}}
+    parameters = {"r_det": r_det, "c_det": c_det, **driver, **rail,
+                  **{key: value for key, value in clamp.items() if key not in ("iv", "shift")}}
     for number, (voltage, current) in enumerate(clamp["iv"], start=1):
         parameters[f"v{number:02d}"] = voltage
         parameters[f"i{number:02d}"] = current
+    for number, (voltage, shift) in enumerate(zip(extract.SHIFT_VOLTAGES, clamp["shift"]),
+                                              start=1):
+        parameters[f"vx{number}"] = voltage
+        parameters[f"x{number}"] = shift
     return parameters
 
 
@@ -292,49 +353,84 @@ wrdata {name}.txt v(feed) i(vret)
     simulate(folder, name, text, [f"{name}.txt"])
     time_, feed, current = table(folder, f"{name}.txt", ["v(feed)", "i(vret)"])
     plateau = (time_ > 20e-9) & (time_ < 110e-9)
-    return extract.peak(feed), float(np.mean(current[plateau]))
+    overshoot, _ = extract.overshoot(time_, feed, 20e-9, 110e-9)
+    return {"peak": extract.peak(feed), "overshoot": overshoot,
+            "current": float(np.mean(current[plateau]))}
+
+
+def hbm_network(node, feed, volts, henries):
+    """An HBM tester's capacitor, charged to the given voltage, discharging into a feed node."""
+    return f"""\
+chbm{node} hbm{node} 0 {extract.HBM_FARADS:g} ic={volts:.6g}
+rhbm{node} hbm{node} hbm{node}r {extract.HBM_OHMS:g}
+lhbm{node} hbm{node}r hbm{node}l {henries:.6g}
+vhbm{node} hbm{node}l {feed} 0
+"""
+
+
+def run_hbm_step(folder, name, device, osdi=False):
+    """Peak, plateau and rise at the feed node with the 1 A, 2 ns HBM step into the device."""
+    henries = extract.hbm_inductance(CHECK_RISE)
+    volts = extract.hbm_charge(CHECK_STEP_A, henries)
+    stimulus = hbm_network("", "FEED", volts, henries) + """\
+xbus_vdd FEED VDD Rparasitic r={rbus_vdd}
+xbus_return VSS_CLAMP RETURN Rparasitic r={rbus_return}
+vret RETURN 0 0
+"""
+    text = deck(f"Haclamp {name}: {CHECK_STEP_A:g} A HBM step, "
+                f"{CHECK_RISE * 1e9:g} ns rise, into an unpowered VDD",
+                stimulus + device + OPTIONS, f"""\
+tran 0.01n {HBM_CHECK_STOP * 1e9:g}n 0 0.02n uic
+wrdata {name}.txt v(feed) i(vhbm)
+""", osdi=osdi)
+    simulate(folder, name, text, [f"{name}.txt"])
+    time_, feed, current = table(folder, f"{name}.txt", ["v(feed)", "i(vhbm)"])
+    overshoot, _ = extract.overshoot(time_, feed, *HBM_PLATEAU)
+    return {"peak": extract.peak(feed), "moment": float(time_[np.argmax(feed)]),
+            "overshoot": overshoot, "current": extract.peak(current),
+            "rise": extract.rise_time(time_, current)}
 
 
 def run_cell(folder):
     note("transistor cell on the 1 A pulse")
-    return run_pulse(folder, "cell_pulse", f"""\
-.include {TOP}
-vvddc VDDC vssc 0
-vvssc vssc 0 0
-vforce FORCE vssc 0
-xdut PAD CORE VDD 0 VSS_CLAMP VDDC vssc FORCE GATE_N haclamp
-""")
+    pulse = run_pulse(folder, "cell_pulse", TRANSISTOR_CELL)
+    note("transistor cell on the HBM step")
+    return pulse, run_hbm_step(folder, "cell_hbm", TRANSISTOR_CELL)
 
 
 def run_model(folder, card):
+    device = card + "nclamp VDD 0 VSS_CLAMP clamp_model\n"
     note("model on the 1 A pulse")
-    return run_pulse(folder, "model_pulse", card + "nclamp VDD 0 VSS_CLAMP clamp_model\n",
-                     osdi=True)
+    pulse = run_pulse(folder, "model_pulse", device, osdi=True)
+    note("model on the HBM step")
+    return pulse, run_hbm_step(folder, "model_hbm", device, osdi=True)
 
 
 def run_hbm(folder, card, steps):
-    note(f"HBM sweep on the model, {len(steps)} steps")
+    note(f"HBM sweep on the model, {len(steps)} steps at {len(HBM_RISES)} rise times")
     body = card
-    for n, amperes in enumerate(steps, start=1):
-        body += f"""\
-chbm{n} hbm{n} 0 {HBM_FARADS:g} ic={amperes * HBM_OHMS:g}
-rhbm{n} hbm{n} hbm{n}r {HBM_OHMS:g}
-lhbm{n} hbm{n}r hbm{n}l {HBM_HENRIES:g}
-vhbm{n} hbm{n}l feed{n} 0
+    cases = []
+    for rise in HBM_RISES:
+        henries = extract.hbm_inductance(rise)
+        for amperes in steps:
+            n = len(cases) + 1
+            volts = extract.hbm_charge(amperes, henries)
+            cases.append((rise, amperes, volts))
+            body += hbm_network(n, f"feed{n}", volts, henries) + f"""\
 xbus{n}vdd feed{n} vdd{n} Rparasitic r={{rbus_vdd}}
 xbus{n}return vss{n}clamp 0 Rparasitic r={{rbus_return}}
 nclamp{n} vdd{n} 0 vss{n}clamp clamp_model
 """
-    columns = " ".join(f"v(feed{n}) i(vhbm{n})" for n in range(1, len(steps) + 1))
+    names = [name for n in range(1, len(cases) + 1) for name in (f"v(feed{n})", f"i(vhbm{n})")]
     text = deck("Haclamp model: HBM sweep into VDD", body + OPTIONS, f"""\
-tran 0.01n 400n 0 0.05n uic
-wrdata hbm.txt {columns}
+tran 0.01n {HBM_SWEEP_STOP * 1e9:g}n 0 0.02n uic
+wrdata hbm.txt {" ".join(names)}
 """, osdi=True)
     simulate(folder, "hbm", text, ["hbm.txt"])
-    names = [name for n in range(1, len(steps) + 1) for name in (f"v(feed{n})", f"i(vhbm{n})")]
     record = table(folder, "hbm.txt", names)
-    return [(amperes, extract.peak(record[2 * n + 1]), extract.peak(record[2 * n + 2]))
-            for n, amperes in enumerate(steps)]
+    return [{"rise": rise, "step": amperes, "charge": volts,
+             "peak": extract.peak(record[2 * n + 1]), "current": extract.peak(record[2 * n + 2])}
+            for n, (rise, amperes, volts) in enumerate(cases)]
 
 
 def label(amperes):
@@ -344,7 +440,7 @@ def label(amperes):
 def parse_arguments(argv):
     parser = argparse.ArgumentParser(
         description="Extract the clamp model at this corner, compare it with the transistor "
-                    "cell on the 1 A pulse and sweep HBM on the model.")
+                    "cell on the 1 A pulse and a 1 A HBM step, and sweep HBM on the model.")
     parser.add_argument("--hbm", choices=sorted(HBM_STEPS), default="short",
                         help="HBM steps: short (0.5 to 2 A) or fine (0.1 to 2 A)")
     return parser.parse_args(argv)
@@ -361,49 +457,70 @@ def main(argv=None):
         # Extract every parameter from the block runs
         detector = run_detector(folder)
         clamp = run_clamp(folder, vdd)
+        rail, clamp["c_gd"] = run_rail(folder, vdd)
         caps = (clamp["c_gd"], clamp["c_gate_off"], clamp["c_gate_on"], clamp["v_inversion"])
-        c_rail = run_rail(folder, vdd, clamp["c_gd"])
         driver = run_driver(folder, vdd, caps)
-        parameters = model_parameters(detector, clamp, c_rail, driver)
+        parameters = model_parameters(detector, clamp, rail, driver)
         card = extract.model_card("clamp_model", parameters)
         with open(os.path.join(folder, "clamp_model.txt"), "w") as handle:
             handle.write(card)
 
-        # Compare model and transistors on the pulse, then sweep HBM
-        cell_peak, cell_current = run_cell(folder)
-        model_peak, model_current = run_model(folder, card)
-        error = extract.error_pct(model_peak, cell_peak)
+        # Compare model and transistors on the pulse and the HBM step, then sweep HBM
+        cell_pulse, cell_hbm = run_cell(folder)
+        model_pulse, model_hbm = run_model(folder, card)
+        error = extract.error_pct(model_pulse["peak"], cell_pulse["peak"])
+        hbm_error = extract.error_pct(model_hbm["peak"], cell_hbm["peak"])
         hbm = run_hbm(folder, card, HBM_STEPS[arguments.hbm])
+        worse = extract.worse_rise(hbm)
     except (BenchError, extract.ExtractionError, OSError) as problem:
         note(f"clamp_model: {problem}")
         return 1
 
     # Record the sweep for the HBM report
+    corner = os.environ.get("SIGNOFF_CORNER", "")
     with open(os.path.join(folder, "hbm.csv"), "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["corner", "step_a", "peak_v", "current_a"])
-        for amperes, peak_v, current in hbm:
-            writer.writerow([os.environ.get("SIGNOFF_CORNER", ""), amperes, f"{peak_v:.4f}",
-                             f"{current:.4f}"])
-    note(f"  cell plateau {cell_current:.3f} A, model plateau {model_current:.3f} A")
-    for amperes, peak_v, current in hbm:
-        note(f"  HBM {amperes:g} A step delivers {current:.3f} A, VDD peaks at {peak_v:.3f} V")
+        writer.writerow(["corner", "rise_ns", "step_a", "charge_v", "current_a", "peak_v"])
+        for row in hbm:
+            writer.writerow([corner, f"{row['rise'] * 1e9:g}", row["step"], f"{row['charge']:.1f}",
+                             f"{row['current']:.4f}", f"{row['peak']:.4f}"])
+    note(f"  pulse plateau {cell_pulse['current']:.3f} A on the cell, "
+         f"{model_pulse['current']:.3f} A on the model")
+    note(f"  HBM step rises in {cell_hbm['rise'] * 1e9:.2f} ns to {cell_hbm['current']:.3f} A "
+         f"on the cell, {model_hbm['rise'] * 1e9:.2f} ns to {model_hbm['current']:.3f} A "
+         f"on the model")
+    for row in hbm:
+        note(f"  HBM {row['step']:g} A step, {row['rise'] * 1e9:g} ns rise, {row['charge']:.0f} V, "
+             f"delivers {row['current']:.3f} A, VDD peaks at {row['peak']:.3f} V")
     note(f"done in {time.monotonic() - start:.0f} s")
 
     # Print the figures, and keep a copy for the HBM report
     figures = [("vdd_peak_error_pct", error),
-               ("cell_vdd_peak_v", cell_peak),
-               ("model_vdd_peak_v", model_peak),
+               ("cell_vdd_peak_v", cell_pulse["peak"]),
+               ("model_vdd_peak_v", model_pulse["peak"]),
+               ("pulse_overshoot_cells_v", cell_pulse["overshoot"]),
+               ("pulse_overshoot_model_v", model_pulse["overshoot"]),
+               ("model_hbm_error_pct", hbm_error),
+               ("cell_hbm_peak_v", cell_hbm["peak"]),
+               ("model_hbm_peak_v", model_hbm["peak"]),
+               ("hbm_overshoot_cells_v", cell_hbm["overshoot"]),
+               ("hbm_overshoot_model_v", model_hbm["overshoot"]),
+               ("cell_hbm_peak_ns", cell_hbm["moment"] * 1e9),
+               ("model_hbm_peak_ns", model_hbm["moment"] * 1e9),
+               ("hbm_rise_ns", cell_hbm["rise"] * 1e9),
                ("model_rc_us", parameters["r_det"] * parameters["c_det"] * 1e6),
                ("model_trip_fraction", parameters["trip_fraction"]),
                ("model_delay_ns", parameters["tau_delay"] * 1e9),
                ("model_turn_on_v", parameters["v_turn_on"]),
                ("model_drive_ohm", parameters["r_drive"]),
-               ("model_rail_pf", c_rail * 1e12),
+               ("model_rail_pf", parameters["c_rail"] * 1e12),
+               ("model_rail_slow_pf", parameters["c_rail_slow"] * 1e12),
+               ("model_rail_slow_ohm", parameters["r_rail_slow"]),
+               ("model_gate_drain_pf", parameters["c_gd"] * 1e12),
                ("model_gate_pf", parameters["c_gate_on"] * 1e12),
                ("clamp_vds_1a_v", extract.table_voltage(clamp["iv"], 1.0)),
                ("clamp_vds_2a_v", extract.table_voltage(clamp["iv"], 2.0))]
-    figures += [(f"hbm_peak_v_{label(amperes)}", peak_v) for amperes, peak_v, _ in hbm]
+    figures += [(f"hbm_peak_v_{label(row['step'])}", row["peak"]) for row in worse]
     lines = "".join(f"{name} = {value:.4g}\n" for name, value in figures)
     with open(os.path.join(folder, "figures.txt"), "w") as handle:
         handle.write(lines)

@@ -3,10 +3,18 @@
 import math
 
 import numpy as np
-from scipy.optimize import minimize
+from scipy.optimize import brentq, least_squares, minimize
 
 # currents of the I-V table, in amperes
 TABLE_CURRENTS = (1e-4, 1e-3, 3e-3, 1e-2, 3e-2, 0.1, 0.2, 0.35, 0.5, 0.75, 1.0, 1.25, 1.5, 2.0)
+
+# drain voltages of the drain shift table, and the diode current whose gate voltage it is read at
+SHIFT_VOLTAGES = (3.0, 3.5, 4.0, 4.5, 5.0, 5.5, 6.0, 6.5, 7.0)
+SHIFT_CURRENT = 0.1
+
+# HBM tester network
+HBM_OHMS = 1.5e3
+HBM_FARADS = 100e-12
 
 # fixed shapes of the model, kept equal to model/clamp.va
 HINGE_ROUNDING = 5e-3
@@ -151,6 +159,26 @@ def dibl(table, gate, current, drain):
     return share
 
 
+def drain_shift(table, gate, drain, current, dibl, voltages=SHIFT_VOLTAGES):
+    """Gate shift that the drain adds above DIBL at each table voltage, from a drain sweep at
+    a fixed gate voltage, counted from the first table voltage."""
+    drain = np.asarray(drain, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if drain[0] > gate or drain[-1] < voltages[-1]:
+        raise ExtractionError(
+            f"the drain sweep covers {drain[0]:.3g} to {drain[-1]:.3g} V, the shift table needs "
+            f"{gate:.3g} to {voltages[-1]:.3g} V")
+    reading = np.interp(voltages, drain, current)
+    low, high = table[0][1], table[-1][1]
+    if reading.min() < low or reading.max() > high:
+        raise ExtractionError(
+            f"the drain sweep draws {reading.min():.3g} to {reading.max():.3g} A, outside the "
+            f"I-V table's {low:.3g} to {high:.3g} A")
+    shift = np.array([table_voltage(table, amperes) for amperes in reading]) - gate
+    shift -= dibl * (np.asarray(voltages) - gate)
+    return [float(value) for value in shift - shift[0]]
+
+
 def charge_capacitance(time, voltage, current, low, high):
     """Charge drawn between two voltages of a ramp, over their difference."""
     start = crossing(time, voltage, low, rising=True) if low > voltage[0] else time[0]
@@ -158,6 +186,39 @@ def charge_capacitance(time, voltage, current, low, high):
     window = (time >= start) & (time <= stop)
     charge = np.trapezoid(current[window], time[window])
     return float(charge / (voltage[window][-1] - voltage[window][0]))
+
+
+def slow_branch(time, voltage, tau):
+    """Current per farad into a capacitor behind a resistance, for the given time constant,
+    by backward Euler on the given time points."""
+    behind = 0.0
+    current = np.zeros_like(voltage)
+    for k in range(1, len(time)):
+        step = time[k] - time[k - 1]
+        behind = (behind + step / tau * voltage[k]) / (1 + step / tau)
+        current[k] = (voltage[k] - behind) / tau
+    return current
+
+
+def rail_capacitance(edges):
+    """Direct rail capacitance, and the capacitance and resistance of a slow branch beside
+    it, that fit the rail current on every supply edge, each edge a (time, voltage, current)."""
+    if not edges:
+        raise ExtractionError("no rail edges to fit")
+
+    def misfit(point):
+        direct, slow, tau = point[0] * 1e-12, point[1] * 1e-12, point[2] * 1e-9
+        return np.concatenate([
+            (direct * np.gradient(voltage, time) + slow * slow_branch(time, voltage, tau)
+             - current) / np.max(np.abs(current))
+            for time, voltage, current in edges])
+
+    result = least_squares(misfit, [1.0, 0.5, 0.2], bounds=([0, 0, 1e-3], [100, 100, 100]))
+    rms = float(np.sqrt(np.mean(result.fun ** 2)))
+    if rms > 0.15:
+        raise ExtractionError(f"the rail fit misses the rail current by {rms:.0%} rms of its peak")
+    direct, slow, tau = result.x[0] * 1e-12, result.x[1] * 1e-12, result.x[2] * 1e-9
+    return direct, slow, tau / max(slow, 1e-18), rms
 
 
 def gate_capacitance(time, gate, current, gate_drain):
@@ -281,3 +342,96 @@ def model_card(name, parameters):
     lines = [f".model {name} clamp"]
     lines += [f"+ {key}={value:.6g}" for key, value in parameters.items()]
     return "\n".join(lines) + "\n"
+
+
+def hbm_roots(henries, ohms=HBM_OHMS, farads=HBM_FARADS):
+    """Both decay rates of the HBM network discharging into a short."""
+    damping = ohms / (2 * henries)
+    natural = 1 / math.sqrt(henries * farads)
+    if damping <= natural:
+        raise ExtractionError(f"{henries:.3g} H rings in the HBM network")
+    spread = math.sqrt(damping * damping - natural * natural)
+    return -damping + spread, -damping - spread
+
+
+def hbm_short_current(time, henries, ohms=HBM_OHMS, farads=HBM_FARADS):
+    """Current of the HBM network into a short, per volt of charge."""
+    slow, fast = hbm_roots(henries, ohms, farads)
+    return (np.exp(slow * np.asarray(time)) - np.exp(fast * np.asarray(time))) / (
+        henries * (slow - fast))
+
+
+def hbm_peak(henries, ohms=HBM_OHMS, farads=HBM_FARADS):
+    """Time and size of the HBM network's peak current into a short, per volt of charge."""
+    slow, fast = hbm_roots(henries, ohms, farads)
+    moment = math.log(fast / slow) / (slow - fast)
+    return moment, float(hbm_short_current(moment, henries, ohms, farads))
+
+
+def hbm_rise(henries, ohms=HBM_OHMS, farads=HBM_FARADS):
+    """10% to 90% rise of the HBM network's current into a short."""
+    moment, top = hbm_peak(henries, ohms, farads)
+
+    def level(share):
+        return brentq(lambda t: hbm_short_current(t, henries, ohms, farads) - share * top,
+                      0.0, moment)
+    return level(0.9) - level(0.1)
+
+
+def hbm_inductance(rise, ohms=HBM_OHMS, farads=HBM_FARADS):
+    """Series inductance that gives the HBM network the given rise into a short."""
+    low, high = 1e-9, 0.2 * ohms * ohms * farads
+    if not hbm_rise(low, ohms, farads) < rise < hbm_rise(high, ohms, farads):
+        raise ExtractionError(f"no series inductance gives a {rise * 1e9:.3g} ns rise")
+    return brentq(lambda henries: hbm_rise(henries, ohms, farads) - rise, low, high,
+                  xtol=1e-12)
+
+
+def hbm_charge(amperes, henries, ohms=HBM_OHMS, farads=HBM_FARADS):
+    """Charging voltage that gives the HBM network the given peak current into a short."""
+    if amperes <= 0:
+        raise ExtractionError(f"HBM step of {amperes:.3g} A is not positive")
+    return amperes / hbm_peak(henries, ohms, farads)[1]
+
+
+def rise_time(time, current):
+    """10% to 90% rise of a waveform to its peak."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    top = peak(current)
+    if top <= 0:
+        raise ExtractionError("the waveform has no positive peak to rise to")
+    before = slice(0, int(np.argmax(current)) + 1)
+    if current[0] >= 0.1 * top:
+        raise ExtractionError("the waveform starts above 10% of its peak")
+    return (crossing(time[before], current[before], 0.9 * top, rising=True)
+            - crossing(time[before], current[before], 0.1 * top, rising=True))
+
+
+def overshoot(time, voltage, start, stop):
+    """Peak of a waveform above its mean between two times, and that mean."""
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 3:
+        raise ExtractionError(
+            f"too few points from {start * 1e9:g} to {stop * 1e9:g} ns to read a plateau")
+    plateau = float(np.mean(voltage[window]))
+    return peak(voltage) - plateau, plateau
+
+
+def worse_rise(rows):
+    """For each HBM step, the row of the rise time that gave the higher peak."""
+    if not rows:
+        raise ExtractionError("no HBM rows to compare")
+    steps = {}
+    for row in rows:
+        steps.setdefault(row["step"], []).append(row)
+    rises = sorted({row["rise"] for row in rows})
+    worse = []
+    for step in sorted(steps):
+        found = sorted(row["rise"] for row in steps[step])
+        if found != rises:
+            raise ExtractionError(f"the {step:g} A HBM step has rise times {found}, not {rises}")
+        worse.append(max(steps[step], key=lambda row: row["peak"]))
+    return worse

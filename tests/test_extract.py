@@ -18,6 +18,9 @@ NS = 1e-9
 US = 1e-6
 CAPS = (0.7e-12, 2.5e-12, 5.5e-12, 0.65)
 TRIP = (0.5, 1e-3)
+RAIL = {"c_rail": 0.5e-12, "c_rail_slow": 0.8e-12, "r_rail_slow": 200.0}
+DRIVER = {"trip_fraction": 0.5, "trip_width": 1e-3, "tau_delay": 0.25e-9, "r_drive": 70.0,
+          "v_turn_on": 1.45}
 
 
 def write(path, header, columns):
@@ -235,17 +238,20 @@ def test_command_fails_outside_signoff():
 
 # Model source
 
+def clamp_parameters(table, shift=None):
+    return {"iv": table, "dibl": 0.02,
+            "shift": shift or [0.0] * len(extract.SHIFT_VOLTAGES), "c_gd": 0.7e-12,
+            "c_gate_off": 2.5e-12, "c_gate_on": 5.5e-12, "v_inversion": 0.65}
+
+
 def test_every_model_parameter_is_extracted():
     with open(SOURCE) as handle:
         source = handle.read()
     declared = set(re.findall(r"\b(\w+)\s*=\s*[-+0-9.e]+(?=[,;]|\s+from)", source.split(
         "analog begin")[0]))
     table = [(1.0 + k, current) for k, current in enumerate(extract.TABLE_CURRENTS)]
-    clamp = {"iv": table, "dibl": 0.02, "c_gd": 0.7e-12, "c_gate_off": 2.5e-12,
-             "c_gate_on": 5.5e-12, "v_inversion": 0.65}
-    driver = {"trip_fraction": 0.5, "trip_width": 1e-3, "tau_delay": 0.25e-9,
-              "r_drive": 70.0, "v_turn_on": 1.45}
-    parameters = clamp_model.model_parameters((500e3, 2e-12), clamp, 2.2e-12, driver)
+    parameters = clamp_model.model_parameters((500e3, 2e-12), clamp_parameters(table), RAIL,
+                                              DRIVER)
     assert set(parameters) == declared
 
 
@@ -274,18 +280,17 @@ def compiled_model(folder):
     return target
 
 
-def test_model_idles_on_a_settled_supply_and_reads_its_table_under_current(tmp_path):
+def model_card(shift=None):
     voltages = square_law(np.array(extract.TABLE_CURRENTS))
     table = list(zip(voltages, extract.TABLE_CURRENTS))
-    clamp = {"iv": table, "dibl": 0.02, "c_gd": 0.7e-12, "c_gate_off": 2.5e-12,
-             "c_gate_on": 5.5e-12, "v_inversion": 0.65}
-    driver = {"trip_fraction": 0.5, "trip_width": 1e-3, "tau_delay": 0.25e-9,
-              "r_drive": 70.0, "v_turn_on": 1.45}
-    card = extract.model_card(
-        "clamp_model", clamp_model.model_parameters((500e3, 2e-12), clamp, 2.2e-12, driver))
+    return extract.model_card("clamp_model", clamp_model.model_parameters(
+        (500e3, 2e-12), clamp_parameters(table, shift), RAIL, DRIVER))
+
+
+def test_model_idles_on_a_settled_supply_and_reads_its_table_under_current(tmp_path):
     osdi = compiled_model(str(tmp_path))
     text = f"""Model check
-{card}vidle idle 0 3.3
+{model_card()}vidle idle 0 3.3
 nidle idle 0 0 clamp_model
 istep 0 stressed pwl(0 0 10n 0 15n 1)
 nstressed stressed 0 0 clamp_model
@@ -304,3 +309,53 @@ wrdata check.txt v(stressed) i(vidle)
     late = time > 80 * NS
     assert np.all(np.abs(idle[late]) < 1e-6)
     assert np.mean(stressed[late]) == pytest.approx(square_law(1.0), rel=0.01)
+
+
+def test_model_current_falls_to_zero_with_the_drain_voltage(tmp_path):
+    osdi = compiled_model(str(tmp_path))
+    print("clamp current at 0, +10 mV and -10 mV drain", flush=True)
+    text = f"""Model at zero drain voltage
+{model_card()}vdrain drain 0 0
+vreturn source 0 0
+nclamp drain 0 source clamp_model
+.control
+pre_osdi {osdi}
+set wr_vecnames
+set wr_singlescale
+dc vdrain -0.01 0.01 0.01
+wrdata zero.txt i(vreturn)
+.endc
+.end
+"""
+    clamp_model.simulate(str(tmp_path), "zero", text, ["zero.txt"])
+    drain, current = extract.read_table(str(tmp_path / "zero.txt"), ["i(vreturn)"])
+    below, zero, above = current[np.argsort(drain)]
+    assert abs(zero) < 1e-15
+    assert above > 0 > below
+
+
+def test_model_reads_the_drain_shift_on_a_stress(tmp_path):
+    osdi = compiled_model(str(tmp_path))
+    print("1 A into the model with and without a drain shift", flush=True)
+    shift = [0.0, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7]
+    text = f"""Drain shift check
+{model_card()}{model_card(shift).replace("clamp_model", "shifted_model")}\
+istep 0 plain pwl(0 0 10n 0 10.2n 1)
+nplain plain 0 0 clamp_model
+ishifted 0 shifted pwl(0 0 10n 0 10.2n 1)
+nshifted shifted 0 0 shifted_model
+.control
+pre_osdi {osdi}
+set wr_vecnames
+set wr_singlescale
+tran 0.01n 30n 0 0.02n
+wrdata shift.txt v(plain) v(shifted)
+.endc
+.end
+"""
+    clamp_model.simulate(str(tmp_path), "shift", text, ["shift.txt"])
+    time, plain, shifted = extract.read_table(str(tmp_path / "shift.txt"),
+                                              ["v(plain)", "v(shifted)"])
+    # The fast edge drives both well above 3 V, where the shifted model draws more current
+    assert extract.peak(plain) > 3.5
+    assert extract.peak(shifted) < extract.peak(plain) - 0.1

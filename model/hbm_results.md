@@ -1,42 +1,52 @@
 # HBM sweep on the clamp model
 
-These figures come from the Verilog-A clamp model alone (model/clamp.va), with its parameters extracted from the extracted leaf blocks at each corner by the clamp_model bench. `make hbm` runs that bench at the four corners with the fine sweep and writes this file. Each step charges 100 pF to the step current times 1.5 kohm and discharges it through 1.5 kohm and 7.5 uH into VDD, with both clamp buses in the path, and peak VDD is read at the feed node. The inductance sets an 8.6 ns rise, so the delivered peak is about 0.915 of the step. The I-V table of the model ends at 2 A, so the sweep stops there.
+The figures on this page are the clamp model's (model/clamp.va), never a rating of the cell. The clamp_model bench extracts the model's parameters from the schematic leaf blocks at each corner, and `make hbm` runs it at the four corners with the fine sweep and writes this page and doc/hbm.png. This page comes from `make hbm HBM_OPTIONS=--schematic`.
 
-The model was held against the transistor cell on the 1 A, 100 ns pulse in the same run, which is the only stress on which it is checked.
+Each step discharges 100 pF through 1.5 kohm and a series inductance into VDD, through both clamp buses, and peak VDD is read at the feed node. The step is named by its peak current into a short, and the charging voltage is set to give it. The sweep runs at both ends of the standard's rise-time range, 2 ns (1.49 uH) and 10 ns (8.90 uH), and records the worse of the two with the rise time that gave it.
 
-| Corner | Transistor peak | Model peak | Error |
-|---|---|---|---|
-| typical | 3.025 V | 3.115 V | 2.97% |
-| slow | 3.365 V | 3.428 V | 1.86% |
-| fast | 2.750 V | 2.859 V | 3.96% |
-| slow_cold | 3.176 V | 3.173 V | 0.09% |
+Each peak is set by the edge. VDD peaks a fraction of a nanosecond into the discharge (the peak times of the 1 A step are in the table below), while the clamp gate is still rising and the clamp conducts only what the gate-drain coupling and the driver's first pull lets it. The clamp's I-V table at high drain voltage and the rail and gate capacitances set the peak, and the static clamp voltage decides little of it.
+
+## Model against transistors
+
+The same bench holds the model against the transistor cell, with the same leaves, on the 1 A, 100 ns pulse and on the 1 A HBM step at a 2 ns rise.
+
+| Corner | Pulse, transistors | Pulse, model | Error | HBM, transistors | HBM, model | Error | HBM overshoot, transistors / model | HBM peak time, transistors / model |
+|---|---|---|---|---|---|---|---|---|
+| typical | 2.821 V | 2.955 V | 4.77% | 4.900 V | 4.734 V | 3.39% | 2.372 V / 2.261 V | 0.14 ns / 0.16 ns |
+| slow | 3.316 V | 3.335 V | 0.56% | 5.394 V | 5.091 V | 5.61% | 2.371 V / 2.143 V | 0.16 ns / 0.17 ns |
+| fast | 2.562 V | 2.698 V | 5.31% | 4.489 V | 4.536 V | 1.06% | 2.293 V / 2.387 V | 0.14 ns / 0.14 ns |
+| slow_cold | 2.951 V | 3.008 V | 1.96% | 4.966 V | 4.682 V | 5.72% | 2.424 V / 2.202 V | 0.14 ns / 0.15 ns |
+
+The overshoot is peak VDD above its mean from 15 to 25 ns into the discharge.
 
 ## Peak VDD
 
-| Step | Charge | Delivered at typical | typical | slow | fast | slow_cold | Worst |
-|---|---|---|---|---|---|---|---|
-| 0.1 A | 150 V | 0.091 A | 2.428 V | 2.642 V | 2.212 V | 2.474 V | 2.642 V at slow |
-| 0.2 A | 300 V | 0.182 A | 2.786 V | 3.034 V | 2.536 V | 2.844 V | 3.034 V at slow |
-| 0.3 A | 450 V | 0.274 A | 3.031 V | 3.307 V | 2.758 V | 3.097 V | 3.307 V at slow |
-| 0.4 A | 600 V | 0.365 A | 3.225 V | 3.532 V | 2.934 V | 3.297 V | 3.532 V at slow |
-| 0.5 A | 750 V | 0.457 A | 3.391 V | 3.724 V | 3.083 V | 3.466 V | 3.724 V at slow |
-| 0.6 A | 900 V | 0.548 A | 3.535 V | 3.891 V | 3.213 V | 3.613 V | 3.891 V at slow |
-| 0.7 A | 1050 V | 0.639 A | 3.666 V | 4.040 V | 3.329 V | 3.745 V | 4.040 V at slow |
-| 0.8 A | 1200 V | 0.731 A | 3.783 V | 4.178 V | 3.435 V | 3.863 V | 4.178 V at slow |
-| 0.9 A | 1350 V | 0.822 A | 3.890 V | 4.306 V | 3.531 V | 3.971 V | 4.306 V at slow |
-| 1 A | 1500 V | 0.914 A | 3.989 V | 4.425 V | 3.620 V | 4.070 V | 4.425 V at slow |
-| 1.1 A | 1650 V | 1.005 A | 4.081 V | 4.537 V | 3.703 V | 4.163 V | 4.537 V at slow |
-| 1.2 A | 1800 V | 1.097 A | 4.169 V | 4.643 V | 3.781 V | 4.252 V | 4.643 V at slow |
-| 1.3 A | 1950 V | 1.188 A | 4.251 V | 4.743 V | 3.854 V | 4.335 V | 4.743 V at slow |
-| 1.4 A | 2100 V | 1.280 A | 4.330 V | 4.837 V | 3.923 V | 4.413 V | 4.837 V at slow |
-| 1.5 A | 2250 V | 1.371 A | 4.405 V | 4.927 V | 3.989 V | 4.489 V | 4.927 V at slow |
-| 1.6 A | 2400 V | 1.463 A | 4.477 V | 5.012 V | 4.051 V | 4.559 V | 5.012 V at slow |
-| 1.7 A | 2550 V | 1.554 A | 4.545 V | 5.093 V | 4.112 V | 4.627 V | 5.093 V at slow |
-| 1.8 A | 2700 V | 1.646 A | 4.609 V | 5.172 V | 4.170 V | 4.691 V | 5.172 V at slow |
-| 1.9 A | 2850 V | 1.737 A | 4.672 V | 5.247 V | 4.226 V | 4.753 V | 5.247 V at slow |
-| 2 A | 3000 V | 1.829 A | 4.733 V | 5.319 V | 4.279 V | 4.811 V | 5.319 V at slow |
+A step whose peak passes 5 V, the limit that the specification sets for the 1 A pulse, is marked as a failure.
 
-Peak VDD exceeds 5 V, the limit that the specification sets for the 1 A pulse, at: 1.6 A at slow, 1.7 A at slow, 1.8 A at slow, 1.9 A at slow, 2 A at slow.
+| Step | Charge, 2 ns / 10 ns | Delivered at typical | typical | slow | fast | slow_cold | Worst |
+|---|---|---|---|---|---|---|---|
+| 0.1 A | 154 V / 166 V | 0.099 A | 3.282 V (2 ns) | 3.578 V (2 ns) | 2.997 V (2 ns) | 3.387 V (2 ns) | 3.578 V at slow |
+| 0.2 A | 308 V / 331 V | 0.199 A | 3.775 V (2 ns) | 4.108 V (2 ns) | 3.474 V (2 ns) | 3.869 V (2 ns) | 4.108 V at slow |
+| 0.3 A | 462 V / 497 V | 0.299 A | 4.081 V (2 ns) | 4.436 V (2 ns) | 3.757 V (2 ns) | 4.143 V (2 ns) | 4.436 V at slow |
+| 0.4 A | 616 V / 663 V | 0.399 A | 4.290 V (2 ns) | 4.618 V (2 ns) | 3.977 V (2 ns) | 4.326 V (2 ns) | 4.618 V at slow |
+| 0.5 A | 771 V / 828 V | 0.499 A | 4.441 V (2 ns) | 4.710 V (2 ns) | 4.138 V (2 ns) | 4.460 V (2 ns) | 4.710 V at slow |
+| 0.6 A | 925 V / 994 V | 0.599 A | 4.541 V (2 ns) | 4.780 V (2 ns) | 4.250 V (2 ns) | 4.537 V (2 ns) | 4.780 V at slow |
+| 0.7 A | 1079 V / 1160 V | 0.699 A | 4.587 V (2 ns) | 4.850 V (2 ns) | 4.338 V (2 ns) | 4.570 V (2 ns) | 4.850 V at slow |
+| 0.8 A | 1233 V / 1325 V | 0.798 A | 4.633 V (2 ns) | 4.930 V (2 ns) | 4.411 V (2 ns) | 4.604 V (2 ns) | 4.930 V at slow |
+| 0.9 A | 1387 V / 1491 V | 0.898 A | 4.684 V (2 ns) | 5.003 V (2 ns, fail) | 4.475 V (2 ns) | 4.644 V (2 ns) | 5.003 V at slow, fail |
+| 1 A | 1541 V / 1657 V | 0.998 A | 4.731 V (2 ns) | 5.087 V (2 ns, fail) | 4.534 V (2 ns) | 4.680 V (2 ns) | 5.087 V at slow, fail |
+| 1.1 A | 1695 V / 1822 V | 1.098 A | 4.774 V (2 ns) | 5.176 V (2 ns, fail) | 4.572 V (2 ns) | 4.713 V (2 ns) | 5.176 V at slow, fail |
+| 1.2 A | 1849 V / 1988 V | 1.198 A | 4.812 V (2 ns) | 5.260 V (2 ns, fail) | 4.605 V (2 ns) | 4.743 V (2 ns) | 5.260 V at slow, fail |
+| 1.3 A | 2004 V / 2154 V | 1.298 A | 4.848 V (2 ns) | 5.339 V (2 ns, fail) | 4.634 V (2 ns) | 4.771 V (2 ns) | 5.339 V at slow, fail |
+| 1.4 A | 2158 V / 2319 V | 1.398 A | 4.881 V (2 ns) | 5.411 V (2 ns, fail) | 4.662 V (2 ns) | 4.796 V (2 ns) | 5.411 V at slow, fail |
+| 1.5 A | 2312 V / 2485 V | 1.498 A | 4.912 V (2 ns) | 5.479 V (2 ns, fail) | 4.687 V (2 ns) | 4.820 V (2 ns) | 5.479 V at slow, fail |
+| 1.6 A | 2466 V / 2651 V | 1.598 A | 4.940 V (2 ns) | 5.544 V (2 ns, fail) | 4.710 V (2 ns) | 4.842 V (2 ns) | 5.544 V at slow, fail |
+| 1.7 A | 2620 V / 2816 V | 1.698 A | 4.968 V (2 ns) | 5.612 V (2 ns, fail) | 4.732 V (2 ns) | 4.864 V (2 ns) | 5.612 V at slow, fail |
+| 1.8 A | 2774 V / 2982 V | 1.798 A | 4.998 V (2 ns) | 5.683 V (2 ns, fail) | 4.753 V (2 ns) | 4.887 V (2 ns) | 5.683 V at slow, fail |
+| 1.9 A | 2928 V / 3148 V | 1.897 A | 5.040 V (2 ns, fail) | 5.752 V (2 ns, fail) | 4.773 V (2 ns) | 4.915 V (2 ns) | 5.752 V at slow, fail |
+| 2 A | 3082 V / 3313 V | 1.997 A | 5.094 V (2 ns, fail) | 5.819 V (2 ns, fail) | 4.793 V (2 ns) | 4.941 V (2 ns) | 5.819 V at slow, fail |
+
+Failures, peak VDD over 5 V: 0.9 A at slow, 1 A at slow, 1.1 A at slow, 1.2 A at slow, 1.3 A at slow, 1.4 A at slow, 1.5 A at slow, 1.6 A at slow, 1.7 A at slow, 1.8 A at slow, 1.9 A at typical, 1.9 A at slow, 2 A at typical, 2 A at slow.
 
 ## Failed runs
 
