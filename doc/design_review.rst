@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, from the requirements and the plan alone, by working concrete cases through it by hand. A second set of cases was later read from the plan and the specification, a third from the drawn, extracted cell with its model, logic and documents, and a fourth (rows 41 to 43, with rows 28 to 30) from the plan revised for the pad-ring site. Each finding below is listed with the case that fails, its severity, the fix in the design or the reason for none, and the run in this repository that covers it. A fix that is not built yet names its key in ``signoff/pending``.
+The plan was reviewed before design work, from the requirements and the plan alone, by working concrete cases through it by hand. A second set of cases was later read from the plan and the specification, a third from the drawn, extracted cell with its model, logic and documents, and a fourth (rows 41 to 43, with rows 28 to 30) from the plan revised for the pad-ring site, and a fifth (rows 46 to 52) from the requirements, the plan and the change to a bounded, force-aware driver, with small ngspice runs of its own on an approximate driver. Rows 44 and 45 follow findings from the plan's forced-clamp section. Each finding below is listed with the case that fails, its severity, the fix in the design or the reason for none, and the run in this repository that covers it. A fix that is not built yet names its key in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -165,8 +165,8 @@ The plan was reviewed before design work, from the requirements and the plan alo
    * - 31
      - The 1 A pulse and each HBM step peak within the first nanosecond of the edge, so the model agreement row holds the plateau and not the overshoot that sets every HBM figure, and the HBM sweep uses one rise time.
      - serious
-     - Not built yet. The model is to be held to 10% on one transistor HBM step as well, and the sweep run at both ends of the rise-time range.
-     - ``model_hbm_agreement`` in ``signoff/pending``. The datasheet gives the HBM figures as the model's, each set by the edge.
+     - The clamp_model bench also runs the transistor cell and the model on a 1 A HBM step with a 2 ns rise (1.5 kohm, 100 pF, 1.49 uH), and prints both overshoots. The model's rail capacitance is fitted on 0.1, 0.5 and 2 ns edges with a slow branch, and its clamp carries the drain-voltage shift above 3 V that impact ionisation gives the kit's device. ``make hbm`` runs at 2 ns and 10 ns rise and records the worse, against the charging voltage and the peak current, failures included.
+     - The row ``model_hbm_agreement`` beside ``model_agreement`` in ``signoff/haclamp.toml`` at every corner; ``model/hbm_results.md``; ``tests/test_hbm.py``.
    * - 32
      - The datasheet's only ESD figure was a model HBM peak, PAD was not marked unrated though it misses its row, and CDM, latch-up and the other pad modes were absent.
      - serious
@@ -175,8 +175,8 @@ The plan was reviewed before design work, from the requirements and the plan alo
    * - 33
      - With VDD fed through 1 ohm the one-shot window is 98 ns at fast and 132 ns at typical, and the forced clamp draws over 1 A for the whole window.
      - serious
-     - Not built yet. The forced gate is to be driven to a bounded level.
-     - ``one_shot_stiff_supply`` and ``force_pulse`` in ``signoff/pending``.
+     - During a force the clamp gate is driven by its own pull-up, a PMOS switch and a 9 um rppd into a diode-connected replica of one 10 um clamp finger, so the clamp draws about 300 times the resistor's current. Stage 3 is held off by its split stage 2. The one-shot's delayed-copy inverter is balanced, so the window no longer leans on the sag of the 10 ohm feed.
+     - ``force_on`` runs two cells, on 3.3 V through 10 ohm and on the corner supply through 1 ohm: rows ``force_current``, ``force_current_stiff``, ``force_window`` and ``force_window_stiff`` at every corner in both configurations and at the crossings.
    * - 34
      - On the extracted cell the step's raw excess is about 420 uA at the edge, displacement current through the clamp's wiring, and the 10 ns mean shows only 37 uA of it.
      - minor
@@ -200,8 +200,8 @@ The plan was reviewed before design work, from the requirements and the plan alo
    * - 38
      - The logic bench's pad model ends the gate when FORCE falls, where the cell's one-shot holds it 205 to 331 ns. Start during a test is untested, gate_n is timed with an input delay although it is asynchronous, and the model's clamp current is 75 pA at zero drain voltage.
      - minor
-     - Not built yet.
-     - ``logic_repairs`` in ``signoff/pending``.
+     - The driver already ended its pulse when FORCE_HV fell, so the case as written was mistaken: the gate ends at the earlier of FORCE_HV falling and the window's end. The pad model now does the same after a level-shift delay. A bench case raises start in the force window and in the wait. ``flow/constraint.sdc`` declares gate_n asynchronous with a false path, and the flow's timing check accepts only its synchroniser flop as unconstrained. The model's clamp current carries a factor tanh(VDS/2Vt).
+     - ``selftest_bench`` (0 failures), ``selftest_flow``, the planted fault ``sample_early``, and the model test for zero current at zero drain voltage.
    * - 39
      - A wide variant held only to the base minimum passes while it stays at 6 um, and one configuration name for both variants lets the second run empty the first's folder.
      - minor
@@ -227,3 +227,48 @@ The plan was reviewed before design work, from the requirements and the plan alo
      - minor
      - ``pad_pulse`` puts the counted ``rpad_vdd`` in series with its source and reads the pad upstream of it; the rule script prints each path's drop at 1 A.
      - ``pad_pulse`` at every corner; the rule script's ``pad_path_drop_v_*`` figures.
+   * - 44
+     - A 1 A pulse on a powered rail inside a force window. The bounded gate saturates the clamp near 0.25 A at slow, and a balanced stage 1 trips only once VDD is about twice RC, so stage 3 would never take over.
+     - serious
+     - The force enters through its bounded pull-up, which stage 3 overrides. During the force pulse the strong NMOS of stage 1 is switched out, so stage 1 trips about 1 V above RC, and a latch holds N1 high until the pulse ends.
+     - ``force_pulse`` (corner supply through a sourcing-only 1 ohm feed, FORCE raised 50 ns before the pulse): rows ``force_pulse_peak``, ``force_pulse_gate_hold`` and ``force_pulse_ripple`` at every corner in both configurations and at the crossings.
+   * - 45
+     - The release after a force is a step for the detector. RC droops with VDD during the window, up to about 0.8 V at fast with the longest window, above stage 1's PMOS threshold.
+     - minor
+     - The raised trip point and the latch end with the force pulse, so the release meets a balanced stage 1, which trips only about VDD/2 above RC.
+     - The row ``force_release`` (highest GATE from 20 ns after the window to 1 us, either feed) at every corner and at the crossings fast_hot, fast_wcs and slow_bcs.
+   * - 46
+     - A pulse on a powered rail with the clamp idle. The first bounded driver kept stage 1's trip raised at all times, and a review of that change still found VDD at 5.42 V at fast with 3.6 V on the rail. With the trip raised only during a force, the balanced stage 1 lets VDD reach 6.76 V and stay near 6.3 V over the flat top at typical (the ``force_pulse`` deck with its FORCE stimulus held at 0 V, schematic).
+     - serious
+     - None in this design. The specification's pulse enters an unpowered rail, where stage 1 sees the whole of VDD. A trip point raised at all times leaked on the power-up ramp (row 48), so the powered-rail case is left to a later trigger and stated as not rated in the datasheet.
+     - The datasheet's ESD coverage table.
+   * - 47
+     - Over a pulse inside a force the loop through stage 1, stage 3 and the clamp rang at about 400 MHz with VDD swinging 4.22 to 4.83 V at fast, while ``gate_hold`` passed on the lowest gate.
+     - serious
+     - The latch on N1 during the force pulse.
+     - The row ``force_pulse_ripple`` (peak-to-peak VDD over the flat top, at most 0.5 V) at every corner.
+   * - 48
+     - The 100 us ramp at ff, 125 C, 3.6 V. A stage 1 skewed for good holds N1 high below about 0.5 V, and the weak NOR leaves the force switch on, so the clamp drew 121 to 401 uA.
+     - serious
+     - The trip is raised only during a force, and the force pull-up has a series enable from the inverted pulse.
+     - ``ramp`` at every corner and at the crossings fast_hot and fast_wcs (``ramp_off``).
+   * - 49
+     - The force bounds depend on how the clamp is netlisted (the kit's multi-finger device kinks above 2.9 V of drain at ff and -40 C), on the switch's resistance, and on the return bus under the clamp but not the replica.
+     - minor
+     - The bounds are judged on the extracted whole cell with the counted buses, with the switch drawn as it is.
+     - ``force_current`` and ``force_current_stiff`` in ``signoff/haclamp_cell.toml`` at every corner, both variants.
+   * - 50
+     - The weak NOR pull-ups only delay the end of a force, and the clamp's current still falls within a few nanoseconds.
+     - minor
+     - No bound on the fall is specified. The window rows read GATE at half its forced level to its last fall, so the delay is inside the 150 to 400 ns.
+     - ``force_window`` and ``force_window_stiff``.
+   * - 51
+     - The first statement of the change gave the raised trip as 0.6 to 0.7 of VDD, where its sizes give 0.68 to 0.83, and said that a high trip only lengthens the hold.
+     - minor
+     - The driver's comments give the trip as a voltage above RC during a force, and the plan's balanced stage 1 holds outside a force.
+     - Reading ``cells/driver.spice``.
+   * - 52
+     - The plan runs ``force_pulse`` at slow only and the fast and hot crossing at 3.0 V only, which miss the new worst cases.
+     - serious
+     - ``force_pulse`` and ``force_on`` run at every corner and at the crossings, which include ff at 125 C and 3.6 V (fast_wcs).
+     - ``crossings/results.md``.

@@ -73,29 +73,6 @@ def pad_cap(runs, out):
     print(f"wrote {out}", file=sys.stderr)
 
 
-def hbm(results, out):
-    rows = []
-    with open(results) as handle:
-        for line in handle:
-            cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-            if len(cells) == 8 and cells[0].endswith(" A") and cells[2].endswith(" A"):
-                rows.append([float(cells[2].split()[0])] + [float(cell.split()[0]) for cell in cells[3:7]])
-    if len(rows) < 2:
-        raise ValueError(f"{results}: no peak VDD table")
-    table = np.array(rows)
-    figure, axis = plt.subplots(figsize=(6, 3.2))
-    for index, corner in enumerate(CORNERS):
-        axis.plot(table[:, 0], table[:, index + 1], marker="o", markersize=3, label=corner)
-    axis.axhline(5.0, color="grey", linestyle=":", linewidth=1)
-    axis.set_xlabel("Delivered HBM peak current, typical (A)")
-    axis.set_ylabel("Peak VDD (V)")
-    axis.set_title("HBM sweep on the clamp model, 1.5 kohm and 100 pF", fontsize=9)
-    axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(out, dpi=110)
-    print(f"wrote {out}", file=sys.stderr)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the datasheet plots from the sign-off runs.")
     parser.add_argument("--runs", default=os.path.join(ROOT, "build", "signoff", "haclamp_cell-base", "spec"),
@@ -105,7 +82,6 @@ def main(argv=None):
     try:
         vdd_pulse(arguments.runs, os.path.join(arguments.out, "vdd_pulse.png"))
         pad_cap(arguments.runs, os.path.join(arguments.out, "pad_cap.png"))
-        hbm(os.path.join(ROOT, "model", "hbm_results.md"), os.path.join(arguments.out, "hbm.png"))
     except (OSError, ValueError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -134,3 +134,21 @@ The first extraction of the cell on the site matched no clamp gate and one net t
 
 ## Diode time steps on the site
 The first full sign-off on the site stopped with a time step too small in `force_loss` at slow (both variants, in the N+ diode at 459 ns), in `core_off` at fast (wide) and in one mismatch sample of `ramp` at typical, each in a pad diode. At slow the pad, held through 100 kohm, floated near 0.1 V on the P+ diode's leakage at 125 C. Changing reltol, abstol, gmin, the step limit, the integration method, or adding the bond pad's capacitance left the force_loss stop at 459 ns. Fix: the three benches hold PAD and CORE through 1 kohm, a source impedance a board presents. force_loss at slow then reads the clamp off 307 ns after FORCE rose and 0.52 uA from VDD afterwards, where the leakage into the held pad adds about 0.3 uA.
+
+## Balanced stage 1 blind to a pulse on a powered rail
+With the forced gate bounded, a 1 A pulse that arrives inside a force window must trip stage 1 so that stage 3 drives GATE to VDD. A balanced stage 1 trips only once VDD is about twice RC, and on a powered rail RC sits at the supply. The same pulse with FORCE held low (the `force_pulse` deck with its FORCE stimulus at 0 V, schematic, typical) still shows it: VDD peaks at 6.76 V and stays near 6.3 V over the flat top with GATE at 1.7 V. Fix: during a force the strong NMOS of stage 1 is switched out by the inverted pulse, so stage 1 trips about 1 V above RC, and `force_pulse` peaks at 4.35 to 4.85 V over the corners (schematic). Outside a force stage 1 stays balanced, for the reason in the next entry.
+
+## Skewed stage 1 on the power-up ramp
+The first bounded driver raised stage 1's trip point for good (PMOS 48 um against a 1/1 um NMOS). At VDD below about 0.5 V, where both devices are in weak inversion, the wide PMOS held N1 high, and with its weak NOR pull-ups N2N stayed low, so the force pull-up lifted GATE. `ramp` on the schematic read 26 uA of clamp excess at slow, and 121 and 191 uA at the crossings fast_hot and fast_wcs, against 10 uA. Fix: the force pull-up has a series enable from the inverted pulse, and the raised trip point holds only during a force. `ramp` now reads 0.08 uA at slow and 1.7 and 2.3 uA at fast_hot and fast_wcs (schematic).
+
+## Overshoot when the clamp let go inside a pulse
+With strong series pull-ups in the NOR that drives the stage 3 NMOS, GATE fell within a nanosecond whenever N1 dropped during a pulse on the powered rail, and VDD overshot before stage 1 tripped again: `force_pulse` read 5.11 V at fast (schematic). Fix: the NOR's pull-ups are 1/2 um, so GATE falls slowly.
+
+## Driver ringing over a pulse inside a force
+Once stage 1 tripped, the full clamp pulled VDD back under the raised trip point, stage 1 let go, and the loop through stage 3 rang at about 400 MHz over the flat top: VDD swung 3.13 to 4.60 V at typical and 4.22 to 4.83 V at fast (schematic). `gate_hold` still passed on the lowest gate. Fix: a latch of two 2 um PMOS holds N1 high once it trips, enabled only while the force pulse lasts. `force_pulse` now prints a flat-top ripple under 0.1 mV at every corner (schematic), held by the row `force_pulse_ripple`.
+
+## Force benches with the pad held through 100 kohm
+`force_on` with both feeds stopped in the N+ diode at typical during the window on the schematic, with PAD and CORE held through 100 kohm. Fix: both pins are held through 1 kohm, as in the other benches.
+
+## Force loss read before the shifter settled
+With the bounded force VDD sags less during the window, so FORCE_HV, held by the pair with VDDC gone, starts its decay from about 3 V at the release instead of 1.4 V. At 4 us the keeper had pulled it only to 0.87 V at slow, and `force_loss` read 17.6 uA through the one-shot's input inverter, against 1 uA (schematic). Fix: `force_loss` runs to 10 us and reads the current from 9 to 10 us, when FORCE_HV is at 0.38 V at slow and the current 0.057 uA (schematic).
