@@ -287,75 +287,54 @@ def model_card(shift=None):
         (500e3, 2e-12), clamp_parameters(table, shift), RAIL, DRIVER))
 
 
-def test_model_idles_on_a_settled_supply_and_reads_its_table_under_current(tmp_path):
+def run_model_deck(tmp_path, name, circuit, analysis, vectors):
+    """Run a deck of model instances and return the time or sweep column and the vectors."""
     osdi = compiled_model(str(tmp_path))
-    text = f"""Model check
-{model_card()}vidle idle 0 3.3
-nidle idle 0 0 clamp_model
-istep 0 stressed pwl(0 0 10n 0 15n 1)
-nstressed stressed 0 0 clamp_model
-.control
+    text = f"""{name}
+{circuit}.control
 pre_osdi {osdi}
 set wr_vecnames
 set wr_singlescale
-tran 0.05n 100n 0 0.1n
-wrdata check.txt v(stressed) i(vidle)
+{analysis}
+wrdata {name}.txt {" ".join(vectors)}
 .endc
 .end
 """
-    clamp_model.simulate(str(tmp_path), "check", text, ["check.txt"])
-    time, stressed, idle = extract.read_table(str(tmp_path / "check.txt"),
-                                              ["v(stressed)", "i(vidle)"])
+    clamp_model.simulate(str(tmp_path), name, text, [f"{name}.txt"])
+    return extract.read_table(str(tmp_path / f"{name}.txt"), vectors)
+
+
+def test_model_idles_on_a_settled_supply_and_reads_its_table_under_current(tmp_path):
+    time, stressed, idle = run_model_deck(tmp_path, "check", f"""{model_card()}vidle idle 0 3.3
+nidle idle 0 0 clamp_model
+istep 0 stressed pwl(0 0 10n 0 15n 1)
+nstressed stressed 0 0 clamp_model
+""", "tran 0.05n 100n 0 0.1n", ["v(stressed)", "i(vidle)"])
     late = time > 80 * NS
     assert np.all(np.abs(idle[late]) < 1e-6)
     assert np.mean(stressed[late]) == pytest.approx(square_law(1.0), rel=0.01)
 
 
 def test_model_current_falls_to_zero_with_the_drain_voltage(tmp_path):
-    osdi = compiled_model(str(tmp_path))
     print("clamp current at 0, +10 mV and -10 mV drain", flush=True)
-    text = f"""Model at zero drain voltage
-{model_card()}vdrain drain 0 0
+    drain, current = run_model_deck(tmp_path, "zero", f"""{model_card()}vdrain drain 0 0
 vreturn source 0 0
 nclamp drain 0 source clamp_model
-.control
-pre_osdi {osdi}
-set wr_vecnames
-set wr_singlescale
-dc vdrain -0.01 0.01 0.01
-wrdata zero.txt i(vreturn)
-.endc
-.end
-"""
-    clamp_model.simulate(str(tmp_path), "zero", text, ["zero.txt"])
-    drain, current = extract.read_table(str(tmp_path / "zero.txt"), ["i(vreturn)"])
+""", "dc vdrain -0.01 0.01 0.01", ["i(vreturn)"])
     below, zero, above = current[np.argsort(drain)]
     assert abs(zero) < 1e-15
     assert above > 0 > below
 
 
 def test_model_reads_the_drain_shift_on_a_stress(tmp_path):
-    osdi = compiled_model(str(tmp_path))
     print("1 A into the model with and without a drain shift", flush=True)
     shift = [0.0, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7]
-    text = f"""Drain shift check
-{model_card()}{model_card(shift).replace("clamp_model", "shifted_model")}\
-istep 0 plain pwl(0 0 10n 0 10.2n 1)
+    shifted_card = model_card(shift).replace("clamp_model", "shifted_model")
+    time, plain, shifted = run_model_deck(tmp_path, "shift", f"""{model_card()}{shifted_card}istep 0 plain pwl(0 0 10n 0 10.2n 1)
 nplain plain 0 0 clamp_model
 ishifted 0 shifted pwl(0 0 10n 0 10.2n 1)
 nshifted shifted 0 0 shifted_model
-.control
-pre_osdi {osdi}
-set wr_vecnames
-set wr_singlescale
-tran 0.01n 30n 0 0.02n
-wrdata shift.txt v(plain) v(shifted)
-.endc
-.end
-"""
-    clamp_model.simulate(str(tmp_path), "shift", text, ["shift.txt"])
-    time, plain, shifted = extract.read_table(str(tmp_path / "shift.txt"),
-                                              ["v(plain)", "v(shifted)"])
+""", "tran 0.01n 30n 0 0.02n", ["v(plain)", "v(shifted)"])
     # The fast edge drives both well above 3 V, where the shifted model draws more current
     assert extract.peak(plain) > 3.5
     assert extract.peak(shifted) < extract.peak(plain) - 0.1
