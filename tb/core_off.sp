@@ -46,10 +46,12 @@ xdut PAD CORE VDD 0 VSS_CLAMP VDDC vssc FORCE GATE_N haclamp
 ihigh 0 xdut.force_hv pwl(0 0 1u {preset_high} 30u {preset_high} 31u 0)
 ilow 0 xdut.force_hv_b pwl(0 0 1u {preset_low} 30u {preset_low} 31u 0)
 
-* Use the ramp bench's tolerances. At reltol 1e-4 and abstol 1e-12 the seven-stripe P+ diode
-* stopped the run with a time step too small mid-ramp at typical, and 0.1 nA still resolves
-* a current held to 1 uA.
-.options method=gear maxord=2 reltol=1e-3 abstol=1e-10 vntol=1e-5 gmin=1e-12
+* Run at reltol 1e-4 with abstol 1e-10 and a charge tolerance of 1e-12 C. At reltol 1e-3 the
+* extracted wide cell stopped with a time step too small in the P+ pad diode at typical, 5.9 us
+* after VDDC dropped with FORCE high, and at reltol 1e-4 with the default charge tolerance the
+* base cell stopped the same way at fast and slow_cold. At abstol 1e-12 the seven-stripe P+ diode
+* stopped mid-ramp. 0.1 nA still resolves a current held to 1 uA.
+.options method=gear maxord=2 reltol=1e-4 abstol=1e-10 vntol=1e-5 gmin=1e-12 chgtol=1e-12
 .control
 set num_threads=1
 save i(vsup) v(xdut.force_hv)

@@ -39,14 +39,16 @@ rpad_stiff PAD_STIFF 0 1k
 rcore_stiff CORE_STIFF 0 1k
 xstiff PAD_STIFF CORE_STIFF VDD_STIFF 0 VSS_CLAMP_STIFF VDDC vssc FORCE GATE_N_STIFF haclamp
 
-* Limit the step to 0.5 ns because at the fast corner the release stopped with "timestep too
-* small" in the pad diode with no limit, when PAD was still open. Against 0.2 ns the figures
-* moved by under 0.2 ns and 0.1 mA at fast and slow_cold. The run stops 0.5 us after the
-* longest window.
-.options method=gear maxord=2 reltol=1e-3 abstol=1e-8 vntol=1e-4 gmin=1e-10
+* Limit the step to 0.2 ns. With 0.5 ns the extracted whole cell stopped with a time step too
+* small in a P+ pad diode 2.7 ns after FORCE rose at fast, and with no limit the release stopped
+* in the pad diode while PAD was still open. The figures at fast moved by under 0.01 mA and 0.1 ns
+* between 0.2 ns and a 0.5 ns limit with reltol 1e-4. The charge tolerance of 1e-12 C keeps the
+* extracted wide cell past the release at slow, where the P+ pad diode stopped the run with the
+* default. The run stops 0.5 us after the longest window.
+.options method=gear maxord=2 reltol=1e-3 abstol=1e-8 vntol=1e-4 gmin=1e-10 chgtol=1e-12
 .control
 set num_threads=1
-tran 0.1n 1u 0 0.5n
+tran 0.1n 1u 0 0.2n
 
 * check the settled state before FORCE
 meas tran force_hv_start_v find v(xdut.force_hv) at=50n

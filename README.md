@@ -3,15 +3,15 @@
 Haclamp is a 3.3 V analog I/O pad cell for IHP SG13G2. It protects analog pins, such as sensor inputs and clock references, where a series ESD resistor would cost noise and bandwidth. Two small diodes steer pad charge onto the rails, and an RC-triggered, gate-driven sg13_hv NMOS between VDD and VSS takes the current, holding VDD at or below 5.0 V while 1 A enters the rail for 100 ns. The only element between the pad and the core is a CMOS transmission gate. Every device is the kit's sg13_hv MOS, rppd, cap_cmim, dantenna or dpantenna. The cell is 158 x 180 um on the kit's I/O site and drops into the stock flow's pad ring beside the kit's own pad cells, with the flow's bond pad outboard (see Layout).
 
 ```
- VDD ──┬───────────┬──────────────────────────────────┬──────────┐
-       │           │                                  │          │ D
-  dpantenna      rppd            driver               │        clamp ─── S ── VSS_CLAMP
-       │           │ RC    stage 1   stage 2  stage 3            │ G
- PAD ──┤           ├─────► INV ────► NOR2 ──► INV ──── GATE ─────┘
-       │         cmim                 ▲                 │
-  dantenna         │              one-shot              └──► level_down ──► GATE_N
-       │           │                  ▲
- VSS ──┴───────────┴──── FORCE_HV ◄── level_up ◄── FORCE
+ VDD ──┬──────────┬────────────────────────────────────────────┬──────────┐
+       │          │                                            │          │ D
+  dpantenna     rppd                   driver                  │        clamp ── S ── VSS_CLAMP
+       │          │ RC                                         │          │ G
+ PAD ──┤          ├────► stage 1 ─┬─► INV ──► stage 3 PMOS ────┤          │
+       │        cmim        ▲     └─► NOR2 ─► stage 3 NMOS ────┼── GATE ──┤
+  dantenna        │         │          ▲  └─► bounded pull-up ─┘          └──► level_down ──► GATE_N
+       │          │         └─ one-shot┘
+ VSS ──┴──────────┴──── FORCE_HV ◄── level_up ◄── FORCE
  PAD ── transmission gate (NMOS gate at VDD, PMOS gate at VSS) ── CORE
 ```
 
@@ -196,7 +196,9 @@ The wide variant doubles the gap, which lowers the gain of the parasitic npn (ab
 
 A fast edge on VDD finds the detector node RC still near VSS, so stage 1 drives high, stage 2 low and stage 3 lifts GATE to VDD. The clamp then conducts until RC charges past the trip point of stage 1. With the trip point near VDD/2 and RC about 1 us, that is about RC ln 2, or 0.7 us, by hand calculation (not a simulated figure), which is several times the 100 ns pulse. A power-on ramp or a supply step leaves RC within a few tens of millivolts of VDD, and the clamp stays off.
 
-FORCE, a core-supply input, passes through level_up to FORCE_HV. A one-shot in the driver turns the clamp on for a bounded window after FORCE_HV rises, whatever FORCE does after that. GATE_N reports the clamp gate on the core supply and is 1 while the clamp is off.
+FORCE, a core-supply input, passes through level_up to FORCE_HV. A one-shot in the driver raises its pulse when FORCE_HV rises and ends it 150 to 400 ns later, or earlier if FORCE_HV falls, so a stopped clock or a lost core supply cannot hold the clamp on. During the pulse the stage 3 NMOS is off, and a bounded pull-up drives GATE through a 9 um rppd into a replica of one 10 um clamp finger, so the clamp draws about 300 times the resistor's current: at least 100 mA with VDD fed at 3.3 V through 10 ohm, and at most 500 mA from a stiff supply. GATE_N reports the clamp gate on the core supply and is 1 while the clamp is off.
+
+An ESD pulse that arrives during a force must not meet the bounded gate. During the force pulse the strong NMOS of stage 1 is switched out, so stage 1 trips once VDD rises about 1 V above RC, and a latch holds it tripped until the pulse ends, with stage 3 driving GATE to VDD. Outside a force stage 1 is balanced, with its trip near VDD/2.
 
 | Port | Level | Direction | Function |
 |---|---|---|---|
