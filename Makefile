@@ -44,15 +44,27 @@ flow:
 	$(PYTHON) flow/run.py
 
 # whole sign-off on every configuration, the whole cell once for each variant
+# The runs go side by side and each prints its log once done, because one after another they
+# took 32 minutes. Each takes a share of the cores as if the short blocks run were not there.
 signoff: layout model selftest-cosim-build
-	@status=0; for config in signoff/*.toml; do \
+	@mkdir -p build/logs; runs=""; \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  variants="-"; [ $$config = signoff/haclamp_cell.toml ] && variants="$(VARIANTS)"; \
-	  for variant in $$variants; do \
-	    option=""; [ $$variant = - ] || option="-D variant=$$variant"; \
-	    echo "signoff run $$config $$option"; \
-	    signoff run $$config $$option || status=1; \
-	  done; \
+	  for variant in $$variants; do runs="$$runs $$config:$$variant"; done; \
+	done; \
+	count=$$(echo $$runs | wc -w); cores=$$(( ($$(nproc) + count - 2) / (count > 1 ? count - 1 : 1) )); [ $$cores -ge 1 ] || cores=1; \
+	for run in $$runs; do \
+	  config=$${run%%:*}; variant=$${run##*:}; \
+	  option=""; [ $$variant = - ] || option="-D variant=$$variant"; \
+	  log=build/logs/$$(basename $$config .toml)-$$variant.log; \
+	  echo "signoff run $$config $$option -j $$cores, log in $$log"; \
+	  ( signoff run $$config $$option -j $$cores > $$log 2>&1; echo $$? > $$log.status ) & \
+	done; wait; \
+	status=0; for run in $$runs; do \
+	  config=$${run%%:*}; variant=$${run##*:}; \
+	  log=build/logs/$$(basename $$config .toml)-$$variant.log; \
+	  cat $$log; [ "$$(cat $$log.status)" = 0 ] || status=1; \
 	done; exit $$status
 
 # self-test controller against the pad model
