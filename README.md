@@ -21,33 +21,39 @@ The binding figures come from `signoff run signoff/haclamp_cell.toml` and `signo
 
 | Row | Figure | Limit | Extracted leaves, worst | Base whole cell, worst | Wide whole cell, worst | At | Status |
 |---|---|---|---|---|---|---|---|
-| vdd_peak | Peak VDD, 1 A for 100 ns into VDD | at most 5.0 V | 3.37 V | 3.41 V | 3.41 V | slow | met |
-| vdd_peak_typical | Peak VDD at the typical corner alone | at most 5.0 V | 3.03 V | 3.07 V | 3.07 V | typical | met |
-| gate_hold | Lowest GATE above the clamp threshold over the pulse | at least 0 V | 1.68 V | 1.68 V | 1.68 V | fast | met |
-| gate_hold_mismatch | The same over 10 mismatch samples | at least 0 V | 2.00 V | 2.00 V | 2.00 V | typical | met |
-| vdd_peak_stretch | Peak VDD (stretch) | at most 4.5 V | 3.37 V | 3.41 V | 3.41 V | slow | met |
+| vdd_peak | Peak VDD, 1 A for 100 ns into VDD | at most 5.0 V | 3.32 V | 3.32 V | 3.32 V | slow | met |
+| vdd_peak_typical | Peak VDD at the typical corner alone | at most 5.0 V | 2.91 V | 2.93 V | 2.93 V | typical | met |
+| gate_hold | Lowest GATE above the clamp threshold over the pulse | at least 0 V | 1.67 V | 1.67 V | 1.67 V | fast | met |
+| gate_hold_mismatch | The same over 10 mismatch samples | at least 0 V | 1.99 V | 1.99 V | 1.99 V | typical | met |
+| vdd_peak_stretch | Peak VDD (stretch) | at most 4.5 V | 3.32 V | 3.32 V | 3.32 V | slow | met |
 | pad_peak | Peak pad voltage at 1.00 A into PAD | at most 7.0 V | 132 V | 119 V | 119 V | slow_cold, slow | missed, out of reach (pending) |
-| ramp_off | Clamp current above leakage, 100 us ramp to 3.6 V | at most 10 uA | 0.075 uA | 0.077 uA | 0.078 uA | slow | met |
-| ramp_off_mismatch | The same over 10 mismatch samples | at most 10 uA | 0.062 uA | 0.065 uA | 0.066 uA | typical | met |
-| step_off | Clamp current above leakage, 300 mV step in 1 ns | at most 100 uA | 36.7 uA | 38.0 uA | 38.8 uA | slow | met |
-| step_off_mismatch | The same over 10 mismatch samples | at most 100 uA | 36.5 uA | 37.9 uA | 38.6 uA | typical | met |
-| step_gate_peak | Clamp gate's peak during the step | at most 0.1 V | 7.1 mV | 7.3 mV | 7.3 mV | slow | met |
-| step_gate_peak_mismatch | The same over 10 mismatch samples | at most 0.1 V | 5.1 mV | 5.2 mV | 5.2 mV | typical | met |
+| ramp_off | Clamp current above leakage, 100 us ramp to 3.6 V | at most 10 uA | 0.113 uA | 0.117 uA | 0.120 uA | slow, slow_cold | met |
+| ramp_off_mismatch | The same over 10 mismatch samples | at most 10 uA | 0.105 uA | 0.105 uA | 0.102 uA | typical | met |
+| step_off | Clamp current above leakage, 300 mV step in 1 ns | at most 100 uA | 36.7 uA | 38.1 uA | 38.8 uA | slow | met |
+| step_off_mismatch | The same over 10 mismatch samples | at most 100 uA | 36.5 uA | 37.9 uA | 38.7 uA | typical | met |
+| step_gate_peak | Clamp gate's peak during the step | at most 0.1 V | 6.7 mV | 6.9 mV | 6.9 mV | slow | met |
+| step_gate_peak_mismatch | The same over 10 mismatch samples | at most 0.1 V | 4.7 mV | 4.9 mV | 4.9 mV | typical | met |
 | pad_cap | Largest pad capacitance, bias 0 to 3.3 V, VDD 3.3 V, bond pad included | at most 0.8 pF | 0.424 pF | 0.680 pF | 0.694 pF | slow | met |
-| pad_cap_supply | The same with VDD at the corner's supply | at most 0.8 pF | 0.521 pF | 0.778 pF | 0.792 pF | slow | met |
-| standby | VDD plus VDDC current, clamp idle | at most 1 uA | 0.00013 uA | 0.00013 uA | 0.00013 uA | typical | met |
+| pad_cap_supply | The same with VDD at the corner's supply | at most 0.8 pF | 0.522 pF | 0.778 pF | 0.792 pF | slow | met |
+| standby | VDD plus VDDC current, clamp idle | at most 1 uA | 0.00014 uA | 0.00014 uA | 0.00014 uA | typical | met |
 | standby_hot | The same at 125 C (stretch) | at most 10 uA | 0.22 uA | 0.22 uA | 0.22 uA | fast, 125 C | met |
 | core_off_current | VDD current with VDDC at 0 V, worst of four power sequences | at most 1 uA | 0.0004 uA | 0.0004 uA | 0.0004 uA | typical | met |
-| core_off_current_corners | The same at every corner | at most 10 uA | 0.019 uA | 0.020 uA | 0.020 uA | slow | met |
-| force_current | Forced clamp current, VDD fed at 3.3 V through 10 ohm | at least 100 mA | 180 mA | 180 mA | 180 mA | slow | met |
-| force_window | Clamp window of the force one-shot, FORCE held high | 150 to 400 ns | 207 to 333 ns | 216 to 344 ns | 216 to 344 ns | fast, slow_cold | met |
-| status_delay | FORCE rising to GATE_N falling | at most 60 ns | 6.8 ns | 7.2 ns | 7.2 ns | slow | met |
-| force_loss_off | FORCE rising to the clamp off for good, with VDDC lost 40 ns into the window | at most 400 ns | 343 ns | 354 ns | 354 ns | slow_cold | met |
-| force_loss_current | VDD current 4 to 5 us after FORCE rose, VDDC lost | at most 1 uA | 0.032 uA | 0.035 uA | 0.035 uA | typical | met |
-| force_loss_current_corners | The same at every corner | at most 10 uA | 0.22 uA | 0.52 uA | 0.52 uA | slow | met |
-| pulse_current | Plateau current of the VDD pulse | at least 1.0 A | 1.04 A | 1.04 A | 1.04 A | slow | met |
+| core_off_current_corners | The same at every corner | at most 10 uA | 0.020 uA | 0.021 uA | 0.021 uA | slow | met |
+| force_current | Forced clamp current, VDD fed at 3.3 V through 10 ohm | at least 100 mA | 114 mA | 114 mA | 114 mA | slow | met |
+| force_window | Clamp window of the force one-shot, FORCE held high, 10 ohm feed | 150 to 400 ns | 204 to 352 ns | 209 to 358 ns | 209 to 358 ns | fast, slow | met |
+| status_delay | FORCE rising to GATE_N falling | at most 60 ns | 9.5 ns | 10.2 ns | 10.2 ns | slow | met |
+| force_current_stiff | Largest forced clamp current, VDD fed at the corner supply through 1 ohm | at most 500 mA | 385 mA | 385 mA | 385 mA | fast | met |
+| force_window_stiff | Clamp window of the force one-shot, 1 ohm feed | 150 to 400 ns | 207 to 347 ns | 210 to 351 ns | 210 to 351 ns | fast, slow | met |
+| force_release | Highest GATE from 20 ns after a force window to 1 us, either feed | at most 0.2 V | 0.15 mV | 0.15 mV | 0.15 mV | slow | met |
+| force_pulse_peak | Peak VDD, 1 A for 100 ns on the powered rail 50 ns into a force | at most 5.0 V | 4.83 V | 4.85 V | 4.86 V | fast | met |
+| force_pulse_gate_hold | Lowest GATE above the clamp threshold over that pulse | at least 0 V | 2.07 V | 2.07 V | 2.07 V | slow_cold | met |
+| force_pulse_ripple | Peak-to-peak VDD over that pulse's flat top | at most 0.5 V | 0.05 mV | 0.05 mV | 0.05 mV | fast | met |
+| force_loss_off | FORCE rising to the clamp off for good, with VDDC lost 40 ns into the window | at most 400 ns | 364 ns | 371 ns | 371 ns | slow | met |
+| force_loss_current | VDD current 9 to 10 us after FORCE rose, VDDC lost | at most 1 uA | 0.014 uA | 0.015 uA | 0.015 uA | typical | met |
+| force_loss_current_corners | The same at every corner | at most 10 uA | 0.13 uA | 0.29 uA | 0.29 uA | slow | met |
+| pulse_current | Plateau current of the VDD pulse | at least 1.0 A | 1.03 A | 1.03 A | 1.03 A | slow | met |
 | pad_current | Flat-top current of the pad pulse at 300 V | at least 1.0 A | 1.67 A | 1.82 A | 1.82 A | slow_cold, slow | met |
-| bus_drop | Drop across both clamp buses against the counted resistance times the plateau current | at most 2% | 0.008% | 0.008% | 0.008% | slow | met |
+| bus_drop | Drop across both clamp buses against the counted resistance times the plateau current | at most 2% | 0.21% | 0.21% | 0.20% | slow | met |
 | latchup_tie_distance | Farthest point of any N+ area outside a well from a substrate tie | at most 20 um | | 12.1 um | 12.1 um | layout | met |
 | wide_line_spacing | Wide-line spacing violations, Metal1 to Metal5 and TopMetal2 | 0 | | 0 | 0 | layout | met |
 | guard_ring_spacing | Drawn spacing from every N+ area on PAD to the nearest n-well | at least 5 um | | 6.0 um | 12.0 um | layout | met |
@@ -62,78 +68,85 @@ The binding figures come from `signoff run signoff/haclamp_cell.toml` and `signo
 | flow_violations | Routing, DRC and antenna violations of the controller in the stock flow (`make flow`) | 0 | 0 | | | slow and fast | met |
 | flow_setup_slack | Worst setup slack with a 5% derate | at least 0 ns | 14.38 ns | | | slow | met |
 | flow_hold_slack | Worst hold slack with a 5% derate | at least 0 ns | 0.127 ns | | | fast | met |
-| model_agreement | Clamp model against the transistors on peak VDD, 1 A pulse | at most 10% | 3.75% | | | fast | met (see Clamp model) |
+| model_agreement | Clamp model against the transistors on peak VDD, 1 A pulse | at most 10% | 1.40% | | | typical | met (see Clamp model) |
+| model_hbm_agreement | The same on a 1 A HBM step with a 2 ns rise | at most 10% | 4.65% | | | slow | met (see Clamp model) |
 | model_rc | Detector RC read by the model's extractor | 0.8 to 1.25 us | 0.81 to 1.24 us | | | fast, slow | met |
 
-The user's guide with every figure at minimum, typical and maximum is doc/datasheet.md. The rows pulse_current, pad_current, bus_drop, pad_cap_supply, step_gate_peak and its mismatch row, core_off_current and its corner row, force_window, status_delay, force_loss_off, force_loss_current and its corner row, ramp_off_mismatch, the seven layout rows, pad_diode_share and model_rc are the project's own, added beside the locked rows. pad_diode_share runs in `signoff/haclamp.toml` only, where the leaf blocks are cells of their own. On the schematic the pad diodes carried 0.68 of the pad current with the earlier, larger N+ diode (`signoff sim signoff/haclamp.toml pad_split --schematic` at typical, not rerun since). The extracted transmission gate is finger instances, each with its own PSP junction limit, so it carries more of the pad current than the two-instance schematic, which is also why the extracted pad voltage at 1 A is lower.
+The user's guide with every figure at minimum, typical and maximum is doc/datasheet.md. The rows pulse_current, pad_current, bus_drop, pad_cap_supply, step_gate_peak and its mismatch row, core_off_current and its corner row, force_window, status_delay, the three stiff-feed and release rows of force_on, the three force_pulse rows, force_loss_off, force_loss_current and its corner row, ramp_off_mismatch, the seven layout rows, pad_diode_share, model_rc and model_hbm_agreement are the project's own, added beside the locked rows. pad_diode_share runs in `signoff/haclamp.toml` only, where the leaf blocks are cells of their own. On the schematic the pad diodes carried 0.68 of the pad current with the earlier, larger N+ diode (`signoff sim signoff/haclamp.toml pad_split --schematic` at typical, not rerun since). The extracted transmission gate is finger instances, each with its own PSP junction limit, so it carries more of the pad current than the two-instance schematic, which is also why the extracted pad voltage at 1 A is lower.
 
-The step row reads 38 uA on the extracted cell. The clamp's wiring between its drain and source buses takes displacement current from the 300 mV, 1 ns edge, 415 to 424 uA for about 1 ns (clamp_excess_peak_ua), which leaves through VSS_CLAMP and averages to 38 uA over the 10 ns window. The clamp gate rises by at most 7.3 mV, so the channel stays off.
+The step row reads 38 uA on the extracted cell. The clamp's wiring between its drain and source buses takes displacement current from the 300 mV, 1 ns edge, 416 to 424 uA for about 1 ns (clamp_excess_peak_ua), which leaves through VSS_CLAMP and averages to 38 uA over the 10 ns window. The clamp gate rises by at most 6.9 mV, so the channel stays off.
 
 The whole-cell runs also print these figures (base variant, extracted, all four corners, from the same runs):
 
 | Figure | Typical | Slow | Fast | Slow_cold |
 |---|---|---|---|---|
-| Plateau current of the VDD pulse (pulse_current_a) | 1.05 A | 1.04 A | 1.05 A | 1.05 A |
+| Plateau current of the VDD pulse (pulse_current_a) | 1.04 A | 1.03 A | 1.05 A | 1.04 A |
 | Drop across both clamp buses (bus_drop_v) | 0.034 V | 0.045 V | 0.026 V | 0.026 V |
 | Pad capacitance at 0 V and 3.3 V bias, VDD 3.3 V (cap_0v_pf, cap_3v3_pf) | 0.632, 0.652 pF | 0.655, 0.680 pF | 0.615, 0.633 pF | 0.615, 0.633 pF |
 | The same with VDD at the corner's supply (cap_supply_0v_pf, cap_supply_3v3_pf) | 0.632, 0.652 pF | 0.659, 0.778 pF | 0.612, 0.612 pF | 0.618, 0.668 pF |
 | Largest transmission gate on-resistance, 0 to 3.3 V (tgate_ron_max_ohm) | 486 ohm | 779 ohm | 345 ohm | 548 ohm |
 | Core peak at 1.00 A into the pad (core_peak_v) | 88 V | 82 V | 89 V | 84 V |
 | Largest gate-oxide voltage of the transmission gate at 1.00 A (oxide_peak_v) | 111 V | 118 V | 112 V | 118 V |
-| Raw peak of the step's clamp excess (clamp_excess_peak_ua) | 415 uA | 424 uA | 416 uA | 419 uA |
-| VDD sag of the forced clamp (vdd_sag_v) | 1.94 V | 1.80 V | 2.05 V | 1.91 V |
+| Raw peak of the step's clamp excess (clamp_excess_peak_ua) | 420 uA | 424 uA | 416 uA | 417 uA |
+| VDD sag of the forced clamp, 10 ohm feed (vdd_sag_v) | 1.28 V | 1.14 V | 1.41 V | 1.23 V |
+| Forced clamp gate, 10 ohm feed (gate_sample_v) | 1.20 V | 1.29 V | 1.12 V | 1.24 V |
+| Forced clamp gate, 1 ohm feed at the corner supply (stiff_gate_v) | 1.48 V | 1.48 V | 1.46 V | 1.41 V |
 
 The pad capacitance of the whole cell includes the bond pad's 98.8 fF (tb/bondpad.spice) and 110 fF of pad-path wiring to VSS, VDD and CORE in the extracted netlist (base); the wide variant's larger rings and gate add 14 fF, leaving 8 fF to the row at slow.
 
 The pad pulse row is out of reach with the kit's antenna diode models. Each part of a kit antenna diode has a fixed product of series resistance and capacitance (58 to 205 ps), so a P+ diode within its capacitance share has at least about 80 ohm even if it were all perimeter. The pad bench feeds 140 V and 300 V through 50 ohm and the counted pad path (rpad_vdd), with the bond pad's capacitance at the pad, and interpolates the pad voltage linearly in delivered current to 1.00 A; the pad then reaches 111 to 119 V on the whole cell and up to 132 V on the extracted leaves. The transmission gate carries part of the pad current, and its PMOS oxide sees nearly the whole pad voltage. Four diode geometries within the capacitance row were tried earlier, and `doc/failures.md` records them and the present one (ten 0.78 x 32 um P+ stripes and a 30 x 8 um N+ diode, each 0.23 pF) with their figures at 1 A.
 
-The locked pad_peak rows list the three recorded attempts under out_of_reach as text. signoff reads each entry as the name of a record file and prints an error that no such file exists, so the row stands as pending with its best figure rather than as out of reach.
+The locked pad_peak rows name three record files under out_of_reach (doc/attempts/pad_peak_square.md, pad_peak_striped.md and pad_peak_split.md), each with its geometry, its pad voltage at 1 A and its pad capacitance. signoff prints the row as unmet and recorded as out of reach, and it stays in `signoff/pending` with its best figure.
 
-The crossings outside CI (`make crossings`) run every bench at slow and cold, fast and hot at 3.0 V with a 0.4 V release step, and ss against bcs and ff against wcs passives. Their figures and misses are in `crossings/results.md`. They were run before the level shifter's keepers, the move to the pad-ring site and the bench changes since, and have not been run again.
+The crossings outside CI (`make crossings`) run every bench at slow and cold, fast and hot at 3.0 V with a 0.4 V release step, and ss against bcs and ff against wcs passives, on the extracted leaves. Their figures and misses are in `crossings/results.md`. They were last run on the present driver and miss only pad_peak and pad_diode_share, as the corners do. force_release reads at most 0.14 mV (fast_hot) and force_pulse_peak at most 4.90 V (fast_wcs: ff, 3.6 V, 125 C, wcs passives) there.
 
 ## Clamp model
 
-model/clamp.va is a Verilog-A model of the whole rail clamp for OpenVAF, built into build/model/clamp.osdi by `make model`. It has three terminals, VDD, VSS and VSS_CLAMP, because the clamp current and the gate charge return through VSS_CLAMP as they do in the cell, so the model sits behind the same return bus resistance as the transistors. The detector, the driver and the rail capacitance return to VSS. Its equations follow the circuit:
+model/clamp.va is a Verilog-A model of the whole rail clamp for OpenVAF, built into build/model/clamp.osdi by `make model`. It has three terminals, VDD, VSS and VSS_CLAMP, because the clamp current and the gate charge return through VSS_CLAMP as they do in the cell, so the model sits behind the same return bus resistance as the transistors. The detector, the driver and the rail capacitance return to VSS. It models the clamp for ESD only, with the force path left out. Its equations follow the circuit:
 
 - The detector is a resistor from VDD charging a capacitor, the node RC.
 - Stage 1 trips when RC passes a fixed share of VDD. A delay node follows stage 1 through a unit RC, and stage 3 pulls GATE to VDD through the driver resistance once that node passes a turn-on voltage. On a fast edge only the clamp's gate-drain capacitance lifts GATE until the delay runs out. GATE is pulled to VSS as soon as stage 1 trips.
 - GATE carries the clamp's gate-drain capacitance and a gate capacitance that steps from its off value to its inversion value at the inversion voltage.
-- The clamp current comes from a 14-point table of drain current against drain voltage with the gate at the drain, from 0.1 mA to 2 A, interpolated piecewise linearly in log current with rounded corners. With the gate below the drain the device is in saturation, so the table is read at the gate voltage, raised by a DIBL share of the drain voltage above it.
-- The rail capacitance is that of every block on the rail but the detector.
+- The clamp current comes from a 14-point table of drain current against drain voltage with the gate at the drain, from 0.1 mA to 2 A, interpolated piecewise linearly in log current with rounded corners. With the gate below the drain the device is in saturation, so the table is read at the gate voltage, raised by a DIBL share of the drain voltage above it and by a drain shift that impact ionisation adds above about 3 V. The current carries a factor tanh(VDS/2Vt), so it is zero at zero drain voltage.
+- The rail capacitance is that of every block on the rail but the detector, part of it direct and part behind a resistance, because much of it is the driver's own nodes, which its stages charge through their devices.
 
-The clamp_model bench (model/clamp_model.py, a command bench in signoff/haclamp.toml that lists the seven leaves) takes every parameter from runs of the extracted leaf blocks at the corner in hand. model/extract.py holds the extraction, and tests/test_extract.py its tests.
+The clamp_model bench (model/clamp_model.py, a command bench in signoff/haclamp.toml that lists the seven leaves) takes every parameter from runs of the extracted leaf blocks at the corner in hand. model/extract.py holds the extraction, and tests/test_extract.py and tests/test_hbm.py its tests.
 
 | Block run | Parameters |
 |---|---|
 | Detector, supply step through 1 ohm | r_det from the charging current, c_det from the time constant |
-| Driver, RC swept at the corner supply, then finely across the trip | trip_fraction, trip_width |
+| Driver, RC swept at the corner supply, then finely across GATE's fall from 90% to 10% | trip_fraction, trip_width |
 | Driver loaded by the clamp with its drain on the supply, RC at VSS, supply edges of 0.35 and 1.4 ns | tau_delay, r_drive and v_turn_on, fitted with the model's own gate equations until GATE reaches 1.5 V |
 | Clamp with the gate at the drain, 0.3 to 0.95 V by voltage and 20 mA to 2 A by current | v01 to v14 at i01 to i14 |
-| Clamp with the drain on the supply, gate swept | dibl |
-| Clamp gate ramp with the drain on the supply, and drain ramp with the gate at VSS | c_gd, c_gate_off, c_gate_on, v_inversion |
-| Every block on the rail but the detector, supply ramp with RC tied to VDD | c_rail |
+| Clamp with the drain on the supply, gate swept; drain swept from 3 to 7 V at the gate voltage for 0.1 A | dibl; the drain shift x1 to x9 |
+| Clamp gate ramp with the drain on the supply, and drain ramp with the gate at VSS | c_gate_off, c_gate_on, v_inversion, net of the clamp's own gate-drain part |
+| Every block on the rail but the detector, supply edges of 0.1, 0.5 and 2 ns with RC and GATE held at VSS | c_rail, c_rail_slow, r_rail_slow; c_gd from the current into GATE |
 
-The same bench then runs the transistor cell (the extracted leaves wired by cells/haclamp.spice) and the model on the stimulus of tb/vdd_pulse.sp and prints the error on peak VDD as a magnitude. Last, it runs an HBM sweep on the model alone. Each step charges 100 pF to the step current times 1.5 kohm and discharges it through 1.5 kohm and 7.5 uH into VDD, through both clamp buses. The inductance sets an 8.6 ns rise, so the delivered peak is 0.915 of the step. The bench takes 45 to 60 s a corner on one core, most of it in the transistor pulse run. The figures below come from the clamp_model bench of `signoff run signoff/haclamp.toml`.
+The same bench then runs the transistor cell (the extracted leaves wired by cells/haclamp.spice) and the model on two stimuli and prints the error on peak VDD of each as a magnitude: the 1 A, 100 ns pulse of tb/vdd_pulse.sp, and a 1 A HBM step with a 2 ns rise (100 pF charged to 1541 V, discharged through 1.5 kohm and 1.49 uH into VDD through both clamp buses). It prints the overshoot of both above their plateau too. The bench takes about a minute a corner on one core. The figures below come from the clamp_model bench of `signoff run signoff/haclamp.toml`.
 
 | Figure | Typical | Slow | Fast | Slow_cold |
 |---|---|---|---|---|
-| Peak VDD, transistors (cell_vdd_peak_v) | 3.029 V | 3.370 V | 2.753 V | 3.175 V |
-| Peak VDD, model (model_vdd_peak_v) | 3.112 V | 3.377 V | 2.856 V | 3.170 V |
-| Error (vdd_peak_error_pct) | 2.75% | 0.23% | 3.75% | 0.14% |
+| Peak VDD on the pulse, transistors (cell_vdd_peak_v) | 2.903 V | 3.319 V | 2.633 V | 3.021 V |
+| Peak VDD on the pulse, model (model_vdd_peak_v) | 2.944 V | 3.327 V | 2.660 V | 3.009 V |
+| Error on the pulse (vdd_peak_error_pct) | 1.40% | 0.24% | 1.02% | 0.40% |
+| Overshoot above the pulse's plateau, transistors / model | 0.18 / 0.28 V | 0.06 / 0.16 V | 0.27 / 0.35 V | 0.27 / 0.34 V |
+| Peak VDD on the HBM step, transistors (cell_hbm_peak_v) | 5.381 V | 6.065 V | 4.859 V | 5.506 V |
+| Peak VDD on the HBM step, model (model_hbm_peak_v) | 5.280 V | 5.783 V | 4.793 V | 5.306 V |
+| Error on the HBM step (model_hbm_error_pct) | 1.89% | 4.65% | 1.36% | 3.63% |
+| Overshoot above the HBM plateau, transistors / model | 2.85 / 2.81 V | 3.04 / 2.84 V | 2.66 / 2.64 V | 2.96 / 2.83 V |
+| Time of the HBM peak, transistors / model | 0.20 / 0.19 ns | 0.21 / 0.21 ns | 0.19 / 0.18 ns | 0.20 / 0.19 ns |
 | Detector RC (model_rc_us) | 1.003 us | 1.236 us | 0.807 us | 1.198 us |
-| Stage 1 trip (model_trip_fraction) | 0.497 | 0.511 | 0.496 | 0.482 |
-| Delay time constant (model_delay_ns) | 0.218 ns | 0.239 ns | 0.200 ns | 0.204 ns |
-| Stage 3 turn-on (model_turn_on_v) | 1.52 V | 1.63 V | 1.41 V | 1.60 V |
-| Driver resistance (model_drive_ohm) | 72 ohm | 99 ohm | 57 ohm | 76 ohm |
-| Rail capacitance (model_rail_pf) | 2.27 pF | 2.32 pF | 2.25 pF | 2.29 pF |
+| Stage 1 trip (model_trip_fraction) | 0.514 | 0.526 | 0.514 | 0.499 |
+| Delay time constant (model_delay_ns) | 0.223 ns | 0.245 ns | 0.191 ns | 0.211 ns |
+| Stage 3 turn-on (model_turn_on_v) | 1.43 V | 1.55 V | 1.34 V | 1.50 V |
+| Driver resistance (model_drive_ohm) | 66 ohm | 91 ohm | 54 ohm | 67 ohm |
+| Rail capacitance, direct and behind its resistance | 1.82 + 0.65 pF, 174 ohm | 1.88 + 0.60 pF, 226 ohm | 1.78 + 0.64 pF, 138 ohm | 1.83 + 0.65 pF, 184 ohm |
 | Clamp drain voltage at 1 A (clamp_vds_1a_v) | 2.555 V | 3.052 V | 2.219 V | 2.572 V |
 | Clamp drain voltage at 2 A (clamp_vds_2a_v) | 3.93 V | 4.77 V | 3.36 V | 4.04 V |
-| HBM peak VDD, 0.5 A step (hbm_peak_v_0p5a) | 3.38 V | 3.72 V | 3.07 V | 3.46 V |
-| HBM peak VDD, 1 A step | 3.98 V | 4.42 V | 3.61 V | 4.06 V |
-| HBM peak VDD, 1.5 A step | 4.39 V | 4.91 V | 3.97 V | 4.48 V |
-| HBM peak VDD, 2 A step | 4.72 V | 5.30 V | 4.26 V | 4.80 V |
 
-The model has been held against the transistors on the 1 A pulse only, and its HBM figures are the model's. The HBM network feeds the rail like a current source, so it lifts VDD faster in the first nanosecond than the 50 ohm pulse source does, and most of each HBM peak above the clamp's static voltage comes from that edge. `make hbm` runs the bench at every corner with HBM steps of 0.1 A up to 2 A and records them, failures too, in model/hbm_results.md. At the slow corner peak VDD passes 5.0 V from the 1.6 A step on. That record was made before the level shifter's keepers and the move to the pad-ring site, and `make hbm` has not been run again since.
+The HBM step peaks 0.2 ns into the discharge, while the clamp gate is still rising, so the rail capacitance and the first pull of the driver set it, and the clamp's static voltage decides little. On the transistors the 1 A step with a 2 ns rise lifts VDD to 5.38 V at typical and 6.07 V at slow, above the 5.0 V that the specification sets for the 1 A pulse with 5 ns edges. No row covers an HBM step, and the datasheet lists VDD to VSS HBM as not rated.
+
+`make hbm` runs the bench at every corner with HBM steps of 0.1 A up to 2 A on the model alone, at both ends of the standard's 2 to 10 ns rise-time range (1.49 uH and 8.90 uH), and records the worse of the two against the charging voltage and the peak current, failures too, in model/hbm_results.md and doc/hbm.png. The 2 ns rise is the worse at every step. On the model peak VDD passes 5.0 V from the 0.5 A step (771 V) at slow and from the 0.8 A step (1233 V) at typical. These figures are the model's, never a rating of the cell.
 
 ## Layout
 

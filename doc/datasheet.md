@@ -5,19 +5,19 @@ Haclamp is a 3.3 V analog I/O pad cell for IHP SG13G2. It is meant for analog pi
 ## Block diagram
 
 ```
- VDD ──┬───────────┬──────────────────────────────────┬──────────┐
-       │           │                                  │          │ D
-  dpantenna      rppd            driver               │        clamp ─── S ── VSS_CLAMP
-       │           │ RC    stage 1   stage 2  stage 3            │ G
- PAD ──┤           ├─────► INV ────► NOR2 ──► INV ──── GATE ─────┘
-       │         cmim                 ▲                 │
-  dantenna         │              one-shot              └──► level_down ──► GATE_N
-       │           │                  ▲
- VSS ──┴───────────┴──── FORCE_HV ◄── level_up ◄── FORCE
+ VDD ──┬──────────┬────────────────────────────────────────────┬──────────┐
+       │          │                                            │          │ D
+  dpantenna     rppd                   driver                  │        clamp ── S ── VSS_CLAMP
+       │          │ RC                                         │          │ G
+ PAD ──┤          ├────► stage 1 ─┬─► INV ──► stage 3 PMOS ────┤          │
+       │        cmim        ▲     └─► NOR2 ─► stage 3 NMOS ────┼── GATE ──┤
+  dantenna        │         │          ▲  └─► bounded pull-up ─┘          └──► level_down ──► GATE_N
+       │          │         └─ one-shot┘
+ VSS ──┴──────────┴──── FORCE_HV ◄── level_up ◄── FORCE
  PAD ── transmission gate (NMOS gate at VDD, PMOS gate at VSS) ── CORE
 ```
 
-A fast edge on VDD finds the detector node RC still near VSS. Stage 1 then drives high, stage 2 low and stage 3 lifts GATE to VDD, and the clamp conducts until RC charges past the trip point of stage 1, after about 0.7 us. A power-on ramp or a supply step leaves RC within a few tens of millivolts of VDD, so the clamp stays off.
+A fast edge on VDD finds the detector node RC still near VSS. Stage 1 then drives high, stage 2 low and stage 3 lifts GATE to VDD, and the clamp conducts until RC charges past the trip point of stage 1, after about 0.7 us. A power-on ramp or a supply step leaves RC within a few tens of millivolts of VDD, so the clamp stays off. During a self-test force the stage 3 NMOS lets go and a bounded pull-up holds GATE near 1.2 to 1.5 V, and stage 1 trips once VDD rises about 1 V above RC, so an ESD pulse that arrives during a force still drives GATE to VDD.
 
 ## Ports
 
@@ -52,40 +52,47 @@ Every figure below is from the extracted whole cell of the base variant, in `sig
 
 | Row | Condition | Minimum | Typical | Maximum | Limit |
 |---|---|---|---|---|---|
-| Peak VDD (vdd_peak) | 1 A, 100 ns into VDD from 55 V through 50 ohm, 5 ns edges | 2.79 V | 3.07 V | 3.41 V | at most 5.0 V |
-| Clamp gate above threshold (gate_hold) | over the 100 ns flat top | 1.68 V | 2.00 V | 2.52 V | at least 0 V |
-| The same, mismatch (gate_hold_mismatch) | 10 samples at typical | 2.00 V | | 2.00 V | at least 0 V |
-| Plateau current (pulse_current) | same pulse | 1.04 A | 1.05 A | 1.05 A | at least 1.0 A |
+| Peak VDD (vdd_peak) | 1 A, 100 ns into VDD from 55 V through 50 ohm, 5 ns edges | 2.65 V | 2.93 V | 3.32 V | at most 5.0 V |
+| Clamp gate above threshold (gate_hold) | over the 100 ns flat top | 1.67 V | 1.99 V | 2.51 V | at least 0 V |
+| The same, mismatch (gate_hold_mismatch) | 10 samples at typical | 1.99 V | | 1.99 V | at least 0 V |
+| Plateau current (pulse_current) | same pulse | 1.03 A | 1.04 A | 1.05 A | at least 1.0 A |
 | Peak pad voltage at 1.00 A (pad_peak) | 140 V and 300 V through 50 ohm and the counted pad path into PAD, VDD floating, interpolated to 1.00 A | 111 V | 111 V | 119 V | at most 7.0 V, not met |
 | Pad current at 300 V (pad_current) | same pulse | 1.82 A | 1.90 A | 1.90 A | at least 1.0 A |
-| Ramp current above leakage (ramp_off) | 0 to 3.6 V in 100 us, both shifter states | 0.059 uA | 0.059 uA | 0.077 uA | at most 10 uA |
-| The same, mismatch (ramp_off_mismatch) | 10 samples at typical | 0.054 uA | | 0.065 uA | at most 10 uA |
-| Step current above leakage (step_off) | 300 mV step from 3.3 V in 1 ns, 10 ns mean | 37.8 uA | 37.9 uA | 38.0 uA | at most 100 uA |
+| Ramp current above leakage (ramp_off) | 0 to 3.6 V in 100 us, both shifter states | 0.083 uA | 0.083 uA | 0.117 uA | at most 10 uA |
+| The same, mismatch (ramp_off_mismatch) | 10 samples at typical | 0.082 uA | | 0.105 uA | at most 10 uA |
+| Step current above leakage (step_off) | 300 mV step from 3.3 V in 1 ns, 10 ns mean | 37.8 uA | 37.9 uA | 38.1 uA | at most 100 uA |
 | The same, mismatch (step_off_mismatch) | 10 samples at typical | 37.9 uA | | 37.9 uA | at most 100 uA |
-| Clamp gate peak during the step (step_gate_peak) | same step | 3.96 mV | 5.17 mV | 7.30 mV | at most 0.1 V |
-| The same, mismatch (step_gate_peak_mismatch) | 10 samples at typical | 5.16 mV | | 5.21 mV | at most 0.1 V |
+| Clamp gate peak during the step (step_gate_peak) | same step | 3.69 mV | 4.85 mV | 6.92 mV | at most 0.1 V |
+| The same, mismatch (step_gate_peak_mismatch) | 10 samples at typical | 4.84 mV | | 4.88 mV | at most 0.1 V |
 | Pad capacitance (pad_cap) | largest over 0 to 3.3 V bias, VDD 3.3 V, 1 MHz, bond pad included | 0.633 pF | 0.652 pF | 0.680 pF | at most 0.8 pF |
 | Pad capacitance at the corner supply (pad_cap_supply) | same, VDD at 3.0, 3.3 or 3.6 V | 0.612 pF | 0.652 pF | 0.778 pF | at most 0.8 pF |
-| Standby current (standby) | VDD plus VDDC, clamp idle, typical only | | 0.00013 uA | | at most 1 uA |
+| Standby current (standby) | VDD plus VDDC, clamp idle, typical only | | 0.00014 uA | | at most 1 uA |
 | Standby current at 125 C (standby_hot) | same, all corners at 125 C | 0.017 uA | | 0.22 uA | at most 10 uA (stretch) |
-| VDD current with the core off (core_off_current) | worst of four power sequences, VDDC at 0 V, 1 kohm on PAD and CORE | 0.0003 uA | 0.0004 uA | 0.020 uA | at most 1 uA at typical, 10 uA at every corner |
-| Forced clamp current (force_current) | VDD fed at 3.3 V through 10 ohm, 60 ns after FORCE | 180 mA | 194 mA | 205 mA | at least 100 mA |
-| Force window (force_window) | FORCE held high, same feed | 216 ns | 259 ns | 344 ns | 150 to 400 ns |
-| FORCE to GATE_N falling (status_delay) | same feed | 2.62 ns | 3.98 ns | 7.22 ns | at most 60 ns |
-| Clamp off after a lost core supply (force_loss_off) | VDDC lost 40 ns into the window | 219 ns | 264 ns | 354 ns | at most 400 ns |
-| VDD current after a lost core supply (force_loss_current) | 4 to 5 us after FORCE rose, 1 kohm on PAD and CORE | 0.024 uA | 0.035 uA | 0.52 uA | at most 1 uA at typical, 10 uA at every corner |
+| VDD current with the core off (core_off_current) | worst of four power sequences, VDDC at 0 V, 1 kohm on PAD and CORE | 0.0003 uA | 0.0004 uA | 0.021 uA | at most 1 uA at typical, 10 uA at every corner |
+| Forced clamp current (force_current) | VDD fed at 3.3 V through 10 ohm, 60 ns after FORCE | 114 mA | 128 mA | 141 mA | at least 100 mA |
+| Forced clamp current, stiff feed (force_current_stiff) | VDD fed at the corner supply through 1 ohm, largest over the window | 189 mA | 279 mA | 385 mA | at most 500 mA |
+| Force window (force_window) | FORCE held high, 10 ohm feed, GATE at half its forced level | 209 ns | 273 ns | 358 ns | 150 to 400 ns |
+| Force window, stiff feed (force_window_stiff) | same, 1 ohm feed | 210 ns | 268 ns | 351 ns | 150 to 400 ns |
+| Clamp gate after a force (force_release) | highest GATE from 20 ns after the window to 1 us, either feed | 0.04 mV | 0.08 mV | 0.15 mV | at most 0.2 V |
+| FORCE to GATE_N falling (status_delay) | 10 ohm feed | 4.35 ns | 6.19 ns | 10.2 ns | at most 60 ns |
+| Peak VDD in a force (force_pulse_peak) | 1 A, 100 ns on the powered rail 50 ns after FORCE rises, corner supply through a sourcing 1 ohm feed | 4.56 V | 4.73 V | 4.85 V | at most 5.0 V |
+| Clamp gate above threshold in a force (force_pulse_gate_hold) | same pulse, over its flat top | 2.07 V | 2.34 V | 2.61 V | at least 0 V |
+| VDD ripple in a force (force_pulse_ripple) | same pulse, peak to peak over its flat top | 0.002 mV | 0.016 mV | 0.047 mV | at most 0.5 V |
+| Clamp off after a lost core supply (force_loss_off) | VDDC lost 40 ns into the window | 214 ns | 280 ns | 371 ns | at most 400 ns |
+| VDD current after a lost core supply (force_loss_current) | 9 to 10 us after FORCE rose, 1 kohm on PAD and CORE | 0.011 uA | 0.015 uA | 0.29 uA | at most 1 uA at typical, 10 uA at every corner |
 | Substrate tie distance (latchup_tie_distance) | farthest point of any N+ area, drawn layout | | 12.1 um | | at most 20 um |
 | Wide-line spacing violations (wide_line_spacing) | Metal1 to Metal5 and TopMetal2, drawn layout | | 0 | | 0 |
 | Guard-ring spacing (guard_ring_spacing, guard_ring_variant) | every N+ area on PAD to the nearest n-well, drawn layout | | 6.0 um | | at least 5 um in the base variant, 12 um in the wide |
 | Self-test co-simulated (selftest_pass) | rtl/selftest.sv in d_cosim against the cell, `signoff/haclamp.toml` | 1 | 1 | 1 | at least 1 |
 | Self-test bench failures (logic_bench) | Icarus, RTL against the pad model | | 0 | | 0 |
 | Unknown outputs after reset (logic_reset) | Icarus, RTL | | 0 | | 0 |
-| Model against transistors (model_agreement) | peak VDD on the 1 A pulse, `clamp_model` in `signoff/haclamp.toml` | 0.14% | 2.75% | 3.75% | at most 10% |
+| Model against transistors (model_agreement) | peak VDD on the 1 A pulse, `clamp_model` in `signoff/haclamp.toml` | 0.24% | 1.40% | 1.40% | at most 10% |
+| Model against transistors on HBM (model_hbm_agreement) | peak VDD on a 1 A HBM step with a 2 ns rise, same bench | 1.36% | 1.89% | 4.65% | at most 10% |
 | Flow violations (flow_violations) | controller through the stock OpenROAD flow, `make flow` | | 0 | | 0 |
 | Setup slack (flow_setup_slack) | 20 ns clock, slow and fast corners, 5% derate | 14.38 ns | | 15.21 ns | at least 0 ns |
 | Hold slack (flow_hold_slack) | same | 0.127 ns | | 0.369 ns | at least 0 ns |
 
-The step figure is the displacement current of the wiring between the clamp's drain and source buses, averaged over 10 ns. Its raw peak is 415 to 424 uA during the 1 ns edge, and the clamp gate rises by at most 7.3 mV, so the channel stays off. The model figures come from model/clamp.va, a Verilog-A model whose parameters the bench extracts from the extracted detector, driver and clamp blocks at each corner.
+The step figure is the displacement current of the wiring between the clamp's drain and source buses, averaged over 10 ns. Its raw peak is 416 to 424 uA during the 1 ns edge, and the clamp gate rises by at most 6.9 mV, so the channel stays off. The model figures come from model/clamp.va, a Verilog-A model whose parameters the bench extracts from the extracted detector, driver and clamp blocks at each corner.
 
 ## Variants
 
@@ -96,13 +103,15 @@ The cell comes in two variants, drawn by the same script from the same cells. Th
 | Ring spacing, drawn (guard_ring_spacing) | 6.0 um | 12.0 um |
 | Floor of the variant, held by guard_ring_variant | 5.0 um | 12.0 um |
 | Cell size | 158 x 180 um | 158 x 180 um |
-| Peak VDD, worst corner (vdd_peak) | 3.41 V (slow) | 3.41 V (slow) |
+| Peak VDD, worst corner (vdd_peak) | 3.32 V (slow) | 3.32 V (slow) |
 | Pad capacitance, worst corner (pad_cap) | 0.680 pF (slow) | 0.694 pF (slow) |
 | Pad capacitance at the corner supply (pad_cap_supply) | 0.778 pF (slow) | 0.792 pF (slow) |
 | Peak pad voltage at 1.00 A (pad_peak) | 119 V (slow) | 119 V (slow) |
-| Step current above leakage (step_off) | 38.0 uA (slow) | 38.8 uA (slow) |
-| VDD current with the core off (core_off_current) | 0.020 uA (slow) | 0.020 uA (slow) |
-| Forced clamp current, lowest (force_current) | 180 mA (slow) | 180 mA (slow) |
+| Step current above leakage (step_off) | 38.1 uA (slow) | 38.8 uA (slow) |
+| VDD current with the core off (core_off_current) | 0.021 uA (slow) | 0.021 uA (slow) |
+| Forced clamp current, lowest (force_current) | 114 mA (slow) | 114 mA (slow) |
+| Forced clamp current, stiff feed, highest (force_current_stiff) | 385 mA (fast) | 385 mA (fast) |
+| Peak VDD in a force, worst corner (force_pulse_peak) | 4.85 V (fast) | 4.86 V (fast) |
 | Largest current per cut at 2 A, share of the rule (pad_path_cut_current) | 0.86 | 0.82 |
 
 The figures come from `signoff run signoff/haclamp_cell.toml` and `signoff run signoff/haclamp_cell.toml -D variant=wide` in the final `.ci/run`, each on its own extracted whole cell.
@@ -113,9 +122,11 @@ The table lists every pin pair and stress, with what was run and where its figur
 
 | Pins | Stress | What was run | Figure | Source | Rating |
 |---|---|---|---|---|---|
-| VDD to VSS | positive, 100 ns | `vdd_pulse`: 1 A for 100 ns from 55 V through 50 ohm, 5 ns edges, cell unpowered | peak VDD 3.41 V at 1.04 A, slow | extracted whole cell | 1 A for 100 ns with VDD at or below 5.0 V |
+| VDD to VSS | positive, 100 ns | `vdd_pulse`: 1 A for 100 ns from 55 V through 50 ohm, 5 ns edges, cell unpowered | peak VDD 3.32 V at 1.03 A, slow | extracted whole cell | 1 A for 100 ns with VDD at or below 5.0 V |
+| VDD to VSS | positive, 100 ns, powered, during a force | `force_pulse`: the same pulse on VDD at the corner supply, 50 ns after FORCE rises | peak VDD 4.85 V, fast | extracted whole cell | 1 A for 100 ns with VDD at or below 5.0 V |
+| VDD to VSS | positive, 100 ns, powered, clamp idle | the `force_pulse` deck with its FORCE stimulus held at 0 V, by hand | peak VDD 6.76 V, near 6.3 V over the flat top, typical | schematic | not rated |
 | VDD to VSS | negative (VSS positive) | nothing | | | not rated |
-| VDD to VSS | HBM | HBM sweep on the clamp model, below | see below | model | not rated |
+| VDD to VSS | HBM | `clamp_model`: one 1 A step with a 2 ns rise on the transistors; the HBM sweep on the clamp model, below | peak VDD 6.07 V at 1 A, slow | extracted leaves | not rated |
 | PAD to VSS | positive, VDD floating (PS) | `pad_pulse`: 140 V and 300 V through 50 ohm and the counted pad path for 100 ns | peak pad voltage 119 V at 1.00 A, slow | extracted whole cell | not rated, the 7.0 V row is out of reach with the kit's diode models |
 | PAD to VSS | negative (NS) | nothing | | | not rated |
 | PAD to VDD | positive, VDD grounded (PD) | nothing | | | not rated |
@@ -127,7 +138,9 @@ The table lists every pin pair and stress, with what was run and where its figur
 
 ### HBM on the clamp model
 
-The clamp model carries an HBM sweep (100 pF through 1.5 kohm and 7.5 uH into VDD, 0.15 to 3 kV), from `make hbm` into model/hbm_results.md. These figures are the model's alone. The model was held against the transistors on the 1 A, 100 ns pulse only, and each HBM peak is set by the first nanosecond of the edge, while the clamp gate is still rising. The 7.5 uH inductance gives one rise time, 8.6 ns, near the gentle end of the standard's 2 to 10 ns, and a faster rise gives higher peaks. On the model, peak VDD stays at or below 5.0 V up to 1.37 A delivered (2.25 kV) at every corner, and reaches 5.32 V at the slow corner at 3 kV (1.83 A delivered), while the fast corner stays at 4.28 V. These figures were recorded before the level shifter's keepers and the move to the pad-ring site, and `make hbm` has not been run since.
+The clamp model carries an HBM sweep (100 pF through 1.5 kohm and a series inductance into VDD, steps of 0.1 A to 2 A), from `make hbm` into model/hbm_results.md. It runs at both ends of the standard's 2 to 10 ns rise time (1.49 uH and 8.90 uH) and records the worse of the two, which is the 2 ns rise at every step. These figures are the model's, never a rating of the cell. Each peak is set by the edge: VDD peaks about 0.2 ns into the discharge, while the clamp gate is still rising, so the rail capacitance and the driver's first pull decide it and the clamp's static voltage decides little.
+
+The model is held within 10% of the transistors on the 1 A pulse (at most 1.40%) and on one 1 A HBM step with a 2 ns rise (at most 4.65%), both in `clamp_model` at every corner. On that step the transistors reach 4.86 V at fast, 5.38 V at typical and 6.07 V at slow (extracted leaves), so the cell is not rated for HBM. On the model, peak VDD passes 5.0 V from the 0.5 A step (771 V charge) at slow and from the 0.8 A step (1233 V) at typical, and reaches 6.56 V at 2 A (3082 V) at slow.
 
 ![HBM sweep on the model](hbm.png)
 
@@ -169,13 +182,20 @@ The self-test controller rtl/selftest.sv runs on the core clock at 50 MHz. A ris
 | slow_release | GATE_N rose later than 1 us, but within 4 us |
 | stuck_on | GATE_N did not rise within 4 us |
 
-The analog one-shot ends any force 206 to 332 ns after FORCE rises, so a stopped clock or a lost core supply cannot hold the clamp on. While FORCE is active, VDD sags by 1.8 to 2.1 V behind a 10 ohm feed, so run the self-test at power-up while your analog front end is idle.
+The analog one-shot ends any force 150 to 400 ns after FORCE_HV rises, or earlier if FORCE falls, so a stopped clock or a lost core supply cannot hold the clamp on. During the force the clamp gate sits at a bounded level from a replica of one clamp finger, not at VDD, so the current the self-test draws stays within the same bounds whatever feeds the pad supply.
+
+| Pad supply | Clamp current | Clamp gate | Window | VDD |
+|---|---|---|---|---|
+| 3.3 V through 10 ohm | 114 to 141 mA | 1.12 to 1.29 V | 209 to 358 ns | sags by 1.14 to 1.41 V |
+| Corner supply through 1 ohm | 189 to 385 mA | 1.41 to 1.48 V | 210 to 351 ns | sags by at most 0.39 V |
+
+The figures are from `force_on` on the extracted whole cell over the four corners (base variant). Run the self-test at power-up while your analog front end is idle, because VDD sags during the window.
 
 ## Integration
 
 The cell is a pad cell of the stock OpenROAD flow's pad ring for ihp-sg13g2. Add build/gds/VARIANT/haclamp.lef (CLASS PAD INOUT, SITE sg13g2_ioSite) and haclamp.gds to the flow's pad libraries, and place the cell in the ring like one of the kit's 80 um pad cells, with the kit's fillers between; the flow places bondpad_70x70 over its PAD pin. Its rails abut the kit's cells layer by layer: VSS on the outer and inner iovss rails, VSS_CLAMP on the second iovss rail, VDD on iovdd, and VDDC and VSSC on the core vdd and vss. The kit's power pads join the two wide iovss rails, so VSS_CLAMP meets VSS through the ring; the kit's fillers alone do not join them. Keep the ring's resistance from the cell to the supply pads small beside the cell's own 0.03 ohm of clamp buses, because peak VDD rises by 1 V per ohm at 1 A.
 
-Connect CORE to your analog input with the shortest route you can, since every fF of CORE wiring adds to the pad's load through the transmission gate. Drive FORCE from core logic on VDDC and VSSC and read GATE_N into core logic on the same supplies. Hold FORCE low when you do not run the self-test. While FORCE is held high after its window, two weak keepers in the level shifter draw 1 to 3 uA from VDD. A force pulls the pad supply down for its window: behind 10 ohm VDD sags by 1.8 to 2.1 V, and a stiffer supply feeds more current into the clamp, so run the self-test while the front end is idle.
+Connect CORE to your analog input with the shortest route you can, since every fF of CORE wiring adds to the pad's load through the transmission gate. Drive FORCE from core logic on VDDC and VSSC and read GATE_N into core logic on the same supplies. Hold FORCE low when you do not run the self-test. While FORCE is held high after its window, two weak keepers in the level shifter draw 1 to 3 uA from VDD. A force draws 114 to 141 mA for its window behind a 10 ohm feed, where VDD sags by up to 1.41 V, and at most 385 mA from a stiff supply (force_on, extracted whole cell). The current starts and stops as a step at the window's ends, so budget your pad supply's decoupling for a step of that size and run the self-test while the front end is idle. An ESD pulse that arrives during a force trips the clamp fully on and latches it until the force pulse ends. From a stiff supply the clamp then draws more than the bound for the rest of the window, 0.59 A at slow in a hand run of the `force_pulse` deck extended to 550 ns (schematic).
 
 You may power VDD while VDDC is off, in either order. With VDDC at 0 V the level shifter's keepers pull FORCE_HV low, also when VDDC falls while FORCE is high, and VDD then draws at most 0.020 uA at the slow corner and 0.0004 uA at typical over the four power sequences of `core_off` (extracted whole cell).
 

@@ -152,3 +152,9 @@ Once stage 1 tripped, the full clamp pulled VDD back under the raised trip point
 
 ## Force loss read before the shifter settled
 With the bounded force VDD sags less during the window, so FORCE_HV, held by the pair with VDDC gone, starts its decay from about 3 V at the release instead of 1.4 V. At 4 us the keeper had pulled it only to 0.87 V at slow, and `force_loss` read 17.6 uA through the one-shot's input inverter, against 1 uA (schematic). Fix: `force_loss` runs to 10 us and reads the current from 9 to 10 us, when FORCE_HV is at 0.38 V at slow and the current 0.057 uA (schematic).
+
+## Time steps on the extracted cell with two force cells
+The first full sign-off with the bounded driver stopped `force_on` at fast on the extracted base cell with a time step too small in a P+ pad diode 2.7 ns after FORCE rose, and `core_off` at typical on the wide cell 5.9 us after VDDC dropped with FORCE high, with nothing switching at either time. Holding the step, tighter reltol or a changed gmin each moved the stop to another corner or variant. Fix: `force_on` holds its step to 0.2 ns, `core_off` runs at reltol 1e-4, and both set a charge tolerance of 1e-12 C. Both benches then run at every corner on both variants (extracted whole cell).
+
+## Detector fault hidden by the larger stage 1
+The planted fault detector_cap_tenth, a detector capacitor at a tenth of its area, no longer fails vdd_peak. Stage 1 of the bounded driver has about 36 um2 of gate on RC (its 48 um PMOS, the switched NMOS and the long weak NMOS), which stretches the faulty detector's time constant to about 170 ns, so the clamp holds over the whole 100 ns pulse and peak VDD stays at 3.0 to 3.4 V; at slow the fault run stopped with a time step too small at 120 ns. The fault stays in and is listed in `signoff/pending`. A new fault, force_resistor_short, plants the force resistor at a tenth of its length, and force_current_stiff catches it at fast (602 mA against 500 mA, extracted whole cell).
