@@ -49,14 +49,18 @@ DRIVER_EDGES = (0.35, 1.4)
 # with the options of tb/vdd_pulse.sp.
 OPTIONS = ".options method=gear maxord=2 reltol=1e-4 abstol=1e-8 vntol=1e-4 gmin=1e-10\n"
 
-# 55 V into 50 ohm with 5 ns edges and a 100 ns flat top, through both clamp buses
-PULSE_STIMULUS = """\
-vsrc src 0 pulse(0 55 10n 5n 5n 100n 1)
-rsrc src FEED 50
+# both clamp buses from the feed node, with the return current read at vret
+CLAMP_BUSES = """\
 xbus_vdd FEED VDD Rparasitic r={rbus_vdd}
 xbus_return VSS_CLAMP RETURN Rparasitic r={rbus_return}
 vret RETURN 0 0
 """
+
+# 55 V into 50 ohm with 5 ns edges and a 100 ns flat top, through both clamp buses
+PULSE_STIMULUS = """\
+vsrc src 0 pulse(0 55 10n 5n 5n 100n 1)
+rsrc src FEED 50
+""" + CLAMP_BUSES
 
 # transistor cell on the leaves of the run, powered down
 TRANSISTOR_CELL = f"""\
@@ -372,11 +376,7 @@ def run_hbm_step(folder, name, device, osdi=False):
     """Peak, plateau and rise at the feed node with the 1 A, 2 ns HBM step into the device."""
     henries = extract.hbm_inductance(CHECK_RISE)
     volts = extract.hbm_charge(CHECK_STEP_A, henries)
-    stimulus = hbm_network("", "FEED", volts, henries) + """\
-xbus_vdd FEED VDD Rparasitic r={rbus_vdd}
-xbus_return VSS_CLAMP RETURN Rparasitic r={rbus_return}
-vret RETURN 0 0
-"""
+    stimulus = hbm_network("", "FEED", volts, henries) + CLAMP_BUSES
     text = deck(f"Haclamp {name}: {CHECK_STEP_A:g} A HBM step, "
                 f"{CHECK_RISE * 1e9:g} ns rise, into an unpowered VDD",
                 stimulus + device + OPTIONS, f"""\
