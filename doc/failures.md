@@ -158,3 +158,12 @@ The first full sign-off with the bounded driver stopped `force_on` at fast on th
 
 ## Detector fault hidden by the larger stage 1
 The planted fault detector_cap_tenth, a detector capacitor at a tenth of its area, no longer fails vdd_peak. Stage 1 of the bounded driver has about 36 um2 of gate on RC (its 48 um PMOS, the switched NMOS and the long weak NMOS), which stretches the faulty detector's time constant to about 170 ns, so the clamp holds over the whole 100 ns pulse and peak VDD stays at 3.0 to 3.4 V; at slow the fault run stopped with a time step too small at 120 ns. The fault stays in and is listed in `signoff/pending`. A new fault, force_resistor_short, plants the force resistor at a tenth of its length, and force_current_stiff catches it at fast (602 mA against 500 mA, extracted whole cell).
+
+## Model trip extraction on the bounded driver
+With the bounded driver the clamp_model bench stopped before any figure: between stage 2's two trips both stage 3 devices are off and the force pull-up holds GATE part way, so the fine sweep of ±10 mV about GATE's half-supply point found no crossing. Fix: the fine sweep spans GATE's whole fall from 90% to 10% of the supply.
+
+## Model rail on a 20 ns ramp
+The first HBM agreement figure came out at 5.61% at typical (schematic) only by chance. The rail capacitance was read on a 20 ns supply ramp, where GATE rose to 0.78 V and the clamp's channel current counted as 16.7 pF of rail. Read on a 0.1 ns edge with GATE held, the rail is 0.68 pF, and the model then overshot the transistors on the HBM step, 6.0 V against 4.90 V at typical, because the kit's clamp device draws about twice its table current above 4 V of drain through impact ionisation. A drain shift table from 3 to 7 V brought the HBM error to 2.0% but left the pulse at 7.2%. Fix: the rail capacitance has a second part behind a resistance, fitted on 0.1, 0.5 and 2 ns edges, and both rows are met at every corner (clamp_model, schematic and extracted leaves).
+
+## Flow timing with gate_n declared asynchronous
+Once the constraints made the path from gate_n false, the synchroniser's first flop became an unconstrained endpoint, and the flow's timing check, which counts every check_setup line as a warning, failed the run. Fix: flow/run.py traces each port listed in asynchronous_inputs through buffers and inverters and accepts exactly one unconstrained flop behind it. Any other unconstrained endpoint, or a port that reaches more than one pin, still counts as a warning. Against the built database, the committed constraints gave 0 warnings, and three broken copies (the false path removed, the list removed, start added to the list) each gave 1.
