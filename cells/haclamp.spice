@@ -1,8 +1,8 @@
 * Haclamp analog I/O pad cell
 .subckt haclamp PAD CORE VDD VSS VSS_CLAMP VDDC VSSC FORCE GATE_N
 
-* pad protection and signal path
-xpad PAD VDD VSS pad_diodes
+* pad protection (the variant's pads file) and signal path
+xpad PAD VDD VSS pads
 xtg PAD CORE VDD VSS tgate
 
 * rail clamp

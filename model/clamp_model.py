@@ -21,6 +21,8 @@ SOURCE = os.path.join(ROOT, "model", "clamp.va")
 OSDI = os.path.join(ROOT, "build", "model", "clamp.osdi")
 OSDI_SOURCE_HASH = os.path.join(ROOT, "build", "model", "clamp.va.sha256")
 TOP = os.path.join(ROOT, "cells", "haclamp.spice")
+# the pad protection of the base variant, whose leaves the models configuration lists
+PADS = os.path.join(ROOT, "cells", "pads_base.spice")
 
 # HBM steps of the model sweep, peak currents into a short in amperes
 HBM_STEPS = {"short": (0.5, 1.0, 1.5, 2.0),
@@ -64,6 +66,7 @@ rsrc src FEED 50
 
 # transistor cell on the leaves of the run, powered down
 TRANSISTOR_CELL = f"""\
+.include {PADS}
 .include {TOP}
 vvddc VDDC vssc 0
 vvssc vssc 0 0

@@ -1,5 +1,6 @@
 Haclamp core_off: VDD current with the core supply off
 .include ../cells/pad_diodes.spice
+.include ../cells/pads_base.spice
 .include ../cells/detector.spice
 .include ../cells/driver.spice
 .include ../cells/clamp.spice

@@ -1,5 +1,6 @@
 Haclamp force_loss: core supply lost in the middle of a force window
 .include ../cells/pad_diodes.spice
+.include ../cells/pads_base.spice
 .include ../cells/detector.spice
 .include ../cells/driver.spice
 .include ../cells/clamp.spice

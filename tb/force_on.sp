@@ -1,5 +1,6 @@
 Haclamp force_on: forced clamp current and window with VDD fed through 10 ohm and through 1 ohm
 .include ../cells/pad_diodes.spice
+.include ../cells/pads_base.spice
 .include ../cells/detector.spice
 .include ../cells/driver.spice
 .include ../cells/clamp.spice

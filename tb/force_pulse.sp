@@ -1,5 +1,6 @@
 Haclamp force_pulse: 1 A, 100 ns into a powered VDD inside a force window
 .include ../cells/pad_diodes.spice
+.include ../cells/pads_base.spice
 .include ../cells/detector.spice
 .include ../cells/driver.spice
 .include ../cells/clamp.spice

@@ -1,5 +1,6 @@
 Haclamp pad_cap: pad capacitance and transmission gate resistance
 .include ../cells/pad_diodes.spice
+.include ../cells/pads_base.spice
 .include ../cells/detector.spice
 .include ../cells/driver.spice
 .include ../cells/clamp.spice

@@ -1,5 +1,6 @@
 Haclamp pad_pulse: 1 A, 100 ns into the pad with VDD floating
 .include ../cells/pad_diodes.spice
+.include ../cells/pads_base.spice
 .include ../cells/detector.spice
 .include ../cells/driver.spice
 .include ../cells/clamp.spice

@@ -1,5 +1,6 @@
 Haclamp ramp: 100 us power-on ramp to 3.6 V from both shifter states
 .include ../cells/pad_diodes.spice
+.include ../cells/pads_base.spice
 .include ../cells/detector.spice
 .include ../cells/driver.spice
 .include ../cells/clamp.spice

@@ -1,5 +1,6 @@
 Haclamp selftest_cosim: self-test controller in d_cosim against the transistor cell
 .include ../cells/pad_diodes.spice
+.include ../cells/pads_base.spice
 .include ../cells/detector.spice
 .include ../cells/driver.spice
 .include ../cells/clamp.spice

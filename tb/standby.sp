@@ -1,5 +1,6 @@
 Haclamp standby: supply current with the clamp idle
 .include ../cells/pad_diodes.spice
+.include ../cells/pads_base.spice
 .include ../cells/detector.spice
 .include ../cells/driver.spice
 .include ../cells/clamp.spice

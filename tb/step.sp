@@ -1,5 +1,6 @@
 Haclamp step: 300 mV supply step with a 1 ns edge
 .include ../cells/pad_diodes.spice
+.include ../cells/pads_base.spice
 .include ../cells/detector.spice
 .include ../cells/driver.spice
 .include ../cells/clamp.spice

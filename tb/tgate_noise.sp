@@ -1,5 +1,6 @@
 Haclamp tgate_noise: transmission gate noise at mid-rail, estimated from .noise
 .include ../cells/pad_diodes.spice
+.include ../cells/pads_base.spice
 .include ../cells/detector.spice
 .include ../cells/driver.spice
 .include ../cells/clamp.spice

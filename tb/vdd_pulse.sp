@@ -1,5 +1,6 @@
 Haclamp vdd_pulse: 1 A, 100 ns into an unpowered VDD
 .include ../cells/pad_diodes.spice
+.include ../cells/pads_base.spice
 .include ../cells/detector.spice
 .include ../cells/driver.spice
 .include ../cells/clamp.spice

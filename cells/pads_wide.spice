@@ -1,0 +1,4 @@
+* Pad protection of the wide variant: the specification's antenna diodes
+.subckt pads PAD VDD VSS
+xd PAD VDD VSS pad_diodes
+.ends pads
