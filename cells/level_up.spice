@@ -30,8 +30,9 @@ xcap_high FORCE_HV_B VDD cap_cmim w=7u l=7u
 
 * low keeper, FORCE_HV to VSS with its gate at VDD
 * Four 0.3/30 um devices in series stand for one 0.3/120 um channel, too long for the block.
-* They pass 0.85 uA at typical (1.5 uA at fast) with FORCE_HV at VDD, under the 1 uA core-off
-* budget even with the pair left high, and xp2 outdrives them 180 times at slow_cold.
+* xp2 outdrives them 180 times at slow_cold. With VDDC off they pull the pair low and then
+* carry no current. With FORCE held high both keepers conduct, and VDD draws 1.03 uA at slow,
+* 1.85 uA at typical, 1.70 uA at slow_cold and 3.10 uA at fast (standby, extracted leaves).
 xkeep_low1 FORCE_HV VDD STACK1 VSS sg13_hv_nmos w=0.3u l=30u
 xkeep_low2 STACK1 VDD STACK2 VSS sg13_hv_nmos w=0.3u l=30u
 xkeep_low3 STACK2 VDD STACK3 VSS sg13_hv_nmos w=0.3u l=30u

@@ -14,7 +14,6 @@ Haclamp core_off: VDD current with the core supply off
 * The ramp cases keep VDDC at 0. The drop cases bring VDDC up in 1 us and VDD in 10 us, with
 * FORCE low or high from the start, and drop VDDC at 20 us with VDD held.
 .param ramp_time=100u core_on=0 force_high=0 drop_time=20u
-.param preset_high=0 preset_low=0
 
 * supplies
 vsup sup 0 pwl(0 0 {ramp_time} {vdd})
@@ -43,9 +42,17 @@ rpad PAD 0 1k
 rcore_pin CORE 0 1k
 xdut PAD CORE VDD 0 VSS_CLAMP VDDC vssc FORCE GATE_N haclamp
 
-* shifter preset for the ramp cases, as in the ramp bench
-ihigh 0 xdut.force_hv pwl(0 0 1u {preset_high} 30u {preset_high} 31u 0)
-ilow 0 xdut.force_hv_b pwl(0 0 1u {preset_low} 30u {preset_low} 31u 0)
+* shifter preset
+* With VDDC at 0 both pull-downs are off, so a small current into one side of the pair during
+* the first 30 us (VDD below 1.1 V) decides its state, and is then released. The other side is
+* pulled down as well, because the keepers hold FORCE_HV_B up against a push on FORCE_HV alone.
+* The pull-down fades to zero near 0 V, so that it never forward-biases the node's junctions.
+.param preset=0
+venvelope envelope 0 pwl(0 0 1u 1 30u 1 31u 0)
+ihigh 0 xdut.force_hv pwl(0 0 1u {max(preset, 0) * 1u} 30u {max(preset, 0) * 1u} 31u 0)
+ilow 0 xdut.force_hv_b pwl(0 0 1u {max(-preset, 0) * 1u} 30u {max(-preset, 0) * 1u} 31u 0)
+bhigh_b xdut.force_hv_b 0 i = {max(preset, 0) * 1u} * v(envelope) * tanh(max(v(xdut.force_hv_b), 0) / 0.05)
+blow xdut.force_hv 0 i = {max(-preset, 0) * 1u} * v(envelope) * tanh(max(v(xdut.force_hv), 0) / 0.05)
 
 * Run at reltol 1e-4 with abstol 1e-10 and a charge tolerance of 1e-12 C. At reltol 1e-3 the
 * extracted wide cell stopped with a time step too small in the P+ pad diode at typical, 5.9 us
@@ -55,31 +62,33 @@ ilow 0 xdut.force_hv_b pwl(0 0 1u {preset_low} 30u {preset_low} 31u 0)
 .options method=gear maxord=2 reltol=1e-4 abstol=1e-10 vntol=1e-5 gmin=1e-12 chgtol=1e-12
 .control
 set num_threads=1
-save i(vsup) v(xdut.force_hv)
+save i(vsup) v(xdut.force_hv) v(xdut.force_hv_b)
 
 * a, VDD ramp from the low preset
-alterparam preset_low=1u
+alterparam preset=-1
 reset
 tran 10n 120u 0 200n uic
 let supply_current = -i(vsup)*1e6
 meas tran ramp_low_current_ua avg supply_current from=110u to=120u
+meas tran preset_low_force_hv_b_v find v(xdut.force_hv_b) at=29u
 meas tran ramp_low_force_hv_v find v(xdut.force_hv) at=120u
 set ramp_low = $&ramp_low_current_ua
 
 * b, VDD ramp from the high preset
-alterparam preset_low=0
-alterparam preset_high=1u
+alterparam preset=1
 reset
 tran 10n 120u 0 200n uic
 let supply_current = -i(vsup)*1e6
 meas tran ramp_high_current_ua avg supply_current from=110u to=120u
+meas tran preset_high_force_hv_v find v(xdut.force_hv) at=29u
+meas tran preset_high_force_hv_b_v find v(xdut.force_hv_b) at=29u
 meas tran ramp_high_force_hv_v find v(xdut.force_hv) at=120u
 set ramp_high = $&ramp_high_current_ua
 
 * c, VDDC dropped with FORCE low
 * After a drop from FORCE high the keepers need up to about 20 us at the slow corner to pull
 * the shifter low, so both drop cases read the current 20 to 30 us after the drop.
-alterparam preset_high=0
+alterparam preset=0
 alterparam ramp_time=10u
 alterparam core_on=1
 reset

@@ -29,11 +29,16 @@ rcore CORE 0 1k
 xdut PAD CORE VDD 0 VSS_CLAMP VDDC vssc FORCE GATE_N haclamp
 
 * shifter preset
-* With VDDC at 0 both pull-downs are off, so a small current into one side of the pair
-* during the first 30 us (VDD below 1.1 V) decides its state, and is then released.
-.param preset_high=0 preset_low=0
-ihigh 0 xdut.force_hv pwl(0 0 1u {preset_high} 30u {preset_high} 31u 0)
-ilow 0 xdut.force_hv_b pwl(0 0 1u {preset_low} 30u {preset_low} 31u 0)
+* With VDDC at 0 both pull-downs are off, so a small current into one side of the pair during
+* the first 30 us (VDD below 1.1 V) decides its state, and is then released. The other side is
+* pulled down as well, because the keepers hold FORCE_HV_B up against a push on FORCE_HV alone.
+* The pull-down fades to zero near 0 V, so that it never forward-biases the node's junctions.
+.param preset=0
+venvelope envelope 0 pwl(0 0 1u 1 30u 1 31u 0)
+ihigh 0 xdut.force_hv pwl(0 0 1u {max(preset, 0) * 1u} 30u {max(preset, 0) * 1u} 31u 0)
+ilow 0 xdut.force_hv_b pwl(0 0 1u {max(-preset, 0) * 1u} 30u {max(-preset, 0) * 1u} 31u 0)
+bhigh_b xdut.force_hv_b 0 i = {max(preset, 0) * 1u} * v(envelope) * tanh(max(v(xdut.force_hv_b), 0) / 0.05)
+blow xdut.force_hv 0 i = {max(-preset, 0) * 1u} * v(envelope) * tanh(max(v(xdut.force_hv), 0) / 0.05)
 
 .options method=gear maxord=2 reltol=1e-3 abstol=1e-10 vntol=1e-5 gmin=1e-12
 .control
@@ -46,18 +51,23 @@ set wr_vecnames
 * 0.076 uA with a 20 ns limit.
 
 * power up pulled low
-alterparam preset_low=1u
+alterparam preset=-1
 reset
 tran 10n 150u 0 200n uic
-meas tran force_hv_low_v find v(xdut.force_hv) at=149u
+meas tran preset_low_force_hv_v find v(xdut.force_hv) at=29u
+meas tran preset_low_force_hv_b_v find v(xdut.force_hv_b) at=29u
+meas tran ramp_low_force_hv_v find v(xdut.force_hv) at=100u
+meas tran ramp_low_force_hv_b_v find v(xdut.force_hv_b) at=100u
 wrdata ramp_low.txt i(vret)
 
 * power up pulled high
-alterparam preset_low=0
-alterparam preset_high=1u
+alterparam preset=1
 reset
 tran 10n 150u 0 200n uic
-meas tran force_hv_high_v find v(xdut.force_hv) at=149u
+meas tran preset_high_force_hv_v find v(xdut.force_hv) at=29u
+meas tran preset_high_force_hv_b_v find v(xdut.force_hv_b) at=29u
+meas tran ramp_high_force_hv_v find v(xdut.force_hv) at=100u
+meas tran ramp_high_force_hv_b_v find v(xdut.force_hv_b) at=100u
 wrdata ramp_high.txt i(vret)
 .endc
 .end

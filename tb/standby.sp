@@ -18,7 +18,9 @@ vvssc vssc 0 0
 xbus_vdd FEED VDD Rparasitic r={rbus_vdd}
 xbus_return VSS_CLAMP RETURN Rparasitic r={rbus_return}
 vret RETURN 0 0
-vforce FORCE vssc 0
+* FORCE low for the standby rows, then held high for the keepers' current
+.param force_high=0
+vforce FORCE vssc {force_high * vddc}
 * pad and core held low by the board
 rpad PAD 0 100k
 rcore CORE 0 100k
@@ -38,5 +40,14 @@ meas tran core_current_ua avg core_current from=40u to=50u
 meas tran clamp_leakage_ua avg clamp_current from=40u to=50u
 let total = vdd_current_ua + core_current_ua
 echo "supply_current_ua = $&total"
+
+* hold FORCE high
+* The operating point starts past the force window, so the clamp is off and the VDD current
+* is the level shifter's, both keepers conducting, and the leakage.
+alterparam force_high=1
+reset
+tran 10n 50u 0 100n
+let vdd_current = -i(vsup)*1e6
+meas tran force_high_vdd_current_ua avg vdd_current from=40u to=50u
 .endc
 .end
