@@ -43,6 +43,8 @@ quit -noprompt
 
 MOS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
 
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
 
 class ExtractError(RuntimeError):
     pass
@@ -97,7 +99,62 @@ def esd_devices(text, ports):
     return devices
 
 
-def merge(magic_text, flat, cell, ports, devices):
+def number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?", text.lower())
+    if not match:
+        raise ExtractError(f"unreadable number {text}")
+    return float(match.group(1)) * SUFFIX.get(match.group(2) or "", 1.0)
+
+
+def parameters(words):
+    return {key.lower(): value for key, value in (word.split("=", 1) for word in words if "=" in word)}
+
+
+def named(net):
+    return not (net.startswith("a_") or net.startswith("$") or net.startswith("\\$"))
+
+
+def deck_resistors(text):
+    """The kit deck's rppd as (ends, w, b, ps), b being the PCell's bends."""
+    found = []
+    for line in logical_lines(text):
+        words = line.split()
+        nets = [word for word in words[1:] if "=" not in word]
+        if len(nets) == 4 and nets[-1].lower() == "rppd":
+            values = parameters(words)
+            found.append((set(nets[:2]), number(values["w"]), int(round(number(values.get("b", "0")))),
+                          number(values.get("ps", "0.18u"))))
+    return found
+
+
+def mend_resistor(line, resistors):
+    """Give a bent rppd its PCell's segment length and bends, from Magic's centre-line length.
+
+    Magic writes the length along the whole bent body with no bends, and the kit's deck writes
+    the bends with a length at least w too long. Each bend's centre line runs ps + 2 w.
+    """
+    words = line.split()
+    values = parameters(words)
+    if "b" in values:
+        return line
+    ends = [word for word in words[1:3]]
+    width = number(values["w"])
+    matches = [entry for entry in resistors if abs(entry[1] - width) < 1e-3 * width
+               and any(named(net) and net in entry[0] for net in ends)]
+    if not matches:
+        print(f"  note: no rppd of the kit's deck matches Magic's {line}; Magic's length is kept", file=sys.stderr)
+        return line
+    if len(matches) > 1:
+        raise ExtractError(f"{len(matches)} rppd of the kit's deck match Magic's {line}")
+    _, _, bends, space = matches[0]
+    if bends == 0:
+        return line
+    segment = (number(values["l"]) - bends * (space + 2 * width)) / (bends + 1)
+    kept = [word for word in words if not word.lower().startswith("l=")]
+    return " ".join(kept + [f"l={segment * 1e6:.4g}u", f"b={bends}", f"ps={space * 1e6:.4g}u"])
+
+
+def merge(magic_text, flat, cell, ports, devices, resistors=()):
     """Magic's netlist with the ESD diodes added, as subcircuit cell with the schematic's port order."""
     body, seen = [], False
     for line in logical_lines(magic_text):
@@ -120,6 +177,8 @@ def merge(magic_text, flat, cell, ports, devices):
             raise ExtractError(f"Magic's netlist has a line before its subcircuit: {line}")
         if words[0][0] in "xX" and any(word in MOS for word in words):
             line += " pre_layout=0"
+        if words[0][0] in "xX" and len(words) > 4 and words[4] == "rppd":
+            line = mend_resistor(line, resistors)
         body.append(line)
     if not seen:
         raise ExtractError(f"Magic's netlist has no subcircuit {flat}")
@@ -170,7 +229,7 @@ def extract(gds, cell, schematic, out, keep=None):
             count = sum(1 for found, _ in devices if found == model)
             print(f"  {count} {model}", file=sys.stderr)
 
-        text = merge(magic_text, flat, cell, ports, devices)
+        text = merge(magic_text, flat, cell, ports, devices, deck_resistors(open(deck_netlist).read()))
         os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
         with open(out, "w") as handle:
             handle.write(text)

@@ -57,3 +57,18 @@ def test_merge_refuses_a_port_mismatch():
         merge(MAGIC.replace(" CORE VSS\n", " VSS\n"), "haclamp_flat", "haclamp", PORTS, [])
     with pytest.raises(ExtractError, match="other than other_flat"):
         merge(MAGIC, "other_flat", "haclamp", PORTS, [])
+
+
+def test_bent_resistor_gets_its_segment_length():
+    from extract_own import deck_resistors, mend_resistor, number
+    assert number("0.99242m") == pytest.approx(992.42e-6)
+    assert number("48.5u") == pytest.approx(48.5e-6)
+    deck = deck_resistors("R$399 VDD RC VSS rppd w=0.5u l=49.625u ps=0.18u b=19 m=1\n")
+    mended = mend_resistor("X80 RC VDD VSS rppd l=0.99242m w=0.5u", deck)
+    assert mended == "X80 RC VDD VSS rppd w=0.5u l=48.5u b=19 ps=0.18u"
+    straight = "X402 a_1_2# GATE VSS rppd l=9u w=2u"
+    assert mend_resistor(straight, deck) == straight
+    with pytest.raises(ExtractError, match="2 rppd"):
+        mend_resistor("X80 RC VDD VSS rppd l=0.99242m w=0.5u", deck + deck)
+    with pytest.raises(ExtractError, match="unreadable"):
+        number("12x")
