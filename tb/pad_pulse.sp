@@ -9,16 +9,21 @@ Haclamp pad_pulse: 1 A, 100 ns into the pad with VDD floating
 .include ../cells/level_down.spice
 .include ../cells/haclamp.spice
 .include bondpad.spice
+.include hbm_tester.spice
 
-* The kit's antenna diodes carry an area-scaled series resistance, so the pad rises to
-* hundreds of volts at 1 A in this model. The deck runs the source at 140 V, which delivers
-* 0.52 to 0.89 A, and at 300 V, which delivers 1.19 to 1.96 A, over the schematic and the
-* extracted netlists at every corner. It reads the peaks at 1.00 A by linear interpolation
-* in delivered current between the two runs. A run at the amplitude for 1.00 A at slow read
-* within 0.1 V of that on the schematic and on the extracted whole cell.
-.param amplitude=140
+* pulse source at either amplitude of the variant, and the HBM tester
+* The deck runs the source at the variant's two amplitudes, which bracket 1 A at every corner,
+* and reads the peaks at 1.00 A by linear interpolation in delivered current between the two
+* runs. On the antenna variants (140 and 300 V) a run at the amplitude for 1.00 A at slow read
+* within 0.1 V of that on the schematic and on the extracted whole cell. The stimulus not in
+* use is cut off by 1 Tohm, so that it does not load the pad.
+.param amplitude_step=0 hbm=0
+.param amplitude={ps_amplitude_low + amplitude_step*(ps_amplitude_high - ps_amplitude_low)}
 vsrc src 0 pulse(0 {amplitude} 10n 5n 5n 100n 1)
-rsrc src BOND 50
+rsrc src BOND {hbm ? 1e12 : 50}
+chbm tester 0 {hbm_farads} ic={hbm*hbm_charge}
+rhbm tester coil {hbm ? hbm_ohms : 1e12}
+lhbm coil BOND {hbm_henries}
 
 * bond pad and the counted pad path
 * With VDD floating, the current from the P+ diode reaches the clamp inside net VDD and crosses
@@ -47,7 +52,8 @@ xdut PAD CORE VDD 0 VSS_CLAMP VDDC vssc FORCE GATE_N haclamp
 set num_threads=1
 
 * run the lower amplitude
-* The pad peaks at the end of the flat top (115 ns), so the run stops once the source has fallen.
+* The pad peaks at the end of the flat top (115 ns) on the antenna variants and at the end of the
+* rise on esd, so the run stops once the source has fallen.
 tran 0.05n 125n 0 0.1n uic
 meas tran pad_peak_low_v max v(bond) from=0 to=125n
 meas tran core_peak_low_v max v(core) from=0 to=125n
@@ -64,7 +70,7 @@ set core_low = "$&core_peak_low_v"
 set oxide_low = "$&oxide_peak_low_v"
 
 * run the higher amplitude
-alterparam amplitude=300
+alterparam amplitude_step=1
 reset
 tran 0.05n 125n 0 0.1n uic
 meas tran pad_peak_high_v max v(bond) from=0 to=125n
@@ -92,6 +98,22 @@ if current_low < 1 & current_high > 1
   echo "oxide_peak_v = $&oxide_peak_v"
 else
   echo "Error: the two amplitudes deliver $&current_low A and $&current_high A, which do not bracket 1 A"
+end
+
+* run the 2 kV HBM step
+* The peak comes within the first 10 ns, so the run stops at 25 ns. A peak in its last 2 ns
+* voids the figure.
+alterparam amplitude_step=0
+alterparam hbm=1
+reset
+tran 0.02n 25n 0 0.1n uic
+let hbm_current = i(lhbm)
+meas tran hbm_pad_ps_v max v(bond) from=0 to=25n
+meas tran hbm_core_ps_v max v(core) from=0 to=25n
+meas tran hbm_current_ps_a max hbm_current from=0 to=25n
+meas tran hbm_pad_tail_v max v(bond) from=23n to=25n
+if hbm_pad_tail_v >= hbm_pad_ps_v
+  echo "Error: the HBM pad voltage still rises at the end of the run"
 end
 .endc
 .end

@@ -1,0 +1,117 @@
+Haclamp pad_ns: 1 A, 100 ns out of the pad with VSS grounded and VDD floating
+.include ../cells/pad_diodes.spice
+.include ../cells/pads_base.spice
+.include ../cells/detector.spice
+.include ../cells/driver.spice
+.include ../cells/clamp.spice
+.include ../cells/tgate.spice
+.include ../cells/level_up.spice
+.include ../cells/level_down.spice
+.include ../cells/haclamp.spice
+.include bondpad.spice
+.include hbm_tester.spice
+
+* pulse source at either amplitude of the variant, and the HBM tester
+* The stimulus not in use is cut off by 1 Tohm, so that it does not load the pad.
+.param amplitude_step=0 hbm=0
+.param amplitude={ns_amplitude_low + amplitude_step*(ns_amplitude_high - ns_amplitude_low)}
+vsrc src 0 pulse(0 {-amplitude} 10n 5n 5n 100n 1)
+rsrc src BOND {hbm ? 1e12 : 50}
+chbm tester 0 {hbm_farads} ic={-hbm*hbm_charge}
+rhbm tester coil {hbm ? hbm_ohms : 1e12}
+lhbm coil BOND {hbm_henries}
+
+* bond pad and the counted pad path
+* The current leaves through the N+ diode into VSS, one series chain, so its counted metal
+* (pad strip, N+ diode, its ring's cuts and the VSS rail) goes in series with the source, and
+* the pad is read at BOND.
+cbondpad BOND 0 {cbondpad}
+xpad_path BOND PAD Rparasitic r={rpad_vss}
+
+* ground VSS, leave VDD floating and load CORE
+xbus_return VSS_CLAMP RETURN Rparasitic r={rbus_return}
+vret RETURN 0 0
+vvddc VDDC vssc 0
+vvssc vssc 0 0
+vforce FORCE vssc 0
+ccore CORE 0 1p
+xdut PAD CORE VDD 0 VSS_CLAMP VDDC vssc FORCE GATE_N haclamp
+
+* Start from zero with uic and the pad_pulse options, the step held to 0.1 ns as there. On the
+* esd schematic, 0.25 ns stopped with a time step too small at FORCE_HV at the end of the fall
+* (PD, slow) and 0.2 ns at the start of the rise (ND, slow_cold). Each pulse run stops 1 ns into
+* the fall, once the flat top has been read.
+.options method=gear maxord=2 reltol=1e-4 abstol=1e-8 vntol=1e-4 gmin=1e-10
+.control
+set num_threads=1
+
+* run the lower amplitude
+echo "pad_ns: lower amplitude"
+tran 0.05n 116n 0 0.1n uic
+let pad_voltage = -v(bond)
+let core_voltage = abs(v(core))
+let source_current = i(vsrc)
+let pmos_oxide = max(abs(v(pad)), abs(v(core)))
+let nmos_oxide = max(abs(v(vdd)-v(pad)), abs(v(vdd)-v(core)))
+let oxide = max(pmos_oxide, nmos_oxide)
+meas tran pad_peak_ns_low_v max pad_voltage from=0 to=116n
+meas tran core_peak_ns_low_v max core_voltage from=0 to=116n
+meas tran pad_current_ns_low_a avg source_current from=20n to=110n
+meas tran oxide_peak_ns_low_v max oxide from=0 to=116n
+set current_low = "$&pad_current_ns_low_a"
+set pad_low = "$&pad_peak_ns_low_v"
+set core_low = "$&core_peak_ns_low_v"
+set oxide_low = "$&oxide_peak_ns_low_v"
+
+* run the higher amplitude
+echo "pad_ns: higher amplitude"
+alterparam amplitude_step=1
+reset
+tran 0.05n 116n 0 0.1n uic
+let pad_voltage = -v(bond)
+let core_voltage = abs(v(core))
+let source_current = i(vsrc)
+let pmos_oxide = max(abs(v(pad)), abs(v(core)))
+let nmos_oxide = max(abs(v(vdd)-v(pad)), abs(v(vdd)-v(core)))
+let oxide = max(pmos_oxide, nmos_oxide)
+meas tran pad_peak_ns_high_v max pad_voltage from=0 to=116n
+meas tran core_peak_ns_high_v max core_voltage from=0 to=116n
+meas tran pad_current_ns_a avg source_current from=20n to=110n
+meas tran oxide_peak_ns_high_v max oxide from=0 to=116n
+
+* interpolate the peaks to 1.00 A
+* Print no peak unless the two currents bracket 1 A, so that a peak is never extrapolated.
+let current_low = $current_low
+let current_high = pad_current_ns_a
+if current_low < 1 & current_high > 1
+  let share = (1 - current_low) / (current_high - current_low)
+  let pad_peak_ns_v = $pad_low + share * (pad_peak_ns_high_v - $pad_low)
+  let core_peak_ns_v = $core_low + share * (core_peak_ns_high_v - $core_low)
+  let oxide_peak_ns_v = $oxide_low + share * (oxide_peak_ns_high_v - $oxide_low)
+  echo "pad_peak_ns_v = $&pad_peak_ns_v"
+  echo "core_peak_ns_v = $&core_peak_ns_v"
+  echo "oxide_peak_ns_v = $&oxide_peak_ns_v"
+else
+  echo "Error: the two amplitudes deliver $&current_low A and $&current_high A, which do not bracket 1 A"
+end
+
+* run the 2 kV HBM step
+* The peak comes within the first 10 ns, so the run stops at 25 ns. A peak in its last 2 ns
+* voids the figure.
+echo "pad_ns: HBM step"
+alterparam amplitude_step=0
+alterparam hbm=1
+reset
+tran 0.02n 25n 0 0.1n uic
+let pad_voltage = -v(bond)
+let core_voltage = abs(v(core))
+let hbm_current = -i(lhbm)
+meas tran hbm_pad_ns_v max pad_voltage from=0 to=25n
+meas tran hbm_core_ns_v max core_voltage from=0 to=25n
+meas tran hbm_current_ns_a max hbm_current from=0 to=25n
+meas tran hbm_pad_tail_v max pad_voltage from=23n to=25n
+if hbm_pad_tail_v >= hbm_pad_ns_v
+  echo "Error: the HBM pad voltage still rises at the end of the run"
+end
+.endc
+.end
