@@ -10,6 +10,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import kit  # noqa: E402
 import lef  # noqa: E402
+import rings  # noqa: E402
 import row  # noqa: E402
 import top  # noqa: E402
 
@@ -39,7 +40,7 @@ def draw_block(layout, name, variant):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the Haclamp leaf blocks and the whole cell.")
     parser.add_argument("--out", default="build/gds", help="folder for the GDS files")
-    parser.add_argument("--variant", default="base", choices=sorted(importlib.import_module("pad_diodes").VARIANTS),
+    parser.add_argument("--variant", default="base", choices=sorted(rings.VARIANTS),
                         help="pad ring variant")
     parser.add_argument("--blocks", nargs="*", default=BLOCKS, help="leaf blocks to draw")
     parser.add_argument("--no-top", action="store_true", help="draw the leaf blocks only")

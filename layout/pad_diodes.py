@@ -1,15 +1,13 @@
 # Pad diodes
 
-import math
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-import numpy  # noqa: E402
-import pya  # noqa: E402
-
 import kit  # noqa: E402
+from rings import (CORNER_GAP, NDIODE_RING_MIN, NWELL_TIE_ENCLOSURE, VARIANTS, check_latchup,  # noqa: E402,F401
+                   farthest_n_plus_um, grow, ring_box, ring_metal, shift, variant_spacing, well_clearance)
 
 # Diode sizes, one (w, l) in um for each PCell, equal to the schematic
 N_DIODES = [(30.0, 8.0)]
@@ -19,26 +17,6 @@ P_DIODES = [(0.78, 32.0)] * 10
 # capacitance. Gaps of 0.5 um added about 4 fF of PAD wiring in extraction.
 STRIPE_GAP = 0.21
 
-# N+ diode Activ edge to the inner edge of the n-well ring
-NDIODE_RING_SPACING = 6.0
-# The lateral npn from the N+ diode through the p-well to the n-well ring carries ND-mode
-# current that extraction cannot show, and the kit has no rule for it. The P+ VSS ring sits
-# inside this gap and collects the base current, so the cell keeps at least 5 um.
-NDIODE_RING_MIN = 5.0
-
-# Wide variant
-# Twice the base spacing, and the variant refuses less. The npn's gain falls at least as the
-# inverse of its base width, and about as its inverse square while transport across the
-# p-well limits it, so doubling the gap cuts the gain two to four times for 12 um more block width.
-WIDE_RING_SPACING = 12.0
-WIDE_RING_MIN = 12.0
-
-# spacing and its floor for each variant
-VARIANTS = {
-    "base": (NDIODE_RING_SPACING, NDIODE_RING_MIN),
-    "wide": (WIDE_RING_SPACING, WIDE_RING_MIN),
-}
-
 # Guard rings
 # The diodes' own rings are 2.5 um wide, so that four rows of Via1 along three sides of each
 # carry the 2 A stress current within the cut rule.
@@ -47,28 +25,17 @@ TIE_RING = 2.5
 PTAP_RING = 2.5
 PTAP_GAP = 1.0
 NWELL_RING_WIDTH = 2.0
-NWELL_TIE_ENCLOSURE = 0.5
 PTIE_GAP = 1.0
 WELL_GAP = 1.5
 STRAP_CLEARANCE = 1.0
 
-# Kit rules the ring placement depends on
+# Kit rule the plates depend on
 METAL1_GROWTH = 0.05
-NWELL_TO_PTAP = 0.24
-NBULAY_REACH = 0.24
-NBULAY_TO_PTAP = 0.5
-LATCHUP_REACH = 20.0
-
-# Tap strips stop this far short of the ring corners in kit.tap_ring
-CORNER_GAP = 0.4
 
 
 def spacing_floor():
     """Smallest N+ diode to n-well ring spacing that the cell and the kit allow."""
-    ptap_outer = PTAP_GAP + PTAP_RING
-    kit_floor = max(ptap_outer + NWELL_TO_PTAP,
-                    ptap_outer + NBULAY_TO_PTAP + NBULAY_REACH - NWELL_TIE_ENCLOSURE)
-    return max(NDIODE_RING_MIN, kit_floor)
+    return max(NDIODE_RING_MIN, PTAP_GAP + PTAP_RING + well_clearance())
 
 
 def check_spacing(spacing, minimum=NDIODE_RING_MIN):
@@ -79,14 +46,6 @@ def check_spacing(spacing, minimum=NDIODE_RING_MIN):
     if spacing < floor:
         raise ValueError(f"N+ diode to n-well ring spacing {spacing} um leaves no room for the P+ ring "
                          f"and the kit's well rules, which need {floor} um")
-
-
-def grow(box, margin):
-    return (box[0] - margin, box[1] - margin, box[2] + margin, box[3] + margin)
-
-
-def shift(box, x, y):
-    return (box[0] + x, box[1] + y, box[2] + x, box[3] + y)
 
 
 def row_size(diodes, gap=0.0):
@@ -107,79 +66,6 @@ def place_diodes(cell, kind, diodes, x, y_centre, gap=0.0):
         metal.append(shift(kit.bbox_um(diode, "Metal1"), x, y))
         x += w + gap
     return activ, metal
-
-
-def ring_box(cell, name, outer, width):
-    x1, y1, x2, y2 = outer
-    kit.rect(cell, name, x1, y1, x2, y1 + width)
-    kit.rect(cell, name, x1, y2 - width, x2, y2)
-    kit.rect(cell, name, x1, y1 + width, x1 + width, y2 - width)
-    kit.rect(cell, name, x2 - width, y1 + width, x2, y2 - width)
-
-
-def region(cell, name, datatype=None):
-    index = kit.layer(cell.layout(), name, datatype)
-    return pya.Region(cell.begin_shapes_rec(index)).merged()
-
-
-def n_plus_outside_wells(cell):
-    activ = region(cell, "Activ")
-    return activ - region(cell, "pSD") - region(cell, "NWell")
-
-
-def farthest_n_plus_um(cell, grid=0.25):
-    """Largest distance from any point of an N+ area outside the wells to the nearest substrate tie."""
-    ties = (region(cell, "Activ") & region(cell, "pSD")) - region(cell, "NWell")
-    tie_boxes = numpy.array([[b.left, b.bottom, b.right, b.top] for b in
-                             (polygon.bbox() for polygon in ties.each())]) * kit.DBU
-    farthest = 0.0
-    for polygon in n_plus_outside_wells(cell).each():
-        box = polygon.bbox()
-        xs = numpy.linspace(box.left, box.right, int((box.right - box.left) * kit.DBU / grid) + 2)
-        ys = numpy.linspace(box.bottom, box.top, int((box.top - box.bottom) * kit.DBU / grid) + 2)
-        points = numpy.array([(x, y) for x in xs for y in ys
-                              if polygon.inside(pya.Point(int(x), int(y)))]) * kit.DBU
-        if not len(points):
-            continue
-        if not len(tie_boxes):
-            return math.inf
-        dx = numpy.maximum(0.0, numpy.maximum(tie_boxes[None, :, 0] - points[:, None, 0],
-                                              points[:, None, 0] - tie_boxes[None, :, 2]))
-        dy = numpy.maximum(0.0, numpy.maximum(tie_boxes[None, :, 1] - points[:, None, 1],
-                                              points[:, None, 1] - tie_boxes[None, :, 3]))
-        farthest = max(farthest, float(numpy.hypot(dx, dy).min(axis=1).max()))
-
-    # Points between samples lie at most half a grid diagonal farther.
-    return farthest + grid / math.sqrt(2)
-
-
-def check_latchup(cell):
-    """Refuse an N+ area outside an n-well with any point beyond reach of a substrate tie."""
-    farthest = farthest_n_plus_um(cell)
-    if farthest > LATCHUP_REACH:
-        raise ValueError(f"an N+ area reaches {farthest:.2f} um from the nearest substrate tie, "
-                         f"beyond the {LATCHUP_REACH} um allowed")
-
-
-def ring_metal(cell, outer, width, sides):
-    """Metal2 over the named sides of a tap ring, joined to its Metal1 by Via1 along their length."""
-    x1, y1, x2, y2 = outer
-    strips = {"bottom": (x1, y1, x2, y1 + width), "top": (x1, y2 - width, x2, y2),
-              "left": (x1, y1, x1 + width, y2), "right": (x2 - width, y1, x2, y2)}
-    size, _, _, margin, _ = kit.CUT_RULES["Via1"]
-    inset = 0.21 + margin
-    drawn = {}
-    for name in sides:
-        strip = strips[name]
-        kit.rect(cell, "Metal1", *grow(strip, -0.21))
-        kit.rect(cell, "Metal2", *strip)
-        cuts = strip
-        if name in ("left", "right"):
-            # leave the corners to the top and bottom sides' cuts
-            cuts = (strip[0], y1 + width, strip[2], y2 - width)
-        kit.cut_array(cell, "Via1", cuts[0] + inset, cuts[1] + inset, cuts[2] - inset, cuts[3] - inset)
-        drawn[name] = strip
-    return drawn
 
 
 def place_stripes(cell, x, y):
@@ -207,9 +93,7 @@ def pad_plate(cell, active, bottom, via_rows):
 
 
 def draw(layout, variant="base"):
-    if variant not in VARIANTS:
-        raise ValueError(f"unknown variant {variant!r}, expected one of {', '.join(VARIANTS)}")
-    spacing, minimum = VARIANTS[variant]
+    spacing, minimum = variant_spacing(variant)
     check_spacing(spacing, minimum)
     cell = layout.create_cell("pad_diodes")
 

@@ -5,11 +5,9 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-import pya  # noqa: E402
-
 import kit  # noqa: E402
-import pad_diodes  # noqa: E402
-from pad_diodes import VARIANTS, grow, shift  # noqa: E402
+import rings  # noqa: E402
+from rings import VARIANTS, grow, shift  # noqa: E402
 
 NMOS = (5.0, 0.45, 5)
 PMOS = (15.0, 0.4, 10)
@@ -19,9 +17,9 @@ PMOS = (15.0, 0.4, 10)
 # in the spacing to the n-well, so its width costs no block area.
 TAP_WIDTH = 2.0
 PTAP_WIDTH = 3.9
-NWELL_RING_WIDTH = TAP_WIDTH + 2 * pad_diodes.NWELL_TIE_ENCLOSURE
-NWELL_TIE_ENCLOSURE = pad_diodes.NWELL_TIE_ENCLOSURE
-CORNER_GAP = pad_diodes.CORNER_GAP
+NWELL_RING_WIDTH = TAP_WIDTH + 2 * rings.NWELL_TIE_ENCLOSURE
+NWELL_TIE_ENCLOSURE = rings.NWELL_TIE_ENCLOSURE
+CORNER_GAP = rings.CORNER_GAP
 
 # Ring Metal1 inset from the tap Activ, as the long ptap1 and ntap1 strips draw it
 RING_METAL1_INSET = 0.03
@@ -52,9 +50,7 @@ WIRE_SPACE = 0.41
 
 def spacing_floor(ptap_reach):
     """Smallest NMOS to n-well spacing that leaves room for a P+ ring reaching ptap_reach from the Activ."""
-    well = max(pad_diodes.NWELL_TO_PTAP,
-               pad_diodes.NBULAY_TO_PTAP + pad_diodes.NBULAY_REACH - NWELL_TIE_ENCLOSURE)
-    return ptap_reach + well
+    return ptap_reach + rings.well_clearance()
 
 
 def check_spacing(spacing, minimum, ptap_reach):
@@ -178,9 +174,7 @@ def draw(layout, variant="base"):
 
 def build(layout, variant="base"):
     """Draw the block and return its cell, its port landings and its ring Metal2 by net."""
-    if variant not in VARIANTS:
-        raise ValueError(f"unknown variant {variant!r}, expected one of {', '.join(VARIANTS)}")
-    spacing, minimum = VARIANTS[variant]
+    spacing, minimum = rings.variant_spacing(variant)
     cell = layout.create_cell("tgate")
 
     # size the NMOS's P+ ring from its wiring
@@ -280,15 +274,6 @@ def rails(variant="base"):
     return build(kit.new_layout(), variant)[2]
 
 
-def nmos_well_spacing(cell):
-    """Least distance from an N+ area outside the wells to any NWell, measured on the drawing."""
-    n_plus = pad_diodes.n_plus_outside_wells(cell)
-    wells = pad_diodes.region(cell, "NWell")
-    limit = kit.um(100.0)
-    pairs = n_plus.separation_check(wells, limit, False, pya.Metrics.Euclidian)
-    return min((pair.distance() for pair in pairs.each()), default=limit) * kit.DBU
-
-
 def main():
     variant = sys.argv[1] if len(sys.argv) > 1 else "base"
     layout = kit.new_layout()
@@ -296,7 +281,7 @@ def main():
     x1, y1, x2, y2 = kit.bbox_um(cell)
     print(f"tgate, {variant} variant, {x2 - x1:.2f} x {y2 - y1:.2f} um")
     print(f"NMOS to n-well spacing set {VARIANTS[variant][0]} um, minimum {VARIANTS[variant][1]} um, "
-          f"drawn {nmos_well_spacing(cell):.3f} um")
+          f"drawn {rings.n_plus_well_spacing(cell):.3f} um")
     for name, (metal, box) in ports.items():
         print(f"{name} on {metal} at " + ", ".join(f"{value:.3f}" for value in box))
     if len(sys.argv) > 2:
