@@ -38,6 +38,9 @@ COLUMN_SPACE = 0.21
 
 RAILS = {"n": "VSS", "p": "VDD"}
 
+# ThickGateOx extension over Activ (TGO.a)
+OXIDE_OVER_ACTIV = 0.27
+
 # Nets joined inside a row, never taken into the channel
 LOCAL = {"GATE", "HOLD", "LATCH", "N2A", "PULSEA", "STAGE1_FOOT", "FORCE_EN"}
 
@@ -107,6 +110,32 @@ S2P = ("p", 33.68, PMOS_BOTTOM, 1, 2, "N2N N2A VDD", "N1 PULSE")
 
 def center(box):
     return (box[0] + box[2]) / 2
+
+
+def open_oxide(cell, resistor):
+    """Clear the NMOS row's thick oxide across a poly resistor, to the full height of the row.
+
+    The kit's LVS deck drops a poly resistor under ThickGateOx, so the opening spans the gaps
+    to the Activ on either side, less the oxide's 0.27 um extension over Activ (TGO.a).
+    """
+    layout = cell.layout()
+    oxide = kit.layer(layout, "ThickGateOx")
+    row = pya.Region(cell.shapes(oxide)).merged()
+    band = pya.Region(pya.Box(kit.um(resistor[0] - 5.0), kit.um(resistor[1]), kit.um(resistor[2] + 5.0),
+                              kit.um(resistor[3])))
+    activ = pya.Region(cell.begin_shapes_rec(kit.layer(layout, "Activ"))) & band
+    lefts = [box.right * kit.DBU for box in (p.bbox() for p in activ.each()) if box.right * kit.DBU <= resistor[0]]
+    rights = [box.left * kit.DBU for box in (p.bbox() for p in activ.each()) if box.left * kit.DBU >= resistor[2]]
+    left = max(lefts) + OXIDE_OVER_ACTIV if lefts else resistor[0] - 1.0
+    right = min(rights) - OXIDE_OVER_ACTIV if rights else resistor[2] + 1.0
+    extent = row.bbox()
+    opening = pya.Region(pya.Box(kit.um(left), extent.bottom, kit.um(right), extent.top))
+    cell.shapes(oxide).clear()
+    cell.shapes(oxide).insert(row - opening)
+
+
+def shift_box(box, x, y):
+    return (box[0] + x, box[1] + y, box[2] + x, box[3] + y)
 
 
 def via1(cell, x, y):
@@ -369,6 +398,7 @@ def draw(layout):
     via1(cell, *force_up)
     kit.rect(cell, "Metal2", force_up[0] - 0.15, high[1], force_up[0] + 0.15, high[3])
     pins = [("FORCE_UP", force_up[0], "bottom", high[1])]
+    open_oxide(cell, shift_box(kit.bbox_um(resistor), resistor_x, resistor_y))
 
     # join the series nodes that a chain leaves on more than one strip
     for net, name in JOINS.items():
