@@ -1,7 +1,7 @@
 # Haclamp build and checks
 
 CONFIG := signoff/haclamp.toml
-VARIANTS := base wide
+VARIANTS := base wide esd
 CORNER ?= typical
 PYTHON ?= python3
 LAYOUT_PYTHON ?= python3

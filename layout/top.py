@@ -6,6 +6,7 @@ import pya
 
 import kit
 import level_up
+import pad_diodes_esd
 import rails
 import tgate
 
@@ -105,6 +106,8 @@ class Top:
         self.pins = []
         self.stub = STUB
         self.variant = variant
+        self.esd = None
+        self.branch = {}
 
     # placement
     def place(self, name, x, y, flip=False):
@@ -437,6 +440,12 @@ def draw_pad_side(top, clamp_plate):
         strip_share(top, "pad_vss", PAD_PIN[2] + 0.5, STRESS, "the strip carries the N+ diode's share past the pin")
         top.add_ohm("pad_vss", strip_ohm(max(0.0, (n_plate[0] + n_plate[2]) / 2 - PAD_PIN[2])))
 
+    tgate_side(top, gate_pad, clamp_plate)
+    return strip
+
+
+def tgate_side(top, gate_pad, clamp_plate):
+    """The transmission gate's pad strap from the strip and its rings up to their rails."""
     # transmission gate: a pad strap over its rings on Metal3 to Metal5, down onto its landing
     strap = (gate_pad[0], 0.0, gate_pad[2], gate_pad[3])
     for metal in ("Metal3", "Metal4", "Metal5"):
@@ -462,7 +471,6 @@ def draw_pad_side(top, clamp_plate):
         least = 1.9 if net == "VDD" else 0.6
         ring[net] = [box for box in rails.boxes_of(merged) if min(box[2] - box[0], box[3] - box[1]) >= least]
     gate_ring_stack(top, ring, clamp_plate)
-    return strip
 
 
 def gate_ring_stack(top, ring, clamp_plate):
@@ -514,6 +522,290 @@ def gate_ring_stack(top, ring, clamp_plate):
     vdd_strap(top, "pad_tgate", switch, clamp_plate, width=GATE_STRAP)
 
 
+# ------------------------------------------------------------------ pad side of the esd variant
+
+# ESD diode block in the outer band, its lower edge on the cell's (um)
+ESD_BLOCK_X = 3.3
+
+# Each PCell of the three that share a stress carries a third of it.
+ESD_SHARE = STRESS / 3
+COLUMN_METALS = ("Metal3", "Metal4", "Metal5", "TopMetal1")
+
+# the iovss rail that takes the diodevss_4kv return
+VSS_RAIL = (7.0, 32.5)
+
+
+def layer_shares(metals):
+    conductance = {metal: 1.0 / kit.SHEET[metal] for metal in metals}
+    total = sum(conductance.values())
+    return {metal: value / total for metal, value in conductance.items()}
+
+
+def draw_esd_side(top, clamp_plate):
+    """The esd variant's pad side: the ESD diode block, its stress paths, the gate beside it."""
+    top.place("pad_diodes_esd", ESD_BLOCK_X, 0.0)
+    pad_box = top.box("pad_diodes_esd")
+    gate_cell, _ = top.blocks["tgate"]
+    gate_left, gate_bottom = kit.bbox_um(gate_cell)[:2]
+    top.place("tgate", pad_box[2] + TGATE_GAP - gate_left, PAD_BLOCK_Y - gate_bottom)
+    _, gate_pad = top.port("tgate", "PAD")
+    strip = pad_strip(top, max(gate_pad[2], pad_box[2]))
+    top.cuts("Via2", PAD_PIN)
+
+    # the block's VSS stacks belong to the iovss rail, and the rails keep off the PAD fingers
+    plan = pad_diodes_esd.plan()
+    top.esd = plan
+    for group in plan["vss_stacks"]:
+        for metal, box in group["boxes"].items():
+            top.same.setdefault((metal, "VSS"), pya.Region()).insert(rails.region(esd_box(box)))
+    for comb in plan["combs"]:
+        if plan["pcells"][comb["pcells"][0]].model == pad_diodes_esd.VSS_DIODE:
+            for part in comb["parts"]:
+                top.same.setdefault(("Metal3", "VSS"), pya.Region()).insert(rails.region(esd_box(part)))
+    for one in plan["pcells"]:
+        for finger in one.pad["fingers"]:
+            top.avoid("Metal3", esd_box(finger))
+    for metal in STRIP_METALS:
+        top.avoid(metal, (STUB + rails.CLEARANCE[metal] + 0.5, PAD_STRIP_TOP, strip[2] + 1.0, RAIL_CUTBACK))
+
+    # PS and PD load the diodevdd_4kv, NS and ND the diodevss_4kv
+    vdd_why = "PS and PD at 2 A, each diodevdd_4kv a third"
+    vss_why = "NS and ND at 2 A, each diodevss_4kv a third"
+    for column in plan["columns"]:
+        models = [plan["pcells"][i].model for i in column["pcells"]]
+        if len(set(models)) > 1:
+            esd_column(top, "pad_vdd", column,
+                       "PS and PD load its diodevdd_4kv, NS and ND its diodevss_4kv, a third of 2 A either way",
+                       [model == pad_diodes_esd.VDD_DIODE for model in models])
+        elif models[0] == pad_diodes_esd.VDD_DIODE:
+            esd_column(top, "pad_vdd", column, vdd_why)
+        else:
+            esd_column(top, "pad_vss", column, vss_why)
+    for index, one in enumerate(plan["pcells"]):
+        path, why = ("pad_vdd", vdd_why) if one.model == pad_diodes_esd.VDD_DIODE else ("pad_vss", vss_why)
+        esd_pcell(top, path, index, why)
+    for comb in plan["combs"]:
+        vdd = plan["pcells"][comb["pcells"][0]].model == pad_diodes_esd.VDD_DIODE
+        esd_comb(top, "pad_vdd" if vdd else "pad_vss", comb, vdd_why if vdd else vss_why)
+    esd_vdd_stack(top, clamp_plate, vdd_why)
+    esd_vss_stacks(top, vss_why)
+
+    # the strip carries the shares of the PCells whose columns lie beyond the pin
+    for path, why, model in (("pad_vdd", vdd_why, pad_diodes_esd.VDD_DIODE),
+                             ("pad_vss", vss_why, pad_diodes_esd.VSS_DIODE)):
+        beyond = []
+        for column in plan["columns"]:
+            box = esd_box(column["column"])
+            beyond += [(index, (box[0] + box[2]) / 2 - PAD_PIN[2]) for index in column["pcells"]
+                       if plan["pcells"][index].model == model and (box[0] + box[2]) / 2 > PAD_PIN[2]]
+        if not beyond:
+            continue
+        current = ESD_SHARE * len(beyond)
+        strip_share(top, path, PAD_PIN[2] + 0.5, current, f"{why}; the strip carries the PCells beyond the pin")
+        for index, length in beyond:
+            add_branch(top, [index], strip_ohm(length) * current / STRESS)
+
+    # each path's drop at 1 A runs through its PCell with the most counted resistance
+    for path, model in (("pad_vdd", pad_diodes_esd.VDD_DIODE), ("pad_vss", pad_diodes_esd.VSS_DIODE)):
+        top.add_ohm(path, max(top.branch.get(index, 0.0) for index, one in enumerate(plan["pcells"])
+                              if one.model == model))
+
+    tgate_side(top, gate_pad, clamp_plate)
+    return strip
+
+
+def add_branch(top, pcells, ohm):
+    """Resistance in the branch through each of these PCells, weighted to the drop at 1 A."""
+    for index in pcells:
+        top.branch[index] = top.branch.get(index, 0.0) + ohm
+
+
+def esd_box(box):
+    return shift_box(box, ESD_BLOCK_X, 0.0)
+
+
+def esd_column(top, path, column, why, loaded=(True, True)):
+    """A PAD column from the strip up the PAD pins: its layers at the foot, its cuts, the pins' Via2."""
+    current = ESD_SHARE * sum(loaded)
+    box = esd_box(column["column"])
+    y = PAD_STRIP_TOP + 0.5
+    for metal, share in layer_shares(COLUMN_METALS).items():
+        top.conductor(path, metal, (box[0] - 0.5, y, box[2] + 0.5, y), current * share,
+                      f"{why}; the column's layers share by conductance")
+    for cut, area in (("Via3", column["above"]), ("Via4", column["above"]),
+                      ("TopVia1", (column["upper"][0], PAD_STRIP_TOP, column["upper"][2], column["upper"][3]))):
+        area = esd_box(area)
+        top.cut_group(path, cut, area, count_cuts(top, cut, area), current,
+                      f"{why}; the strip may feed the column on any layer, so each level takes the whole column")
+
+    # Via2 onto each pin, and the pins' Metal2 above the column that feeds the upper fingers
+    landing = esd_box(column["landing"])
+    for pin, busy, index in zip(column["pins"], loaded, column["pcells"]):
+        if not busy:
+            continue
+        area = esd_box(pin)
+        count = count_cuts(top, "Via2", area)
+        top.cut_group(path, "Via2", area, count, ESD_SHARE, f"{why}; Via2 onto the PCell's PAD pin")
+        add_branch(top, [index], kit.cut_ohm("Via2", count) * ESD_SHARE / STRESS)
+    plate = esd_box(column["plate"])
+    y = landing[3] + 0.35
+    top.conductor(path, "Metal2", (plate[0] - 0.5, y, plate[2] + 0.5, y), ESD_SHARE / 3 * sum(loaded),
+                  f"{why}; the pins above the column feed each PCell's upper PAD finger")
+
+    # resistance from the strip to the middle of the pins, the layers in parallel
+    per_square = 1.0 / sum(1.0 / kit.SHEET[metal] for metal in COLUMN_METALS)
+    length = (landing[1] + landing[3]) / 2 - PAD_STRIP_TOP
+    busy = [index for index, loaded_one in zip(column["pcells"], loaded) if loaded_one]
+    add_branch(top, busy, per_square * length / (box[2] - box[0]) * current / STRESS)
+
+
+def esd_pcell(top, path, index, why):
+    """One PCell's own combs and their Via1."""
+    plan = top.esd
+    one = plan["pcells"][index]
+    for finger in one.pad["fingers"]:
+        x = one.local_x(2.5) + ESD_BLOCK_X
+        top.conductor(path, "Metal2", (x, finger[1] - 0.2, x, finger[3] + 0.2), ESD_SHARE / 3,
+                      f"{why}; the PCell's PAD comb, a third in each finger")
+    for finger in one.right["fingers"]:
+        x = one.local_x(10.95) + ESD_BLOCK_X
+        top.conductor(path, "Metal2", (x, finger[1] - 0.2, x, finger[3] + 0.2), ESD_SHARE / 4,
+                      f"{why}; the PCell's return comb, a quarter in each finger")
+    for rows, share in ((one.pad["via_rows"], 3), (one.right["via_rows"], 4)):
+        for row in rows:
+            area = esd_box(row)
+            top.cut_group(path, "Via1", area, count_cuts(top, "Via1", area), ESD_SHARE / share,
+                          f"{why}; the PCell's own Via1, by rows")
+
+
+def esd_comb(top, path, comb, why):
+    """Via2 and Via3 over the Metal3 copy of a group of right combs, shared by count."""
+    current = ESD_SHARE * len(comb["pcells"])
+    parts = [esd_box(part) for part in comb["parts"]]
+    for cut in ("Via2", "Via3"):
+        counts = [(part, count_cuts(top, cut, part)) for part in parts]
+        total = sum(count for _, count in counts)
+        for part, count in counts:
+            if count:
+                top.cut_group(path, cut, part, count, current * count / total,
+                              f"{why}; {cut} over the Metal3 copy of the right combs, shared by count")
+        add_branch(top, comb["pcells"], kit.cut_ohm(cut, total) * current / STRESS)
+
+
+def esd_vdd_stack(top, clamp_plate, why):
+    """The diodevdd_4kv plates up to the stack and the strap from it into the clamp's plate."""
+    plan = top.esd
+    stack = esd_box(plan["stack"])
+    groups = [comb["pcells"] for comb in plan["combs"]
+              if plan["pcells"][comb["pcells"][0]].model == pad_diodes_esd.VDD_DIODE]
+    shares = [ESD_SHARE * len(group) for group in groups]
+    for plate, current in zip(plan["plates"], shares):
+        plate = esd_box(plate)
+        y = stack[1] - 0.5
+        top.conductor("pad_vdd", "Metal4", (plate[0] - 0.5, y, plate[2] + 0.5, y), current,
+                      f"{why}; the plate under the stack carries its PCells' shares")
+    for plate, group, current in zip(plan["plates"], groups, shares):
+        plate = esd_box(plate)
+        length = stack[1] - (plate[1] + stack[1]) / 2
+        add_branch(top, group, kit.wire_ohm("Metal4", length, plate[2] - plate[0]) * current / STRESS)
+    # Via4 over each plate takes its share and over the bridge the smaller one, the upper cuts all of it
+    first, bridge, second = plan["stack_counts"]["Via4"]
+    levels = [("Via4", first, shares[0]), ("Via4", bridge, min(shares)), ("Via4", second, shares[1])]
+    levels += [(cut, plan["stack_counts"][cut][0], STRESS) for cut in ("TopVia1", "TopVia2")]
+    for cut, (box, count), current in levels:
+        top.cut_group("pad_vdd", cut, esd_box(box), count, current, f"{why}; {cut} of the stack")
+    for group, (box, count), current in zip(groups, (first, second), shares):
+        add_branch(top, group, kit.cut_ohm("Via4", count) * current / STRESS)
+    for cut in ("TopVia1", "TopVia2"):
+        top.add_ohm("pad_vdd", kit.cut_ohm(cut, plan["stack_counts"][cut][0][1]))
+
+    # strap from the middle of the stack, the stack's TopMetal2 alone taken to carry each side
+    strap = vdd_strap(top, "pad_vdd", stack, clamp_plate)
+    for x in (strap[0] - 1.0, strap[2] + 1.0):
+        top.conductor("pad_vdd", "TopMetal2", (x, stack[1] - 0.5, x, stack[3] + 0.5), max(shares),
+                      f"{why}; the stack's TopMetal2 alone taken to carry the plates on one side of the strap")
+
+
+def esd_vss_stacks(top, why):
+    """The diodevss_4kv combs' Metal2 above their Metal3 copies, and the stacks into the iovss rail."""
+    plan = top.esd
+    for group in plan["vss_stacks"]:
+        members = [plan["pcells"][i] for i in group["pcells"]]
+        current = ESD_SHARE * len(members)
+        spine = esd_box(pad_diodes_esd.span([one.right["spine"] for one in members]))
+        y = pad_diodes_esd.VSS_COPY_TOP + 0.5
+        top.conductor("pad_vss", "Metal2", (spine[0] - 0.5, y, spine[2] + 0.5, y), ESD_SHARE / 4 * len(members),
+                      f"{why}; the spine above the Metal3 copy feeds each PCell's upper return finger")
+        for cut, items in group["counts"].items():
+            if cut == "Via3":
+                continue
+            for box, count in items:
+                top.cut_group("pad_vss", cut, esd_box(box), count, current,
+                              f"{why}; {cut} of the stack into the rail carries its PCells' shares")
+                add_branch(top, group["pcells"], kit.cut_ohm(cut, count) * current / STRESS)
+
+
+def esd_rail_sections(top):
+    """The iovss rail from the diodevss_4kv stacks to each side edge, split by the rail's resistance.
+
+    Each side is taken to carry the share it would take if the whole return entered at the stack
+    nearest to that edge, and the rail between the stacks the whole return. Each stretch is
+    recorded at its narrowest section, each layer by its conductance.
+    """
+    plan = top.esd
+    boxes = sorted(esd_box(group["boxes"]["Metal4"]) for group in plan["vss_stacks"])
+    low, high = boxes[0][0], boxes[-1][2]
+    stretches = []
+    for side, x in (("left", low), ("right", high)):
+        left, right = rail_ohm(top, "VSS", *VSS_RAIL, 0.0, x), rail_ohm(top, "VSS", *VSS_RAIL, x, top.width)
+        if side == "left":
+            current = STRESS * right / (left + right)
+            stretches.append((0.0, low, current, f"the rail toward the left edge takes {current:.2f} A by its resistance"))
+        else:
+            current = STRESS * left / (left + right)
+            stretches.append((high, top.width, current,
+                              f"the rail toward the right edge takes {current:.2f} A by its resistance"))
+    stretches += [(a[2], b[0], STRESS, "the rail between the stacks is taken to carry the whole return")
+                  for a, b in zip(boxes, boxes[1:])]
+    for start, end, current, why in stretches:
+        x = narrowest_section(top, "VSS", start, end)
+        for metal, box, share in section_pieces(top, "VSS", x):
+            top.conductor("pad_vss", metal, (x, box[1] - 0.3, x, box[3] + 0.3), current * share,
+                          f"NS and ND at 2 A; {why}, each layer at its narrowest section by conductance")
+    centre = (low + high) / 2
+    left, right = rail_ohm(top, "VSS", *VSS_RAIL, 0.0, centre), rail_ohm(top, "VSS", *VSS_RAIL, centre, top.width)
+    top.add_ohm("pad_vss", left * right / (left + right))
+
+
+def section(top, net, x, step=0.5):
+    """(metal, box, conductance per um of length) of each rail piece in the slab at x."""
+    slab = rails.region((x - step / 2, VSS_RAIL[0], x + step / 2, VSS_RAIL[1]))
+    pieces = []
+    for (rail_net, metal), piece in top.rail.items():
+        if rail_net == net:
+            pieces += [(metal, box, (box[3] - box[1]) / kit.SHEET[metal]) for box in rails.boxes_of(piece & slab)]
+    return pieces
+
+
+def section_pieces(top, net, x):
+    """(metal, box, share of the section's conductance) of each rail piece at x."""
+    pieces = section(top, net, x)
+    total = sum(conductance for _, _, conductance in pieces)
+    return [(metal, box, conductance / total) for metal, box, conductance in pieces]
+
+
+def narrowest_section(top, net, start, end, step=0.5):
+    """The x of the least conducting slab of a rail between start and end, clear of the edge stubs."""
+    best = None
+    x = max(start, STUB) + step / 2
+    while x < min(end, top.width - STUB) - step / 2:
+        conductance = sum(value for _, _, value in section(top, net, x, step))
+        if best is None or conductance < best[0]:
+            best = (conductance, x)
+        x += step
+    return best[1]
+
+
 # ------------------------------------------------------------------ whole cell
 
 def cell_width(blocks):
@@ -535,7 +827,10 @@ def draw(layout, blocks, variant):
     top.same.setdefault(("TopMetal1", "VSS_CLAMP"), pya.Region()).insert(rails.region(spine))
 
     # pad side in the outer band
-    draw_pad_side(top, plate)
+    if variant == "esd":
+        draw_esd_side(top, plate)
+    else:
+        draw_pad_side(top, plate)
 
     # clamp substrate ring and both VSS rails joined down the left margin
     _, clamp_vss = top.port("clamp", "VSS")
@@ -555,6 +850,8 @@ def draw(layout, blocks, variant):
 
     draw_inner(top, clamp_box)
     draw_rails(top)
+    if variant == "esd":
+        esd_rail_sections(top)
 
     # both clamp buses where they leave the cell's edges, each taking the whole stress
     for path, net, metal, (y1, y2) in (("clamp_vdd", "VDD", "TopMetal2", (67.5, 90.0)),
