@@ -17,7 +17,7 @@ import klayout.db as db
 # Layer numbers from the kit's sg13g2.map / layers_def.drc.
 LAYERS = {
     "activ": (1, 0), "nsd_block": (7, 21), "psd": (14, 0), "nwell": (31, 0),
-    "pwell_block": (46, 21), "digisub": (60, 0), "recog_diode": (99, 31), "ind": (27, 0),
+    "pwell_block": (46, 21), "digisub": (60, 0), "recog_diode": (99, 31), "recog_esd": (99, 30), "ind": (27, 0),
     "gatpoly": (5, 0), "cont": (6, 0),
     "metal1": (8, 0), "metal2": (10, 0), "metal3": (30, 0), "metal4": (50, 0),
     "metal5": (67, 0), "topmetal1": (126, 0), "topmetal2": (134, 0),
@@ -89,7 +89,11 @@ PAD_STRESS_A = 2.0
 
 # Smallest spacing from an N+ area on PAD to an n-well in each pad ring variant (um), stated apart from
 # the drawing script so that a variant drawn at another variant's spacing fails.
-VARIANT_MIN_UM = {"base": 5.0, "wide": 12.0}
+# The esd variant's spacing is the transmission gate's, at base's value.
+VARIANT_MIN_UM = {"base": 5.0, "wide": 12.0, "esd": 5.0}
+
+# Pad diodes counted in the drawing and the netlist: the kit's antenna N+ diode and its ESD diodes
+PAD_DIODE_KINDS = ("dantenna", "diodevdd", "diodevss")
 
 
 class CheckError(Exception):
@@ -185,6 +189,33 @@ def substrate_ties(layers):
 def pad_diodes(layers):
     """dantenna N+ areas: N+ Activ under the diode recognition layer the PCell draws."""
     return (nactiv(layers) & layers["recog_diode"]).merged()
+
+
+def _rings_around(rings, inner):
+    """Count of ring polygons with a hole that holds part of inner."""
+    count = 0
+    for polygon in rings.each():
+        holes = db.Region([db.Polygon(list(polygon.each_point_hole(n))) for n in range(polygon.holes())])
+        count += not (holes & inner).is_empty()
+    return count
+
+
+def esd_diodes(layers):
+    """Kit ESD diodes drawn under the ESD recognition layer, {"diodevdd": n, "diodevss": n}.
+
+    Each is found by its own ring around its emitters, which abutting PCells do not merge: the
+    N+ tie in the n-well around the P+ emitters of a diodevdd, the P+ ring in the substrate
+    around the N+ emitters of a diodevss. The outer rings hold no emitter of their own kind.
+    """
+    esd, nwell = layers["recog_esd"], layers["nwell"]
+    p_plus = (layers["activ"] & layers["psd"]).merged() & esd
+    n_plus = nactiv(layers) & esd
+    return {"diodevdd": _rings_around((n_plus & nwell).merged(), p_plus & nwell),
+            "diodevss": _rings_around((p_plus - nwell).merged(), n_plus - nwell)}
+
+
+def drawn_pad_diodes(layers):
+    return {"dantenna": pad_diodes(layers).count(), **esd_diodes(layers)}
 
 
 # ---------------------------------------------------------------- LU.b
@@ -399,13 +430,37 @@ def pad_guard_rings(layers):
 
 # ---------------------------------------------------------------- netlist
 
+def pad_diode_kind(word):
+    """The pad diode kind a model name belongs to, or None."""
+    word = word.lower()
+    if word == "dantenna":
+        return word
+    return next((kind for kind in PAD_DIODE_KINDS[1:] if word.startswith(kind)), None)
+
+
+def netlist_lines(handle):
+    """Lines of a SPICE netlist with continuation lines joined, comments left out."""
+    line = ""
+    for raw in handle:
+        text = raw.strip()
+        if text.startswith("+"):
+            line += " " + text[1:]
+            continue
+        if line:
+            yield line
+        line = "" if text.startswith("*") else text
+    if line:
+        yield line
+
+
 def netlist_diodes(path, cell):
-    """Count of dantenna instances in the cell's subcircuit of an extracted netlist."""
+    """Count of each pad diode kind among the instances and diodes of the cell's subcircuit."""
     if not os.path.isfile(path):
         raise CheckError(f"no such netlist: {path}")
-    inside, found, count = False, False, 0
+    inside, found = False, False
+    counts = dict.fromkeys(PAD_DIODE_KINDS, 0)
     with open(path) as handle:
-        for line in handle:
+        for line in netlist_lines(handle):
             words = line.split()
             if not words:
                 continue
@@ -414,21 +469,27 @@ def netlist_diodes(path, cell):
                 inside, found = True, True
             elif keyword == ".ends":
                 inside = False
-            elif inside and words[0][0] in "xX" and "dantenna" in (word.lower() for word in words):
-                count += 1
+            elif inside and keyword[0] in "xd":
+                kinds = {pad_diode_kind(word) for word in words[1:]} - {None}
+                if len(kinds) > 1:
+                    raise CheckError(f"netlist {path}: one element names two pad diode models: {line}")
+                for kind in kinds:
+                    counts[kind] += 1
     if not found:
         raise CheckError(f"netlist {path} has no subcircuit {cell}")
-    return count
+    return counts
 
 
 def check_netlist(layers, path, cell):
     """Refuse a GDS whose pad diodes are not the netlist's, so the figures are this circuit's."""
-    drawn = len(list(pad_diodes(layers).each()))
+    drawn = drawn_pad_diodes(layers)
     listed = netlist_diodes(path, cell)
-    log(f"netlist: {listed} dantenna in {cell}, {drawn} drawn")
-    if drawn != listed:
-        raise CheckError(f"the GDS draws {drawn} N+ pad diodes and the netlist lists {listed}")
-    return drawn
+    log("netlist: " + ", ".join(f"{kind} {listed[kind]} in {cell}, {drawn[kind]} drawn" for kind in PAD_DIODE_KINDS))
+    wrong = [kind for kind in PAD_DIODE_KINDS if drawn[kind] != listed[kind]]
+    if wrong:
+        raise CheckError("the GDS and the netlist differ in pad diodes: " +
+                         ", ".join(f"{drawn[kind]} {kind} drawn and {listed[kind]} listed" for kind in wrong))
+    return sum(drawn.values())
 
 
 # ---------------------------------------------------------------- pad path current
@@ -586,14 +647,14 @@ def pad_path_figures(layers, path):
 
 # ---------------------------------------------------------------- main
 
-def measure(path, cell, ndiode_min=NDIODE_MIN_UM, netlist=None, pad_path=None):
+def measure(path, cell, ndiode_min=NDIODE_MIN_UM, netlist=None, pad_path=None, netlist_cell=None):
     """All figures as a list of (name, value); raises CheckError on any failure."""
     layers = Layers(path, cell)
     if layers["activ"].is_empty():
         raise CheckError(f"cell {cell!r} has no Activ (1/0): not a layout this script checks")
     figures = []
     if netlist is not None:
-        figures.append(("pad_diodes_matched", check_netlist(layers, netlist, cell)))
+        figures.append(("pad_diodes_matched", check_netlist(layers, netlist, netlist_cell or cell)))
     figures.append(("lub_distance_um", lub_distance_um(layers)))
     counts = wide_space_violations(layers)
     figures.append(("wide_space_violations", sum(counts.values())))
@@ -627,6 +688,7 @@ def main(argv=None):
     limit.add_argument("--variant", choices=sorted(VARIANT_MIN_UM),
                        help="pad ring variant whose minimum spacing applies")
     parser.add_argument("--netlist", help="extracted netlist whose pad diodes the GDS must draw")
+    parser.add_argument("--netlist-cell", help="the netlist's subcircuit of the cell, where it has another name")
     parser.add_argument("--pad-path", help="the drawing script's JSON list of pad stress paths")
     args = parser.parse_args(argv)
     ndiode_min = NDIODE_MIN_UM if args.ndiode_min is None else args.ndiode_min
@@ -634,7 +696,7 @@ def main(argv=None):
         ndiode_min = VARIANT_MIN_UM[args.variant]
         log(f"guard ring: {args.variant} variant, minimum {ndiode_min} um")
     try:
-        figures = measure(args.gds, args.cell, ndiode_min, args.netlist, args.pad_path)
+        figures = measure(args.gds, args.cell, ndiode_min, args.netlist, args.pad_path, args.netlist_cell)
     except CheckError as exc:
         log(f"check_rules: error: {exc}")
         return 1

@@ -297,7 +297,7 @@ def test_command_line_open_ring(tmp_path):
 
 
 @pytest.mark.parametrize("variant, spacing, margin", [("base", 6.0, 1.0), ("wide", 6.0, -6.0),
-                                                      ("wide", 13.0, 1.0)])
+                                                      ("wide", 13.0, 1.0), ("esd", 4.0, -1.0)])
 def test_variant_minimum(tmp_path, variant, spacing, margin):
     path = draw(tmp_path / "cell.gds", pad_diode(0, 0, spacing))
     code, figures, _ = run(path, "--cell", "TOP", "--variant", variant)
@@ -517,3 +517,98 @@ def test_netlist_mismatch_fails(tmp_path, case):
     assert code != 0
     assert figures == {}
     assert "error" in stderr
+
+
+# ---------------------------------------------------------------- kit ESD diodes
+
+RECOG_ESD = (99, 30)
+
+
+def esd_diode(x, y, kind):
+    """A kit-like ESD diode at (x, y): an emitter inside its own contacted ring, inside an outer ring.
+
+    diodevss: N+ emitter in a P+ ring in the substrate, inside an N+ tie in an n-well ring.
+    diodevdd: P+ emitter in an N+ tie ring in an n-well, inside a P+ substrate ring.
+    """
+    outline = (x, y, x + 14.0, y + 20.0)
+    emitter = (x + 6.0, y + 6.0, x + 8.0, y + 14.0)
+    shapes = [(RECOG_ESD, outline), (ACTIV, emitter)]
+    inner = ring(grow(emitter, 2.0), 1.0)
+    outer = ring(grow(outline, -0.4), 0.6)
+    if kind == "diodevss":
+        shapes += [(NWELL, strip) for strip in ring(outline, 1.5).values()]
+        shapes += [(ACTIV, strip) for strip in outer.values()]
+        shapes += [(layer, strip) for strip in inner.values() for layer in (ACTIV, PSD)]
+    else:
+        shapes += [(PSD, emitter), (NWELL, grow(outline, -1.5))]
+        shapes += [(ACTIV, strip) for strip in inner.values()]
+        shapes += [(layer, strip) for strip in outer.values() for layer in (ACTIV, PSD)]
+    return shapes
+
+
+def esd_row(*kinds, x=40.0):
+    """ESD diodes side by side from x, outlines abutting, so that like outer rings merge."""
+    return [shape for index, kind in enumerate(kinds) for shape in esd_diode(x + 14.0 * index, 0.0, kind)]
+
+
+def test_esd_diodes_counted_by_kind(tmp_path):
+    shapes = pad_diode(0, 0, 6.0) + esd_row("diodevdd", "diodevss", "diodevss")
+    assert cr.drawn_pad_diodes(layers_of(tmp_path, shapes)) == {"dantenna": 1, "diodevdd": 1, "diodevss": 2}
+
+
+def test_esd_diodes_counted_in_either_order(tmp_path):
+    shapes = esd_row("diodevss", "diodevdd", "diodevdd", "diodevdd")
+    assert cr.esd_diodes(layers_of(tmp_path, shapes)) == {"diodevdd": 3, "diodevss": 1}
+
+
+ESD_NETLIST = """* extracted
+.subckt TOP PAD VDD VSS
+X0 VSS PAD dantenna l=10u w=10u
+X1 VDD PAD VSS diodevdd_4kv
+D$2 VSS PAD VDD
++ diodevss_4kv m=1
+X3 VDD PAD VSS diodevss_4kv
+X4 PAD VDD dpantenna l=46u w=0.78u
+.ends TOP
+"""
+
+
+def test_esd_netlist_counted_by_kind(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(ESD_NETLIST)
+    assert cr.netlist_diodes(str(netlist), "TOP") == {"dantenna": 1, "diodevdd": 1, "diodevss": 2}
+
+
+def test_esd_netlist_match(tmp_path):
+    gds = draw(tmp_path / "cell.gds", pad_diode(0, 0, 6.0) + esd_row("diodevdd", "diodevss", "diodevss"))
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(ESD_NETLIST)
+    code, figures, stderr = run(gds, "--cell", "TOP", "--netlist", str(netlist))
+    assert code == 0, stderr
+    assert figures["pad_diodes_matched"] == 4
+
+
+def test_esd_netlist_under_another_name(tmp_path):
+    gds = draw(tmp_path / "cell.gds", pad_diode(0, 0, 6.0) + esd_row("diodevdd", "diodevss", "diodevss"))
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(ESD_NETLIST.replace("TOP", "flat_layout"))
+    code, figures, _ = run(gds, "--cell", "TOP", "--netlist", str(netlist), "--netlist-cell", "flat_layout")
+    assert code == 0
+    assert figures["pad_diodes_matched"] == 4
+    code, figures, _ = run(gds, "--cell", "TOP", "--netlist", str(netlist))
+    assert code != 0
+
+
+@pytest.mark.parametrize("case", ["no_esd", "swapped", "one_missing", "dantenna_missing"])
+def test_esd_netlist_mismatch_fails(tmp_path, case):
+    gds = draw(tmp_path / "cell.gds", pad_diode(0, 0, 6.0) + esd_row("diodevdd", "diodevss", "diodevss"))
+    netlist = tmp_path / "cell.spice"
+    text = {"no_esd": NETLIST,
+            "swapped": ESD_NETLIST.replace("X3 VDD PAD VSS diodevss_4kv", "X3 VDD PAD VSS diodevdd_4kv"),
+            "one_missing": ESD_NETLIST.replace("X3 VDD PAD VSS diodevss_4kv\n", ""),
+            "dantenna_missing": ESD_NETLIST.replace("X0 VSS PAD dantenna l=10u w=10u\n", "")}[case]
+    netlist.write_text(text)
+    code, figures, stderr = run(gds, "--cell", "TOP", "--netlist", str(netlist))
+    assert code != 0
+    assert figures == {}
+    assert "differ in pad diodes" in stderr
