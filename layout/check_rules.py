@@ -87,6 +87,9 @@ CUT_LIMIT_A = {cut: MAX_DENSITY_A_CM2 * area / UM2_PER_CM2 for cut, area in CUT_
 # The pad path is sized for the top of the HBM sweep
 PAD_STRESS_A = 2.0
 
+# Rounding allowed when a share is held against the current it is a share of
+SHARE_TOLERANCE = 1e-3
+
 # Smallest spacing from an N+ area on PAD to an n-well in each pad ring variant (um), stated apart from
 # the drawing script so that a variant drawn at another variant's spacing fails.
 VARIANT_MIN_UM = {"base": 5.0, "wide": 12.0}
@@ -453,7 +456,11 @@ def _coordinates(value, where):
 
 
 def load_pad_path(path):
-    """The drawing script's list of stress paths, checked for form; widths and counts are not read."""
+    """The drawing script's list of stress paths, checked for form; widths and counts are not read.
+
+    Each path names the stress that loads it most and its current in it, and no conductor or
+    cut of the path may carry more than that.
+    """
     if not os.path.isfile(path):
         raise CheckError(f"no such pad path file: {path}")
     try:
@@ -477,6 +484,12 @@ def load_pad_path(path):
             raise CheckError(f"pad path: bad or repeated path name {name!r}")
         names.add(name)
         _number(path_entry.get("resistance_ohm"), f"{name}: resistance_ohm")
+        path_current = _number(path_entry.get("current_a"), f"{name}: current_a", positive=True)
+        if path_current > stress:
+            raise CheckError(f"pad path: {name} carries {path_current} A, above stress_a {stress} A")
+        why = path_entry.get("stress")
+        if not isinstance(why, str) or not why.strip():
+            raise CheckError(f"pad path: {name} does not say which stress loads it")
         for key, kinds, shape in (("conductors", THICKNESS_UM, "line"), ("cuts", CUT_AREA_UM2, "box")):
             entries = path_entry.get(key, [])
             if not isinstance(entries, list):
@@ -487,8 +500,14 @@ def load_pad_path(path):
                     raise CheckError(f"pad path: {name}: unknown {key[:-1]} {kind!r} in {entry!r}")
                 _coordinates(entry.get(shape), f"{name}: {kind} {shape}")
                 current = _number(entry.get("current_a"), f"{name}: {kind} current_a", positive=True)
-                if current > stress:
-                    raise CheckError(f"pad path: {name}: {kind} carries {current} A, above stress_a {stress} A")
+                if current > path_current * (1 + SHARE_TOLERANCE):
+                    raise CheckError(f"pad path: {name}: {kind} carries {current} A, above the path's "
+                                     f"{path_current} A")
+                if "busiest_cut_a" in entry:
+                    busiest = _number(entry["busiest_cut_a"], f"{name}: {kind} busiest_cut_a")
+                    if busiest > current * (1 + SHARE_TOLERANCE):
+                        raise CheckError(f"pad path: {name}: {kind} busiest cut carries {busiest} A, above its "
+                                         f"array's {current} A")
         if not path_entry.get("conductors") and not path_entry.get("cuts"):
             raise CheckError(f"pad path: {name} lists no conductor and no cut")
     return data
@@ -545,12 +564,25 @@ def cut_count(layers, cut, box):
     return inside
 
 
+def cut_load(current, count, cut, busiest=None):
+    """Current per cut as a share of the cut rule: the array's average, or its busiest cut where given."""
+    each = current / count
+    if busiest is not None:
+        each = max(each, busiest)
+    return each / CUT_LIMIT_A[cut]
+
+
 def pad_path_figures(layers, path):
-    """Largest current density (A/cm2), largest current per cut over its limit, and each path's drop."""
+    """Largest current density (A/cm2), largest current per cut over its limit, and each path's figures.
+
+    Every conductor and cut of every path is listed in the log with its share of the path's
+    current, as the drawing gives it, and its load.
+    """
     data = load_pad_path(path)
-    densities, cut_loads, drops = [], [], []
+    densities, cut_loads, own = [], [], []
     for entry in data["paths"]:
-        name = entry["name"]
+        name, total = entry["name"], entry["current_a"]
+        log(f"pad path {name}: {total:g} A, {entry['stress']}")
         worst_conductor, worst_cut = None, None
 
         # conductors
@@ -559,29 +591,38 @@ def pad_path_figures(layers, path):
             width = line_width_um(layers, metal, line)
             density = current / (width * THICKNESS_UM[metal]) * UM2_PER_CM2
             densities.append(density)
+            log(f"pad path {name}: {metal} across {line}, {width:.3f} um wide, {current:g} A "
+                f"({current / total:.3f} of the path), {density:.3e} A/cm2: {conductor.get('why', '')}")
             if worst_conductor is None or density > worst_conductor[0]:
                 worst_conductor = (density, f"{metal} at {line}, {width:.3f} um wide, {current:g} A")
 
         # cuts
         for cut_entry in entry.get("cuts", []):
             cut, box, current = cut_entry["cut"], cut_entry["box"], cut_entry["current_a"]
+            busiest = cut_entry.get("busiest_cut_a")
             count = cut_count(layers, cut, box)
-            load = current / count / CUT_LIMIT_A[cut]
+            load = cut_load(current, count, cut, busiest)
             cut_loads.append(load)
+            busiest_note = "" if busiest is None else f", busiest cut {busiest * 1e3:.2f} mA"
+            log(f"pad path {name}: {count} {cut} in {box}, {current:g} A ({current / total:.3f} of the path), "
+                f"{current / count * 1e3:.2f} mA each{busiest_note}, {load:.3f} of the rule: "
+                f"{cut_entry.get('why', '')}")
             if worst_cut is None or load > worst_cut[0]:
-                worst_cut = (load, f"{count} {cut} in {box}, {current / count * 1e3:.2f} mA each "
+                worst_cut = (load, f"{count} {cut} in {box}, {current / count * 1e3:.2f} mA each{busiest_note} "
                                    f"against {CUT_LIMIT_A[cut] * 1e3:.2f} mA")
 
         if worst_conductor:
             log(f"pad path {name}: worst conductor {worst_conductor[0]:.3e} A/cm2, {worst_conductor[1]}")
+            own.append((f"pad_path_current_density_{name}", worst_conductor[0]))
         if worst_cut:
             log(f"pad path {name}: worst cut at {worst_cut[0]:.3f} of its limit, {worst_cut[1]}")
-        drops.append((f"pad_path_drop_v_{name}", float(entry["resistance_ohm"]) * 1.0))
+            own.append((f"pad_path_cut_current_{name}", worst_cut[0]))
+        own.append((f"pad_path_drop_v_{name}", float(entry["resistance_ohm"]) * 1.0))
     if not densities:
         raise CheckError(f"pad path file {path} lists no conductor")
     if not cut_loads:
         raise CheckError(f"pad path file {path} lists no cut")
-    return [("pad_path_current_density", max(densities)), ("pad_path_cut_current", max(cut_loads))] + drops
+    return [("pad_path_current_density", max(densities)), ("pad_path_cut_current", max(cut_loads))] + own
 
 
 # ---------------------------------------------------------------- main
@@ -609,7 +650,7 @@ def measure(path, cell, ndiode_min=NDIODE_MIN_UM, netlist=None, pad_path=None):
 def format_figure(name, value):
     if isinstance(value, int):
         return f"{name} = {value}"
-    if name == "pad_path_current_density":
+    if name.startswith("pad_path_current_density"):
         return f"{name} = {value:.3e}"
     if name.startswith("pad_path_drop_v_"):
         return f"{name} = {value:.4f}"

@@ -82,7 +82,7 @@ def main(argv=None):
         "rbus_vdd": clamp["VDD"] + top.bus_ohm(whole, "VDD", 66.0, 119.0, vdd_landing),
         "rbus_return": clamp["VSS_CLAMP"] + top.bus_ohm(whole, "VSS_CLAMP", 34.5, 60.0, return_landing),
         "rpad_vdd": whole.resistance["pad_vdd"],
-        "rpad_vss": whole.resistance["pad_vss"] + top.rail_ohm(whole, "VSS", 7.0, 32.5) / 4,
+        "rpad_vss": whole.resistance["pad_vss"],
         "rpad_tgate": whole.resistance["pad_tgate"],
         "rpad_tgate_vss": whole.resistance["pad_tgate_vss"],
     }
@@ -115,9 +115,10 @@ def write_buses(path, variant, values):
         handle.write("* from the drawn cell. rbus_vdd runs from the VDD rail at both side edges to the clamp\n")
         handle.write("* drains, rbus_return from the sources to the VSS_CLAMP rail at both edges. rpad_vdd is the\n")
         handle.write("* pad strip, the P+ diode's plate, its tie ring's cuts and the strap into the clamp's plate;\n")
-        handle.write("* rpad_vss the strip, the N+ diode's plate, its ring's cuts and a quarter of the VSS rail;\n")
-        handle.write("* rpad_tgate the transmission gate's pad strap and its n-well ring's strap, rpad_tgate_vss its\n")
-        handle.write("* P+ ring's cuts into the VSS rail. The rail_ values\n")
+        handle.write("* rpad_vss the strip, the N+ diode's plate, its ring and the VSS rail to both side edges;\n")
+        handle.write("* rpad_tgate the transmission gate's pad strap, its n-well ring and its strap into the clamp's\n")
+        handle.write("* plate, rpad_tgate_vss its pad strap, its P+ ring and the VSS rail to both side edges. The\n")
+        handle.write("* rings and the VSS rail are solved as drawn. The rail_ values\n")
         handle.write("* are each rail from one side edge to the other, its drawn layers in parallel.\n")
         for name, value in values.items():
             handle.write(f".param {name} = {value:.5f}\n")

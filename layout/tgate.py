@@ -42,6 +42,9 @@ CORE_WIDTH = 1.0
 CORE_HEIGHT = 1.0
 LANDING_GAP = 1.0
 
+# Each device's drain bar and PAD strap by variant, filled by build()
+DRAINS = {}
+
 # Wire widths and spaces
 PAD_STRAP = 1.0
 CORE_STRAP = 0.5
@@ -227,6 +230,7 @@ def build(layout, variant="base"):
         kit.rect(cell, "Metal2", *bar)
         kit.cut_array(cell, "Via1", bar[0] + 0.05, bar[1] + 0.05, bar[2] - 0.05, bar[3] - 0.05)
         kit.rect(cell, "Metal2", *strap)
+    DRAINS[variant] = {"NMOS": (n_bar, pad_straps[0]), "PMOS": (p_bar, pad_straps[1])}
     centre = (pad_straps[0][0] + pad_straps[1][2]) / 2
     half = max(PAD_MIN_WIDTH, pad_straps[1][2] - pad_straps[0][0]) / 2
     pad = (kit.snap(centre - half), 0.0, kit.snap(centre + half), PAD_HEIGHT)
@@ -273,6 +277,13 @@ def build(layout, variant="base"):
     rails = {"VDD": [box for pieces in ntap.values() for box in pieces],
              "VSS": [box for pieces in ptap.values() for box in pieces]}
     return cell, ports, rails
+
+
+def drains(variant="base"):
+    """Each device's drain bar and the PAD strap that reaches it, in block coordinates."""
+    if variant not in DRAINS:
+        build(kit.new_layout(), variant)
+    return DRAINS[variant]
 
 
 def rails(variant="base"):

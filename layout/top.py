@@ -1,6 +1,7 @@
 # Haclamp whole cell on the kit's pad-ring site
 
 import math
+import sys
 
 import pya
 
@@ -78,6 +79,20 @@ FILL_PITCH = 20.0
 # stress current of the pad path sizing (A), the top of the HBM sweep
 STRESS = 2.0
 
+# Each pad path's current in the stress that loads it most
+# The diodes' paths are sized for the whole stress. The gate's drain junctions carry no
+# series resistance in the kit's models, so there the gate takes most of the pad current: at
+# 2 A, 0.69 of it through the PMOS drains to VDD and 0.61 through the NMOS drains from VSS
+# (pad_split's circuit with its source set to 2 A in each stress mode, extracted leaves, typical).
+P_DIODE_STRESS = "PS and PD modes: the whole stress, which the P+ diode is sized for"
+N_DIODE_STRESS = "NS and ND modes: the whole stress, which the N+ diode is sized for"
+GATE_STRESS = {"pad_tgate": 0.69 * STRESS, "pad_tgate_vss": 0.61 * STRESS}
+GATE_STRESS_WHY = {
+    "pad_tgate": "PS and PD modes: the gate's PMOS drains take 0.69 of 2 A on the kit's models",
+    "pad_tgate_vss": "NS and ND modes: the gate's NMOS drains take 0.61 of 2 A on the kit's models",
+}
+CLAMP_STRESS = "the clamp's whole current at the top of the HBM sweep"
+
 
 def shift_box(box, x, y):
     return (box[0] + x, box[1] + y, box[2] + x, box[3] + y)
@@ -102,6 +117,10 @@ class Top:
         self.rail = {}
         self.paths = {}
         self.resistance = {}
+        self.returns = {}
+        self.straps = {}
+        self.gate_ring = []
+        self.gate_switch = None
         self.pins = []
         self.stub = STUB
         self.variant = variant
@@ -170,15 +189,23 @@ class Top:
         kit.label(self.cell, metal, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2, text)
 
     # stress paths for the rule script
+    def stress(self, path, current, why):
+        """Name the stress that loads a path most and the current it carries in it."""
+        entry = self.paths.setdefault(path, {"conductors": [], "cuts": []})
+        entry["current_a"] = round(current, 4)
+        entry["stress"] = why
+
     def conductor(self, path, metal, line, current, why):
         self.paths.setdefault(path, {"conductors": [], "cuts": []})["conductors"].append(
             {"metal": metal, "line": [round(value, 3) for value in line], "current_a": round(current, 4),
              "why": why})
 
-    def cut_group(self, path, cut, box, count, current, why):
-        self.paths.setdefault(path, {"conductors": [], "cuts": []})["cuts"].append(
-            {"cut": cut, "box": [round(value, 3) for value in box], "current_a": round(current, 4),
-             "count_drawn": count, "why": why})
+    def cut_group(self, path, cut, box, count, current, why, busiest=None):
+        entry = {"cut": cut, "box": [round(value, 3) for value in box], "current_a": round(current, 4),
+                 "count_drawn": count, "why": why}
+        if busiest is not None:
+            entry["busiest_cut_a"] = round(busiest, 5)
+        self.paths.setdefault(path, {"conductors": [], "cuts": []})["cuts"].append(entry)
 
     def add_ohm(self, path, ohm):
         self.resistance[path] = self.resistance.get(path, 0.0) + ohm
@@ -199,14 +226,14 @@ def edge_strips(width):
     return rails.region((0.0, 0.0, STUB, HEIGHT)) + rails.region((width - STUB, 0.0, width, HEIGHT))
 
 
-def record_shares(top, path, counts, why):
-    """Record cut arrays that share the stress by count, {cut: [(box, count), ...]}; return the totals."""
+def record_shares(top, path, counts, why, current=STRESS):
+    """Record cut arrays that share a current by count, {cut: [(box, count), ...]}; return the totals."""
     totals = {}
     for cut, items in counts.items():
         totals[cut] = sum(count for _, count in items)
         for box, count in items:
             if count:
-                top.cut_group(path, cut, box, count, STRESS * count / totals[cut], why)
+                top.cut_group(path, cut, box, count, current * count / totals[cut], why)
     return totals
 
 
@@ -313,6 +340,275 @@ def rail_ohm(top, net, y1, y2, x1=0.0, x2=None, step=0.5):
     return total
 
 
+# ------------------------------------------------------------------ stress current in the rails
+
+# bands of the rails that the stress currents spread through (um): the outer VSS rail with
+# room for its ring stacks, the VSS_CLAMP rail and both iovdd rails with the clamp's plate
+RETURN_BAND = (6.5, 33.0)
+RETURN_CLAMP_BAND = (34.0, 60.5)
+VDD_BAND = (62.0, 120.0)
+
+# length of a VDD strap's end inside the clamp's plate, where its current meets the rail (um)
+STRAP_END = 2.0
+
+# windows and metal sections that carry less than this share of a path's current go unlisted
+LISTED_SHARE = 0.01
+
+
+def report(spread, path, what):
+    print(f"  {path}: {spread.total:g} A through {what}, {spread.resistance():.4f} ohm", file=sys.stderr)
+
+
+def net_metals(top, net, window):
+    """The net's metal from Metal3 up inside a window: its rail pieces and its own drawn shapes."""
+    clip = rails.region(window)
+    metals = {}
+    for metal in kit.METALS[2:]:
+        piece = top.rail.get((net, metal), pya.Region()) + top.same.get((metal, net), pya.Region())
+        drawn = pya.Region(top.cell.begin_shapes_rec(kit.layer(top.layout, metal))) & clip
+        metals[metal] = (piece & clip & drawn).merged()
+    return metals
+
+
+def net_cuts(top, metals):
+    """The drawn cuts wholly inside two neighbouring metals of a net, by cut layer."""
+    cuts = {}
+    order = sorted(metals, key=kit.METALS.index)
+    for lower, upper in zip(order, order[1:]):
+        cut = kit.CUTS[kit.METALS.index(lower)]
+        drawn = pya.Region(top.cell.begin_shapes_rec(kit.layer(top.layout, cut)))
+        cuts[cut] = drawn.inside(metals[lower] & metals[upper])
+    return cuts
+
+
+def drawn_inside(top, name, reg):
+    """Shapes of one drawn layer wholly inside a region, blocks included."""
+    return pya.Region(top.cell.begin_shapes_rec(kit.layer(top.layout, name))).inside(reg)
+
+
+def section_lines(spread, metal, where, axis=0, drawn=None):
+    """Lines across the metal at a cell boundary, one for each polygon it crosses.
+
+    Returns [(start, end, current, width)] along the line. A line spans its polygon's pieces
+    so that it starts and ends outside the polygon, and splits where the gap between two
+    pieces lies outside the polygon's hull, as the rule script measures a line's width. A
+    line that reaches the window's edge is left out, because its metal goes on outside, and
+    so is one whose width on the drawn metal (merged over every net) is not the net's own.
+    """
+    def point(along):
+        return pya.Point(kit.um(where), kit.um(along)) if axis == 0 else pya.Point(kit.um(along), kit.um(where))
+
+    def measured(start, end):
+        """Width of the drawn polygon under the line's middle, or None where an end lies inside it."""
+        middle = point((start + end) / 2)
+        under = drawn.interacting(pya.Region(pya.Box(middle, middle).enlarged(1, 1)))
+        if under.count() != 1:
+            return None
+        polygon = list(under.each())[0]
+        hull = pya.Polygon(list(polygon.each_point_hull()))
+        if any(hull.inside(point(end)) for end in (start - 0.05, end + 0.05)):
+            return None
+        edge = pya.Edges([pya.Edge(point(start - 0.05), point(end + 0.05))])
+        return (edge & pya.Region(polygon)).length() * kit.DBU
+
+    pieces = spread.section(metal, where, axis)
+    lines = []
+    for polygon in spread.metals[metal].each():
+        hull = pya.Polygon(list(polygon.each_point_hull()))
+        group = []
+        for piece in pieces:
+            if not polygon.inside(point((piece[0] + piece[1]) / 2)):
+                continue
+            if group and not hull.inside(point((group[-1][1] + piece[0]) / 2)):
+                lines.append(group)
+                group = []
+            group.append(piece)
+        if group:
+            lines.append(group)
+    low, high = spread.window[1 - axis], spread.window[3 - axis]
+    found = []
+    for group in lines:
+        start, end = group[0][0], group[-1][1]
+        width = sum(piece[1] - piece[0] for piece in group)
+        if start <= low + 1e-6 or end >= high - 1e-6:
+            continue
+        if drawn is not None:
+            real = measured(start, end)
+            if real is None or abs(real - width) > 0.01 * width:
+                continue
+        found.append((start, end, sum(abs(piece[2]) for piece in group), width))
+    return found
+
+
+def record_spread(top, path, spread, why, split=None, axes=(0,), edges=False):
+    """Record the windows and metal sections of a solved spread that carry a listed share of its current.
+
+    For each metal and axis the busiest section is listed, on either side of split where
+    one is given, and with edges the sections where the metal leaves the cell.
+    """
+    floor = LISTED_SHARE * spread.total
+    for cut in spread.cuts:
+        for box, count, current, busiest in spread.windows(cut):
+            if current >= floor:
+                top.cut_group(path, cut, box, count, current, f"{why}, the share the solve gives this array",
+                              busiest)
+
+    # busiest section of each metal, judged by current over width within the metal
+    listed = set()
+    for metal in spread.order:
+        clip = rails.region(grow(spread.window, 1.0))
+        drawn = (pya.Region(top.cell.begin_shapes_rec(kit.layer(top.layout, metal))) & clip).merged()
+        for axis in axes:
+            worst = {}
+            places = spread.boundaries(axis)
+            for where in places:
+                side = "" if split is None else (" left of the feed" if where < split else " right of the feed")
+                keys = [f"busiest section{side}"]
+                if edges and where in (places[0], places[-1]):
+                    keys.append("where it leaves the cell" + side.replace(" of the feed", ""))
+                for start, end, current, width in section_lines(spread, metal, where, axis, drawn):
+                    for key in keys:
+                        if current >= floor and current / width > worst.get(key, (0.0,))[0]:
+                            worst[key] = (current / width, where, start, end, current)
+            for key, (_, where, start, end, current) in sorted(worst.items()):
+                line = ((where, start - 0.05, where, end + 0.05) if axis == 0 else
+                        (start - 0.05, where, end + 0.05, where))
+                if (metal, line) not in listed:
+                    listed.add((metal, line))
+                    top.conductor(path, metal, line, current, f"{why}, {key} by the solve")
+
+
+def ring_return(top, path, pieces, current, stress):
+    """Stack a VSS ring from Metal2 to TopMetal1, so that it hands its current to every rail layer.
+
+    The rail's share and resistance are found once the rails are drawn (count_returns).
+    """
+    for piece in pieces:
+        top.stack(piece, "Metal2", "TopMetal1", "VSS", landing=piece)
+    counts = {"Via1": [(piece, count_cuts(top, "Via1", piece)) for piece in pieces]}
+    totals = record_shares(top, path, counts, "the ring's Via1 share its current by count", current)
+    top.add_ohm(path, stack_ohm(totals))
+    top.stress(path, current, stress)
+    top.returns[path] = pieces
+
+
+def count_returns(top):
+    """Solve each VSS ring's current through the outer VSS rail to both side edges, and record it.
+
+    The current enters the ring's Metal2 evenly at its Via1, and the rail's every layer at
+    both side edges is the port, as the neighbouring kit cells continue it.
+    """
+    window = (0.0, RETURN_BAND[0], top.width, RETURN_BAND[1])
+    for path, pieces in top.returns.items():
+        ring = pya.Region()
+        for piece in pieces:
+            ring.insert(rails.region(piece))
+        metals = net_metals(top, "VSS", window)
+        metals["Metal2"] = ring.merged()
+        via1 = drawn_inside(top, "Via1", metals["Metal2"])
+        current = top.paths[path]["current_a"]
+        spread = rails.Spread(metals, net_cuts(top, metals), [("Metal2", via1, current)], window)
+        split = sum(piece[0] + piece[2] for piece in pieces) / (2 * len(pieces))
+        record_spread(top, path, spread, "ring and rail to both side edges", split=split, edges=True)
+        top.add_ohm(path, spread.resistance())
+        report(spread, path, "its ring and the VSS rail")
+
+
+def count_gate_ring(top):
+    """Solve the gate's n-well ring current from its ties to the strap, and record it.
+
+    The current enters the ring's Metal1 evenly at its contacts and leaves where the TopMetal1
+    strap turns to TopMetal2.
+    """
+    pieces = top.gate_ring
+    path = "pad_tgate"
+    gate = top.box("tgate")
+    switch = top.gate_switch
+    window = (math.floor(gate[0]) - 1.0, math.floor(gate[1]), math.ceil(max(gate[2], switch[2])) + 1.0,
+              math.ceil(switch[3]))
+    ring = pya.Region()
+    for piece in pieces:
+        ring.insert(rails.region(piece))
+    ring.merge()
+    metals = {metal: reg for metal, reg in net_metals(top, "VDD", window).items() if metal != "TopMetal2"}
+    metals["Metal2"] = ring
+    via1 = drawn_inside(top, "Via1", ring)
+    flat = pya.Region(top.cell.begin_shapes_rec(kit.layer(top.layout, "Metal1"))) & rails.region(window)
+    metals["Metal1"] = flat.merged().interacting(via1)
+    contacts = drawn_inside(top, "Cont", metals["Metal1"])
+    current = top.paths[path]["current_a"]
+    spread = rails.Spread(metals, net_cuts(top, metals), [("Metal1", contacts, current)], window,
+                          port=[("TopMetal1", rails.region(switch))])
+    record_spread(top, path, spread, "the n-well ring to its strap", axes=(0, 1))
+    top.add_ohm(path, spread.resistance())
+    report(spread, path, "the gate's n-well ring")
+
+
+def tiles(box, size=1.0):
+    """A box cut into squares of about size um, for a current fed evenly over it."""
+    reg = pya.Region()
+    columns = max(1, round((box[2] - box[0]) / size))
+    rows = max(1, round((box[3] - box[1]) / size))
+    width, height = (box[2] - box[0]) / columns, (box[3] - box[1]) / rows
+    for i in range(columns):
+        for j in range(rows):
+            reg.insert(rails.region((box[0] + i * width, box[1] + j * height,
+                                     box[0] + (i + 1) * width, box[1] + (j + 1) * height)))
+    return reg
+
+
+def count_rail(top, path, net, band, metal, feed, why):
+    """Solve a path's current fed evenly over a box on one metal through a rail to both side edges."""
+    window = (0.0, band[0], top.width, band[1])
+    metals = net_metals(top, net, window)
+    spread = rails.Spread(metals, net_cuts(top, metals), [(metal, tiles(feed), top.paths[path]["current_a"])],
+                          window)
+    record_spread(top, path, spread, why, split=(feed[0] + feed[2]) / 2, edges=True)
+    report(spread, path, f"the {net} rail")
+    return spread.resistance()
+
+
+def count_buses(top):
+    """The clamp buses and, in PD mode, the pad-side straps from the clamp's landings to both side edges.
+
+    Each is fed evenly over the landing where it meets the rail: the clamp's TopMetal2 drain
+    landing and TopMetal1 source spine, and the end of each VDD strap in the clamp's plate.
+    """
+    _, drains = top.port("clamp", "VDD")
+    _, spine = top.port("clamp", "VSS_CLAMP")
+    count_rail(top, "clamp_vdd", "VDD", VDD_BAND, "TopMetal2", drains, "the VDD rail from the drain landing")
+    count_rail(top, "clamp_return", "VSS_CLAMP", RETURN_CLAMP_BAND, "TopMetal1", spine,
+               "the VSS_CLAMP rail from the source spine")
+    for path, strap in top.straps.items():
+        end = (strap[0], strap[3] - STRAP_END, strap[2], strap[3])
+        count_rail(top, path, "VDD", VDD_BAND, "TopMetal2", end,
+                   "PD mode: the strap's end in the clamp's plate, then the VDD rail")
+
+
+def gate_drains(top, path, device, current):
+    """Record a gate device's PAD side from the landing's strap to its drain contacts."""
+    gate_x, gate_y = top.trans["tgate"].disp.x, top.trans["tgate"].disp.y
+    bar, strap = (shift_box(box, gate_x, gate_y) for box in tgate.drains(top.variant)[device])
+    middle = (strap[1] + strap[3]) / 2
+    top.conductor(path, "Metal2", (strap[0] - 0.3, middle, strap[2] + 0.3, middle), current,
+                  "one Metal2 strap from the landing carries the device's whole current")
+    beside = strap[0] - 0.1 if strap[2] >= bar[2] else strap[2] + 0.1
+    top.conductor(path, "Metal2", (beside, bar[1] - 0.1, beside, bar[3] + 0.1), current,
+                  "the drain bar beside its strap, with its Metal1 below left out")
+    top.cut_group(path, "Via1", bar, count_cuts(top, "Via1", bar), current, "Via1 along the drain bar")
+
+    # contacts on each drain strip, shared by count
+    metal1 = pya.Region(top.cell.begin_shapes_rec(kit.layer(top.layout, "Metal1"))).merged()
+    comb = metal1.interacting(rails.region(bar))
+    contacts = drawn_inside(top, "Cont", comb)
+    counts = {"Cont": []}
+    for column in contacts.sized(kit.um(0.15)).merged().each():
+        box = column.bbox()
+        box = (box.left * kit.DBU + 0.15, box.bottom * kit.DBU + 0.15, box.right * kit.DBU - 0.15, box.top * kit.DBU - 0.15)
+        counts["Cont"].append((grow(box, 0.01), contacts.interacting(pya.Region(column)).count()))
+    record_shares(top, path, counts, "contacts on the drain strips share the current by count", current)
+
+
 # ------------------------------------------------------------------ pad side
 
 def pad_strip(top, right):
@@ -383,14 +679,15 @@ def ring_stack(top, path, sides, top_metal, net, why, reach=0.0):
     return totals
 
 
-def vdd_strap(top, path, landing, clamp_plate, width=VDD_STRAP):
+def vdd_strap(top, path, landing, clamp_plate, width=VDD_STRAP, current=STRESS):
     """A TopMetal2 strap from a pad-side VDD landing up into the clamp's plate."""
     centre = (landing[0] + landing[2]) / 2
     strap = (centre - width / 2, landing[1], centre + width / 2, clamp_plate[1] + 2.0)
     top.rect("TopMetal2", strap, "VDD")
+    top.straps[path] = strap
     top.conductor(path, "TopMetal2", (strap[0] - 0.5, (strap[1] + strap[3]) / 2, strap[2] + 0.5,
                                       (strap[1] + strap[3]) / 2),
-                  STRESS, "one strap carries the whole pad current to the clamp")
+                  current, "one strap carries the whole pad current to the clamp")
     top.add_ohm(path, kit.wire_ohm("TopMetal2", strap[3] - strap[1], width))
     return strap
 
@@ -405,6 +702,7 @@ def draw_pad_side(top, clamp_plate):
     strip = pad_strip(top, max(gate_pad[2], pad_box[2]))
 
     # P+ diode: plate from the strip, tie ring stacked to TopMetal2, strap to the clamp
+    top.stress("pad_vdd", STRESS, P_DIODE_STRESS)
     _, p_plate = top.port("pad_diodes", "PAD")
     plate_entry(top, "pad_vdd", p_plate, "Via2 under the P+ diode's plate joins it to the strip")
     sides = ring_sides(top, ("VDD", "VDD_LEFT", "VDD_RIGHT"))
@@ -426,7 +724,7 @@ def draw_pad_side(top, clamp_plate):
     _, n_plate = top.port("pad_diodes", "PAD_N")
     plate_entry(top, "pad_vss", n_plate, "Via2 under the N+ diode's plate joins it to the strip")
     sides = ring_sides(top, ("VSS", "VSS_LEFT", "VSS_RIGHT"))
-    ring_stack(top, "pad_vss", sides, "Metal3", "VSS", "Via1 and Via2 over three sides of the P+ ring into the rail")
+    ring_return(top, "pad_vss", sides, STRESS, N_DIODE_STRESS)
     # keep the rails' lower metals off both plates and back from the strip, for PAD's capacitance
     for plate in (p_plate, n_plate):
         for metal in ("Metal3", "Metal4"):
@@ -442,16 +740,20 @@ def draw_pad_side(top, clamp_plate):
     for metal in ("Metal3", "Metal4", "Metal5"):
         top.rect(metal, strap, "PAD")
     count = top.cuts("Via2", gate_pad)
-    top.cut_group("pad_tgate", "Via2", gate_pad, count, STRESS, "Via2 onto the gate's landing")
     for cut in ("Via3", "Via4"):
         top.cuts(cut, (strap[0], PAD_STRIP_TOP + 0.5, strap[2], strap[3]))
     width = gate_pad[2] - gate_pad[0]
-    for metal in ("Metal3", "Metal4", "Metal5"):
-        top.conductor("pad_tgate", metal, (strap[0] - 0.5, PAD_STRIP_TOP + 0.5, strap[2] + 0.5, PAD_STRIP_TOP + 0.5),
-                      STRESS / 3, "three equal metals of the strap share the current")
-    strip_share(top, "pad_tgate", PAD_PIN[2] + 0.5, STRESS, "the strip carries the gate's share past the pin")
-    top.add_ohm("pad_tgate", strip_ohm(max(0.0, (gate_pad[0] + gate_pad[2]) / 2 - PAD_PIN[2])) + kit.cut_ohm("Via2", count)
-                + kit.wire_ohm("Metal3", strap[3] - PAD_STRIP_TOP, 3 * width))
+    for path, device in (("pad_tgate", "PMOS"), ("pad_tgate_vss", "NMOS")):
+        current = GATE_STRESS[path]
+        top.stress(path, current, GATE_STRESS_WHY[path])
+        top.cut_group(path, "Via2", gate_pad, count, current, "Via2 onto the gate's landing")
+        for metal in ("Metal3", "Metal4", "Metal5"):
+            top.conductor(path, metal, (strap[0] - 0.5, PAD_STRIP_TOP + 0.5, strap[2] + 0.5, PAD_STRIP_TOP + 0.5),
+                          current / 3, "three equal metals of the strap share the current")
+        strip_share(top, path, PAD_PIN[2] + 0.5, current, "the strip carries the gate's share past the pin")
+        top.add_ohm(path, strip_ohm(max(0.0, (gate_pad[0] + gate_pad[2]) / 2 - PAD_PIN[2])) + kit.cut_ohm("Via2", count)
+                    + kit.wire_ohm("Metal3", strap[3] - PAD_STRIP_TOP, 3 * width))
+        gate_drains(top, path, device, current)
     gate_x, gate_y = top.trans["tgate"].disp.x, top.trans["tgate"].disp.y
     ring = {}
     for net, boxes in tgate.rails(top.variant).items():
@@ -468,35 +770,18 @@ def draw_pad_side(top, clamp_plate):
 def gate_ring_stack(top, ring, clamp_plate):
     """The gate's rings up to their rails: P+ into the VSS rail, n-well up a TopMetal2 strap.
 
-    The n-well ring's stack leaves out its upper side over the NMOS, so that the VSS rail
-    reaches the P+ ring inside it.
+    The n-well ring rises only under its strap, so that the VSS rail runs whole over the gate.
     """
-    counts = {}
-    for piece in ring["VSS"]:
-        for cut, count in {"Via1": count_cuts(top, "Via1", piece),
-                           **top.stack(piece, "Metal2", "Metal3", "VSS", landing=piece)}.items():
-            counts.setdefault(cut, []).append((piece, count))
-    totals = record_shares(top, "pad_tgate_vss", counts, "the gate's P+ ring into the VSS rail, shared by count")
-    top.add_ohm("pad_tgate_vss", stack_ohm(totals))
+    ring_return(top, "pad_tgate_vss", ring["VSS"], GATE_STRESS["pad_tgate_vss"], GATE_STRESS_WHY["pad_tgate_vss"])
 
+    # stack the n-well ring only under its strap, at the right end of its upper side
     upper = max(box[3] for box in ring["VDD"])
-    pieces = [box for box in ring["VDD"]
-              if not (box[3] == upper and box[0] == min(b[0] for b in ring["VDD"]))]
-    counts = {}
-    landings = []
-    for piece in pieces:
-        box = piece
-        if piece[3] == upper:
-            box = (piece[0], piece[1], piece[2], piece[3] + GATE_STACK_REACH)
-            landings.append(box)
-        for cut, count in {"Via1": count_cuts(top, "Via1", piece),
-                           **top.stack(box, "Metal2", "TopMetal1", "VDD", landing=piece)}.items():
-            counts.setdefault(cut, []).append((box, count))
-    totals = record_shares(top, "pad_tgate", counts, "the gate's n-well ring up to its strap, shared by count")
-    top.add_ohm("pad_tgate", stack_ohm(totals))
+    piece = max((box for box in ring["VDD"] if box[3] == upper), key=lambda box: box[2])
+    top_landing = (piece[0], piece[1], piece[2], piece[3] + GATE_STACK_REACH)
+    top.stack(top_landing, "Metal2", "TopMetal1", "VDD", landing=piece)
+    top.gate_ring = ring["VDD"]
 
     # TopMetal1 strap up past the VSS rail, whose TopMetal2 passes over the gate, then TopMetal2
-    top_landing = [box for box in landings if box[3] == upper + GATE_STACK_REACH][0]
     reach = top.width - STUB - rails.CLEARANCE["TopMetal2"] - GATE_STRAP / 2 - 1.0
     centre = min((top_landing[0] + top_landing[2]) / 2, reach)
     switch_low = max(GATE_SWITCH[0], top_landing[1])
@@ -505,13 +790,15 @@ def gate_ring_stack(top, ring, clamp_plate):
     top.rect("TopMetal1", low, "VDD")
     switch = (low[0], switch_low, low[2], switch_high)
     top.rect("TopMetal2", switch, "VDD")
+    top.gate_switch = switch
+    current = GATE_STRESS["pad_tgate"]
     count = top.cuts("TopVia2", switch)
-    top.cut_group("pad_tgate", "TopVia2", switch, count, STRESS, "TopVia2 from the TopMetal1 strap to the TopMetal2 one")
+    top.cut_group("pad_tgate", "TopVia2", switch, count, current, "TopVia2 from the TopMetal1 strap to the TopMetal2 one")
     middle = (low[1] + low[3]) / 2
-    top.conductor("pad_tgate", "TopMetal1", (low[0] - 0.5, middle, low[2] + 0.5, middle), STRESS,
+    top.conductor("pad_tgate", "TopMetal1", (low[0] - 0.5, middle, low[2] + 0.5, middle), current,
                   "one strap carries the whole current")
-    top.add_ohm("pad_tgate", kit.cut_ohm("TopVia2", count) + kit.wire_ohm("TopMetal1", low[3] - low[1], GATE_STRAP))
-    vdd_strap(top, "pad_tgate", switch, clamp_plate, width=GATE_STRAP)
+    top.add_ohm("pad_tgate", kit.cut_ohm("TopVia2", count))
+    vdd_strap(top, "pad_tgate", switch, clamp_plate, width=GATE_STRAP, current=current)
 
 
 # ------------------------------------------------------------------ whole cell
@@ -556,12 +843,18 @@ def draw(layout, blocks, variant):
     draw_inner(top, clamp_box)
     draw_rails(top)
 
+    # the pad paths' current through the rails, rings and straps as drawn
+    count_returns(top)
+    count_gate_ring(top)
+
     # both clamp buses where they leave the cell's edges, each taking the whole stress
     for path, net, metal, (y1, y2) in (("clamp_vdd", "VDD", "TopMetal2", (67.5, 90.0)),
                                        ("clamp_return", "VSS_CLAMP", "TopMetal1", (34.5, 60.0))):
+        top.stress(path, STRESS, CLAMP_STRESS)
         for x in (STUB / 2, width - STUB / 2):
             top.conductor(path, metal, (x, y1 - 0.5, x, y2 + 0.5), STRESS,
                           "the whole clamp current through one edge's rail on this metal alone")
+    count_buses(top)
     return top
 
 

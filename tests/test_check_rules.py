@@ -367,16 +367,25 @@ def via_array(x, y, nx, ny, pitch=0.41):
             for i in range(nx) for j in range(ny)]
 
 
-def path_file(tmp_path, conductors=(), cuts=(), stress=2.0, resistance=0.12, name="pad_vdd"):
-    data = {"stress_a": stress,
-            "paths": [{"name": name, "resistance_ohm": resistance,
-                       "conductors": [{"metal": metal, "line": line, "current_a": current, "why": "test"}
-                                      for metal, line, current in conductors],
-                       "cuts": [{"cut": cut, "box": box, "current_a": current, "why": "test"}
-                                for cut, box, current in cuts]}]}
+def path_entry(conductors=(), cuts=(), resistance=0.12, name="pad_vdd", current=None):
+    """One path; cuts are (cut, box, current) or (cut, box, current, busiest cut's current)."""
+    currents = [item[2] for item in list(conductors) + list(cuts)]
+    return {"name": name, "resistance_ohm": resistance,
+            "current_a": max(currents, default=2.0) if current is None else current, "stress": "test stress",
+            "conductors": [{"metal": metal, "line": line, "current_a": current, "why": "test"}
+                           for metal, line, current in conductors],
+            "cuts": [{"cut": item[0], "box": item[1], "current_a": item[2], "why": "test",
+                      **({"busiest_cut_a": item[3]} if len(item) > 3 else {})} for item in cuts]}
+
+
+def paths_file(tmp_path, paths, stress=2.0):
     path = tmp_path / "pad_path.json"
-    path.write_text(json.dumps(data))
+    path.write_text(json.dumps({"stress_a": stress, "paths": paths}))
     return str(path)
+
+
+def path_file(tmp_path, conductors=(), cuts=(), stress=2.0, resistance=0.12, name="pad_vdd"):
+    return paths_file(tmp_path, [path_entry(conductors, cuts, resistance, name)], stress)
 
 
 VIAS = via_array(100, 10, 3, 4)
@@ -450,9 +459,51 @@ def test_command_line_pad_path(tmp_path):
     assert "pad path pad_vdd: worst cut" in stderr
 
 
+def test_busiest_cut_sets_the_load(tmp_path):
+    # 12 cuts share 0.03 A (2.5 mA each) but the solve puts 4.5 mA in the busiest one
+    layers = layers_of(tmp_path, strap(0, 4) + VIAS)
+    limit = 1.5e7 * 0.0361e-8
+    line = [("Metal2", [-1, 25, 5, 25], 0.03)]
+    busy = dict(cr.pad_path_figures(layers, path_file(tmp_path, line, [("Via1", VIA_BOX, 0.03, 0.0045)])))
+    assert busy["pad_path_cut_current"] == pytest.approx(0.0045 / limit, rel=1e-3)
+
+    # a busiest cut below the array's average cannot lower the load
+    even = dict(cr.pad_path_figures(layers, path_file(tmp_path, line, [("Via1", VIA_BOX, 0.03, 0.001)])))
+    assert even["pad_path_cut_current"] == pytest.approx(0.0025 / limit, rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_each_path_figures_in_either_order(tmp_path, order):
+    # pad_vss runs 1 A over the 2 um strip, pad_vdd 1 A over the 4 um strip
+    layers = layers_of(tmp_path, strap(0, 4) + strap(10, 2) + VIAS)
+    paths = [path_entry([("Metal2", [-1, 25, 5, 25], 1.0)], [("Via1", VIA_BOX, 0.02)], name="pad_vdd"),
+             path_entry([("Metal2", [9, 25, 13, 25], 1.0)], [("Via1", VIA_BOX, 0.04)], name="pad_vss")][::order]
+    figures = dict(cr.pad_path_figures(layers, paths_file(tmp_path, paths)))
+    assert figures["pad_path_current_density_pad_vdd"] == pytest.approx(1.0 / (4e-4 * 0.49e-4), rel=1e-3)
+    assert figures["pad_path_current_density_pad_vss"] == pytest.approx(1.0 / (2e-4 * 0.49e-4), rel=1e-3)
+    assert figures["pad_path_current_density"] == figures["pad_path_current_density_pad_vss"]
+    limit = 1.5e7 * 0.0361e-8
+    assert figures["pad_path_cut_current_pad_vdd"] == pytest.approx(0.02 / 12 / limit, rel=1e-3)
+    assert figures["pad_path_cut_current"] == pytest.approx(0.04 / 12 / limit, rel=1e-3)
+
+
+def test_log_lists_every_share(tmp_path):
+    # two arrays carry 0.5 and 0.25 of the path's 0.04 A
+    code, _, stderr = run(good_cell(tmp_path), "--cell", "TOP", "--pad-path", paths_file(tmp_path, [path_entry(
+        [GOOD_LINE[:2] + (0.04,)], [("Via1", GOOD_CUT[1], 0.02, 0.002), ("Via1", GOOD_CUT[1], 0.01)],
+        current=0.04)]))
+    assert code == 0
+    assert "pad path pad_vdd: 0.04 A, test stress" in stderr
+    assert "12 Via1 in [299.9, 9.9, 301.2, 11.6], 0.02 A (0.500 of the path)" in stderr
+    assert "busiest cut 2.00 mA" in stderr
+    assert "0.01 A (0.250 of the path)" in stderr
+    assert "4.000 um wide, 0.04 A (1.000 of the path)" in stderr
+
+
 @pytest.mark.parametrize("case", ["missing", "empty", "garbled", "no_paths", "line_over_space",
                                   "line_ends_inside", "cut_box_empty", "low_stress", "unknown_metal",
-                                  "bad_name"])
+                                  "bad_name", "no_stress", "no_path_current", "path_over_stress",
+                                  "share_over_path", "busiest_over_array", "busiest_garbled"])
 def test_bad_pad_path_fails(tmp_path, case):
     if case in ("empty", "garbled"):
         path = tmp_path / "pad_path.json"
@@ -478,7 +529,20 @@ def test_bad_pad_path_fails(tmp_path, case):
             line = ("Metal9", GOOD_LINE[1], 2.0)
         elif case == "bad_name":
             name = "pad vdd"
-        path = path_file(tmp_path, [line], [cut], stress=stress, name=name)
+        entry = path_entry([line], [cut], name=name)
+        if case == "no_stress":
+            del entry["stress"]
+        elif case == "no_path_current":
+            del entry["current_a"]
+        elif case == "path_over_stress":
+            entry["current_a"] = 2.5
+        elif case == "share_over_path":
+            entry["current_a"] = 1.0
+        elif case == "busiest_over_array":
+            entry["cuts"][0]["busiest_cut_a"] = 0.07
+        elif case == "busiest_garbled":
+            entry["cuts"][0]["busiest_cut_a"] = "0.001"
+        path = paths_file(tmp_path, [entry], stress)
     code, figures, stderr = run(good_cell(tmp_path), "--cell", "TOP", "--pad-path", path)
     assert code != 0
     assert figures == {}
