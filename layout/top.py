@@ -725,8 +725,11 @@ def draw_pad_side(top, clamp_plate):
     plate_entry(top, "pad_vss", n_plate, "Via2 under the N+ diode's plate joins it to the strip")
     sides = ring_sides(top, ("VSS", "VSS_LEFT", "VSS_RIGHT"))
     ring_return(top, "pad_vss", sides, STRESS, N_DIODE_STRESS)
-    # keep the rails' lower metals off both plates and back from the strip, for PAD's capacitance
-    for plate in (p_plate, n_plate):
+    # keep the rails' lower metals off both plates, the gate's PAD straps and drain bars, and back
+    # from the strip, for PAD's capacitance
+    gate_x, gate_y = top.trans["tgate"].disp.x, top.trans["tgate"].disp.y
+    gate_pad_metal = [shift_box(box, gate_x, gate_y) for pair in tgate.drains(top.variant).values() for box in pair]
+    for plate in [p_plate, n_plate] + gate_pad_metal:
         for metal in ("Metal3", "Metal4"):
             top.avoid(metal, grow(plate, PLATE_CLEARANCE))
     for metal in STRIP_METALS:
