@@ -401,15 +401,17 @@ def section_lines(spread, metal, where, axis=0, drawn=None):
     def measured(start, end):
         """Width of the drawn polygon under the line's middle, or None where an end lies inside it."""
         middle = point((start + end) / 2)
-        under = drawn.interacting(pya.Region(pya.Box(middle, middle).enlarged(1, 1)))
-        if under.count() != 1:
+        edge = pya.Edges([pya.Edge(point(start - 0.05), point(end + 0.05))])
+        span = pya.Region(pya.Box(point(start - 0.05), point(end + 0.05)).enlarged(1, 1))
+        crossed = list(drawn.interacting(span).each())
+        under = ([polygon for polygon in crossed if polygon.inside(middle)] or
+                 [polygon for polygon in crossed if pya.Polygon(list(polygon.each_point_hull())).inside(middle)])
+        if len(under) != 1:
             return None
-        polygon = list(under.each())[0]
-        hull = pya.Polygon(list(polygon.each_point_hull()))
+        hull = pya.Polygon(list(under[0].each_point_hull()))
         if any(hull.inside(point(end)) for end in (start - 0.05, end + 0.05)):
             return None
-        edge = pya.Edges([pya.Edge(point(start - 0.05), point(end + 0.05))])
-        return (edge & pya.Region(polygon)).length() * kit.DBU
+        return (edge & pya.Region(under[0])).length() * kit.DBU
 
     pieces = spread.section(metal, where, axis)
     lines = []
@@ -604,8 +606,8 @@ def gate_drains(top, path, device, current):
     counts = {"Cont": []}
     for column in contacts.sized(kit.um(0.15)).merged().each():
         box = column.bbox()
-        box = (box.left * kit.DBU + 0.15, box.bottom * kit.DBU + 0.15, box.right * kit.DBU - 0.15, box.top * kit.DBU - 0.15)
-        counts["Cont"].append((grow(box, 0.01), contacts.interacting(pya.Region(column)).count()))
+        box = grow((box.left * kit.DBU, box.bottom * kit.DBU, box.right * kit.DBU, box.top * kit.DBU), -0.14)
+        counts["Cont"].append((box, contacts.interacting(pya.Region(column)).count()))
     record_shares(top, path, counts, "contacts on the drain strips share the current by count", current)
 
 
@@ -796,7 +798,8 @@ def gate_ring_stack(top, ring, clamp_plate):
     top.gate_switch = switch
     current = GATE_STRESS["pad_tgate"]
     count = top.cuts("TopVia2", switch)
-    top.cut_group("pad_tgate", "TopVia2", switch, count, current, "TopVia2 from the TopMetal1 strap to the TopMetal2 one")
+    top.cut_group("pad_tgate", "TopVia2", switch, count, current,
+                  "TopVia2 from the TopMetal1 strap to the TopMetal2 one")
     middle = (low[1] + low[3]) / 2
     top.conductor("pad_tgate", "TopMetal1", (low[0] - 0.5, middle, low[2] + 0.5, middle), current,
                   "one strap carries the whole current")
