@@ -20,10 +20,16 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # GDS of every leaf block and the whole cell, for each pad ring variant
+# Magic cannot extract the kit's ESD diodes, so the esd variant's whole cell and diode block
+# get their own netlists from Magic's capacitance extraction and the kit LVS's ESD diodes.
 layout:
 	for variant in $(VARIANTS); do \
 	  $(LAYOUT_PYTHON) layout/draw.py --variant $$variant --out build/gds/$$variant || exit 1; \
 	done
+	$(PYTHON) layout/extract_own.py build/gds/esd/haclamp.gds --cell haclamp --schematic cells/haclamp.spice \
+	  --out build/gds/esd/haclamp_extracted.spice
+	$(PYTHON) layout/extract_own.py build/gds/esd/pad_diodes_esd.gds --cell pad_diodes_esd \
+	  --schematic cells/pad_diodes_esd.spice --out build/gds/esd/pad_diodes_esd_extracted.spice
 
 # Verilog-A clamp model for the clamp_model bench
 model: build/model/clamp.osdi build/model/clamp.va.sha256
@@ -57,6 +63,7 @@ signoff: layout model selftest-cosim-build
 	for run in $$runs; do \
 	  config=$${run%%:*}; variant=$${run##*:}; \
 	  option=""; [ $$variant = - ] || option="-D variant=$$variant"; \
+	  [ $$variant = esd ] && option="$$option -D extracted=build/gds/esd/haclamp_extracted.spice"; \
 	  log=build/logs/$$(basename $$config .toml)-$$variant.log; \
 	  echo "signoff run $$config $$option -j $$cores, log in $$log"; \
 	  ( signoff run $$config $$option -j $$cores > $$log 2>&1; echo $$? > $$log.status ) & \
