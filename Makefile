@@ -21,13 +21,15 @@ test:
 
 # GDS of every leaf block and the whole cell, for each pad ring variant
 # Magic cannot extract the kit's ESD diodes, so the esd variant's whole cell and diode block
-# get their own netlists from Magic's capacitance extraction and the kit LVS's ESD diodes.
+# get their own netlists: Magic's extraction of the wiring, through signoff extract, and the
+# ESD diodes that the kit's LVS deck finds.
 layout:
 	for variant in $(VARIANTS); do \
 	  $(LAYOUT_PYTHON) layout/draw.py --variant $$variant --out build/gds/$$variant || exit 1; \
 	done
-	$(PYTHON) layout/extract_own.py build/gds/esd/haclamp.gds --cell haclamp --schematic cells/haclamp.spice \
-	  --out build/gds/esd/haclamp_extracted.spice
+	$(PYTHON) layout/extract_own.py build/gds/esd/haclamp.gds --cell haclamp --out build/gds/esd/haclamp_extracted.spice \
+	  --schematic cells/haclamp.spice cells/pads_esd.spice cells/pad_diodes_esd.spice cells/tgate.spice \
+	  cells/detector.spice cells/driver.spice cells/clamp.spice cells/level_up.spice cells/level_down.spice
 	$(PYTHON) layout/extract_own.py build/gds/esd/pad_diodes_esd.gds --cell pad_diodes_esd \
 	  --schematic cells/pad_diodes_esd.spice --out build/gds/esd/pad_diodes_esd_extracted.spice
 

@@ -167,3 +167,21 @@ The first HBM agreement figure came out at 5.61% at typical (schematic) only by 
 
 ## Flow timing with gate_n declared asynchronous
 Once the constraints made the path from gate_n false, the synchroniser's first flop became an unconstrained endpoint, and the flow's timing check, which counts every check_setup line as a warning, failed the run. Fix: flow/run.py traces each port listed in asynchronous_inputs through buffers and inverters and accepts exactly one unconstrained flop behind it. Any other unconstrained endpoint, or a port that reaches more than one pin, still counts as a warning. Against the built database, the committed constraints gave 0 warnings, and three broken copies (the false path removed, the list removed, start added to the list) each gave 1.
+
+## N+ diode off PAD in the models configuration
+The pad_diodes leaf draws two PAD plates that only the whole cell's pad strip joins, and only signoff/blocks.toml declared them joined. In signoff/haclamp.toml the extracted leaf therefore left the N+ diode on a net of its own, and the extracted-leaves figures were those of a cell without it (pad_cap 0.424 pF and pad_peak 122 V at typical, pad_diode_share 0.23). Fix: signoff/haclamp.toml declares PAD joined for the leaf, and the pad_netlist bench fails unless both diodes sit on PAD in the netlist the pad benches run. The leaves then read 0.579 pF (slow), 111 V (typical) and 0.31.
+
+## Ramp preset on one node of the shifter
+The ramp bench's high preset pushed 1 uA into FORCE_HV alone, and the keepers held FORCE_HV_B at 1.07 V while FORCE_HV reached 1.56 V, so the pair never latched high and both cases ran from the low state. Fix: each preset also pulls the other node down, through a sink that fades to zero near 0 V. A plain 1 uA sink drove the node to -0.4 V and stopped `core_off` at slow_cold with a time step too small in the N+ diode 3 us into the ramp. Both benches print both nodes at the end of the preset and of the ramp; at 29 us the high preset holds FORCE_HV at 0.91 to 1.07 V and FORCE_HV_B within 2 mV of 0 at every corner (extracted leaves).
+
+## Poly resistor under thick oxide in the kit's LVS deck
+The first esd whole cell failed LVS because the kit's KLayout deck, which signoff uses where a cell holds ESD devices, drops a poly resistor that lies under ThickGateOx, and the driver's force resistor (rppd 2 x 9 um) lay inside the NMOS row's thick oxide. Magic had extracted it there. Fix: the driver's thick oxide is opened across the resistor, which changes only that layer in every variant.
+
+## Bent resistors in the own extracted netlist
+Magic writes a bent rppd as one straight length along its centre line with no bends (992 um for the detector's 20 segments of 48.5 um), which simulates 0.9% high, and the kit's deck writes the bends with a segment length at least w too long. Fix: layout/extract_own.py takes the bends from the kit's deck and the segment length from Magic's, less ps + 2 w for each bend, which gives the PCell's 48.5 um and 35 um back exactly.
+
+## Pad path currents rounded to zero
+With the gate's share of the esd variant's pad current at 4 mA, the drawing script rounded the smallest rail windows' currents to four decimals, wrote 0.0 A, and the rule script refused the file. Fix: currents keep four significant figures.
+
+## Transmission gate at its model share of the pad current
+Counted at the share the kit's models give it beside the antenna diodes (0.69 of 2 A in PS and PD, 0.61 in NS and ND, from pad_split's circuit run at 2 A in each mode on the extracted leaves at typical), the transmission gate's drain bars, contacts and Via1 run at 9.39e8 A/cm2 and 35 times the cut rule on base and wide. The gate's wiring carries about 1% of 2 A within the rules, and no drawing of a signal switch carries 1.4 A. The share is an effect of the kit's MOS model, whose drain junctions have no series resistance beside antenna diodes whose series resistance is hundreds of ohms. No fix: both rows stand in `signoff/pending` for base and wide. Beside the kit's ESD diodes the same circuit gives the gate at most 0.9% (PS) and 0.15% (NS) at typical, slow and fast, and both rows are met on esd.
