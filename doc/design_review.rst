@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, from the requirements and the plan alone, by working concrete cases through it by hand. A second set of cases was later read from the plan and the specification, a third from the drawn, extracted cell with its model, logic and documents, and a fourth (rows 41 to 43, with rows 28 to 30) from the plan revised for the pad-ring site, and a fifth (rows 46 to 52) from the requirements, the plan and the change to a bounded, force-aware driver, with small ngspice runs of its own on an approximate driver. Rows 44 and 45 follow findings from the plan's forced-clamp section. Each finding below is listed with the case that fails, its severity, the fix in the design or the reason for none, and the run in this repository that covers it. A fix that is not built yet names its key in ``signoff/pending``.
+The plan was reviewed before design work, from the requirements and the plan alone, by working concrete cases through it by hand. A second set of cases was later read from the plan and the specification, a third from the drawn, extracted cell with its model, logic and documents, and a fourth (rows 41 to 43, with rows 28 to 30) from the plan revised for the pad-ring site, and a fifth (rows 46 to 52) from the requirements, the plan and the change to a bounded, force-aware driver, with small ngspice runs of its own on an approximate driver. Rows 44 and 45 follow findings from the plan's forced-clamp section. Rows 53 to 66 are the findings 46 to 59 of the review of the cell on the pad-ring site and of the plan for the esd variant, in that order. Each finding below is listed with the case that fails, its severity, the fix in the design or the reason for none, and the run in this repository that covers it. A fix that is not built yet names its key in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -272,3 +272,73 @@ The plan was reviewed before design work, from the requirements and the plan alo
      - serious
      - ``force_pulse`` and ``force_on`` run at every corner and at the crossings, which include ff at 125 C and 3.6 V (fast_wcs).
      - ``crossings/results.md``.
+   * - 53
+     - The models configuration's extracted pad_diodes leaf left the N+ diode on a plate of its own, because only the blocks configuration declared the leaf's two PAD plates joined. The extracted-leaves figures (pad_cap, pad_diode_share, pad_peak) were those of a cell without its N+ diode.
+     - serious
+     - ``signoff/haclamp.toml`` declares PAD joined for the leaf. The leaves now read pad_cap 0.579 pF at slow, pad_diode_share 0.31 and pad_peak 111 V at typical, and the README, the datasheet and ``signoff/pending`` carry those figures.
+     - The ``pad_netlist`` bench and its row ``pad_diodes_on_pad`` fail unless both diodes sit on PAD in the netlist that the pad benches run.
+   * - 54
+     - The N+ diode's VSS return was counted only to its ring's Via2. From the ring's Metal3 the current rose through 3 um windows every 20 um, whose edge cuts ran at 1.47 times the cut rule at 2 A (base) and 1.66 times in the wide variant.
+     - serious
+     - The diode's P+ ring is stacked from Metal2 to TopMetal1, and every stress path is solved through the drawn rail layers and cuts to both side edges (a resistive solve on a 0.5 um grid in ``layout/rails.py``). Each path records every cut array that carries at least 1% of its current and the busiest rail section on each metal.
+     - ``pad_path_current_density`` and ``pad_path_cut_current`` in ``layout_rules``, whose log lists the rail sections and windows with their shares. The busiest rail window of the N+ diode's return now runs at 0.74 of the cut rule.
+   * - 55
+     - Over the transmission gate the outer VSS rail narrowed to a 2.5 um sliver of Metal3 to Metal5 without TopMetal1, and the gate's path claimed 2 A through cuts that were never counted.
+     - serious
+     - The gate's n-well ring rises only under its strap, so the rail runs whole over the gate. The gate's paths record their share of the stress as the circuit gives it: 0.69 and 0.61 of 2 A beside the antenna diodes, whose drain wiring cannot carry it (see ``doc/failures.md``), and at most 1% beside the ESD diodes.
+     - ``layout_rules``. Both rows are met on esd and stand in ``signoff/pending`` for base and wide.
+   * - 56
+     - In the stock flow's ring the cell gets a bond pad only if its instance is named like sg13g2_IOPad*, the LEF read before the kit's names an unknown site, no Verilog view exists, and the pins VDD and VSS match the platform's core-supply patterns.
+     - serious
+     - Not built yet: kit pin names, a Verilog view and a ring example.
+     - ``signoff/pending`` (kit_pin_names, verilog_view, ring_example).
+   * - 57
+     - The kit's pad cells carry FEOL guard bands across the ring that stop at both edges of this cell.
+     - minor
+     - Not built yet.
+     - ``signoff/pending`` (guard_bands).
+   * - 58
+     - The ramp bench's high preset never latched the level shifter high, because the keepers held FORCE_HV_B up, so both power-up states ran from the low state.
+     - minor
+     - Each preset pushes one node up and pulls the other down through a sink that fades out near 0 V. ``core_off`` presets the same way.
+     - ``ramp`` and ``core_off`` print FORCE_HV and FORCE_HV_B at the end of the preset and of the ramp, at every corner.
+   * - 59
+     - The keepers' comment claimed their current stays within the core-off budget with the pair high, while with FORCE held high both conduct. force_loss read a FORCE_HV tail that had not settled, and force_on stopped early enough that a restart would read as a normal window.
+     - minor
+     - The comment and the datasheet give the keeper current with FORCE high at every corner (1.03 to 3.10 uA, extracted leaves). force_loss reads its current 9 to 10 us after FORCE rises, and force_on holds GATE low from the window's end to the run's end.
+     - ``standby`` (force_high_vdd_current_ua), ``force_loss`` and ``force_on`` (``force_release``) at every corner.
+   * - 60
+     - The wide variant's pad_cap_supply read 0.792 pF at slow, 8 fF under the row, and no bench offsets VSSC from VSS.
+     - minor
+     - No margin was gained on wide, whose rings set its wiring. The esd variant's wiring is counted as extracted. The VSSC offset is not run.
+     - ``pad_cap`` on every variant; ``signoff/pending`` (vssc_offset).
+   * - 61
+     - Magic has no extraction device for the kit's ESD diodes, so signoff asks for the project's own extracted netlist, and the rule script counted only dantenna, so an esd netlist without its diodes would have passed it.
+     - serious
+     - ``make layout`` builds the esd cell's and the esd block's own netlists with ``layout/extract_own.py``: signoff's extraction of the GDS with the ESD devices' diffusions, wells and contacts cleared, and the ESD diodes that the kit's KLayout deck finds, on their nets. The rule script counts diodevdd and diodevss by kind.
+     - The esd whole-cell run (pex, LVS through the kit's deck) and ``layout_rules`` (pad_diodes_matched).
+   * - 62
+     - The kit's diodevss_4kv draws its N+ PAD emitters 2.88 um from its own n-well ring at VDD, with no spacing parameter.
+     - serious
+     - The ring rows measure every N+ area on PAD in every variant, so guard_ring_spacing reads 2.88 um on esd and stands in ``signoff/pending`` for esd with that reason.
+     - ``layout_rules`` on esd.
+   * - 63
+     - pad_pulse's fixed 140 and 300 V would deliver 2.7 and 5.9 A into the esd cell, so its figure would be void.
+     - serious
+     - Each variant has its own amplitudes (``tb/pad_stress_VARIANT.spice``): 50 and 62 V on esd, 140 and 300 V on base and wide, for every mode.
+     - ``pad_pulse``, ``pad_ns``, ``pad_pd`` and ``pad_nd`` on every variant, each void unless its two runs bracket 1 A.
+   * - 64
+     - Two diodevss_4kv in NS at 2 A would run their fixed PCell cuts and fingers at 1.3 times the rules.
+     - serious
+     - Three of each diode. The rule script counts each PCell's Via1 on PAD and its Metal2 fingers at a third of 2 A.
+     - ``pad_path_cut_current`` (0.855) and ``pad_path_current_density`` on esd.
+   * - 65
+     - Three whole-cell runs in sequence bring CI near 38 minutes and over 200 CPU minutes before the new benches.
+     - serious
+     - The sign-off runs go side by side, each on a share of the cores.
+     - CI's printed time.
+   * - 66
+     - The kit's fillers carry no metal between the two wide iovss rails, so the ND current returns through the ring to the nearest kit cell that joins them, which a 0 V source hides.
+     - minor
+     - ``pad_nd`` returns VSS_CLAMP to VSS through the counted bus and a stated ring return of 0.15 ohm (``tb/ring_return.spice``: an sg13g2_IOPadIn one site away, its straps and 158 um of each rail).
+     - ``pad_nd`` on every variant.

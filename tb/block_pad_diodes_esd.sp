@@ -1,17 +1,23 @@
-Haclamp block_pad_diodes_esd: zero-bias pad capacitance of the kit's ESD diodes alone
+Haclamp block_pad_diodes_esd: forward drop of the kit's ESD diodes at 1 A
 .include ../cells/pad_diodes_esd.spice
 
-* pad at 0 V through 50 ohm, both rails grounded
-vpad bias 0 dc 0 ac 1
-rpad bias PAD 50
+* 1 A into or out of the pad, both rails grounded
+ipad 0 PAD dc 1
 xdut PAD 0 0 pad_diodes_esd
 
-.options method=gear reltol=1e-4 abstol=1e-15
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
-ac lin 1 1meg 1meg
-let admittance = -i(vpad)/v(pad)
-let esd_cap_pf = imag(admittance)/(2*pi*real(frequency))*1e12
-echo "esd_cap_pf = $&esd_cap_pf"
+
+* into the pad, through the three diodevdd_4kv
+op
+let esd_vdd_drop_v = v(pad)
+echo "esd_vdd_drop_v = $&esd_vdd_drop_v"
+
+* out of the pad, through the three diodevss_4kv
+alter ipad dc = -1
+op
+let esd_vss_drop_v = -v(pad)
+echo "esd_vss_drop_v = $&esd_vss_drop_v"
 .endc
 .end
