@@ -27,11 +27,13 @@ layout:
 	for variant in $(VARIANTS); do \
 	  $(LAYOUT_PYTHON) layout/draw.py --variant $$variant --out build/gds/$$variant || exit 1; \
 	done
+ifneq ($(filter esd,$(VARIANTS)),)
 	$(PYTHON) layout/extract_own.py build/gds/esd/haclamp.gds --cell haclamp --out build/gds/esd/haclamp_extracted.spice \
 	  --schematic cells/haclamp.spice cells/pads_esd.spice cells/pad_diodes_esd.spice cells/tgate.spice \
 	  cells/detector.spice cells/driver.spice cells/clamp.spice cells/level_up.spice cells/level_down.spice
 	$(PYTHON) layout/extract_own.py build/gds/esd/pad_diodes_esd.gds --cell pad_diodes_esd \
 	  --schematic cells/pad_diodes_esd.spice --out build/gds/esd/pad_diodes_esd_extracted.spice
+endif
 
 # Verilog-A clamp model for the clamp_model bench
 model: build/model/clamp.osdi build/model/clamp.va.sha256

@@ -59,6 +59,8 @@ blow xdut.force_hv 0 i = {max(-preset, 0) * 1u} * v(envelope) * tanh(max(v(xdut.
 * after VDDC dropped with FORCE high, and at reltol 1e-4 with the default charge tolerance the
 * base cell stopped the same way at fast and slow_cold. At abstol 1e-12 the seven-stripe P+ diode
 * stopped mid-ramp. 0.1 nA still resolves a current held to 1 uA.
+* The drop cases hold the step to 100 ns, because with FORCE high the extracted esd cell stopped
+* with a time step too small in a diodevdd_4kv at fast, 2.4 us in, at 200 ns.
 .options method=gear maxord=2 reltol=1e-4 abstol=1e-10 vntol=1e-5 gmin=1e-12 chgtol=1e-12
 .control
 set num_threads=1
@@ -92,7 +94,7 @@ alterparam preset=0
 alterparam ramp_time=10u
 alterparam core_on=1
 reset
-tran 10n 50u 0 200n uic
+tran 10n 50u 0 100n uic
 let supply_current = -i(vsup)*1e6
 meas tran drop_low_current_ua avg supply_current from=40u to=50u
 meas tran drop_low_force_hv_v find v(xdut.force_hv) at=50u
@@ -101,7 +103,7 @@ set drop_low = $&drop_low_current_ua
 * d, VDDC dropped with FORCE high
 alterparam force_high=1
 reset
-tran 10n 50u 0 200n uic
+tran 10n 50u 0 100n uic
 let supply_current = -i(vsup)*1e6
 meas tran drop_high_current_ua avg supply_current from=40u to=50u
 meas tran drop_high_force_hv_v find v(xdut.force_hv) at=50u
