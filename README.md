@@ -152,11 +152,11 @@ The HBM step peaks 0.2 ns into the discharge, while the clamp gate is still risi
 
 ![Whole cell](doc/layout.png)
 
-`make layout` runs layout/draw.py once for each variant. It draws each leaf block from the kit's PCells into build/gds/VARIANT/BLOCK.gds and assembles the whole cell haclamp into build/gds/VARIANT/haclamp.gds, with VARIANT base or wide. For each variant it also writes the cell's LEF (haclamp.lef), the stress paths for the rule script (pad_path.json), a short abutment row with the kit's fillers (abut_row.gds), and the counted metal resistances into tb/bus_resistance_VARIANT.spice (generated, committed with its generator). The picture comes from `python3 layout/picture.py build/gds/base/haclamp.gds doc/layout.png --cell haclamp`.
+`make layout` runs layout/draw.py once for each variant. It draws each leaf block from the kit's PCells into build/gds/VARIANT/BLOCK.gds and assembles the whole cell haclamp into build/gds/VARIANT/haclamp.gds, with VARIANT base, wide or esd. For each variant it also writes the cell's LEF (haclamp.lef), the stress paths for the rule script (pad_path.json), a short abutment row with the kit's fillers (abut_row.gds), and the counted metal resistances into tb/bus_resistance_VARIANT.spice (generated, committed with its generator). Magic has no extraction device for the kit's ESD diodes, so for the esd variant `make layout` also writes the cell's own extracted netlist, build/gds/esd/haclamp_extracted.spice, and one for the ESD diode block, with layout/extract_own.py. It clears the diffusions, implants, wells and contacts under each ESD device's recognition layer in a copy of the GDS, has signoff extract the wiring of that copy against the schematic without its ESD diodes, and adds the ESD diodes that the kit's KLayout LVS deck finds in the whole GDS, on the nets it reports. signoff checks that this netlist matches the schematic and holds at least half of Magic's capacitance. The inner layers are cleared because Magic has no device there and would read the device's own junctions as wiring beside the kit's diode models; the PCells' metal stays in the extraction. The picture comes from `python3 layout/picture.py build/gds/base/haclamp.gds doc/layout.png --cell haclamp`.
 
 ### Pad-ring site
 
-The cell sits on the kit's I/O site sg13g2_ioSite, 180 um high and 158 um wide in both variants, beside the kit's 80 um pad cells in the stock flow's pad ring. The clamp array (two rows of 15 unit fingers, 151 um wide) sets the width; the 80 um of one kit pad would need the clamp folded into more rows with slotted plates and the inner blocks restacked, which was not done. The cell draws no bond pad of its own. The flow places bondpad_70x70 outboard of the outer edge, 5 um in from the cell's left side, over the PAD pin.
+The cell sits on the kit's I/O site sg13g2_ioSite, 180 um high and 158 um wide in every variant, beside the kit's 80 um pad cells in the stock flow's pad ring. The clamp array (two rows of 15 unit fingers, 151 um wide) sets the width; the 80 um of one kit pad would need the clamp folded into more rows with slotted plates and the inner blocks restacked, which was not done. The cell draws no bond pad of its own. The flow places bondpad_70x70 outboard of the outer edge, 5 um in from the cell's left side, over the PAD pin.
 
 layout/rails.py reads every rail rectangle of the kit's filler sg13g2_Filler200 from the kit's LEF, layer by layer, and runs it across the cell on its own layers, so that the two core rails change places between Metal3 and Metal4 as the kit's do. Inside the cell each rail leaves out its metal wherever another net's metal lies within its clearance (1 um on Metal3 to Metal5, 2 um on TopMetal1, 5 um on TopMetal2), keeps the kit's rectangles whole for 2 um at each side edge, drops any piece that no longer reaches an edge through its own layers, and joins its layers with cut arrays at the edges and every 20 um.
 
@@ -256,7 +256,7 @@ The planted fault tests/faults/sample_early.patch moves the compare one cycle ea
 
 | Folder | Contents |
 |---|---|
-| cells/ | One hand-written SPICE subcircuit for each block, and the top cell haclamp.spice that wires them |
+| cells/ | One hand-written SPICE subcircuit for each block, the top cell haclamp.spice that wires them, and pads_VARIANT.spice, which picks each variant's pad diodes |
 | layout/ | The KLayout drawing script of every block, the whole cell on the kit's site with its rails, LEF and abutment row, the own layout rule check and the layout picture |
 | rtl/ | The self-test controller in SystemVerilog |
 | tb/ | ngspice testbenches, one for each group of rows and one for each leaf block, the bond pad's capacitance, the generated metal resistance include, and the Icarus bench, pad model and reset test of the self-test controller |
@@ -285,6 +285,6 @@ To pass the tests, which are the unit tests, the layout build and the whole sign
 make check
 ```
 
-The three configurations are signoff/haclamp.toml (kind models: every locked row, on the extracted leaf blocks of the base variant wired by the hand-written top), signoff/blocks.toml (kind analog: DRC, LVS and one row on each leaf alone, and the abutment row with the kit's fillers) and signoff/haclamp_cell.toml (kind analog: the binding rows, the layout rules and the planted faults on the extracted whole cell). The whole-cell configuration runs once for each variant, as haclamp_cell-base by default and as haclamp_cell-wide with `signoff run signoff/haclamp_cell.toml -D variant=wide`, and `make check` runs both. `make check` runs the four sign-off runs side by side, each on a share of the cores, writes each one's output to build/logs/ and prints the logs in turn once all have ended. The two logic benches run alone with `signoff sim signoff/haclamp.toml selftest_bench selftest_reset`. A single testbench at another corner can be run with `signoff sim signoff/haclamp.toml BENCH --corner slow`. The clamp_model bench loads build/model/clamp.osdi, so run `make model` (which `make check` does through its sign-off step) and `make layout` before it. `make hbm` runs the longer HBM sweep into model/hbm_results.md. The corners are typical (tt, 3.3 V, 25 C), slow (ss, 3.0 V, 125 C), fast (ff, 3.6 V, -40 C) and slow_cold (ss, 3.0 V, -40 C).
+The three configurations are signoff/haclamp.toml (kind models: every locked row, on the extracted leaf blocks of the base variant wired by the hand-written top), signoff/blocks.toml (kind analog: DRC, LVS and one row on each leaf alone, and the abutment row with the kit's fillers) and signoff/haclamp_cell.toml (kind analog: the binding rows, the layout rules and the planted faults on the extracted whole cell). The whole-cell configuration runs once for each variant, as haclamp_cell-base by default, as haclamp_cell-wide with `signoff run signoff/haclamp_cell.toml -D variant=wide`, and as haclamp_cell-esd with `signoff run signoff/haclamp_cell.toml -D variant=esd -D extracted=build/gds/esd/haclamp_extracted.spice`, which names the esd variant's own extracted netlist (with `-D variant=esd` alone signoff stops at pex and asks for it). `make check` runs all three. It runs the five sign-off runs side by side, each on a share of the cores, writes each one's output to build/logs/ and prints the logs in turn once all have ended. The two logic benches run alone with `signoff sim signoff/haclamp.toml selftest_bench selftest_reset`. A single testbench at another corner can be run with `signoff sim signoff/haclamp.toml BENCH --corner slow`. The clamp_model bench loads build/model/clamp.osdi, so run `make model` (which `make check` does through its sign-off step) and `make layout` before it. `make hbm` runs the longer HBM sweep into model/hbm_results.md. The corners are typical (tt, 3.3 V, 25 C), slow (ss, 3.0 V, 125 C), fast (ff, 3.6 V, -40 C) and slow_cold (ss, 3.0 V, -40 C).
 
 `make flow` takes the self-test controller (rtl/selftest.sv) through the kit's stock OpenROAD flow in build/flow/, with three cores and a fixed seed, in about two minutes. It then times 6_final.odb in openroad once for each corner, with the kit's slow or fast Liberty, the flow's extracted SPEF and a 5% derate, early and late. Inputs and outputs have a fifth of the 20 ns period outside the block. GATE_N changes with no relation to the clock, so the constraints declare the path from gate_n false, and the timing script accepts the synchroniser's first flop as its one unconstrained endpoint. Any other unconstrained endpoint, or a gate_n that reaches more than that flop, counts as a check_setup warning and fails the run. The script prints violations, setup_slack_ns and hold_slack_ns, which the command bench selftest_flow holds to the flow rows. The violations are the router's final DRC count, a fresh DRC and antenna check of the final database, the KLayout rules of the flow's own deck, and slew, capacitance and fanout at both corners. The deck's 13 global density rules are printed apart and left out, because they hold for the chip with its fill, not for a block on its own.

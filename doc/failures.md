@@ -185,3 +185,9 @@ With the gate's share of the esd variant's pad current at 4 mA, the drawing scri
 
 ## Transmission gate at its model share of the pad current
 Counted at the share the kit's models give it beside the antenna diodes (0.69 of 2 A in PS and PD, 0.61 in NS and ND, from pad_split's circuit run at 2 A in each mode on the extracted leaves at typical), the transmission gate's drain bars, contacts and Via1 run at 9.39e8 A/cm2 and 35 times the cut rule on base and wide. The gate's wiring carries about 1% of 2 A within the rules, and no drawing of a signal switch carries 1.4 A. The share is an effect of the kit's MOS model, whose drain junctions have no series resistance beside antenna diodes whose series resistance is hundreds of ohms. No fix: both rows stand in `signoff/pending` for base and wide. Beside the kit's ESD diodes the same circuit gives the gate at most 0.9% (PS) and 0.15% (NS) at typical, slow and fast, and both rows are met on esd.
+
+## Own Magic run for the esd netlist
+The first own netlist of the esd variant came from a Magic script of the project's own, with coupling capacitance turned on. It put 16.7 pF between PAD and VDD on the esd block and 2.18 pF on the transmission gate alone, where signoff's extraction of the same gate gives 4 fF, so the script's coupling settings were wrong, and the esd pad benches would have run on a pad with tens of picofarads. Fix: layout/extract_own.py has signoff extract the wiring of a copy of the GDS with the ESD devices' inner layers cleared, against the schematic without its ESD diodes, and only adds the ESD diodes from the kit's deck.
+
+## Pad capacitance of the esd variant
+On its first extracted netlist the esd variant read pad_cap 0.800 pF and pad_cap_supply 0.885 pF at slow against 0.8 pF, where the schematic gave 0.470 and 0.555 pF. The six PCells' own metal give about 150 fF at PAD (25.7 fF a diodevdd_4kv, 24 fF a diodevss_4kv, each extracted alone), the block's columns, plates and bars about 83 fF more, and the rails over the block about 70 fF.
