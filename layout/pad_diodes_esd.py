@@ -28,10 +28,13 @@ LEFT = 1.2
 PAD_GAP = 5.0
 STRIP_TOP = 5.0
 
-# PAD column, from the block's lower edge up the PAD pins, above the PCells' own fingers (um
-# above PCELL_Y). TopMetal1 stops lower to keep its wide-line space to the VDD stack.
-COLUMN_TOP = 25.0
-COLUMN_TOP_TM1 = 24.0
+# PAD bar along the lower edge, as high as the kit's pin (um)
+BAR_TOP = 3.0
+
+# PAD column on Metal3 to Metal5, from the block's lower edge up the PAD pins to just above the
+# middle fingers (um above PCELL_Y). The pins' Metal2 above it feeds the upper fingers.
+COLUMN_METALS = ("Metal3", "Metal4", "Metal5")
+COLUMN_TOP = 21.0
 
 # VDD stack over the diodevdd PCells, from Metal5 to TopMetal2 (um above PCELL_Y)
 STACK_BOTTOM = 26.0
@@ -51,10 +54,16 @@ VSS_COPY_TOP = 33.5
 VSS_BAR = (0.2, 3.3)
 VDD_BAR = (35.75, 38.85)
 RING_VIA = 0.25
+# Under each PAD column the VSS bar narrows to a neck along its upper edge, clear of the strip
+NECK = 1.0
+NECK_MARGIN = 1.0
 
 # Spaces to other nets: Metal3 to Metal5 the project's wide-line space with margin, TopMetal1
 # the rails' clearance
 SPACE = {"Metal3": 1.0, "Metal4": 1.0, "Metal5": 1.0, "TopMetal1": 2.0, "TopMetal2": 5.0}
+
+# Other nets keep wider spaces to the PAD columns, for PAD's capacitance (um)
+COLUMN_SPACE = {"Metal3": 2.0, "Metal4": 2.5, "Metal5": 2.5, "TopMetal1": 3.0, "TopMetal2": 5.0}
 
 # smallest margin of a cut array inside its box, as in the whole cell
 CUT_MARGIN = 0.15
@@ -175,7 +184,7 @@ def build(layout):
         placed.append(one)
         x = one.box[2] + (PAD_GAP if mirrored else 0.0)
 
-    # PAD columns between each pair, Metal2 over both pins, Metal3 to TopMetal1 down to the strip
+    # PAD columns between each pair, Metal2 over both pins, Metal3 to Metal5 down to the strip
     columns = []
     for index in range(0, len(placed), 2):
         pair = placed[index:index + 2]
@@ -183,34 +192,35 @@ def build(layout):
         plate = (spines[0][0], max(s[1] for s in spines), spines[1][2], min(s[3] for s in spines))
         kit.rect(cell, "Metal2", *plate)
         column = (plate[0], 0.0, plate[2], PCELL_Y + COLUMN_TOP)
-        upper = (plate[0], 0.0, plate[2], PCELL_Y + COLUMN_TOP_TM1)
-        for metal in ("Metal3", "Metal4", "Metal5"):
+        for metal in COLUMN_METALS:
             kit.rect(cell, metal, *column)
-        kit.rect(cell, "TopMetal1", *upper)
         landing = (plate[0], plate[1], plate[2], column[3])
         pins = [(spine[0], plate[1], spine[2], column[3]) for spine in spines]
         counts = {"Via2": sum(cuts(cell, "Via2", pin) for pin in pins)}
         above = (column[0], STRIP_TOP, column[2], column[3])
         counts["Via3"] = cuts(cell, "Via3", above)
         counts["Via4"] = cuts(cell, "Via4", above)
-        counts["TopVia1"] = cuts(cell, "TopVia1", (upper[0], STRIP_TOP, upper[2], upper[3]))
-        columns.append({"pcells": [index, index + 1], "plate": plate, "column": column, "upper": upper,
+        columns.append({"pcells": [index, index + 1], "plate": plate, "column": column,
                         "landing": landing, "pins": pins, "above": above, "counts": counts})
 
     # PAD bar joining the columns along the lower edge, under the whole cell's strip
-    bar = (columns[0]["column"][0], 0.0, columns[-1]["column"][2], STRIP_TOP)
-    for metal in ("Metal3", "Metal4", "Metal5"):
+    bar = (columns[0]["column"][0], 0.0, columns[-1]["column"][2], BAR_TOP)
+    for metal in COLUMN_METALS:
         kit.rect(cell, metal, *bar)
 
     # VSS bar under the PCells: Via1 onto the diodevdd rings, fillers up to the diodevss combs
     vss_combs = [one for one in placed if one.model == VSS_DIODE]
     vdd_combs = [one for one in placed if one.model == VDD_DIODE]
     vss_bar = (vss_combs[0].right["spine"][0], PCELL_Y + VSS_BAR[0], placed[-1].box[2] - RING_VIA, PCELL_Y + VSS_BAR[1])
-    kit.rect(cell, "Metal2", *vss_bar)
+    necks = [(column["column"][0] - NECK_MARGIN, column["column"][2] + NECK_MARGIN) for column in columns]
+    for left, right in spans(vss_bar[0], vss_bar[2], necks):
+        kit.rect(cell, "Metal2", left, vss_bar[1], right, vss_bar[3])
+    for left, right in necks:
+        kit.rect(cell, "Metal2", left, vss_bar[3] - NECK, right, vss_bar[3])
     for one in vdd_combs:
         ring = one.ring_bottom
-        kit.cut_array(cell, "Via1", ring[0] + RING_VIA, max(ring[1], vss_bar[1]) + 0.05, ring[2] - RING_VIA,
-                      min(ring[3], vss_bar[3]) - 0.05)
+        for left, right in spans(ring[0] + RING_VIA, ring[2] - RING_VIA, necks):
+            kit.cut_array(cell, "Via1", left, max(ring[1], vss_bar[1]) + 0.05, right, min(ring[3], vss_bar[3]) - 0.05)
     for one in vss_combs:
         finger = one.right["fingers"][0]
         left, right = sorted((one.local_x(FILLER_X[0]), one.local_x(FILLER_X[1])))
@@ -247,7 +257,7 @@ def build(layout):
         parts += [finger for one in members for finger in one.right["fingers"]]
         comb = {"pcells": group, "parts": [], "Via2": 0, "Via3": 0}
         for part in parts:
-            part = (part[0], part[1], part[2], min(part[3], copy_top))
+            part = clear_of_columns((part[0], part[1], part[2], min(part[3], copy_top)), columns, "Metal3")
             if part[3] - part[1] < 1.0:
                 continue
             kit.rect(cell, "Metal3", *part)
@@ -259,10 +269,10 @@ def build(layout):
     stack_bottom, stack_top = PCELL_Y + STACK_BOTTOM, PCELL_Y + STACK_TOP
     d_columns = [column for column in columns if any(placed[i].model == VDD_DIODE for i in column["pcells"])]
     mixed, inner = d_columns[0], d_columns[1]
-    plates = [(mixed["column"][2] + SPACE["Metal4"], PCELL_Y + 3.5, inner["column"][0] - SPACE["Metal4"], stack_top),
-              (inner["column"][2] + SPACE["Metal4"], PCELL_Y + 3.5, placed[-1].right["spine"][2], stack_top)]
-    bridge = (inner["column"][0] - SPACE["Metal4"], inner["column"][3] + SPACE["Metal4"],
-              inner["column"][2] + SPACE["Metal4"], stack_top)
+    space = COLUMN_SPACE["Metal4"]
+    plates = [(mixed["column"][2] + space, PCELL_Y + 3.5, inner["column"][0] - space, stack_top),
+              (inner["column"][2] + space, PCELL_Y + 3.5, placed[-1].right["spine"][2], stack_top)]
+    bridge = (inner["column"][0] - space, stack_bottom, inner["column"][2] + space, stack_top)
     for box in plates + [bridge]:
         kit.rect(cell, "Metal4", *box)
     for comb in combs:
@@ -290,7 +300,7 @@ def build(layout):
         high = right_column[0]["column"][0] if right_column else members[-1].right["spine"][2]
         boxes = {}
         for metal in ("Metal4", "Metal5", "TopMetal1", "TopMetal2"):
-            margin = SPACE["TopMetal1"] if metal in ("TopMetal1", "TopMetal2") else SPACE[metal]
+            margin = COLUMN_SPACE["TopMetal1"] if metal in ("TopMetal1", "TopMetal2") else COLUMN_SPACE[metal]
             y1, y2 = VSS_STACK_LAYERS.get(metal, VSS_STACK)
             boxes[metal] = (low + (margin if left_column else 0.0), y1, high - (margin if right_column else 0.0), y2)
             kit.rect(cell, metal, *boxes[metal])
@@ -308,7 +318,9 @@ def build(layout):
         vss_stacks.append({"pcells": group, "boxes": boxes, "counts": counts})
 
     # label the ports
-    ports = {"PAD": ("Metal3", bar), "VDD": ("Metal2", vdd_bar), "VSS": ("Metal2", vss_bar)}
+    vss_port = max(spans(vss_bar[0], vss_bar[2], necks), key=lambda span: span[1] - span[0])
+    ports = {"PAD": ("Metal3", bar), "VDD": ("Metal2", vdd_bar),
+             "VSS": ("Metal2", (vss_port[0], vss_bar[1], vss_port[1], vss_bar[3]))}
     kit.label_ports(cell, ports)
     rings.check_latchup(cell)
 
@@ -322,6 +334,36 @@ def overlap(a, b):
     """The common part of two boxes, or None."""
     box = (max(a[0], b[0]), max(a[1], b[1]), min(a[2], b[2]), min(a[3], b[3]))
     return box if box[2] > box[0] and box[3] > box[1] else None
+
+
+def spans(left, right, gaps):
+    """The parts of an x range outside a list of gaps, each part at least 0.5 um long."""
+    parts = []
+    for low, high in sorted(gaps):
+        if low > left:
+            parts.append((left, min(low, right)))
+        left = max(left, high)
+    parts.append((left, right))
+    return [part for part in parts if part[1] - part[0] >= 0.5]
+
+
+def column_reach(column):
+    """A PAD column with the pins' Metal2 plate above it, as one box."""
+    return (column["column"][0], column["column"][1], column["column"][2], max(column["column"][3], column["plate"][3]))
+
+
+def clear_of_columns(box, columns, metal):
+    """A box cut back along x to keep COLUMN_SPACE from every PAD column and its plate beside it."""
+    left, right = box[0], box[2]
+    for column in columns:
+        low, high = column["column"][0] - COLUMN_SPACE[metal], column["column"][2] + COLUMN_SPACE[metal]
+        if box[1] >= column_reach(column)[3] + COLUMN_SPACE[metal] or right <= low or left >= high:
+            continue
+        if (left + right) / 2 < (column["column"][0] + column["column"][2]) / 2:
+            right = min(right, low)
+        else:
+            left = max(left, high)
+    return (left, box[1], right, box[3])
 
 
 def centre(box):

@@ -836,7 +836,7 @@ ESD_BLOCK_X = 3.3
 
 # Each PCell of the three that share a stress carries a third of it.
 ESD_SHARE = STRESS / 3
-COLUMN_METALS = ("Metal3", "Metal4", "Metal5", "TopMetal1")
+COLUMN_METALS = pad_diodes_esd.COLUMN_METALS
 
 # the iovss rail that takes the diodevss_4kv return
 VSS_RAIL = (7.0, 32.5)
@@ -856,7 +856,7 @@ def draw_esd_side(top, clamp_plate):
     gate_left, gate_bottom = kit.bbox_um(gate_cell)[:2]
     top.place("tgate", pad_box[2] + TGATE_GAP - gate_left, PAD_BLOCK_Y - gate_bottom)
     _, gate_pad = top.port("tgate", "PAD")
-    strip = pad_strip(top, max(gate_pad[2], pad_box[2]))
+    strip = esd_strip(top, max(gate_pad[2], pad_box[2]))
     top.cuts("Via2", PAD_PIN)
 
     # the block's VSS stacks belong to the iovss rail, and the rails keep off the PAD fingers
@@ -874,6 +874,12 @@ def draw_esd_side(top, clamp_plate):
             top.avoid("Metal3", esd_box(finger))
     for metal in STRIP_METALS:
         top.avoid(metal, (STUB + rails.CLEARANCE[metal] + 0.5, PAD_STRIP_TOP, strip[2] + 1.0, RAIL_CUTBACK))
+
+    # keep the rails as far from the PAD columns and their plates as the block's own metal
+    for column in plan["columns"]:
+        for metal in STRIP_METALS:
+            top.avoid(metal, grow(esd_box(pad_diodes_esd.column_reach(column)),
+                                  pad_diodes_esd.COLUMN_SPACE[metal] - rails.CLEARANCE[metal]))
 
     # PS and PD load the diodevdd_4kv, NS and ND the diodevss_4kv
     vdd_why = "PS and PD at 2 A, each diodevdd_4kv a third"
@@ -923,6 +929,23 @@ def draw_esd_side(top, clamp_plate):
     return strip
 
 
+def esd_strip(top, right):
+    """The PAD pin and the strip, as high as the pin along it and the whole height beyond it."""
+    top.rect("Metal2", PAD_PIN, "PAD")
+    pieces = [(PAD_BLOCK_X, 0.0, PAD_PIN[2], PAD_PIN[3]), (PAD_PIN[2], 0.0, right, PAD_STRIP_TOP)]
+    for piece in pieces:
+        for metal in STRIP_METALS:
+            top.rect(metal, piece, "PAD")
+        for cut in ("Via3", "Via4", "TopVia1"):
+            top.cuts(cut, piece)
+    top.rect("TopMetal2", PAD_PIN, "PAD")
+    top.cuts("TopVia2", PAD_PIN)
+    for metal in kit.METALS[1:]:
+        top.label(metal, PAD_PIN, "PAD")
+        top.pins.append(("PAD", metal, PAD_PIN))
+    return (PAD_BLOCK_X, 0.0, right, PAD_STRIP_TOP)
+
+
 def add_branch(top, pcells, ohm):
     """Resistance in the branch through each of these PCells, weighted to the drop at 1 A."""
     for index in pcells:
@@ -941,9 +964,8 @@ def esd_column(top, path, column, why, loaded=(True, True)):
     for metal, share in layer_shares(COLUMN_METALS).items():
         top.conductor(path, metal, (box[0] - 0.5, y, box[2] + 0.5, y), current * share,
                       f"{why}; the column's layers share by conductance")
-    for cut, area in (("Via3", column["above"]), ("Via4", column["above"]),
-                      ("TopVia1", (column["upper"][0], PAD_STRIP_TOP, column["upper"][2], column["upper"][3]))):
-        area = esd_box(area)
+    for cut in ("Via3", "Via4"):
+        area = esd_box(column["above"])
         top.cut_group(path, cut, area, count_cuts(top, cut, area), current,
                       f"{why}; the strip may feed the column on any layer, so each level takes the whole column")
 
