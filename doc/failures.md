@@ -191,3 +191,4 @@ The first own netlist of the esd variant came from a Magic script of the project
 
 ## Pad capacitance of the esd variant
 On its first extracted netlist the esd variant read pad_cap 0.800 pF and pad_cap_supply 0.885 pF at slow against 0.8 pF, where the schematic gave 0.470 and 0.555 pF. The six PCells' own metal give about 150 fF at PAD (25.7 fF a diodevdd_4kv, 24 fF a diodevss_4kv, each extracted alone), the block's columns, plates and bars about 83 fF more, and the rails over the block about 70 fF.
+Second attempt: the PAD columns stop on Metal5 just above the middle fingers, the VDD plates, VSS stacks and rails keep 2.5 to 3 um from the columns, the strip is only as high as the pin along it and the VSS bar narrows under the columns. PAD's wiring fell from 304 to 268 fF, pad_cap to 0.764 pF and pad_cap_supply to 0.849 pF at slow (extracted whole cell, own netlist), so pad_cap is met and pad_cap_supply stands in `signoff/pending`. Of the 268 fF, about 186 fF lie in the PCells' own metal, the transmission gate's PAD metal and the kit pin, which no drawing of this block changes.
