@@ -711,13 +711,19 @@ def vdd_strap(top, path, landing, clamp_plate, width=VDD_STRAP, current=STRESS):
     return strap
 
 
-def draw_pad_side(top, clamp_plate):
-    top.place("pad_diodes", PAD_BLOCK_X, PAD_BLOCK_Y)
-    pad_box = top.box("pad_diodes")
+def place_pad_blocks(top, diodes, x, y):
+    """Place the pad diode block and the transmission gate beside it; return their PAD boxes."""
+    top.place(diodes, x, y)
+    pad_box = top.box(diodes)
     gate_cell, _ = top.blocks["tgate"]
     gate_left, gate_bottom = kit.bbox_um(gate_cell)[:2]
     top.place("tgate", pad_box[2] + TGATE_GAP - gate_left, PAD_BLOCK_Y - gate_bottom)
     _, gate_pad = top.port("tgate", "PAD")
+    return pad_box, gate_pad
+
+
+def draw_pad_side(top, clamp_plate):
+    pad_box, gate_pad = place_pad_blocks(top, "pad_diodes", PAD_BLOCK_X, PAD_BLOCK_Y)
     strip = pad_strip(top, max(gate_pad[2], pad_box[2]))
 
     # P+ diode: plate from the strip, tie ring stacked to TopMetal2, strap to the clamp
@@ -850,12 +856,7 @@ def layer_shares(metals):
 
 def draw_esd_side(top, clamp_plate):
     """The esd variant's pad side: the ESD diode block, its stress paths, the gate beside it."""
-    top.place("pad_diodes_esd", ESD_BLOCK_X, 0.0)
-    pad_box = top.box("pad_diodes_esd")
-    gate_cell, _ = top.blocks["tgate"]
-    gate_left, gate_bottom = kit.bbox_um(gate_cell)[:2]
-    top.place("tgate", pad_box[2] + TGATE_GAP - gate_left, PAD_BLOCK_Y - gate_bottom)
-    _, gate_pad = top.port("tgate", "PAD")
+    pad_box, gate_pad = place_pad_blocks(top, "pad_diodes_esd", ESD_BLOCK_X, 0.0)
     strip = esd_strip(top, max(gate_pad[2], pad_box[2]))
     top.cuts("Via2", PAD_PIN)
 
