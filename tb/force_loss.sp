@@ -35,13 +35,16 @@ rpad PAD 0 1k
 rcore_pin CORE 0 1k
 xdut PAD CORE VDD 0 VSS_CLAMP VDDC vssc FORCE GATE_N haclamp
 
-* Run at reltol 1e-4 with the step held to 0.2 ns. At reltol 1e-3 the extracted whole cell
-* stopped with a time step too small in a diode at the clamp release at slow, and a 0.1 ns
-* step did not help.
-.options method=gear maxord=2 reltol=1e-4 abstol=1e-8 vntol=1e-4 gmin=1e-10
+* Run at reltol 1e-4 with the step held to 1 ns and a charge tolerance of 1e-12 C. At reltol
+* 1e-3 the extracted whole cell stopped with a time step too small in a diode at the clamp
+* release at slow, and a 0.1 ns step did not help. Held to 0.2 ns the 10 us run took 3.6 minutes
+* a corner; at 1 ns the clamp's off time moved by at most 1.2 ns and the settled current by
+* under 1% on the extracted cells, and without the charge tolerance the base cell stopped in the
+* P+ pad diode at slow_cold.
+.options method=gear maxord=2 reltol=1e-4 abstol=1e-8 vntol=1e-4 gmin=1e-10 chgtol=1e-12
 .control
 set num_threads=1
-tran 0.1n 10u 0 0.2n
+tran 0.1n 10u 0 1n
 
 * time from FORCE rising to the clamp current falling under 1 mA for good
 meas tran core_v find v(vddc) at=50n

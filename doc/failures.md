@@ -192,3 +192,9 @@ The first own netlist of the esd variant came from a Magic script of the project
 ## Pad capacitance of the esd variant
 On its first extracted netlist the esd variant read pad_cap 0.800 pF and pad_cap_supply 0.885 pF at slow against 0.8 pF, where the schematic gave 0.470 and 0.555 pF. The six PCells' own metal give about 150 fF at PAD (25.7 fF a diodevdd_4kv, 24 fF a diodevss_4kv, each extracted alone), the block's columns, plates and bars about 83 fF more, and the rails over the block about 70 fF.
 Second attempt: the PAD columns stop on Metal5 just above the middle fingers, the VDD plates, VSS stacks and rails keep 2.5 to 3 um from the columns, the strip is only as high as the pin along it and the VSS bar narrows under the columns. PAD's wiring fell from 304 to 268 fF, pad_cap to 0.764 pF and pad_cap_supply to 0.849 pF at slow (extracted whole cell, own netlist), so pad_cap is met and pad_cap_supply stands in `signoff/pending`. Of the 268 fF, about 186 fF lie in the PCells' own metal, the transmission gate's PAD metal and the kit pin, which no drawing of this block changes.
+
+## Time steps with the N+ diode on PAD and the ESD diodes
+The first CI run with the esd variant and the joined pad plates stopped five runs: `core_off` at fast on esd (a diodevdd_4kv, 2.4 us after VDDC dropped with FORCE high), one mismatch sample of `ramp` on base (the P+ pad diode, 14 us after the high preset let go), `step` at slow on the extracted leaves (the N+ diode, 3 ns into the step), and the operating point of `force_on` at fast on the extracted leaves and on the wide cell with the planted short force resistor, which then went uncaught. Fix: core_off's drop cases hold the step to 100 ns, ramp and step take the 1e-12 C charge tolerance that core_off and force_on use, and force_on allows 1000 operating point iterations; with 1000 also for source stepping the clean wide cell's operating point failed instead. Each fixed deck was rerun on the failing case and at every corner on the extracted leaves.
+
+## CI time with three variants
+The first CI run with the esd variant took 39.5 minutes and 196 CPU minutes, against 40 and 200. `force_loss`, held to a 0.2 ns step over 10 us, took 14.5 CPU minutes in each of the four runs. Fix: it is held to 1 ns, with the 1e-12 C charge tolerance, which moved its figures by at most 1.2 ns and 1%, and fault runs build only the variant they test.
