@@ -1,17 +1,19 @@
 * Haclamp analog I/O pad cell
-.subckt haclamp PAD CORE VDD VSS VSS_CLAMP VDDC VSSC FORCE GATE_N
+* Ports carry the kit's pad-cell pin names: iovdd and iovss are the 3.3 V pad supply and its
+* ground, vdd and vss the core supply and its ground, iovss_clamp the clamp's source return.
+.subckt haclamp pad core iovdd iovss iovss_clamp vdd vss force gate_n
 
 * pad protection (the variant's pads file) and signal path
-xpad PAD VDD VSS pads
-xtg PAD CORE VDD VSS tgate
+xpad pad iovdd iovss pads
+xtg pad core iovdd iovss tgate
 
 * rail clamp
-xdet VDD RC VSS detector
-xdrv VDD VSS RC FORCE_HV GATE driver
-xclamp VDD GATE VSS_CLAMP VSS clamp
+xdet iovdd RC iovss detector
+xdrv iovdd iovss RC FORCE_HV GATE driver
+xclamp iovdd GATE iovss_clamp iovss clamp
 
 * force and status
-xup VDDC VSSC VDD VSS FORCE FORCE_HV FORCE_HV_B level_up
-xdown VDDC VSSC VSS GATE GATE_N level_down
+xup vdd vss iovdd iovss force FORCE_HV FORCE_HV_B level_up
+xdown vdd vss iovss GATE gate_n level_down
 
 .ends haclamp

@@ -55,7 +55,7 @@ WIDE_RULES = {
 LUB_STEP_UM = 0.01     # bisection resolution of lub_distance_um
 CIRCLE_POINTS = 128    # sides of the circle used to grow the ties (error 3e-4 of d)
 NDIODE_MIN_UM = 5.0
-PAD_LABEL = "PAD"
+PAD_LABEL = "pad"
 
 # Bridge gaps up to this wide in the P+ tie Activ before looking for a ring. kit.tap_ring
 # stops each side strip 0.4 um short of the end strips to keep their contacts apart (Cnt.b),

@@ -80,6 +80,9 @@ def main(argv=None):
     lef_path = os.path.join(arguments.out, "haclamp.lef")
     lef.write(whole, lef_path)
     print(f"  wrote {lef_path}", file=sys.stderr)
+    view_path = os.path.join(arguments.out, "haclamp.v")
+    lef.write_verilog(view_path)
+    print(f"  wrote {view_path}", file=sys.stderr)
 
     # count the clamp buses, the pad paths and the rails from the drawing
     clamp = importlib.import_module("clamp").bus_resistance()

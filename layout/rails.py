@@ -27,6 +27,12 @@ LEF_LAYERS = {"Metal3": "Metal3", "Metal4": "Metal4", "Metal5": "Metal5", "TopMe
 CORE_NETS = {"vdd": "VDDC", "vss": "VSSC", "iovdd": "VDD"}
 CLAMP_RETURN = (34.5, 60.0)
 
+# Pin names of the whole cell, as the kit names its pad cells' pins
+# The drawing keeps the plan's net names. The stock flow joins every pin named VDD or VSS to the
+# core supply, so no pin may carry them, and the clamp return takes a name no ring pattern matches.
+PIN_NAMES = {"PAD": "pad", "CORE": "core", "VDD": "iovdd", "VSS": "iovss", "VSS_CLAMP": "iovss_clamp",
+             "VDDC": "vdd", "VSSC": "vss", "FORCE": "force", "GATE_N": "gate_n"}
+
 # Clearance of a rail from other nets' metal inside the cell (um)
 # Metal3 to Metal5 keep the project's 0.6 um wide-line space with margin, TopMetal1 its kit
 # space for wide lines, TopMetal2 the 5 um the deck asks beside wide lines.

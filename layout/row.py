@@ -12,7 +12,7 @@ FILLER = "sg13g2_Filler2000"
 FILLER_WIDTH = 10.0
 
 # rail labels of the row, on Metal3 in the first filler (kit net, y)
-RAIL_LABELS = [("iovss", 20.0), ("VSS_CLAMP", 47.0), ("iovdd", 80.0), ("vss", 149.0), ("vdd", 169.0)]
+RAIL_LABELS = [("iovss", 20.0), ("iovss_clamp", 47.0), ("iovdd", 80.0), ("vss", 149.0), ("vdd", 169.0)]
 
 
 def write(cell_path, path, width):
@@ -57,12 +57,12 @@ def write(cell_path, path, width):
 
 
 def pins_of(cell):
-    """The signal pins of the drawn cell: each Metal2 label of PAD, CORE, FORCE and GATE_N, once."""
+    """The signal pins of the drawn cell: each Metal2 label of pad, core, force and gate_n, once."""
     layout = cell.layout()
     index = kit.layer(layout, "Metal2", kit.TEXT)
     found = {}
     for shape in cell.shapes(index).each():
-        if shape.is_text() and shape.text.string in ("PAD", "CORE", "FORCE", "GATE_N"):
+        if shape.is_text() and shape.text.string in ("pad", "core", "force", "gate_n"):
             point = shape.text.trans.disp
             x, y = point.x * layout.dbu, point.y * layout.dbu
             found.setdefault(shape.text.string, (x - 0.1, y - 0.1, x + 0.1, y + 0.1))

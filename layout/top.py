@@ -196,7 +196,9 @@ class Top:
             counts[kit.CUTS[level]] = self.cuts(kit.CUTS[level], landing if landing and level == low else box)
         return counts
 
-    def label(self, metal, box, text):
+    def label(self, metal, box, net):
+        """Label a port of the cell with its pin name."""
+        text = rails.PIN_NAMES[net]
         kit.label(self.cell, metal, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2, text, box)
 
     def tag(self, name, net, text):
@@ -1197,7 +1199,23 @@ def draw(layout, blocks, variant):
             top.conductor(path, metal, (x, y1 - 0.5, x, y2 + 0.5), STRESS,
                           "the whole clamp current through one edge's rail on this metal alone")
     count_buses(top)
+    pin_names_in_leaves(top)
     return top
+
+
+def pin_names_in_leaves(top):
+    """Rename the leaves' labels of the cell's ports to the pin names, in this cell's copies only.
+
+    Sign-off flattens the cell and matches net names without case, so a leaf's VDD label (the
+    3.3 V rail) would otherwise join the core supply's pin vdd.
+    """
+    for index in top.cell.called_cells():
+        cell = top.layout.cell(index)
+        for layer in top.layout.layer_indexes():
+            for shape in cell.shapes(layer).each(pya.Shapes.STexts):
+                name = shape.text_string
+                if name in rails.PIN_NAMES:
+                    shape.text_string = rails.PIN_NAMES[name]
 
 
 def core_jogs(top, x):

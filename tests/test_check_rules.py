@@ -163,7 +163,7 @@ def pad_diode(x, y, spacing, size=10.0, label=M1_LABEL, p_skip=None, p_bare=None
     shapes = [(ACTIV, diode), (RECOG, grow(diode, 0.02)), (M1, diode),
               (CONT, (cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08))]
     if label is not None:
-        shapes.append((label, "PAD", (cx, cy)))
+        shapes.append((label, "pad", (cx, cy)))
 
     # P+ ring
     for side, strip in ring(grow(diode, 2.0), 1.0, p_gap, p_skip).items():
@@ -233,8 +233,8 @@ def test_n_plus_off_pad_is_ignored(tmp_path):
 
 
 def test_pad_found_through_metal1_and_via1(tmp_path):
-    # A Metal2 strap labelled PAD crosses both diodes' Metal1; only the first has Via1 under it.
-    strap = [(M2, (-20, 4, 90, 6)), (M2_LABEL, "PAD", (-19, 5)), (VIA1, (4.9, 4.9, 5.1, 5.1))]
+    # A Metal2 strap labelled pad crosses both diodes' Metal1; only the first has Via1 under it.
+    strap = [(M2, (-20, 4, 90, 6)), (M2_LABEL, "pad", (-19, 5)), (VIA1, (4.9, 4.9, 5.1, 5.1))]
     shapes = pad_diode(0, 0, 6.0, label=None) + pad_diode(60, 0, 4.0, label=None) + strap
     count, opened, spacing = rings_of(tmp_path, shapes)
     assert (count, opened) == (1, 0)
@@ -248,7 +248,7 @@ def test_label_on_drawing_layer(tmp_path):
 def test_gate_splits_drain_from_source(tmp_path):
     # NMOS with its drain on PAD at the left, its source 2 um from an n-well at the right.
     nmos = [(ACTIV, (0, 0, 3, 1)), (GATPOLY, (1, -0.3, 1.5, 1.3)),
-            (CONT, (0.42, 0.42, 0.58, 0.58)), (M1, (0.3, 0.3, 0.7, 0.7)), (M1_LABEL, "PAD", (0.5, 0.5)),
+            (CONT, (0.42, 0.42, 0.58, 0.58)), (M1, (0.3, 0.3, 0.7, 0.7)), (M1_LABEL, "pad", (0.5, 0.5)),
             (CONT, (2.17, 0.42, 2.33, 0.58)), (M1, (2.05, 0.3, 2.45, 0.7)),
             (NWELL, (5, -2, 8, 3))]
     count, opened, spacing = rings_of(tmp_path, nmos)
@@ -343,12 +343,12 @@ def test_bad_input_fails(tmp_path, case):
         "missing": (str(tmp_path / "none.gds"), "TOP"),
         "garbled": (garbled(tmp_path), "TOP"),
         "no_cell": (draw(tmp_path / "a.gds", good), "OTHER"),
-        "no_activ": (draw(tmp_path / "b.gds", [(M1, (0, 0, 1, 1)), (M1_LABEL, "PAD", (0.5, 0.5))]), "TOP"),
+        "no_activ": (draw(tmp_path / "b.gds", [(M1, (0, 0, 1, 1)), (M1_LABEL, "pad", (0.5, 0.5))]), "TOP"),
         "no_label": (draw(tmp_path / "c.gds", unlabelled), "TOP"),
         "label_in_child": (label_in_child(tmp_path / "d.gds"), "TOP"),
-        "label_off_metal": (draw(tmp_path / "e.gds", unlabelled + [(M1_LABEL, "PAD", (-50, -50))]), "TOP"),
+        "label_off_metal": (draw(tmp_path / "e.gds", unlabelled + [(M1_LABEL, "pad", (-50, -50))]), "TOP"),
         "no_n_plus_on_pad": (draw(tmp_path / "f.gds", unlabelled + [(M1, (-50, -50, -45, -45)),
-                                                                    (M1_LABEL, "PAD", (-48, -48))]), "TOP"),
+                                                                    (M1_LABEL, "pad", (-48, -48))]), "TOP"),
     }[case]
     code, figures, stderr = run(path, "--cell", cell)
     assert code != 0
