@@ -172,11 +172,11 @@ From the outer edge inwards, the cell holds the pad strip, the P+ diode, the N+ 
 
 | Pin | Edge | Layers | Position (um) |
 |---|---|---|---|
-| PAD | outer (y = 0) | Metal2 to TopMetal2 | x 5 to 75, as the kit's pad cells |
-| CORE | inner (y = 180) | Metal2, Metal3 | x 152 to 153 |
-| FORCE | inner | Metal2, Metal3 | x 113.15 to 114.15 |
-| GATE_N | inner | Metal2, Metal3 | x 48.13 to 49.13 |
-| VDD, VSS, VSS_CLAMP, VDDC, VSSC | both sides | the kit's rail layers | as the kit's rails, above |
+| pad (PAD) | outer (y = 0) | Metal2 to TopMetal2 | x 5 to 75, as the kit's pad cells |
+| core (CORE) | inner (y = 180) | Metal2, Metal3 | x 152 to 153 |
+| force (FORCE) | inner | Metal2, Metal3 | x 113.15 to 114.15 |
+| gate_n (GATE_N) | inner | Metal2, Metal3 | x 48.13 to 49.13 |
+| iovdd, iovss, iovss_clamp, vdd, vss (VDD, VSS, VSS_CLAMP, VDDC, VSSC) | both sides | the kit's rail layers | as the kit's rails, above |
 
 The abutment row in signoff/blocks.toml (a kit filler, Haclamp, a filler, Haclamp mirrored, a filler, drawn by layout/row.py from the kit's GDS) passes the kit's DRC, and its LVS against cells/abut_row.spice finds iovdd, iovss, the core vdd and the core vss as four distinct nets, each one net across every joint, and VSS_CLAMP as one net of its own. The kit's fillers do not join the two wide iovss rails; in a ring the kit's power pads do, so VSS_CLAMP joins iovss only through the neighbours.
 
@@ -213,16 +213,19 @@ FORCE, a core-supply input, passes through level_up to FORCE_HV. A one-shot in t
 
 An ESD pulse that arrives during a force must not meet the bounded gate. During the force pulse the strong NMOS of stage 1 is switched out, so stage 1 trips once VDD rises about 1 V above RC, and a latch holds it tripped until the pulse ends, with stage 3 driving GATE to VDD. Outside a force stage 1 is balanced, with its trip near VDD/2.
 
-| Port | Level | Direction | Function |
-|---|---|---|---|
-| PAD | 0 to VDD | inout | Bond pad |
-| CORE | 0 to VDD | inout | Pad signal to the analog core, through the transmission gate |
-| VDD | 3.0 to 3.6 V | supply | Pad supply, the protected rail |
-| VSS | 0 V | supply | Ground, substrate and guard rings |
-| VSS_CLAMP | 0 V | supply | Clamp source return, tied to VSS at the pad ring |
-| VDDC | 1.08 to 1.32 V | supply | Core logic supply |
-| FORCE | VDDC logic | input | 1 forces the clamp on for one bounded window |
-| GATE_N | VDDC logic | output | 1 while the clamp gate is low (clamp off) |
+| Port | Pin | Level | Direction | Function |
+|---|---|---|---|---|
+| PAD | pad | 0 to VDD | inout | Bond pad |
+| CORE | core | 0 to VDD | inout | Pad signal to the analog core, through the transmission gate |
+| VDD | iovdd | 3.0 to 3.6 V | supply | Pad supply, the protected rail |
+| VSS | iovss | 0 V | supply | Ground, substrate and guard rings |
+| VSS_CLAMP | iovss_clamp | 0 V | supply | Clamp source return, tied to VSS at the pad ring |
+| VDDC | vdd | 1.08 to 1.32 V | supply | Core logic supply |
+| VSSC | vss | 0 V | supply | Core logic ground |
+| FORCE | force | VDDC logic | input | 1 forces the clamp on for one bounded window |
+| GATE_N | gate_n | VDDC logic | output | 1 while the clamp gate is low (clamp off) |
+
+The schematics, testbenches and this guide name the ports by function. The top cell's labels, its LEF and its Verilog view carry the pin names, the kit's own pad-cell names, because the stock flow joins pad-cell pins to its nets by name. Benches connect the cell by position, so they are the same for both.
 
 ## Self-test controller
 

@@ -23,17 +23,19 @@ A fast edge on VDD finds the detector node RC still near VSS. Stage 1 then drive
 
 The cell is 158 x 180 um on the kit's I/O site sg13g2_ioSite. Its outer edge is y = 0, where the stock flow places the bond pad.
 
-| Port | Level | Direction | Function | Edge and layers |
-|---|---|---|---|---|
-| PAD | 0 to VDD | inout | Bond pad connection; the flow's bondpad_70x70 lies outboard | outer edge, x 5 to 75 um, Metal2 to TopMetal2 |
-| CORE | 0 to VDD | inout | Pad signal to your analog core, through the transmission gate | inner edge, x 152 to 153 um, Metal2 and Metal3 |
-| VDD | 3.0 to 3.6 V | supply | Pad supply, the protected rail | both sides, the kit's iovdd rails |
-| VSS | 0 V | supply | Ground, substrate and guard rings | both sides, the kit's outer and inner iovss rails |
-| VSS_CLAMP | 0 V | supply | Clamp source return | both sides, the kit's second iovss rail (34.5 to 60 um) |
-| VDDC | 1.08 to 1.32 V | supply | Core logic supply | both sides, the kit's core vdd rail |
-| VSSC | 0 V | supply | Core logic ground, for the level shifters' core side | both sides, the kit's core vss rail |
-| FORCE | VDDC logic | input | 1 forces the clamp on for one bounded window | inner edge, x 113.15 to 114.15 um, Metal2 and Metal3 |
-| GATE_N | VDDC logic | output | 1 while the clamp gate is low (clamp off) | inner edge, x 48.13 to 49.13 um, Metal2 and Metal3 |
+| Port | Pin | Level | Direction | Function | Edge and layers |
+|---|---|---|---|---|---|
+| PAD | pad | 0 to VDD | inout | Bond pad connection; the flow's bondpad_70x70 lies outboard | outer edge, x 5 to 75 um, Metal2 to TopMetal2 |
+| CORE | core | 0 to VDD | inout | Pad signal to your analog core, through the transmission gate | inner edge, x 152 to 153 um, Metal2 and Metal3 |
+| VDD | iovdd | 3.0 to 3.6 V | supply | Pad supply, the protected rail | both sides, the kit's iovdd rails |
+| VSS | iovss | 0 V | supply | Ground, substrate and guard rings | both sides, the kit's outer and inner iovss rails |
+| VSS_CLAMP | iovss_clamp | 0 V | supply | Clamp source return | both sides, the kit's second iovss rail (34.5 to 60 um) |
+| VDDC | vdd | 1.08 to 1.32 V | supply | Core logic supply | both sides, the kit's core vdd rail |
+| VSSC | vss | 0 V | supply | Core logic ground, for the level shifters' core side | both sides, the kit's core vss rail |
+| FORCE | force | VDDC logic | input | 1 forces the clamp on for one bounded window | inner edge, x 113.15 to 114.15 um, Metal2 and Metal3 |
+| GATE_N | gate_n | VDDC logic | output | 1 while the clamp gate is low (clamp off) | inner edge, x 48.13 to 49.13 um, Metal2 and Metal3 |
+
+This guide names each port by its function, as the schematics and testbenches do. The drawn labels, the LEF and the Verilog view carry the pin names, which are the kit's pad-cell names, because the stock flow joins pad-cell pins by name: its ring script joins iovdd, iovss, vdd and vss to the ring's nets, and its power script joins any pin named VDD or VSS to the 1.2 V core nets. The clamp return's pin name iovss_clamp matches none of the flow's patterns. In Verilog, force is a keyword, so the view writes that pin as the escaped identifier `\force `.
 
 ## Operating conditions
 

@@ -198,3 +198,6 @@ The first CI run with the esd variant and the joined pad plates stopped five run
 
 ## CI time with three variants
 The first CI run with the esd variant took 39.5 minutes and 196 CPU minutes, against 40 and 200. `force_loss`, held to a 0.2 ns step over 10 us, took 14.5 CPU minutes in each of the four runs. Fix: it is held to 1 ns, with the 1e-12 C charge tolerance, which moved its figures by at most 1.2 ns and 1%, and fault runs build only the variant they test.
+
+## Kit pin names against the leaves' labels
+With the top cell's ports renamed to the kit's pin names, the esd variant's own netlist failed its wiring check: the core supply's pin vdd was shorted to iovdd and vss to iovss. Sign-off flattens the cell and matches net names without regard to case, so every leaf's VDD and VSS label (the 3.3 V rail and its ground) joined the core supply's pins. Fix: the drawing script gives the leaves' labels the pin names in the whole cell's copy of each leaf; the leaf GDS files keep their own names.
