@@ -9,7 +9,7 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 LOGIC_BUILD := build/logic
 
-.PHONY: sim test layout model hbm flow signoff check pending crossings clean selftest-bench selftest-reset selftest-cosim-build
+.PHONY: sim test layout model hbm flow ring signoff check pending crossings clean selftest-bench selftest-reset selftest-cosim-build
 
 # run the main bench at one corner
 sim: layout
@@ -52,6 +52,16 @@ hbm: layout model
 # self-test controller through the stock flow, timed at slow and fast
 flow:
 	$(PYTHON) flow/run.py
+
+# base variant's views, drawn alone when make layout has not run
+RING_VIEWS := build/gds/base/haclamp.lef build/gds/base/haclamp.gds build/gds/base/haclamp.v
+
+$(RING_VIEWS) &: $(wildcard layout/*.py)
+	$(LAYOUT_PYTHON) layout/draw.py --variant base --out build/gds/base
+
+# two Haclamp cells in the stock flow's pad ring, through pad placement, with the ring check
+ring: $(RING_VIEWS)
+	$(PYTHON) flow/ring.py
 
 # whole sign-off on every configuration, the whole cell once for each variant
 # The runs go side by side and each prints its log once done, because one after another they
@@ -105,7 +115,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-check: test signoff pending
+check: test signoff ring pending
 
 clean:
 	rm -rf build

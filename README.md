@@ -178,7 +178,7 @@ From the outer edge inwards, the cell holds the pad strip, the P+ diode, the N+ 
 | GATE_N | inner | Metal2, Metal3 | x 48.13 to 49.13 |
 | VDD, VSS, VSS_CLAMP, VDDC, VSSC | both sides | the kit's rail layers | as the kit's rails, above |
 
-The abutment row in signoff/blocks.toml (a kit filler, Haclamp, a filler, Haclamp mirrored, a filler, drawn by layout/row.py from the kit's GDS) passes the kit's DRC, and its LVS against cells/abut_row.spice finds iovdd, iovss, the core vdd and the core vss as four distinct nets, each one net across every joint, and VSS_CLAMP as one net of its own. The kit's fillers do not join the two wide iovss rails; in a ring the kit's power pads do, so VSS_CLAMP joins iovss only through the neighbours.
+The abutment row in signoff/blocks.toml (a kit filler, Haclamp, a filler, Haclamp mirrored, a filler, drawn by layout/row.py from the kit's GDS) passes the kit's DRC, and its LVS against cells/abut_row.spice finds iovdd, iovss, the core vdd and the core vss as four distinct nets, each one net across every joint, and VSS_CLAMP as one net of its own. The kit's fillers do not join the two wide iovss rails. In a ring only sg13g2_IOPadIn, sg13g2_IOPadIOVss and sg13g2_IOPadVss join them in metal, so VSS_CLAMP meets iovss only at such a cell (see the datasheet's Integration section).
 
 ### Pad path at 2 A
 
@@ -266,7 +266,7 @@ The planted fault tests/faults/sample_early.patch moves the compare one cycle ea
 | signoff/ | Sign-off configurations, the locked limits and the pending list |
 | crossings/ | The crossing corners, their runner and the recorded results |
 | doc/ | The datasheet, its plots and their script, the design review and the record of design failures |
-| flow/ | The self-test controller's stock OpenROAD flow: its script, configuration and constraints |
+| flow/ | The self-test controller's stock OpenROAD flow (its script, configuration and constraints), and the pad ring example with its chip top, configuration and check |
 
 ## Running
 
@@ -279,7 +279,7 @@ pip install -r requirements.txt
 make
 ```
 
-To pass the tests, which are the unit tests, the layout build and the whole sign-off run on every configuration in signoff/, run:
+To pass the tests, which are the unit tests, the layout build, the whole sign-off run on every configuration in signoff/ and the pad ring example, run:
 
 ```
 make check
@@ -288,3 +288,5 @@ make check
 The three configurations are signoff/haclamp.toml (kind models: every locked row, on the extracted leaf blocks of the base variant wired by the hand-written top), signoff/blocks.toml (kind analog: DRC, LVS and one row on each leaf alone, and the abutment row with the kit's fillers) and signoff/haclamp_cell.toml (kind analog: the binding rows, the layout rules and the planted faults on the extracted whole cell). The whole-cell configuration runs once for each variant, as haclamp_cell-base by default, as haclamp_cell-wide with `signoff run signoff/haclamp_cell.toml -D variant=wide`, and as haclamp_cell-esd with `signoff run signoff/haclamp_cell.toml -D variant=esd -D extracted=build/gds/esd/haclamp_extracted.spice`, which names the esd variant's own extracted netlist (with `-D variant=esd` alone signoff stops at pex and asks for it). `make check` runs all three. It runs the five sign-off runs side by side, each on a share of the cores, writes each one's output to build/logs/ and prints the logs in turn once all have ended. The two logic benches run alone with `signoff sim signoff/haclamp.toml selftest_bench selftest_reset`. A single testbench at another corner can be run with `signoff sim signoff/haclamp.toml BENCH --corner slow`. The clamp_model bench loads build/model/clamp.osdi, so run `make model` (which `make check` does through its sign-off step) and `make layout` before it. `make hbm` runs the longer HBM sweep into model/hbm_results.md. The corners are typical (tt, 3.3 V, 25 C), slow (ss, 3.0 V, 125 C), fast (ff, 3.6 V, -40 C) and slow_cold (ss, 3.0 V, -40 C).
 
 `make flow` takes the self-test controller (rtl/selftest.sv) through the kit's stock OpenROAD flow in build/flow/, with three cores and a fixed seed, in about two minutes. It then times 6_final.odb in openroad once for each corner, with the kit's slow or fast Liberty, the flow's extracted SPEF and a 5% derate, early and late. Inputs and outputs have a fifth of the 20 ns period outside the block. GATE_N changes with no relation to the clock, so the constraints declare the path from gate_n false, and the timing script accepts the synchroniser's first flop as its one unconstrained endpoint. Any other unconstrained endpoint, or a gate_n that reaches more than that flop, counts as a check_setup warning and fails the run. The script prints violations, setup_slack_ns and hold_slack_ns, which the command bench selftest_flow holds to the flow rows. The violations are the router's final DRC count, a fresh DRC and antenna check of the final database, the KLayout rules of the flow's own deck, and slew, capacitance and fanout at both corners. The deck's 13 global density rules are printed apart and left out, because they hold for the chip with its fill, not for a block on its own.
+
+`make ring` places two Haclamp cells of the base variant in a pad ring of the kit's cells around the self-test controller, through the stock flow's synthesis and floorplan stages with the platform's own ring script, in build/ring/. It uses two cores and a fixed seed and takes about 25 s. If build/gds/base holds no views yet, it draws the base variant first (about 20 s more). flow/ring.sv is the chip top, flow/ring.mk the flow configuration and flow/ring.sdc the clock. flow/ring_check.py then reads the placed database, 2_floorplan.odb, in openroad and fails unless each Haclamp has a bondpad_70x70 over its pad pin on the pad's net, and each of its supply pins (iovdd, iovss, iovss_clamp, vdd, vss) is on the net that the kit's cells' pin of the same name is on (IOVDD, IOVSS, IOVSS, VDD, VSS). flow/ring.py also fails if any LEF was read before the site it names (ODB-0186), if both cells have one orientation, or if no kit cell in the ring joins the two wide iovss rails in metal, which it finds from the kit's GDS. It then plants two faults, which must each fail the check: the first cell's iovss_clamp moved to a net of its own in the placed database, and a second pad placement from the same netlist with sg13g2_IOPad_analog_b renamed analog_b, so that the ring script places no bond pad for it. tests/test_ring.py holds that a missing, garbled or empty database fails the check. The datasheet's Integration section explains what the example shows.

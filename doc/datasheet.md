@@ -193,7 +193,55 @@ The figures are from `force_on` on the extracted whole cell over the four corner
 
 ## Integration
 
-The cell is a pad cell of the stock OpenROAD flow's pad ring for ihp-sg13g2. Add build/gds/VARIANT/haclamp.lef (CLASS PAD INOUT, SITE sg13g2_ioSite) and haclamp.gds to the flow's pad libraries, and place the cell in the ring like one of the kit's 80 um pad cells, with the kit's fillers between; the flow places bondpad_70x70 over its PAD pin. Its rails abut the kit's cells layer by layer: VSS on the outer and inner iovss rails, VSS_CLAMP on the second iovss rail, VDD on iovdd, and VDDC and VSSC on the core vdd and vss. The kit's power pads join the two wide iovss rails, so VSS_CLAMP meets VSS through the ring; the kit's fillers alone do not join them. Keep the ring's resistance from the cell to the supply pads small beside the cell's own 0.03 ohm of clamp buses, because peak VDD rises by 1 V per ohm at 1 A.
+The cell is a pad cell for the stock OpenROAD flow's pad ring on ihp-sg13g2 (FLOW_HOME/platforms/ihp-sg13g2, ring script pad.tcl). `make ring` is a worked example: flow/ring.sv is a chip top with the self-test controller, two Haclamp cells and a ring of the kit's pad cells, and flow/ring.mk is its flow configuration. It runs the stock synthesis and floorplan stages, which place the ring, and checks the placed database. Copy both files as the start of your own chip.
+
+### Flow setup
+
+| Variable | Value in the example | Reason |
+|---|---|---|
+| FOOTPRINT_TCL | $(PLATFORM_DIR)/pad.tcl | The platform's ring script places the pads, corners, fillers and bond pads |
+| IO_SOUTH_PINS, IO_EAST_PINS, IO_NORTH_PINS, IO_WEST_PINS | The pad instance names of each side, the Haclamp cells among them | The ring script places every listed instance in that row |
+| LOAD_ADDITIONAL_FILES | 0 | The platform would otherwise append its I/O files after yours |
+| ADDITIONAL_LEFS | The platform's sg13g2_io.lef and bondpad_70x70.lef, then build/gds/VARIANT/haclamp.lef | The kit's I/O LEF defines the site sg13g2_ioSite that the cell's LEF names |
+| ADDITIONAL_GDS | The platform's sg13g2_io.gds and bondpad_70x70.gds, then build/gds/VARIANT/haclamp.gds | For the final GDS merge |
+| ADDITIONAL_SLOW_LIBS, ADDITIONAL_FAST_LIBS, ADDITIONAL_TYP_LIBS | The platform's sg13g2_io Liberty files | The files the platform would add itself |
+| VERILOG_FILES | Your chip top and RTL, and build/gds/VARIANT/haclamp.v | The Verilog view gives synthesis the cell's ports |
+| SYNTH_BLACKBOXES | haclamp | Synthesis keeps the ports and drops the view's body |
+
+With the platform's default, LOAD_ADDITIONAL_FILES at 1, the flow reads your ADDITIONAL_LEFS first and the kit's I/O LEF after them, so the cell's LEF draws ODB-0186 (macro haclamp references unknown site sg13g2_ioSite). Listing the kit's files yourself, ahead of the cell's, avoids it. `make ring` fails if the warning returns.
+
+The Verilog view carries the kit's pin names, with force as the escaped identifier `\force` because force is a Verilog keyword. Its body joins pad and core for simulation only. The cell has no Liberty view, so OpenROAD warns ORD-2011 and times no path through the cell. FORCE and GATE_N are therefore untimed at the cell, and the self-test controller already treats gate_n as asynchronous. The kit's supply pads have no signal pins, so mark their instances `(* keep *)` in your chip top, or synthesis drops them.
+
+### Bond pad
+
+The ring script places bondpad_70x70 only on instances whose names match sg13g2_IOPad* (place_bondpad -bond bondpad_70x70 sg13g2_IOPad* -offset {5.0 -70.0}). Name every Haclamp instance with that prefix, as the example does (sg13g2_IOPad_analog_a, sg13g2_IOPad_analog_b). The bond pad then lies outboard of the cell's outer edge over x 5 to 75 um, on the pad net. A Haclamp with any other name gets no bond pad, the I/O placer later puts a die-edge pin on its pad net, and global routing stops with RSZ-0074. If you must keep other names, call the same place_bondpad for those instances from POST_FLOORPLAN_TCL, which runs after the ring script.
+
+### Supply rails
+
+| Cell pin | Ring net | Joined by |
+|---|---|---|
+| iovdd | IOVDD | The ring script's global connection ^iovdd$ |
+| iovss | IOVSS | The ring script's global connection ^iovss$ |
+| iovss_clamp | IOVSS | Abutment only |
+| vdd | VDD | The ring script's global connection ^vdd$ |
+| vss | VSS | The ring script's global connection ^vss$ |
+
+No connection pattern of the platform matches iovss_clamp. The ring script's connect_by_abutment puts it on IOVSS, because its rail touches the neighbour's iovss pin, which the kit's LEF draws as one pin over both wide iovss rails. The neighbour can be a filler, a pad or a corner. You add nothing for it, but do not give iovss_clamp a net of its own in your netlist or your connection rules.
+
+The flow's database thus joins VSS_CLAMP to VSS by name. In metal the second wide iovss rail (y 34.5 to 60 um) runs around the whole ring through every kit cell and corner, and meets the outer iovss rail only inside sg13g2_IOPadIn, sg13g2_IOPadIOVss and sg13g2_IOPadVss, through their Metal1 to Metal3. The fillers, the corner, sg13g2_IOPadIOVdd, sg13g2_IOPadVdd and the output, tristate, bidirectional and analog pads leave the gap open. In the example ring the rails meet in six cells (three sg13g2_IOPadIn, two sg13g2_IOPadIOVss and one sg13g2_IOPadVss), and `make ring` fails on a ring with none. A chip-level LVS (not run here) will find VSS_CLAMP and VSS as one net when the ring holds such a cell, and as two nets, which it reports against your netlist, when it does not. The clamp current returns along the second rail to the nearest such cell, so put an sg13g2_IOPadIOVss close to each Haclamp. Keep the ring's resistance from the cell to the supply pads small beside the cell's own 0.03 ohm of clamp buses, because peak VDD rises by 1 V per ohm at 1 A.
+
+### Example ring
+
+The example's die is 1200 x 1200 um, and the ring takes 320 um from each edge (70 um seal ring offset, the 70 um bond pad and the 180 um cell).
+
+| Side | Orientation | Pads, in row order |
+|---|---|---|
+| South | R0 | sg13g2_IOPad_analog_a (Haclamp, FORCE from the controller, GATE_N back to it), sg13g2_IOPadIn for clk, rst_n and start, sg13g2_IOPadIOVdd, sg13g2_IOPadIOVss |
+| East | R90 | sg13g2_IOPad_analog_b (Haclamp, FORCE tied low), sg13g2_IOPadIOVdd, sg13g2_IOPadIOVss, sg13g2_IOPadVdd |
+| North | MX | sg13g2_IOPadOut4mA for busy, done and pass |
+| West | MXR90 | sg13g2_IOPadOut4mA for stuck_off, stuck_on and slow_release, sg13g2_IOPadVss |
+
+### Core side
 
 Connect CORE to your analog input with the shortest route you can, since every fF of CORE wiring adds to the pad's load through the transmission gate. Drive FORCE from core logic on VDDC and VSSC and read GATE_N into core logic on the same supplies. Hold FORCE low when you do not run the self-test. While FORCE is held high after its window, two weak keepers in the level shifter draw current from VDD: 1.03 uA at slow, 1.85 uA at typical, 1.70 uA at slow_cold and 3.10 uA at fast (`standby`, force_high_vdd_current_ua, extracted leaves). A force draws 114 to 141 mA for its window behind a 10 ohm feed, where VDD sags by up to 1.41 V, and at most 385 mA from a stiff supply (force_on, extracted whole cell). The current starts and stops as a step at the window's ends, so budget your pad supply's decoupling for a step of that size and run the self-test while the front end is idle. An ESD pulse that arrives during a force trips the clamp fully on and latches it until the force pulse ends. From a stiff supply the clamp then draws more than the bound for the rest of the window, 0.59 A at slow in a hand run of the `force_pulse` deck extended to 550 ns (schematic).
 

@@ -198,3 +198,15 @@ The first CI run with the esd variant and the joined pad plates stopped five run
 
 ## CI time with three variants
 The first CI run with the esd variant took 39.5 minutes and 196 CPU minutes, against 40 and 200. `force_loss`, held to a 0.2 ns step over 10 us, took 14.5 CPU minutes in each of the four runs. Fix: it is held to 1 ns, with the 1e-12 C charge tolerance, which moved its figures by at most 1.2 ns and 1%, and fault runs build only the variant they test.
+
+## Unknown site in the pad ring example
+The first ring trial, with the platform's default I/O files, read haclamp.lef before the kit's sg13g2_io.lef, because the platform appends its I/O LEF after the design's ADDITIONAL_LEFS, and OpenROAD warned ODB-0186 (macro haclamp references unknown site sg13g2_ioSite). Fix: flow/ring.mk sets LOAD_ADDITIONAL_FILES to 0 and lists the kit's I/O and bond pad LEF, GDS and Liberty files itself, ahead of the cell's, and flow/ring.py fails on ODB-0186.
+
+## Supply pads dropped in synthesis
+The same trial's netlist held none of the ring's sg13g2_IOPadVdd, sg13g2_IOPadVss, sg13g2_IOPadIOVdd and sg13g2_IOPadIOVss instances, because they have supply pins only and Yosys removed them as unconnected. Fix: the chip top marks them `(* keep *)`.
+
+## Haclamp without a bond pad
+A hand run of the planted ring, with the second Haclamp named analog_b, through placement, clock tree and global routing: the ring script's sg13g2_IOPad* pattern missed the instance, so it got no bond pad, the I/O placer put analog_b_pad on a Metal3 pin at the die edge, and global routing stopped with RSZ-0074 on that net. The example ring, with the instance named sg13g2_IOPad_analog_b, passed global routing in the same hand run. Fix: every Haclamp instance is named sg13g2_IOPad_*, and the ring check fails a cell with no bond pad over its pad pin. A place_bondpad call for the instance from POST_FLOORPLAN_TCL also placed the bond pad, in a hand run through floorplan. None of these hand runs is in CI.
+
+## Rail analysis joined every kit cell
+The first rail analysis in flow/ring.py grew the outer iovss rail from every metal at the cell edges, Metal1 and Metal2 included, and found the two wide iovss rails joined in every kit cell of the ring. The kit's pad cells run a Metal1 guard band at y 6 to 63.5 um across their whole width, past both rails' heights, and the analysis took it for a join. Fix: the analysis starts and ends on the rail layers, Metal3 to TopMetal2, and fails if a filler, which leaves the gap open, comes out joined. It now finds the rails joined in sg13g2_IOPadIn, sg13g2_IOPadIOVss and sg13g2_IOPadVss only.
