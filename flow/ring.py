@@ -229,6 +229,8 @@ def main():
     if WORK.exists():
         shutil.rmtree(WORK)
     WORK.mkdir(parents=True)
+
+    # Yosys's abc can hang under a long TMPDIR or a dumb terminal.
     env = dict(os.environ, TMPDIR="/tmp", TERM="xterm")
     started = time.monotonic()
 

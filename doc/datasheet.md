@@ -228,7 +228,7 @@ The ring script places bondpad_70x70 only on instances whose names match sg13g2_
 
 No connection pattern of the platform matches iovss_clamp. The ring script's connect_by_abutment puts it on IOVSS, because its rail touches the neighbour's iovss pin, which the kit's LEF draws as one pin over both wide iovss rails. The neighbour can be a filler, a pad or a corner. You add nothing for it, but do not give iovss_clamp a net of its own in your netlist or your connection rules.
 
-The flow's database thus joins VSS_CLAMP to VSS by name. In metal the second wide iovss rail (y 34.5 to 60 um) runs around the whole ring through every kit cell and corner, and meets the outer iovss rail only inside sg13g2_IOPadIn, sg13g2_IOPadIOVss and sg13g2_IOPadVss, through their Metal1 to Metal3. The fillers, the corner, sg13g2_IOPadIOVdd, sg13g2_IOPadVdd and the output, tristate, bidirectional and analog pads leave the gap open. In the example ring the rails meet in six cells (three sg13g2_IOPadIn, two sg13g2_IOPadIOVss and one sg13g2_IOPadVss), and `make ring` fails on a ring with none. A chip-level LVS (not run here) will find VSS_CLAMP and VSS as one net when the ring holds such a cell, and as two nets, which it reports against your netlist, when it does not. The clamp current returns along the second rail to the nearest such cell, so put an sg13g2_IOPadIOVss close to each Haclamp. Keep the ring's resistance from the cell to the supply pads small beside the cell's own 0.03 ohm of clamp buses, because peak VDD rises by 1 V per ohm at 1 A.
+The flow's database only records iovss_clamp on IOVSS. In metal the second wide iovss rail (y 34.5 to 60 um) runs around the whole ring through every kit cell and corner, and meets the outer iovss rail only inside sg13g2_IOPadIn, sg13g2_IOPadIOVss and sg13g2_IOPadVss, through their Metal1 to Metal3. The fillers, the corner, sg13g2_IOPadIOVdd, sg13g2_IOPadVdd and the output, tristate, bidirectional and analog pads leave the gap open. In the example ring the rails meet in six cells (three sg13g2_IOPadIn, two sg13g2_IOPadIOVss and one sg13g2_IOPadVss), and `make ring` fails on a ring with none. A chip-level LVS (not run here) will find VSS_CLAMP and VSS as one net when the ring holds such a cell, and as two nets, which it reports against your netlist, when it does not. The clamp current returns along the second rail to the nearest such cell, so place one close to each Haclamp, best the sg13g2_IOPadIOVss that brings in the ring's ground. Keep the ring's resistance from the cell to the supply pads small beside the cell's own 0.03 ohm of clamp buses, because peak VDD rises by 1 V per ohm at 1 A.
 
 ### Example ring
 
