@@ -201,3 +201,15 @@ The first CI run with the esd variant took 39.5 minutes and 196 CPU minutes, aga
 
 ## Kit pin names against the leaves' labels
 With the top cell's ports renamed to the kit's pin names, the esd variant's own netlist failed its wiring check: the core supply's pin vdd was shorted to iovdd and vss to iovss. Sign-off flattens the cell and matches net names without regard to case, so every leaf's VDD and VSS label (the 3.3 V rail and its ground) joined the core supply's pins. Fix: the drawing script gives the leaves' labels the pin names in the whole cell's copy of each leaf; the leaf GDS files keep their own names.
+
+## Unknown site in the pad ring example
+The first ring trial, with the platform's default I/O files, read haclamp.lef before the kit's sg13g2_io.lef, because the platform appends its I/O LEF after the design's ADDITIONAL_LEFS, and OpenROAD warned ODB-0186 (macro haclamp references unknown site sg13g2_ioSite). Fix: flow/ring.mk sets LOAD_ADDITIONAL_FILES to 0 and lists the kit's I/O and bond pad LEF, GDS and Liberty files itself, ahead of the cell's, and flow/ring.py fails on ODB-0186.
+
+## Supply pads dropped in synthesis
+The same trial's netlist held none of the ring's sg13g2_IOPadVdd, sg13g2_IOPadVss, sg13g2_IOPadIOVdd and sg13g2_IOPadIOVss instances, because they have supply pins only and Yosys removed them as unconnected. Fix: the chip top marks them `(* keep *)`.
+
+## Haclamp without a bond pad
+A hand run of the planted ring, with the second Haclamp named analog_b, through placement, clock tree and global routing: the ring script's sg13g2_IOPad* pattern missed the instance, so it got no bond pad, the I/O placer put analog_b_pad on a Metal3 pin at the die edge, and global routing stopped with RSZ-0074 on that net. The example ring, with the instance named sg13g2_IOPad_analog_b, passed global routing in the same hand run. Fix: every Haclamp instance is named sg13g2_IOPad_*, and the ring check fails a cell with no bond pad over its pad pin. A place_bondpad call for the instance from POST_FLOORPLAN_TCL also placed the bond pad, in a hand run through floorplan. None of these hand runs is in CI.
+
+## Rail analysis joined every kit cell
+The first rail analysis in flow/ring.py grew the outer iovss rail from every metal at the cell edges, Metal1 and Metal2 included, and found the two wide iovss rails joined in every kit cell of the ring. The kit's pad cells run a Metal1 guard band at y 6 to 63.5 um across their whole width, past both rails' heights, and the analysis took it for a join. Fix: the analysis starts and ends on the rail layers, Metal3 to TopMetal2, and fails if a filler, which leaves the gap open, comes out joined. It now finds the rails joined in sg13g2_IOPadIn, sg13g2_IOPadIOVss and sg13g2_IOPadVss only.
