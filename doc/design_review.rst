@@ -295,8 +295,8 @@ The plan was reviewed before design work, from the requirements and the plan alo
    * - 57
      - The kit's pad cells carry FEOL guard bands across the ring that stop at both edges of this cell.
      - minor
-     - Not built yet.
-     - ``signoff/pending`` (guard_bands).
+     - ``layout/bands.py`` draws the kit's five bands in both side strips at the kit's heights and ties each to its rail stub (iovdd, iovss, iovdd, vdd), except the P+ band at 157 um, which the cell leaves open as the kit's fillers do, because a tie to VSSC would join VSSC to VSS through the substrate. The drawing refuses a band that does not reach its own rail. A second row puts the kit's analog pad beside the cell.
+     - The rows ``abut_row`` and ``abut_row_pad`` in ``signoff/blocks.toml``, DRC clean and LVS matched with every band on one net across each joint and no floating well; DRC and LVS of every variant in ``signoff/haclamp_cell.toml``.
    * - 58
      - The ramp bench's high preset never latched the level shifter high, because the keepers held FORCE_HV_B up, so both power-up states ran from the low state.
      - minor
@@ -340,5 +340,5 @@ The plan was reviewed before design work, from the requirements and the plan alo
    * - 66
      - The kit's fillers carry no metal between the two wide iovss rails, so the ND current returns through the ring to the nearest kit cell that joins them, which a 0 V source hides.
      - minor
-     - ``pad_nd`` returns VSS_CLAMP to VSS through the counted bus and a stated ring return of 0.15 ohm (``tb/ring_return.spice``: an sg13g2_IOPadIn one site away, its straps and 158 um of each rail).
-     - ``pad_nd`` on every variant.
+     - ``pad_nd`` returns VSS_CLAMP to VSS through the counted bus and a stated ring return of 0.15 ohm (``tb/ring_return.spice``: an sg13g2_IOPadIn one site away, its straps and 158 um of each rail). Of the kit's cells only sg13g2_IOPadIOVss, sg13g2_IOPadVss and sg13g2_IOPadIn join the two rails; the analog pad does not.
+     - ``pad_nd`` on every variant; the row ``abut_row_pad``, whose LVS keeps VSS_CLAMP a net of its own beside the analog pad.

@@ -112,10 +112,11 @@ def main(argv=None):
     with open(os.path.join(arguments.out, "pad_path.json"), "w") as handle:
         json.dump(paths, handle, indent=1)
 
-    # a short row with the kit's fillers for the abutment check
-    row_path = os.path.join(arguments.out, "abut_row.gds")
-    row.write(path, row_path, whole.width)
-    print(f"  wrote {row_path}", file=sys.stderr)
+    # short rows with the kit's cells for the abutment checks
+    for name in row.ROWS:
+        row_path = os.path.join(arguments.out, f"{name}.gds")
+        row.write(path, row_path, whole.width, name)
+        print(f"  wrote {row_path}", file=sys.stderr)
     return 0
 
 

@@ -28,7 +28,7 @@ LAYERS = {
     "nBuLay": (32, 0), "MIM": (36, 0), "ThickGateOx": (44, 0), "Via3": (49, 0),
     "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
     "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
-    "Recog": (99, 31),
+    "Substrate": (40, 0), "Recog": (99, 31),
 }
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
@@ -36,6 +36,7 @@ CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 
 # Cut size, space, space in large arrays, enclosure below and above (um)
 CUT_RULES = {
+    "Cont": (0.16, 0.18, 0.20, 0.07, 0.05),
     "Via1": (0.19, 0.22, 0.29, 0.05, 0.05),
     "Via2": (0.19, 0.22, 0.29, 0.05, 0.05),
     "Via3": (0.19, 0.22, 0.29, 0.05, 0.05),

@@ -5,6 +5,7 @@ import sys
 
 import pya
 
+import bands
 import kit
 import level_up
 import pad_diodes_esd
@@ -1183,7 +1184,9 @@ def draw(layout, blocks, variant):
         core_jogs(top, x)
 
     draw_inner(top, clamp_box)
+    bands.draw(top)
     draw_rails(top)
+    bands.check(top)
     if variant == "esd":
         esd_rail_sections(top)
 

@@ -152,7 +152,7 @@ The HBM step peaks 0.2 ns into the discharge, while the clamp gate is still risi
 
 ![Whole cell](doc/layout.png)
 
-`make layout` runs layout/draw.py once for each variant. It draws each leaf block from the kit's PCells into build/gds/VARIANT/BLOCK.gds and assembles the whole cell haclamp into build/gds/VARIANT/haclamp.gds, with VARIANT base, wide or esd. For each variant it also writes the cell's LEF (haclamp.lef), the stress paths for the rule script (pad_path.json), a short abutment row with the kit's fillers (abut_row.gds), and the counted metal resistances into tb/bus_resistance_VARIANT.spice (generated, committed with its generator). Magic has no extraction device for the kit's ESD diodes, so for the esd variant `make layout` also writes the cell's own extracted netlist, build/gds/esd/haclamp_extracted.spice, and one for the ESD diode block, with layout/extract_own.py. It clears the diffusions, implants, wells and contacts under each ESD device's recognition layer in a copy of the GDS, has signoff extract the wiring of that copy against the schematic without its ESD diodes, and adds the ESD diodes that the kit's KLayout LVS deck finds in the whole GDS, on the nets it reports. signoff checks that this netlist matches the schematic and holds at least half of Magic's capacitance. The inner layers are cleared because Magic has no device there and would read the device's own junctions as wiring beside the kit's diode models; the PCells' metal stays in the extraction. The picture comes from `python3 layout/picture.py build/gds/base/haclamp.gds doc/layout.png --cell haclamp`.
+`make layout` runs layout/draw.py once for each variant. It draws each leaf block from the kit's PCells into build/gds/VARIANT/BLOCK.gds and assembles the whole cell haclamp into build/gds/VARIANT/haclamp.gds, with VARIANT base, wide or esd. For each variant it also writes the cell's LEF (haclamp.lef), the stress paths for the rule script (pad_path.json), two short abutment rows with the kit's cells (abut_row.gds and abut_row_pad.gds), and the counted metal resistances into tb/bus_resistance_VARIANT.spice (generated, committed with its generator). Magic has no extraction device for the kit's ESD diodes, so for the esd variant `make layout` also writes the cell's own extracted netlist, build/gds/esd/haclamp_extracted.spice, and one for the ESD diode block, with layout/extract_own.py. It clears the diffusions, implants, wells and contacts under each ESD device's recognition layer in a copy of the GDS, has signoff extract the wiring of that copy against the schematic without its ESD diodes, and adds the ESD diodes that the kit's KLayout LVS deck finds in the whole GDS, on the nets it reports. signoff checks that this netlist matches the schematic and holds at least half of Magic's capacitance. The inner layers are cleared because Magic has no device there and would read the device's own junctions as wiring beside the kit's diode models; the PCells' metal stays in the extraction. The picture comes from `python3 layout/picture.py build/gds/base/haclamp.gds doc/layout.png --cell haclamp`.
 
 ### Pad-ring site
 
@@ -178,7 +178,26 @@ From the outer edge inwards, the cell holds the pad strip, the P+ diode, the N+ 
 | GATE_N | inner | Metal2, Metal3 | x 48.13 to 49.13 |
 | VDD, VSS, VSS_CLAMP, VDDC, VSSC | both sides | the kit's rail layers | as the kit's rails, above |
 
-The abutment row in signoff/blocks.toml (a kit filler, Haclamp, a filler, Haclamp mirrored, a filler, drawn by layout/row.py from the kit's GDS) passes the kit's DRC, and its LVS against cells/abut_row.spice finds iovdd, iovss, the core vdd and the core vss as four distinct nets, each one net across every joint, and VSS_CLAMP as one net of its own. The kit's fillers do not join the two wide iovss rails; in a ring the kit's power pads do, so VSS_CLAMP joins iovss only through the neighbours.
+The kit's pad cells and fillers also run FEOL guard bands across the ring, with their NWell and pSD reaching up to 0.62 um past each cell edge. layout/bands.py draws the same bands in both side strips of the cell, 1.5 um deep, at the heights the kit's pad cells draw at their edges, and ties each one through Metal2 and Via2 into the rail stub of its net beside it, as the kit's pad cells do. The NWell and pSD stop at the cell edge, where the neighbours' overhang meets them, and the ties keep 0.24 um inside it, so the cell passes the kit's DRC alone and beside the kit's cells. The drawing stops with an error if a band does not reach its own rail through the drawn metal, or reaches another net's.
+
+| Band | Height (um) | Layers | Net | Tie in the cell |
+|---|---|---|---|---|
+| n-well | 5.38 to 61.62 | NWell, N+ tie 6 to 61, Metal1 | VDD (iovdd) | Metal2 up into the iovdd rail at 66 um |
+| P+ | 64.82 to 140.35 | pSD, P+ tie 65 to 140.17 under the Substrate marker, Metal1 | VSS (iovss) | Metal2 into the inner iovss rail at 126 um |
+| n-well | 147.73 to 149.27 | NWell, N+ tie 148.35 to 148.65, Metal1 | VDD (iovdd) | Metal2 down into the iovdd rail at 119 um |
+| P+ | 156.67 to 157.33 | pSD, P+ tie 156.85 to 157.15 under the Substrate marker, Metal1 | open in the cell, the core vss from a neighbouring pad cell | none |
+| n-well | 166.23 to 167.77 | NWell, N+ tie 166.85 to 167.15, Metal1 | VDDC (vdd) | Metal2 into the vdd rail |
+
+The kit ties the first n-well band to iovdd in sg13g2_IOPadIOVdd and names it iovdd in the netlist of sg13g2_IOPadAnalog, whose guard ring it is, although that cell leaves it open in metal. The kit's fillers leave every band open in metal. The band at 157 um is the one band the cell leaves open, as the fillers do. The kit's pad cells tie it to the core ground, so in a ring its Metal1 takes vss from the next pad cell. Signoff's extraction takes every P+ tie in the substrate as a substrate contact, so a tie to VSSC in the cell would join VSSC to VSS.
+
+Two abutment rows in signoff/blocks.toml check the joints, both drawn by layout/row.py from the kit's GDS and matched against cells/abut_row.spice.
+
+| Row | Cells, left to right | LVS finds |
+|---|---|---|
+| abut_row | a kit filler, Haclamp, a filler, Haclamp mirrored, a filler | iovdd, iovss, vdd and vss as four distinct nets, each one net across every joint, and VSS_CLAMP as one net of its own |
+| abut_row_pad | a filler, Haclamp, sg13g2_IOPadAnalog, Haclamp, a filler | the same with vss and iovss as one net, and VSS_CLAMP as one net of its own |
+
+Both rows pass the kit's DRC. Every band is one net across every joint, each but the band at 157 um on the rail the table above gives, and no well of the kit's fillers is left floating in either row, as wells were before the cell carried the bands. In abut_row_pad each side of the cell meets both a filler and the analog pad. The analog pad ties the core ground to its P+ band at 157 um, in the substrate that the iovss ties of every cell hold, so vss and iovss are one net in that row. The row's schematic states that tap as a ptap1 from vss to iovss, as the kit's CDL of the pad does, and abut_row holds the four supplies apart. The analog pad does not join the two wide iovss rails, and neither do the kit's fillers, its supply pads (sg13g2_IOPadVdd, sg13g2_IOPadIOVdd), its output pads or its corner. Of the kit's pad cells only sg13g2_IOPadIOVss, sg13g2_IOPadVss and sg13g2_IOPadIn join them, so in a ring VSS_CLAMP meets iovss in metal only at one of those.
 
 ### Pad path at 2 A
 
@@ -257,7 +276,7 @@ The planted fault tests/faults/sample_early.patch moves the compare one cycle ea
 | Folder | Contents |
 |---|---|
 | cells/ | One hand-written SPICE subcircuit for each block, the top cell haclamp.spice that wires them, and pads_VARIANT.spice, which picks each variant's pad diodes |
-| layout/ | The KLayout drawing script of every block, the whole cell on the kit's site with its rails, LEF and abutment row, the own layout rule check and the layout picture |
+| layout/ | The KLayout drawing script of every block, the whole cell on the kit's site with its rails, guard bands, LEF and abutment rows, the own layout rule check and the layout picture |
 | rtl/ | The self-test controller in SystemVerilog |
 | tb/ | ngspice testbenches, one for each group of rows and one for each leaf block, the bond pad's capacitance, the generated metal resistance include, and the Icarus bench, pad model and reset test of the self-test controller |
 | measure/ | Python measurements that the testbenches call after a run |
@@ -285,6 +304,6 @@ To pass the tests, which are the unit tests, the layout build and the whole sign
 make check
 ```
 
-The three configurations are signoff/haclamp.toml (kind models: every locked row, on the extracted leaf blocks of the base variant wired by the hand-written top), signoff/blocks.toml (kind analog: DRC, LVS and one row on each leaf alone, and the abutment row with the kit's fillers) and signoff/haclamp_cell.toml (kind analog: the binding rows, the layout rules and the planted faults on the extracted whole cell). The whole-cell configuration runs once for each variant, as haclamp_cell-base by default, as haclamp_cell-wide with `signoff run signoff/haclamp_cell.toml -D variant=wide`, and as haclamp_cell-esd with `signoff run signoff/haclamp_cell.toml -D variant=esd -D extracted=build/gds/esd/haclamp_extracted.spice`, which names the esd variant's own extracted netlist (with `-D variant=esd` alone signoff stops at pex and asks for it). `make check` runs all three. It runs the five sign-off runs side by side, each on a share of the cores, writes each one's output to build/logs/ and prints the logs in turn once all have ended. The two logic benches run alone with `signoff sim signoff/haclamp.toml selftest_bench selftest_reset`. A single testbench at another corner can be run with `signoff sim signoff/haclamp.toml BENCH --corner slow`. The clamp_model bench loads build/model/clamp.osdi, so run `make model` (which `make check` does through its sign-off step) and `make layout` before it. `make hbm` runs the longer HBM sweep into model/hbm_results.md. The corners are typical (tt, 3.3 V, 25 C), slow (ss, 3.0 V, 125 C), fast (ff, 3.6 V, -40 C) and slow_cold (ss, 3.0 V, -40 C).
+The three configurations are signoff/haclamp.toml (kind models: every locked row, on the extracted leaf blocks of the base variant wired by the hand-written top), signoff/blocks.toml (kind analog: DRC, LVS and one row on each leaf alone, and the abutment rows with the kit's fillers and analog pad) and signoff/haclamp_cell.toml (kind analog: the binding rows, the layout rules and the planted faults on the extracted whole cell). The whole-cell configuration runs once for each variant, as haclamp_cell-base by default, as haclamp_cell-wide with `signoff run signoff/haclamp_cell.toml -D variant=wide`, and as haclamp_cell-esd with `signoff run signoff/haclamp_cell.toml -D variant=esd -D extracted=build/gds/esd/haclamp_extracted.spice`, which names the esd variant's own extracted netlist (with `-D variant=esd` alone signoff stops at pex and asks for it). `make check` runs all three. It runs the five sign-off runs side by side, each on a share of the cores, writes each one's output to build/logs/ and prints the logs in turn once all have ended. The two logic benches run alone with `signoff sim signoff/haclamp.toml selftest_bench selftest_reset`. A single testbench at another corner can be run with `signoff sim signoff/haclamp.toml BENCH --corner slow`. The clamp_model bench loads build/model/clamp.osdi, so run `make model` (which `make check` does through its sign-off step) and `make layout` before it. `make hbm` runs the longer HBM sweep into model/hbm_results.md. The corners are typical (tt, 3.3 V, 25 C), slow (ss, 3.0 V, 125 C), fast (ff, 3.6 V, -40 C) and slow_cold (ss, 3.0 V, -40 C).
 
 `make flow` takes the self-test controller (rtl/selftest.sv) through the kit's stock OpenROAD flow in build/flow/, with three cores and a fixed seed, in about two minutes. It then times 6_final.odb in openroad once for each corner, with the kit's slow or fast Liberty, the flow's extracted SPEF and a 5% derate, early and late. Inputs and outputs have a fifth of the 20 ns period outside the block. GATE_N changes with no relation to the clock, so the constraints declare the path from gate_n false, and the timing script accepts the synchroniser's first flop as its one unconstrained endpoint. Any other unconstrained endpoint, or a gate_n that reaches more than that flop, counts as a check_setup warning and fails the run. The script prints violations, setup_slack_ns and hold_slack_ns, which the command bench selftest_flow holds to the flow rows. The violations are the router's final DRC count, a fresh DRC and antenna check of the final database, the KLayout rules of the flow's own deck, and slew, capacitance and fanout at both corners. The deck's 13 global density rules are printed apart and left out, because they hold for the chip with its fill, not for a block on its own.

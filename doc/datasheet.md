@@ -193,7 +193,7 @@ The figures are from `force_on` on the extracted whole cell over the four corner
 
 ## Integration
 
-The cell is a pad cell of the stock OpenROAD flow's pad ring for ihp-sg13g2. Add build/gds/VARIANT/haclamp.lef (CLASS PAD INOUT, SITE sg13g2_ioSite) and haclamp.gds to the flow's pad libraries, and place the cell in the ring like one of the kit's 80 um pad cells, with the kit's fillers between; the flow places bondpad_70x70 over its PAD pin. Its rails abut the kit's cells layer by layer: VSS on the outer and inner iovss rails, VSS_CLAMP on the second iovss rail, VDD on iovdd, and VDDC and VSSC on the core vdd and vss. The kit's power pads join the two wide iovss rails, so VSS_CLAMP meets VSS through the ring; the kit's fillers alone do not join them. Keep the ring's resistance from the cell to the supply pads small beside the cell's own 0.03 ohm of clamp buses, because peak VDD rises by 1 V per ohm at 1 A.
+The cell is a pad cell of the stock OpenROAD flow's pad ring for ihp-sg13g2. Add build/gds/VARIANT/haclamp.lef (CLASS PAD INOUT, SITE sg13g2_ioSite) and haclamp.gds to the flow's pad libraries, and place the cell in the ring like one of the kit's 80 um pad cells, with the kit's fillers between; the flow places bondpad_70x70 over its PAD pin. Its rails abut the kit's cells layer by layer: VSS on the outer and inner iovss rails, VSS_CLAMP on the second iovss rail, VDD on iovdd, and VDDC and VSSC on the core vdd and vss. The kit's ground pads (sg13g2_IOPadIOVss, sg13g2_IOPadVss) and its input pad sg13g2_IOPadIn join the two wide iovss rails, so VSS_CLAMP meets VSS through the ring at those cells; the kit's fillers, supply pads, output pads and analog pad do not join them. Keep the ring's resistance from the cell to the supply pads small beside the cell's own 0.03 ohm of clamp buses, because peak VDD rises by 1 V per ohm at 1 A.
 
 Connect CORE to your analog input with the shortest route you can, since every fF of CORE wiring adds to the pad's load through the transmission gate. Drive FORCE from core logic on VDDC and VSSC and read GATE_N into core logic on the same supplies. Hold FORCE low when you do not run the self-test. While FORCE is held high after its window, two weak keepers in the level shifter draw current from VDD: 1.03 uA at slow, 1.85 uA at typical, 1.70 uA at slow_cold and 3.10 uA at fast (`standby`, force_high_vdd_current_ua, extracted leaves). A force draws 114 to 141 mA for its window behind a 10 ohm feed, where VDD sags by up to 1.41 V, and at most 385 mA from a stiff supply (force_on, extracted whole cell). The current starts and stops as a step at the window's ends, so budget your pad supply's decoupling for a step of that size and run the self-test while the front end is idle. An ESD pulse that arrives during a force trips the clamp fully on and latches it until the force pulse ends. From a stiff supply the clamp then draws more than the bound for the rest of the window, 0.59 A at slow in a hand run of the `force_pulse` deck extended to 550 ns (schematic).
 

@@ -198,3 +198,8 @@ The first CI run with the esd variant and the joined pad plates stopped five run
 
 ## CI time with three variants
 The first CI run with the esd variant took 39.5 minutes and 196 CPU minutes, against 40 and 200. `force_loss`, held to a 0.2 ns step over 10 us, took 14.5 CPU minutes in each of the four runs. Fix: it is held to 1 ns, with the 1e-12 C charge tolerance, which moved its figures by at most 1.2 ns and 1%, and fault runs build only the variant they test.
+
+## Abutment row with the kit's analog pad shorted vss to iovss
+`signoff extract signoff/blocks.toml abut_row`, first row with sg13g2_IOPadAnalog beside the cell: LVS stopped with the ports iovss and vss shorted on the substrate's net. The analog pad ties the core ground to its P+ band at 157 um, and Magic's extraction takes every P+ tie in the substrate as a substrate contact, so the core ground meets the iovss ties of every cell there. With the core ground taken as iovss in the schematic, the rest of the row matched the kit's SPICE netlist of the pad. The kit's fillers leave that band open in metal, so the filler row had not shown it.
+
+Fix: two rows. abut_row keeps the kit's fillers alone and holds the four supplies apart. abut_row_pad puts the analog pad beside the cell and states the pad's core-ground tap in its schematic as a ptap1 from vss to iovss, as the kit's CDL of the pad does. The cell leaves its own band at 157 um open for the same reason, because a tie to VSSC there would join VSSC to VSS in the whole cell's LVS.
