@@ -213,3 +213,8 @@ A hand run of the planted ring, with the second Haclamp named analog_b, through 
 
 ## Rail analysis joined every kit cell
 The first rail analysis in flow/ring.py grew the outer iovss rail from every metal at the cell edges, Metal1 and Metal2 included, and found the two wide iovss rails joined in every kit cell of the ring. The kit's pad cells run a Metal1 guard band at y 6 to 63.5 um across their whole width, past both rails' heights, and the analysis took it for a join. Fix: the analysis starts and ends on the rail layers, Metal3 to TopMetal2, and fails if a filler, which leaves the gap open, comes out joined. It now finds the rails joined in sg13g2_IOPadIn, sg13g2_IOPadIOVss and sg13g2_IOPadVss only.
+
+## Abutment row with the kit's analog pad shorted vss to iovss
+`signoff extract signoff/blocks.toml abut_row`, first row with sg13g2_IOPadAnalog beside the cell: LVS stopped with the ports iovss and vss shorted on the substrate's net. The analog pad ties the core ground to its P+ band at 157 um, and Magic's extraction takes every P+ tie in the substrate as a substrate contact, so the core ground meets the iovss ties of every cell there. With the core ground taken as iovss in the schematic, the rest of the row matched the kit's SPICE netlist of the pad. The kit's fillers leave that band open in metal, so the filler row had not shown it.
+
+Fix: two rows. abut_row keeps the kit's fillers alone and holds the four supplies apart. abut_row_pad puts the analog pad beside the cell and states the pad's core-ground tap in its schematic as a ptap1 from vss to iovss, as the kit's CDL of the pad does. The cell leaves its own band at 157 um open for the same reason, because a tie to VSSC there would join VSSC to VSS in the whole cell's LVS.
