@@ -65,17 +65,20 @@ ring: $(RING_VIEWS)
 
 # whole sign-off on every configuration, the whole cell once for each variant
 # The runs go side by side and each prints its log once done, because one after another they
-# took 32 minutes. Each takes a share of the cores as if the short blocks run were not there.
+# took 32 minutes. Each takes a share of the cores by its weight, rounded up: the esd whole cell
+# and the models run took about half as long again as base or wide, and blocks a tenth.
 signoff: layout model selftest-cosim-build
 	@mkdir -p build/logs; runs=""; \
+	weight() { case $$1 in signoff/blocks.toml:-) echo 1;; signoff/haclamp.toml:-|*:esd) echo 3;; *) echo 2;; esac; }; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  variants="-"; [ $$config = signoff/haclamp_cell.toml ] && variants="$(VARIANTS)"; \
 	  for variant in $$variants; do runs="$$runs $$config:$$variant"; done; \
 	done; \
-	count=$$(echo $$runs | wc -w); cores=$$(( ($$(nproc) + count - 2) / (count > 1 ? count - 1 : 1) )); [ $$cores -ge 1 ] || cores=1; \
+	total=0; for run in $$runs; do total=$$(( total + $$(weight $$run) )); done; \
 	for run in $$runs; do \
 	  config=$${run%%:*}; variant=$${run##*:}; \
+	  cores=$$(( ($$(nproc) * $$(weight $$run) + total - 1) / total )); \
 	  option=""; [ $$variant = - ] || option="-D variant=$$variant"; \
 	  [ $$variant = esd ] && option="$$option -D extracted=build/gds/esd/haclamp_extracted.spice"; \
 	  log=build/logs/$$(basename $$config .toml)-$$variant.log; \

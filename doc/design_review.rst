@@ -290,8 +290,8 @@ The plan was reviewed before design work, from the requirements and the plan alo
    * - 56
      - In the stock flow's ring the cell gets a bond pad only if its instance is named like sg13g2_IOPad*, the LEF read before the kit's names an unknown site, no Verilog view exists, and the pins VDD and VSS match the platform's core-supply patterns.
      - serious
-     - Not built yet: kit pin names, a Verilog view and a ring example.
-     - ``signoff/pending`` (kit_pin_names, verilog_view, ring_example).
+     - The top cell's labels, LEF pins and Verilog view carry the kit's pad-cell names (pad, core, iovdd, iovss, vdd, vss, force, gate_n) and iovss_clamp for the clamp return, which no pattern of the flow matches. ``layout/lef.py`` writes the Verilog view beside the LEF. The ring example names each Haclamp instance sg13g2_IOPad_*, lists the kit's I/O LEF before the cell's, and reads the view as a black box in synthesis; the datasheet's integration section gives each of these.
+     - ``make ring`` (in CI): ``flow/ring_check.py`` on the placed database holds both Haclamp cells bonded and each supply pin on the ring net of its kit name, and two planted cases (an unbonded instance name, the clamp return moved off IOVSS) fail it. ``tests/test_verilog_view.py`` compiles the view with the self-test controller in Icarus and Yosys. signoff's LEF check on every variant.
    * - 57
      - The kit's pad cells carry FEOL guard bands across the ring that stop at both edges of this cell.
      - minor
@@ -335,10 +335,10 @@ The plan was reviewed before design work, from the requirements and the plan alo
    * - 65
      - Three whole-cell runs in sequence bring CI near 38 minutes and over 200 CPU minutes before the new benches.
      - serious
-     - The sign-off runs go side by side, each on a share of the cores.
-     - CI's printed time.
+     - The sign-off runs go side by side, each on a share of the cores by its weight (the esd whole cell and the models run take the largest), force_loss runs at a 1 ns step, and a fault's build draws only its variant.
+     - CI's printed time, in the last CI run of the README's results.
    * - 66
      - The kit's fillers carry no metal between the two wide iovss rails, so the ND current returns through the ring to the nearest kit cell that joins them, which a 0 V source hides.
      - minor
      - ``pad_nd`` returns VSS_CLAMP to VSS through the counted bus and a stated ring return of 0.15 ohm (``tb/ring_return.spice``: an sg13g2_IOPadIn one site away, its straps and 158 um of each rail). Of the kit's cells only sg13g2_IOPadIOVss, sg13g2_IOPadVss and sg13g2_IOPadIn join the two rails; the analog pad does not.
-     - ``pad_nd`` on every variant; the row ``abut_row_pad``, whose LVS keeps VSS_CLAMP a net of its own beside the analog pad.
+     - ``pad_nd`` on every variant; the row ``abut_row_pad``, whose LVS keeps VSS_CLAMP a net of its own beside the analog pad; ``make ring``, which finds the kit cells that join the two rails in the example ring from the kit's GDS and fails if there are none.

@@ -199,6 +199,12 @@ The first CI run with the esd variant and the joined pad plates stopped five run
 ## CI time with three variants
 The first CI run with the esd variant took 39.5 minutes and 196 CPU minutes, against 40 and 200. `force_loss`, held to a 0.2 ns step over 10 us, took 14.5 CPU minutes in each of the four runs. Fix: it is held to 1 ns, with the 1e-12 C charge tolerance, which moved its figures by at most 1.2 ns and 1%, and fault runs build only the variant they test.
 
+## Planted force resistor short at fast on base
+In the CI run after the time-step fixes, the planted short of the force resistor went uncaught on base: its `force_on` run at fast stopped at the operating point (gmin and source stepping both failed), so force_current_stiff gave no value there, and fast is the one corner where the faulty cell passes 500 mA. The same run converged on wide and esd. Fix: the bench allows 100 gmin steps, with which the faulty base cell reads 602 mA at fast in a hand rerun of the fault's deck, and the unfaulted base and wide cells read the same 385.0 and 384.9 mA as before.
+
+## CI time with the sign-off runs side by side
+The same CI run took 42.1 minutes and 190 CPU minutes. It ran while two helper jobs used up to four more cores, so the elapsed time is high, but the esd whole cell was the long pole on an equal share of two cores: its spec and faults took 40 minutes, while base and wide ended after 25. Fix: each sign-off run takes cores by its weight (3 for the esd whole cell and the models run, 2 for base and wide, 1 for blocks).
+
 ## Kit pin names against the leaves' labels
 With the top cell's ports renamed to the kit's pin names, the esd variant's own netlist failed its wiring check: the core supply's pin vdd was shorted to iovdd and vss to iovss. Sign-off flattens the cell and matches net names without regard to case, so every leaf's VDD and VSS label (the 3.3 V rail and its ground) joined the core supply's pins. Fix: the drawing script gives the leaves' labels the pin names in the whole cell's copy of each leaf; the leaf GDS files keep their own names.
 
