@@ -1,6 +1,6 @@
 # Haclamp
 
-Haclamp is a 3.3 V analog I/O pad cell for IHP SG13G2. It protects analog pins, such as sensor inputs and clock references, where a series ESD resistor would cost noise and bandwidth. Two small diodes steer pad charge onto the rails, and an RC-triggered, gate-driven sg13_hv NMOS between VDD and VSS takes the current, holding VDD at or below 5.0 V while 1 A enters the rail for 100 ns. The only element between the pad and the core is a CMOS transmission gate. Every device is the kit's sg13_hv MOS, rppd, cap_cmim, dantenna or dpantenna. The cell is 158 x 180 um on the kit's I/O site and drops into the stock flow's pad ring beside the kit's own pad cells, with the flow's bond pad outboard (see Layout).
+Haclamp is a 3.3 V analog I/O pad cell for IHP SG13G2. It protects analog pins, such as sensor inputs and clock references, where a series ESD resistor would cost noise and bandwidth. Two small diodes steer pad charge onto the rails, and an RC-triggered, gate-driven sg13_hv NMOS between VDD and VSS takes the current, holding VDD at or below 5.0 V while 1 A enters the rail for 100 ns. The only element between the pad and the core is a CMOS transmission gate. Every device is the kit's sg13_hv MOS, rppd, cap_cmim, dantenna or dpantenna, and in the esd variant the kit's ESD diodes diodevdd_4kv and diodevss_4kv take the antenna diodes' place. The cell is 158 x 180 um on the kit's I/O site and drops into the stock flow's pad ring beside the kit's own pad cells, with the flow's bond pad outboard (see Layout).
 
 ```
  VDD ──┬──────────┬────────────────────────────────────────────┬──────────┐
@@ -17,64 +17,67 @@ Haclamp is a 3.3 V analog I/O pad cell for IHP SG13G2. It protects analog pins, 
 
 ## Results
 
-The binding figures come from `signoff run signoff/haclamp_cell.toml` and `signoff run signoff/haclamp_cell.toml -D variant=wide`, which extract each variant's whole drawn cell (layout/draw.py) and run every bench on it at the four corners (typical, slow, fast, slow_cold), with 10 fixed-seed mismatch samples where a row asks for them. The column of extracted leaves comes from `signoff run signoff/haclamp.toml`, which wires the extracted leaf blocks of the base variant with the hand-written top cell, without the top wiring; the pad benches add the bond pad's capacitance in every configuration. Worst is the worst corner's figure, at the corner named for the whole cell. Every run includes the clamp bus and pad path resistances counted from the drawing (tb/bus_resistance_base.spice and tb/bus_resistance_wide.spice). The figures come from the final `.ci/run` on a clean clone; the last line of each whole-cell and models run is SIGNOFF OPEN, blocks ends SIGNOFF PASS, and every open item is listed in `signoff/pending`.
+The binding figures come from the whole-cell configuration, run once for each variant (`signoff run signoff/haclamp_cell.toml` for base, `-D variant=wide`, and `-D variant=esd -D extracted=build/gds/esd/haclamp_extracted.spice`). Each run extracts that variant's whole drawn cell (layout/draw.py) and runs every bench on it at the four corners (typical, slow, fast, slow_cold), with 10 fixed-seed mismatch samples where a row asks for them. The column of extracted leaves comes from `signoff run signoff/haclamp.toml`, which wires the extracted leaf blocks of the base variant with the hand-written top cell, without the top wiring. The pad benches add the bond pad's capacitance in every configuration, and every run includes the clamp bus and pad path resistances counted from the drawing (tb/bus_resistance_VARIANT.spice). Worst is the worst corner's figure, at the corner named. The figures come from the `.ci/run` of 25 December 2026 on a clean clone. The last line of each whole-cell and models run is SIGNOFF OPEN, except that base read SIGNOFF FAIL there for one planted fault whose run stopped at the operating point (see doc/failures.md), and blocks ends SIGNOFF PASS. Every open item is listed in `signoff/pending`.
 
-| Row | Figure | Limit | Extracted leaves, worst | Base whole cell, worst | Wide whole cell, worst | At | Status |
-|---|---|---|---|---|---|---|---|
-| vdd_peak | Peak VDD, 1 A for 100 ns into VDD | at most 5.0 V | 3.32 V | 3.32 V | 3.32 V | slow | met |
-| vdd_peak_typical | Peak VDD at the typical corner alone | at most 5.0 V | 2.91 V | 2.93 V | 2.93 V | typical | met |
-| gate_hold | Lowest GATE above the clamp threshold over the pulse | at least 0 V | 1.67 V | 1.67 V | 1.67 V | fast | met |
-| gate_hold_mismatch | The same over 10 mismatch samples | at least 0 V | 1.99 V | 1.99 V | 1.99 V | typical | met |
-| vdd_peak_stretch | Peak VDD (stretch) | at most 4.5 V | 3.32 V | 3.32 V | 3.32 V | slow | met |
-| pad_peak | Peak pad voltage at 1.00 A into PAD | at most 7.0 V | 132 V | 119 V | 119 V | slow_cold, slow | missed, out of reach (pending) |
-| ramp_off | Clamp current above leakage, 100 us ramp to 3.6 V | at most 10 uA | 0.113 uA | 0.117 uA | 0.120 uA | slow, slow_cold | met |
-| ramp_off_mismatch | The same over 10 mismatch samples | at most 10 uA | 0.105 uA | 0.105 uA | 0.102 uA | typical | met |
-| step_off | Clamp current above leakage, 300 mV step in 1 ns | at most 100 uA | 36.7 uA | 38.1 uA | 38.8 uA | slow | met |
-| step_off_mismatch | The same over 10 mismatch samples | at most 100 uA | 36.5 uA | 37.9 uA | 38.7 uA | typical | met |
-| step_gate_peak | Clamp gate's peak during the step | at most 0.1 V | 6.7 mV | 6.9 mV | 6.9 mV | slow | met |
-| step_gate_peak_mismatch | The same over 10 mismatch samples | at most 0.1 V | 4.7 mV | 4.9 mV | 4.9 mV | typical | met |
-| pad_cap | Largest pad capacitance, bias 0 to 3.3 V, VDD 3.3 V, bond pad included | at most 0.8 pF | 0.424 pF | 0.680 pF | 0.694 pF | slow | met |
-| pad_cap_supply | The same with VDD at the corner's supply | at most 0.8 pF | 0.522 pF | 0.778 pF | 0.792 pF | slow | met |
-| standby | VDD plus VDDC current, clamp idle | at most 1 uA | 0.00014 uA | 0.00014 uA | 0.00014 uA | typical | met |
-| standby_hot | The same at 125 C (stretch) | at most 10 uA | 0.22 uA | 0.22 uA | 0.22 uA | fast, 125 C | met |
-| core_off_current | VDD current with VDDC at 0 V, worst of four power sequences | at most 1 uA | 0.0004 uA | 0.0004 uA | 0.0004 uA | typical | met |
-| core_off_current_corners | The same at every corner | at most 10 uA | 0.020 uA | 0.021 uA | 0.021 uA | slow | met |
-| force_current | Forced clamp current, VDD fed at 3.3 V through 10 ohm | at least 100 mA | 114 mA | 114 mA | 114 mA | slow | met |
-| force_window | Clamp window of the force one-shot, FORCE held high, 10 ohm feed | 150 to 400 ns | 204 to 352 ns | 209 to 358 ns | 209 to 358 ns | fast, slow | met |
-| status_delay | FORCE rising to GATE_N falling | at most 60 ns | 9.5 ns | 10.2 ns | 10.2 ns | slow | met |
-| force_current_stiff | Largest forced clamp current, VDD fed at the corner supply through 1 ohm | at most 500 mA | 385 mA | 385 mA | 385 mA | fast | met |
-| force_window_stiff | Clamp window of the force one-shot, 1 ohm feed | 150 to 400 ns | 207 to 347 ns | 210 to 351 ns | 210 to 351 ns | fast, slow | met |
-| force_release | Highest GATE from 20 ns after a force window to 1 us, either feed | at most 0.2 V | 0.15 mV | 0.15 mV | 0.15 mV | slow | met |
-| force_pulse_peak | Peak VDD, 1 A for 100 ns on the powered rail 50 ns into a force | at most 5.0 V | 4.83 V | 4.85 V | 4.86 V | fast | met |
-| force_pulse_gate_hold | Lowest GATE above the clamp threshold over that pulse | at least 0 V | 2.07 V | 2.07 V | 2.07 V | slow_cold | met |
-| force_pulse_ripple | Peak-to-peak VDD over that pulse's flat top | at most 0.5 V | 0.05 mV | 0.05 mV | 0.05 mV | fast | met |
-| force_loss_off | FORCE rising to the clamp off for good, with VDDC lost 40 ns into the window | at most 400 ns | 364 ns | 371 ns | 371 ns | slow | met |
-| force_loss_current | VDD current 9 to 10 us after FORCE rose, VDDC lost | at most 1 uA | 0.014 uA | 0.015 uA | 0.015 uA | typical | met |
-| force_loss_current_corners | The same at every corner | at most 10 uA | 0.13 uA | 0.29 uA | 0.29 uA | slow | met |
-| pulse_current | Plateau current of the VDD pulse | at least 1.0 A | 1.03 A | 1.03 A | 1.03 A | slow | met |
-| pad_current | Flat-top current of the pad pulse at 300 V | at least 1.0 A | 1.67 A | 1.82 A | 1.82 A | slow_cold, slow | met |
-| bus_drop | Drop across both clamp buses against the counted resistance times the plateau current | at most 2% | 0.21% | 0.21% | 0.20% | slow | met |
-| latchup_tie_distance | Farthest point of any N+ area outside a well from a substrate tie | at most 20 um | | 12.1 um | 12.1 um | layout | met |
-| wide_line_spacing | Wide-line spacing violations, Metal1 to Metal5 and TopMetal2 | 0 | | 0 | 0 | layout | met |
-| guard_ring_spacing | Drawn spacing from every N+ area on PAD to the nearest n-well | at least 5 um | | 6.0 um | 12.0 um | layout | met |
-| guard_ring_variant | The same less the variant's floor (5 um base, 12 um wide) | at least 0 um | | 1.0 um | 0.0 um | layout | met |
-| pad_rings_closed | N+ areas on PAD without a closed P+ ring and a closed n-well ring | 0 | | 0 of 4 | 0 of 4 | layout | met |
-| pad_path_current_density | Largest current density at 2 A in the pad paths and clamp buses | at most 1.5e7 A/cm2 | | 1.36e7 | 1.36e7 | layout | met |
-| pad_path_cut_current | Largest current per cut at 2 A, as a share of the cut rule | at most 1.0 | | 0.86 | 0.82 | layout | met |
-| pad_diode_share | Share of the pad current in the pad diodes | at least 0.95 | 0.23 | | | typical | missed (pending) |
-| logic_bench | Failed checks of the self-test bench around the pad model (Icarus, RTL) | at most 0 | 0 | | | RTL | met |
-| logic_reset | Outputs unknown after reset (Icarus, RTL) | at most 0 | 0 | | | RTL | met |
-| selftest_pass | Self-test co-simulated in d_cosim with the cell | at least 1 | 1 | | | all corners | met |
-| flow_violations | Routing, DRC and antenna violations of the controller in the stock flow (`make flow`) | 0 | 0 | | | slow and fast | met |
-| flow_setup_slack | Worst setup slack with a 5% derate | at least 0 ns | 14.38 ns | | | slow | met |
-| flow_hold_slack | Worst hold slack with a 5% derate | at least 0 ns | 0.127 ns | | | fast | met |
-| model_agreement | Clamp model against the transistors on peak VDD, 1 A pulse | at most 10% | 1.40% | | | typical | met (see Clamp model) |
-| model_hbm_agreement | The same on a 1 A HBM step with a 2 ns rise | at most 10% | 4.65% | | | slow | met (see Clamp model) |
-| model_rc | Detector RC read by the model's extractor | 0.8 to 1.25 us | 0.81 to 1.24 us | | | fast, slow | met |
+| Row | Figure | Limit | Extracted leaves, worst | Base whole cell, worst | Wide whole cell, worst | Esd whole cell, worst | At | Status |
+|---|---|---|---|---|---|---|---|---|
+| vdd_peak | Peak VDD, 1 A for 100 ns into VDD | at most 5.0 V | 3.32 V | 3.32 V | 3.32 V | 3.32 V | slow | met |
+| vdd_peak_typical | Peak VDD at the typical corner alone | at most 5.0 V | 2.91 V | 2.93 V | 2.93 V | 2.94 V | typical | met |
+| gate_hold | Lowest GATE above the clamp threshold over the pulse | at least 0 V | 1.67 V | 1.67 V | 1.67 V | 1.67 V | fast | met |
+| gate_hold_mismatch | The same over 10 mismatch samples | at least 0 V | 1.99 V | 1.99 V | 1.99 V | 1.99 V | typical | met |
+| vdd_peak_stretch | Peak VDD (stretch) | at most 4.5 V | 3.32 V | 3.32 V | 3.32 V | 3.32 V | slow | met |
+| pad_peak | Peak pad voltage at 1.00 A into PAD, VDD floating (PS) | at most 7.0 V | 119 V | 119 V | 119 V | 5.79 V | slow | met on esd; missed on the antenna variants, out of reach (pending) |
+| pad_peak_ns | Peak pad voltage at 1.00 A out of PAD, VSS grounded, VDD floating (NS) | at most 7.0 V | | 166 V | 166 V | 2.11 V | fast (esd: slow_cold) | met on esd; missed on base and wide (pending) |
+| pad_peak_pd | Peak pad voltage at 1.00 A into PAD, VDD grounded, VSS floating (PD) | at most 7.0 V | | 117 V | 117 V | 2.59 V | slow | met on esd; missed on base and wide (pending) |
+| pad_peak_nd | Peak pad voltage at 1.00 A out of PAD, VDD grounded, VSS floating (ND) | at most 7.0 V | | 165 V | 165 V | 5.55 V | fast (esd: slow) | met on esd; missed on base and wide (pending) |
+| ramp_off | Clamp current above leakage, 100 us ramp to 3.6 V | at most 10 uA | 0.223 uA | 0.232 uA | 0.233 uA | 0.234 uA | slow_cold | met |
+| ramp_off_mismatch | The same over 10 mismatch samples | at most 10 uA | 0.131 uA | 0.134 uA | 0.136 uA | 0.136 uA | typical | met |
+| step_off | Clamp current above leakage, 300 mV step in 1 ns | at most 100 uA | 36.5 uA | 37.7 uA | 38.4 uA | 39.1 uA | slow | met |
+| step_off_mismatch | The same over 10 mismatch samples | at most 100 uA | 36.3 uA | 37.5 uA | 38.3 uA | 38.9 uA | typical | met |
+| step_gate_peak | Clamp gate's peak during the step | at most 0.1 V | 7.3 mV | 7.5 mV | 7.5 mV | 7.5 mV | slow | met |
+| step_gate_peak_mismatch | The same over 10 mismatch samples | at most 0.1 V | 5.0 mV | 5.3 mV | 5.3 mV | 5.3 mV | typical | met |
+| pad_cap | Largest pad capacitance, bias 0 to 3.3 V, VDD 3.3 V, bond pad included | at most 0.8 pF | 0.579 pF | 0.680 pF | 0.694 pF | 0.764 pF | slow | met |
+| pad_cap_supply | The same with VDD at the corner's supply | at most 0.8 pF | 0.677 pF | 0.778 pF | 0.792 pF | 0.849 pF | slow | met on base and wide; missed on esd (pending) |
+| standby | VDD plus VDDC current, clamp idle | at most 1 uA | 0.00014 uA | 0.00014 uA | 0.00014 uA | 0.00013 uA | typical | met |
+| standby_hot | The same at 125 C (stretch) | at most 10 uA | 0.22 uA | 0.22 uA | 0.22 uA | 0.26 uA | fast, 125 C | met |
+| core_off_current | VDD current with VDDC at 0 V, worst of four power sequences | at most 1 uA | 0.0004 uA | 0.0004 uA | 0.0004 uA | 0.0004 uA | typical | met |
+| core_off_current_corners | The same at every corner | at most 10 uA | 0.020 uA | 0.021 uA | 0.021 uA | 0.056 uA | slow | met |
+| force_current | Forced clamp current, VDD fed at 3.3 V through 10 ohm | at least 100 mA | 114 mA | 114 mA | 114 mA | 114 mA | slow | met |
+| force_window | Clamp window of the force one-shot, FORCE held high, 10 ohm feed | 150 to 400 ns | 204 to 352 ns | 209 to 358 ns | 209 to 358 ns | 209 to 358 ns | fast, slow | met |
+| status_delay | FORCE rising to GATE_N falling | at most 60 ns | 9.5 ns | 10.2 ns | 10.2 ns | 10.2 ns | slow | met |
+| force_current_stiff | Largest forced clamp current, VDD fed at the corner supply through 1 ohm | at most 500 mA | 385 mA | 385 mA | 385 mA | 385 mA | fast | met |
+| force_window_stiff | Clamp window of the force one-shot, 1 ohm feed | 150 to 400 ns | 206 to 347 ns | 210 to 351 ns | 210 to 351 ns | 210 to 351 ns | fast, slow | met |
+| force_release | Highest GATE from 20 ns after a force window to the run's end, either feed | at most 0.2 V | 0.15 mV | 0.15 mV | 0.15 mV | 0.15 mV | slow | met |
+| force_pulse_peak | Peak VDD, 1 A for 100 ns on the powered rail 50 ns into a force | at most 5.0 V | 4.83 V | 4.85 V | 4.85 V | 4.86 V | fast | met |
+| force_pulse_gate_hold | Lowest GATE above the clamp threshold over that pulse | at least 0 V | 2.07 V | 2.07 V | 2.07 V | 2.07 V | slow_cold | met |
+| force_pulse_ripple | Peak-to-peak VDD over that pulse's flat top | at most 0.5 V | 0.05 mV | 0.05 mV | 0.05 mV | 0.05 mV | fast | met |
+| force_loss_off | FORCE rising to the clamp off for good, with VDDC lost 40 ns into the window | at most 400 ns | 364 ns | 369 ns | 369 ns | 369 ns | slow | met |
+| force_loss_current | VDD current 9 to 10 us after FORCE rose, VDDC lost | at most 1 uA | 0.014 uA | 0.015 uA | 0.015 uA | 0.008 uA | typical | met |
+| force_loss_current_corners | The same at every corner | at most 10 uA | 0.13 uA | 0.28 uA | 0.28 uA | 0.31 uA | slow | met |
+| pulse_current | Plateau current of the VDD pulse | at least 1.0 A | 1.03 A | 1.03 A | 1.03 A | 1.03 A | slow | met |
+| pad_current | Flat-top current of the pad pulse at its higher amplitude (300 V on base and wide, 62 V on esd) | at least 1.0 A | 1.82 A | 1.82 A | 1.82 A | 1.12 A | slow | met |
+| bus_drop | Drop across both clamp buses against the counted resistance times the plateau current | at most 2% | 0.21% | 0.21% | 0.20% | 0.21% | slow | met |
+| latchup_tie_distance | Farthest point of any N+ area outside a well from a substrate tie | at most 20 um | | 12.1 um | 12.1 um | 12.1 um | layout | met |
+| wide_line_spacing | Wide-line spacing violations, Metal1 to Metal5 and TopMetal2 | 0 | | 0 | 0 | 0 | layout | met |
+| guard_ring_spacing | Drawn spacing from every N+ area on PAD to the nearest n-well | at least 5 um | | 6.0 um | 12.0 um | 2.88 um | layout | met on base and wide; missed on esd, inside the kit's diodevss_4kv (pending) |
+| guard_ring_variant | The same less the variant's floor (5 um base and esd, 12 um wide) | at least 0 um | | 1.0 um | 0.0 um | -2.12 um | layout | met on base and wide; missed on esd (pending) |
+| pad_rings_closed | N+ areas on PAD without a closed P+ ring and a closed n-well ring | 0 | | 0 | 0 | 0 | layout | met |
+| pad_path_current_density | Largest current density in the pad paths and clamp buses, each path at the current of the stress that loads it most | at most 1.5e7 A/cm2 | | 9.39e8 | 9.39e8 | 1.36e7 | layout | met on esd; missed on base and wide in the transmission gate's drain wiring (pending) |
+| pad_path_cut_current | Largest current per cut on those paths, as a share of the cut rule | at most 1.0 | | 35.3 | 35.3 | 0.855 | layout | met on esd; missed on base and wide (pending) |
+| pad_diode_share | Share of the pad current in the pad diodes | at least 0.95 | 0.31 | | | | typical | missed (pending) |
+| logic_bench | Failed checks of the self-test bench around the pad model (Icarus, RTL) | at most 0 | 0 | | | | RTL | met |
+| logic_reset | Outputs unknown after reset (Icarus, RTL) | at most 0 | 0 | | | | RTL | met |
+| selftest_pass | Self-test co-simulated in d_cosim with the cell | at least 1 | 1 | | | | all corners | met |
+| flow_violations | Routing, DRC and antenna violations of the controller in the stock flow (`make flow`) | 0 | 0 | | | | slow and fast | met |
+| flow_setup_slack | Worst setup slack with a 5% derate | at least 0 ns | 14.4 ns | | | | slow | met |
+| flow_hold_slack | Worst hold slack with a 5% derate | at least 0 ns | 0.127 ns | | | | fast | met |
+| model_agreement | Clamp model against the transistors on peak VDD, 1 A pulse | at most 10% | 1.10% | | | | typical | met (see Clamp model) |
+| model_hbm_agreement | The same on a 1 A HBM step with a 2 ns rise | at most 10% | 4.76% | | | | slow | met (see Clamp model) |
+| model_rc | Detector RC read by the model's extractor | 0.8 to 1.25 us | 0.81 to 1.24 us | | | | fast, slow | met |
 
-The user's guide with every figure at minimum, typical and maximum is doc/datasheet.md. The rows pulse_current, pad_current, bus_drop, pad_cap_supply, step_gate_peak and its mismatch row, core_off_current and its corner row, force_window, status_delay, the three stiff-feed and release rows of force_on, the three force_pulse rows, force_loss_off, force_loss_current and its corner row, ramp_off_mismatch, the seven layout rows, pad_diode_share, model_rc and model_hbm_agreement are the project's own, added beside the locked rows. pad_diode_share runs in `signoff/haclamp.toml` only, where the leaf blocks are cells of their own. On the schematic the pad diodes carried 0.68 of the pad current with the earlier, larger N+ diode (`signoff sim signoff/haclamp.toml pad_split --schematic` at typical, not rerun since). The extracted transmission gate is finger instances, each with its own PSP junction limit, so it carries more of the pad current than the two-instance schematic, which is also why the extracted pad voltage at 1 A is lower.
+The user's guide with every figure at minimum, typical and maximum is doc/datasheet.md. The rows pulse_current, pad_current, bus_drop, pad_cap_supply, pad_peak_ns, pad_peak_pd, pad_peak_nd, step_gate_peak and its mismatch row, core_off_current and its corner row, force_window, status_delay, the three stiff-feed and release rows of force_on, the three force_pulse rows, force_loss_off, force_loss_current and its corner row, ramp_off_mismatch, the seven layout rows, pad_diode_share, model_rc and model_hbm_agreement are the project's own, added beside the locked rows. pad_diode_share runs in `signoff/haclamp.toml` only, where the leaf blocks are cells of their own, with the pad diodes' two PAD plates declared joined as the whole cell joins them. The extracted transmission gate is finger instances, each with its own PSP junction limit, so it carries about two thirds of the pad current beside the kit's antenna diodes.
 
-The step row reads 38 uA on the extracted cell. The clamp's wiring between its drain and source buses takes displacement current from the 300 mV, 1 ns edge, 416 to 424 uA for about 1 ns (clamp_excess_peak_ua), which leaves through VSS_CLAMP and averages to 38 uA over the 10 ns window. The clamp gate rises by at most 6.9 mV, so the channel stays off.
+The step row reads 38 uA on the extracted cell. The clamp's wiring between its drain and source buses takes displacement current from the 300 mV, 1 ns edge, 388 to 393 uA for about 1 ns (clamp_excess_peak_ua, base), which leaves through VSS_CLAMP and averages to 38 uA over the 10 ns window. The clamp gate rises by at most 7.5 mV, so the channel stays off.
 
 The whole-cell runs also print these figures (base variant, extracted, all four corners, from the same runs):
 
@@ -82,21 +85,22 @@ The whole-cell runs also print these figures (base variant, extracted, all four 
 |---|---|---|---|---|
 | Plateau current of the VDD pulse (pulse_current_a) | 1.04 A | 1.03 A | 1.05 A | 1.04 A |
 | Drop across both clamp buses (bus_drop_v) | 0.034 V | 0.045 V | 0.026 V | 0.026 V |
-| Pad capacitance at 0 V and 3.3 V bias, VDD 3.3 V (cap_0v_pf, cap_3v3_pf) | 0.632, 0.652 pF | 0.655, 0.680 pF | 0.615, 0.633 pF | 0.615, 0.633 pF |
-| The same with VDD at the corner's supply (cap_supply_0v_pf, cap_supply_3v3_pf) | 0.632, 0.652 pF | 0.659, 0.778 pF | 0.612, 0.612 pF | 0.618, 0.668 pF |
+| Pad capacitance at 0 V and 3.3 V bias, VDD 3.3 V (cap_0v_pf, cap_3v3_pf) | 0.633, 0.653 pF | 0.656, 0.680 pF | 0.615, 0.634 pF | 0.615, 0.633 pF |
+| The same with VDD at the corner's supply (cap_supply_0v_pf, cap_supply_3v3_pf) | 0.633, 0.653 pF | 0.659, 0.778 pF | 0.613, 0.613 pF | 0.618, 0.668 pF |
+| The same on esd (cap_supply_0v_pf, cap_supply_3v3_pf) | 0.725, 0.742 pF | 0.750, 0.849 pF | 0.707, 0.707 pF | 0.712, 0.756 pF |
 | Largest transmission gate on-resistance, 0 to 3.3 V (tgate_ron_max_ohm) | 486 ohm | 779 ohm | 345 ohm | 548 ohm |
-| Core peak at 1.00 A into the pad (core_peak_v) | 88 V | 82 V | 89 V | 84 V |
-| Largest gate-oxide voltage of the transmission gate at 1.00 A (oxide_peak_v) | 111 V | 118 V | 112 V | 118 V |
-| Raw peak of the step's clamp excess (clamp_excess_peak_ua) | 420 uA | 424 uA | 416 uA | 417 uA |
+| Core peak at 1.00 A into the pad (core_peak_v), base and esd | 88 V, 4.50 V | 82 V, 4.78 V | 89 V, 4.29 V | 84 V, 4.48 V |
+| Largest gate-oxide voltage of the transmission gate at 1.00 A (oxide_peak_v), base and esd | 111 V, 5.05 V | 118 V, 5.53 V | 112 V, 4.73 V | 118 V, 5.13 V |
+| Raw peak of the step's clamp excess (clamp_excess_peak_ua) | 390 uA | 393 uA | 388 uA | 388 uA |
 | VDD sag of the forced clamp, 10 ohm feed (vdd_sag_v) | 1.28 V | 1.14 V | 1.41 V | 1.23 V |
 | Forced clamp gate, 10 ohm feed (gate_sample_v) | 1.20 V | 1.29 V | 1.12 V | 1.24 V |
 | Forced clamp gate, 1 ohm feed at the corner supply (stiff_gate_v) | 1.48 V | 1.48 V | 1.46 V | 1.41 V |
 
-The pad capacitance of the whole cell includes the bond pad's 98.8 fF (tb/bondpad.spice) and 110 fF of pad-path wiring to VSS, VDD and CORE in the extracted netlist (base); the wide variant's larger rings and gate add 14 fF, leaving 8 fF to the row at slow.
+The pad capacitance of the whole cell includes the bond pad's 98.8 fF (tb/bondpad.spice) and 110 fF of pad-path wiring to VSS, VDD and CORE in the extracted netlist (base); the wide variant's larger rings and gate add 14 fF, leaving 8 fF to the row at slow. On esd the three diodevdd_4kv, forward-biased by 0.3 V at slow with a 3.3 V pad on a 3.0 V supply, and the six ESD PCells' own metal take pad_cap_supply to 0.849 pF, which stands in `signoff/pending` after two recorded attempts.
 
-The pad pulse row is out of reach with the kit's antenna diode models. Each part of a kit antenna diode has a fixed product of series resistance and capacitance (58 to 205 ps), so a P+ diode within its capacitance share has at least about 80 ohm even if it were all perimeter. The pad bench feeds 140 V and 300 V through 50 ohm and the counted pad path (rpad_vdd), with the bond pad's capacitance at the pad, and interpolates the pad voltage linearly in delivered current to 1.00 A; the pad then reaches 111 to 119 V on the whole cell and up to 132 V on the extracted leaves. The transmission gate carries part of the pad current, and its PMOS oxide sees nearly the whole pad voltage. Four diode geometries within the capacitance row were tried earlier, and `doc/failures.md` records them and the present one (ten 0.78 x 32 um P+ stripes and a 30 x 8 um N+ diode, each 0.23 pF) with their figures at 1 A.
+The pad rows are met on the esd variant and out of reach on the antenna variants. Each part of a kit antenna diode has a fixed product of series resistance and capacitance (58 to 205 ps), so a P+ diode within its capacitance share has at least about 80 ohm even if it were all perimeter. The kit's ESD diodes are fitted for forward current (about 4.1 ohm for a diodevdd_4kv), and three of each hold the pad at 5.79 V at 1 A in PS and 5.55 V in ND, the worst modes, at slow. Each pad bench feeds two amplitudes through 50 ohm and the counted pad path (140 and 300 V on base and wide, 50 and 62 V on esd, so that they bracket 1 A), with the bond pad's capacitance at the pad, and interpolates the pad voltage linearly in delivered current to 1.00 A. On base and wide the pad reaches 111 to 166 V over the four modes, and the transmission gate's oxide sees nearly the whole pad voltage. Four diode geometries within the capacitance row were tried on base, and `doc/failures.md` records them and the present one (ten 0.78 x 32 um P+ stripes and a 30 x 8 um N+ diode, each 0.23 pF) with their figures at 1 A.
 
-The locked pad_peak rows name three record files under out_of_reach (doc/attempts/pad_peak_square.md, pad_peak_striped.md and pad_peak_split.md), each with its geometry, its pad voltage at 1 A and its pad capacitance. signoff prints the row as unmet and recorded as out of reach, and it stays in `signoff/pending` with its best figure.
+The locked pad_peak rows name three record files under out_of_reach (doc/attempts/pad_peak_square.md, pad_peak_striped.md and pad_peak_split.md), each with its geometry, its pad voltage at 1 A and its pad capacitance. signoff prints the row as unmet and recorded as out of reach on base and wide, and it stays in `signoff/pending` with its best figure.
 
 The crossings outside CI (`make crossings`) run every bench at slow and cold, fast and hot at 3.0 V with a 0.4 V release step, and ss against bcs and ff against wcs passives, on the extracted leaves. Their figures and misses are in `crossings/results.md`. They were last run on the present driver and miss only pad_peak and pad_diode_share, as the corners do. force_release reads at most 0.14 mV (fast_hot) and force_pulse_peak at most 4.90 V (fast_wcs: ff, 3.6 V, 125 C, wcs passives) there.
 
@@ -203,26 +207,29 @@ Both rows pass the kit's DRC. Every band is one net across every joint, each but
 
 Every conductor and cut array from the pad strip through each diode and the transmission gate to its rail, and both clamp buses at the cell edges, is sized for 2 A, the top of the HBM sweep. The metal rule is at most 1.5e7 A/cm2 by the kit's metal thicknesses (the kit's parasitic ITF), half the fusing density of an aluminium line under a 100 ns pulse (Short-Time Failure of Metal Interconnect Caused by Current Pulses, IEEE Electron Device Letters, 1993). The cut rule, stated in layout/check_rules.py, applies the same density to each cut's drawn area from the same ITF (about 3.8 mA a contact, 5.4 mA a Via1 to Via4, 26 mA a TopVia1 and 122 mA a TopVia2), which is conservative for tungsten plugs. layout/top.py records each path's conductors and cut arrays with the current the drawing gives them, and layout/check_rules.py measures the drawn widths and counts the drawn cuts from the GDS.
 
-| Path | Route | Counted resistance at 27 C | Drop at 1 A |
-|---|---|---|---|
-| pad_vdd | pad strip, the P+ diode's plate, its tie ring's cuts up to TopMetal1, a TopMetal2 strap into the clamp's plate | 0.165 ohm (rpad_vdd) | 0.165 V |
-| pad_vss | pad strip, the N+ diode's plate, its P+ ring's cuts into the VSS rail, a quarter of that rail | 0.062 ohm (rpad_vss) | 0.062 V |
-| pad_tgate | the gate's pad strap on Metal3 to Metal5, its n-well ring's cuts, a TopMetal1 strap under the VSS rail's TopMetal2, then TopMetal2 into the clamp's plate | 0.33 ohm (rpad_tgate) | 0.33 V |
-| pad_tgate_vss | the gate's P+ ring's cuts into the VSS rail | 0.019 ohm (rpad_tgate_vss) | 0.019 V |
-| clamp_vdd, clamp_return | the clamp buses to both side edges | 0.019 and 0.014 ohm (rbus_vdd, rbus_return) | |
+Each path records the current of the stress that loads it most, not a nominal 2 A where the circuit gives it less, and says which. Where a ring or strap hands its current to a rail, the rail's section and every cut array between its layers up to the cell edge belong to the path, each with the share of the current that a finite-difference solve of the drawn rail gives its window (layout/rails.py).
 
-With VDD floating, the pad current from the P+ diode reaches the clamp inside net VDD and crosses no port, so pad_pulse puts rpad_vdd in series with its 50 ohm source and reads the pad voltage upstream of it. The largest current density at 2 A is 1.36e7 A/cm2, at the N+ diode's plate where the current enters it (pad_path_current_density), and the largest current per cut is 0.86 of the rule (base) and 0.82 (wide), on the Via2 under the transmission gate's pad landing (pad_path_cut_current); both from `signoff run signoff/haclamp_cell.toml`, drawn layout.
+| Path | Route | Stress and current | Counted resistance at 27 C, base, wide, esd |
+|---|---|---|---|
+| pad_vdd | pad strip, the P+ diode's plate (on esd the three diodevdd_4kv), its tie ring's cuts up to TopMetal1, a TopMetal2 strap into the clamp's plate | PS and PD, 2 A | 0.165, 0.165, 0.196 ohm (rpad_vdd) |
+| pad_vss | pad strip, the N+ diode's plate (on esd the three diodevss_4kv), its P+ ring's cuts into the VSS rail's sections and windows up to both edges | NS and ND, 2 A | 0.078, 0.085, 0.080 ohm (rpad_vss) |
+| pad_tgate | the gate's pad strap, its drain bars and contacts, its n-well ring's cuts, a TopMetal1 strap under the VSS rail's TopMetal2, then TopMetal2 into the clamp's plate | PS and PD, 0.69 of 2 A on base and wide, about 1% on esd | 0.68, 0.80, 0.73 ohm (rpad_tgate) |
+| pad_tgate_vss | the gate's drain bars and contacts, its P+ ring's cuts into the VSS rail up to both edges | NS and ND, 0.61 of 2 A on base and wide, 0.2% on esd | 0.18, 0.22, 0.22 ohm (rpad_tgate_vss) |
+| clamp_vdd, clamp_return | the clamp buses to both side edges | the clamp's whole 2 A | 0.019 and 0.014 ohm (rbus_vdd, rbus_return), 0.014 on wide |
+
+With VDD floating, the pad current from the P+ diode reaches the clamp inside net VDD and crosses no port, so pad_pulse puts rpad_vdd in series with its 50 ohm source and reads the pad voltage upstream of it. The shares of the transmission gate come from `pad_split`'s circuit run at 2 A in each mode (extracted leaves, typical, base) and from the esd whole cell's pad benches. On esd the largest current density is 1.36e7 A/cm2, in the Metal2 fingers of a diodevss_4kv at a third of 2 A, and the largest current per cut 0.855 of the rule, on the Via1 of each ESD PCell's PAD fingers (pad_path_current_density and pad_path_cut_current, met). On base and wide the diode and rail sections are within both rules (1.36e7 A/cm2 and 0.80 of the cut rule at most), but the transmission gate's drain junctions, which the kit's MOS model gives no series resistance, take 1.38 A in PS and 1.22 A in NS beside the antenna diodes, and its 0.3 um drain bars and three-contact rows then run at 9.39e8 A/cm2 and 35 times the cut rule. Those two rows stand in `signoff/pending` for base and wide. All figures come from `layout_rules` in the whole-cell runs, on the drawn layout.
 
 ### Rings and variants
 
-Every N+ area on PAD, the N+ diode and the transmission gate's NMOS drain, sits in a closed P+ ring at VSS inside a closed n-well ring at VDD, and the transmission gate's PMOS sits in its own closed n-well ring. The parasitic lateral npn between an N+ area on PAD (emitter), the p-well (base, at VSS) and the n-well ring (collector, at VDD) carries ND-mode current, which no kit model and no extraction holds. The kit's rules allow the ring as close as about 2.2 um, so the spacing is a parameter that layout/pad_diodes.py and layout/tgate.py take from one table, with a floor of its own, and the cell comes in two variants that differ only in that spacing.
+Every N+ area on PAD, the N+ diode and the transmission gate's NMOS drain, sits in a closed P+ ring at VSS inside a closed n-well ring at VDD, and the transmission gate's PMOS sits in its own closed n-well ring. The parasitic lateral npn between an N+ area on PAD (emitter), the p-well (base, at VSS) and the n-well ring (collector, at VDD) carries ND-mode current, which no kit model and no extraction holds. The kit's rules allow the ring as close as about 2.2 um, so the spacing is a parameter that layout/pad_diodes.py and layout/tgate.py take from one table (layout/rings.py, whose ring helpers all three pad blocks use), with a floor of its own. base and wide differ only in that spacing. esd draws the kit's ESD diodes from its esd PCell in place of the antenna diodes (layout/pad_diodes_esd.py) and keeps base's spacing at the transmission gate.
 
-| Variant | Ring spacing | Floor | Cell size |
-|---|---|---|---|
-| base | 6.0 um | 5.0 um | 158 x 180 um |
-| wide | 12.0 um | 12.0 um | 158 x 180 um |
+| Variant | Pad diodes | Ring spacing | Floor | Cell size | Use it for |
+|---|---|---|---|---|---|
+| base | dantenna N+ and dpantenna P+ | 6.0 um | 5.0 um | 158 x 180 um | The least pad capacitance (0.778 pF at slow at the corner supply), where the pad rows need not hold |
+| wide | as base | 12.0 um | 12.0 um | 158 x 180 um | As base, on pins that see ND-mode stress often, for a weaker parasitic npn that no model shows |
+| esd | three diodevdd_4kv and three diodevss_4kv | 6.0 um at the transmission gate, 2.88 um inside the kit's diodevss_4kv | 5.0 um | 158 x 180 um | Every pin that must hold the 7.0 V pad rows in all four modes; its pad capacitance at the slow corner supply is 0.849 pF, over the row |
 
-The wide variant doubles the gap, which lowers the gain of the parasitic npn (about as the inverse square of its base width while transport across the p-well limits it). That benefit is not simulated, because no kit model or extraction holds the npn. The wider rings cost width in the outer band, which both variants fit. layout/check_rules.py finds every N+ area connected to PAD from the drawing, measures its distance to the nearest n-well against the floor of the variant it is told, and checks that it lies in a closed P+ ring with contacts on every side and in a closed n-well ring with ties on every side, so a ring with a side missing fails. It also measures LU.b at the farthest point of every N+ area, the wide-line spacing rules, and the pad path at 2 A. The kit's area-scaled antenna diode models do not reward perimeter, so stripes serve the N+ diode only in layout, not in the pad figures.
+The wide variant doubles the gap, which lowers the gain of the parasitic npn (about as the inverse square of its base width while transport across the p-well limits it). That benefit is not simulated, because no kit model or extraction holds the npn. The wider rings cost width in the outer band, which every variant fits. The kit's diodevss_4kv draws its own n-well ring 2.88 um from its N+ emitters at PAD and has no spacing parameter, so guard_ring_spacing reads 2.88 um on esd and stands in `signoff/pending` for that variant: the kit rates its device as it draws it. layout/check_rules.py finds every N+ area connected to PAD from the drawing, measures its distance to the nearest n-well against the floor of the variant it is told, and checks that it lies in a closed P+ ring with contacts on every side and in a closed n-well ring with ties on every side, so a ring with a side missing fails. It also measures LU.b at the farthest point of every N+ area, the wide-line spacing rules, and the pad path at 2 A. The kit's area-scaled antenna diode models do not reward perimeter, so stripes serve the N+ diode only in layout, not in the pad figures.
 
 ## Operation
 

@@ -1,6 +1,6 @@
 # Haclamp analog I/O pad cell
 
-Haclamp is a 3.3 V analog I/O pad cell for IHP SG13G2. It is meant for analog pins such as sensor inputs and clock references, where a series ESD resistor would cost noise and bandwidth. Two small diodes steer pad charge onto the rails, and an RC-triggered, gate-driven sg13_hv NMOS between VDD and VSS_CLAMP takes the current. The clamp holds VDD at 3.4 V or less while 1 A enters the rail for 100 ns. The only element between the pad and your core is a CMOS transmission gate with about 0.3 to 0.8 kohm of on-resistance. A self-test input forces the clamp on for one bounded window, and a status output reports the clamp gate on the core supply.
+Haclamp is a 3.3 V analog I/O pad cell for IHP SG13G2. It is meant for analog pins such as sensor inputs and clock references, where a series ESD resistor would cost noise and bandwidth. Pad diodes steer pad charge onto the rails (the kit's antenna diodes in the base and wide variants, its ESD diodes in the esd variant), and an RC-triggered, gate-driven sg13_hv NMOS between VDD and VSS_CLAMP takes the current. The clamp holds VDD at 3.4 V or less while 1 A enters the rail for 100 ns. The only element between the pad and your core is a CMOS transmission gate with about 0.3 to 0.8 kohm of on-resistance. A self-test input forces the clamp on for one bounded window, and a status output reports the clamp gate on the core supply.
 
 ## Block diagram
 
@@ -50,7 +50,7 @@ The sign-off corners are typical (tt, 3.3 V, 25 C, VDDC 1.2 V), slow (ss, 3.0 V,
 
 ## Characteristics
 
-Every figure below is from the extracted whole cell of the base variant, in `signoff run signoff/haclamp_cell.toml`, over the four corners, unless its row says otherwise. Minimum and maximum are over the corners, or over the 10 fixed-seed mismatch samples at typical where the row says so. The clamp bus resistance counted from the drawing (0.019 ohm for VDD and 0.014 ohm for the return at 27 C) is in every figure, the pad path's (0.165 ohm) in the pad figures, and the bond pad's 98.8 fF in the pad capacitance. The figures come from the final `.ci/run` on a clean clone. The wide variant's figures are in Variants.
+Every figure below is from the extracted whole cell of the base variant, in `signoff run signoff/haclamp_cell.toml`, over the four corners, unless its row says otherwise. Minimum and maximum are over the corners, or over the 10 fixed-seed mismatch samples at typical where the row says so. The clamp bus resistance counted from the drawing (0.019 ohm for VDD and 0.014 ohm for the return at 27 C) is in every figure, the pad path's (0.165 ohm) in the pad figures, and the bond pad's 98.8 fF in the pad capacitance. The figures come from the `.ci/run` of 25 December 2026 on a clean clone. The wide and esd variants' figures are in Variants, and the esd variant's pad figures in brackets.
 
 | Row | Condition | Minimum | Typical | Maximum | Limit |
 |---|---|---|---|---|---|
@@ -58,14 +58,17 @@ Every figure below is from the extracted whole cell of the base variant, in `sig
 | Clamp gate above threshold (gate_hold) | over the 100 ns flat top | 1.67 V | 1.99 V | 2.51 V | at least 0 V |
 | The same, mismatch (gate_hold_mismatch) | 10 samples at typical | 1.99 V | | 1.99 V | at least 0 V |
 | Plateau current (pulse_current) | same pulse | 1.03 A | 1.04 A | 1.05 A | at least 1.0 A |
-| Peak pad voltage at 1.00 A (pad_peak) | 140 V and 300 V through 50 ohm and the counted pad path into PAD, VDD floating, interpolated to 1.00 A | 111 V | 111 V | 119 V | at most 7.0 V, not met |
+| Peak pad voltage at 1.00 A (pad_peak) | 140 V and 300 V through 50 ohm and the counted pad path into PAD, VDD floating (PS), interpolated to 1.00 A | 111 V | 111 V | 119 V | at most 7.0 V, not met (esd: 5.79 V, met) |
+| The same out of PAD, VSS grounded, VDD floating (pad_peak_ns) | -140 V and -300 V, magnitude | 152 V | 159 V | 166 V | at most 7.0 V, not met (esd: 2.11 V, met) |
+| The same into PAD, VDD grounded, VSS floating (pad_peak_pd) | 140 V and 300 V | 110 V | 110 V | 117 V | at most 7.0 V, not met (esd: 2.59 V, met) |
+| The same out of PAD, VDD grounded, VSS floating (pad_peak_nd) | -140 V and -300 V, clamp returning through the counted bus and a 0.15 ohm ring return, magnitude | 151 V | 158 V | 165 V | at most 7.0 V, not met (esd: 5.55 V, met) |
 | Pad current at 300 V (pad_current) | same pulse | 1.82 A | 1.90 A | 1.90 A | at least 1.0 A |
-| Ramp current above leakage (ramp_off) | 0 to 3.6 V in 100 us, both shifter states | 0.083 uA | 0.083 uA | 0.117 uA | at most 10 uA |
-| The same, mismatch (ramp_off_mismatch) | 10 samples at typical | 0.082 uA | | 0.105 uA | at most 10 uA |
-| Step current above leakage (step_off) | 300 mV step from 3.3 V in 1 ns, 10 ns mean | 37.8 uA | 37.9 uA | 38.1 uA | at most 100 uA |
-| The same, mismatch (step_off_mismatch) | 10 samples at typical | 37.9 uA | | 37.9 uA | at most 100 uA |
-| Clamp gate peak during the step (step_gate_peak) | same step | 3.69 mV | 4.85 mV | 6.92 mV | at most 0.1 V |
-| The same, mismatch (step_gate_peak_mismatch) | 10 samples at typical | 4.84 mV | | 4.88 mV | at most 0.1 V |
+| Ramp current above leakage (ramp_off) | 0 to 3.6 V in 100 us, both shifter states | 0.115 uA | 0.133 uA | 0.232 uA | at most 10 uA |
+| The same, mismatch (ramp_off_mismatch) | 10 samples at typical | 0.121 uA | | 0.134 uA | at most 10 uA |
+| Step current above leakage (step_off) | 300 mV step from 3.3 V in 1 ns, 10 ns mean | 37.4 uA | 37.5 uA | 37.7 uA | at most 100 uA |
+| The same, mismatch (step_off_mismatch) | 10 samples at typical | 37.5 uA | | 37.5 uA | at most 100 uA |
+| Clamp gate peak during the step (step_gate_peak) | same step | 3.90 mV | 5.24 mV | 7.53 mV | at most 0.1 V |
+| The same, mismatch (step_gate_peak_mismatch) | 10 samples at typical | 5.22 mV | | 5.27 mV | at most 0.1 V |
 | Pad capacitance (pad_cap) | largest over 0 to 3.3 V bias, VDD 3.3 V, 1 MHz, bond pad included | 0.633 pF | 0.652 pF | 0.680 pF | at most 0.8 pF |
 | Pad capacitance at the corner supply (pad_cap_supply) | same, VDD at 3.0, 3.3 or 3.6 V | 0.612 pF | 0.652 pF | 0.778 pF | at most 0.8 pF |
 | Standby current (standby) | VDD plus VDDC, clamp idle, typical only | | 0.00014 uA | | at most 1 uA |
@@ -80,63 +83,78 @@ Every figure below is from the extracted whole cell of the base variant, in `sig
 | Peak VDD in a force (force_pulse_peak) | 1 A, 100 ns on the powered rail 50 ns after FORCE rises, corner supply through a sourcing 1 ohm feed | 4.56 V | 4.73 V | 4.85 V | at most 5.0 V |
 | Clamp gate above threshold in a force (force_pulse_gate_hold) | same pulse, over its flat top | 2.07 V | 2.34 V | 2.61 V | at least 0 V |
 | VDD ripple in a force (force_pulse_ripple) | same pulse, peak to peak over its flat top | 0.002 mV | 0.016 mV | 0.047 mV | at most 0.5 V |
-| Clamp off after a lost core supply (force_loss_off) | VDDC lost 40 ns into the window | 214 ns | 280 ns | 371 ns | at most 400 ns |
-| VDD current after a lost core supply (force_loss_current) | 9 to 10 us after FORCE rose, 1 kohm on PAD and CORE | 0.011 uA | 0.015 uA | 0.29 uA | at most 1 uA at typical, 10 uA at every corner |
+| Clamp off after a lost core supply (force_loss_off) | VDDC lost 40 ns into the window | 214 ns | 279 ns | 369 ns | at most 400 ns |
+| VDD current after a lost core supply (force_loss_current) | 9 to 10 us after FORCE rose, 1 kohm on PAD and CORE | 0.011 uA | 0.015 uA | 0.28 uA | at most 1 uA at typical, 10 uA at every corner |
 | Substrate tie distance (latchup_tie_distance) | farthest point of any N+ area, drawn layout | | 12.1 um | | at most 20 um |
 | Wide-line spacing violations (wide_line_spacing) | Metal1 to Metal5 and TopMetal2, drawn layout | | 0 | | 0 |
-| Guard-ring spacing (guard_ring_spacing, guard_ring_variant) | every N+ area on PAD to the nearest n-well, drawn layout | | 6.0 um | | at least 5 um in the base variant, 12 um in the wide |
+| Guard-ring spacing (guard_ring_spacing, guard_ring_variant) | every N+ area on PAD to the nearest n-well, drawn layout | | 6.0 um | | at least 5 um in the base and esd variants, 12 um in the wide (esd: 2.88 um inside the kit's diodevss_4kv, not met) |
 | Self-test co-simulated (selftest_pass) | rtl/selftest.sv in d_cosim against the cell, `signoff/haclamp.toml` | 1 | 1 | 1 | at least 1 |
 | Self-test bench failures (logic_bench) | Icarus, RTL against the pad model | | 0 | | 0 |
 | Unknown outputs after reset (logic_reset) | Icarus, RTL | | 0 | | 0 |
-| Model against transistors (model_agreement) | peak VDD on the 1 A pulse, `clamp_model` in `signoff/haclamp.toml` | 0.24% | 1.40% | 1.40% | at most 10% |
-| Model against transistors on HBM (model_hbm_agreement) | peak VDD on a 1 A HBM step with a 2 ns rise, same bench | 1.36% | 1.89% | 4.65% | at most 10% |
+| Model against transistors (model_agreement) | peak VDD on the 1 A pulse, `clamp_model` in `signoff/haclamp.toml` | 0.24% | 1.10% | 1.10% | at most 10% |
+| Model against transistors on HBM (model_hbm_agreement) | peak VDD on a 1 A HBM step with a 2 ns rise, same bench | 1.30% | 1.85% | 4.76% | at most 10% |
 | Flow violations (flow_violations) | controller through the stock OpenROAD flow, `make flow` | | 0 | | 0 |
 | Setup slack (flow_setup_slack) | 20 ns clock, slow and fast corners, 5% derate | 14.38 ns | | 15.21 ns | at least 0 ns |
 | Hold slack (flow_hold_slack) | same | 0.127 ns | | 0.369 ns | at least 0 ns |
 
-The step figure is the displacement current of the wiring between the clamp's drain and source buses, averaged over 10 ns. Its raw peak is 416 to 424 uA during the 1 ns edge, and the clamp gate rises by at most 6.9 mV, so the channel stays off. The model figures come from model/clamp.va, a Verilog-A model whose parameters the bench extracts from the extracted detector, driver and clamp blocks at each corner.
+The step figure is the displacement current of the wiring between the clamp's drain and source buses, averaged over 10 ns. Its raw peak is 388 to 393 uA during the 1 ns edge, and the clamp gate rises by at most 7.5 mV, so the channel stays off. The model figures come from model/clamp.va, a Verilog-A model whose parameters the bench extracts from the extracted detector, driver and clamp blocks at each corner.
 
 ## Variants
 
-The cell comes in two variants, drawn by the same script from the same cells. They differ only in the spacing from each N+ area on PAD (the N+ pad diode and the transmission gate's NMOS drain) to the nearest n-well, which is the base of the parasitic lateral npn between that area (emitter, at PAD) and the n-well ring (collector, at VDD). In ND-mode stress (PAD negative, VDD grounded) that npn can carry the pad current into the ring. The wide variant doubles the spacing, which lowers the npn's gain. No kit model or extraction holds the npn, so this benefit is not simulated. Both variants fit the same 158 x 180 um site; the wide one's larger rings add 14 fF at PAD. Choose the wide variant for pins that will see ND-mode stress often.
+The cell comes in three variants, drawn by the same script from the same cells, all 158 x 180 um. base and wide carry the kit's antenna diodes (dantenna N+ and dpantenna P+) and differ only in the spacing from each N+ area on PAD (the N+ pad diode and the transmission gate's NMOS drain) to the nearest n-well. esd carries three of the kit's diodevdd_4kv from PAD to VDD and three diodevss_4kv from VSS to PAD, drawn from the kit's esd PCell, and the transmission gate at base's ring spacing.
 
-| Figure | Base | Wide |
-|---|---|---|
-| Ring spacing, drawn (guard_ring_spacing) | 6.0 um | 12.0 um |
-| Floor of the variant, held by guard_ring_variant | 5.0 um | 12.0 um |
-| Cell size | 158 x 180 um | 158 x 180 um |
-| Peak VDD, worst corner (vdd_peak) | 3.32 V (slow) | 3.32 V (slow) |
-| Pad capacitance, worst corner (pad_cap) | 0.680 pF (slow) | 0.694 pF (slow) |
-| Pad capacitance at the corner supply (pad_cap_supply) | 0.778 pF (slow) | 0.792 pF (slow) |
-| Peak pad voltage at 1.00 A (pad_peak) | 119 V (slow) | 119 V (slow) |
-| Step current above leakage (step_off) | 38.1 uA (slow) | 38.8 uA (slow) |
-| VDD current with the core off (core_off_current) | 0.021 uA (slow) | 0.021 uA (slow) |
-| Forced clamp current, lowest (force_current) | 114 mA (slow) | 114 mA (slow) |
-| Forced clamp current, stiff feed, highest (force_current_stiff) | 385 mA (fast) | 385 mA (fast) |
-| Peak VDD in a force, worst corner (force_pulse_peak) | 4.85 V (fast) | 4.86 V (fast) |
-| Largest current per cut at 2 A, share of the rule (pad_path_cut_current) | 0.86 | 0.82 |
+| Variant | Use it for |
+|---|---|
+| base | The lowest pad capacitance, on pins whose ESD protection the pad rows need not cover; the pad reaches over 100 V at 1 A on the kit's antenna models |
+| wide | As base, on pins that will see ND-mode stress often: the doubled spacing lowers the gain of the parasitic lateral npn between an N+ area on PAD (emitter), the p-well and the n-well ring (collector, at VDD), which no kit model or extraction holds, so this benefit is not simulated |
+| esd | Every pin that must hold the pad at 7.0 V or less at 1 A in all four stress modes; its pad capacitance at the slow corner supply is 0.849 pF, over the 0.8 pF row |
 
-The figures come from `signoff run signoff/haclamp_cell.toml` and `signoff run signoff/haclamp_cell.toml -D variant=wide` in the final `.ci/run`, each on its own extracted whole cell.
+| Figure | Base | Wide | Esd |
+|---|---|---|---|
+| Ring spacing, drawn (guard_ring_spacing) | 6.0 um | 12.0 um | 2.88 um, inside the kit's diodevss_4kv (not met) |
+| Floor of the variant, held by guard_ring_variant | 5.0 um | 12.0 um | 5.0 um |
+| Peak VDD, worst corner (vdd_peak) | 3.32 V (slow) | 3.32 V (slow) | 3.32 V (slow) |
+| Peak pad voltage at 1.00 A, PS (pad_peak) | 119 V (slow) | 119 V (slow) | 5.79 V (slow) |
+| The same, NS (pad_peak_ns) | 166 V (fast) | 166 V (fast) | 2.11 V (slow_cold) |
+| The same, PD (pad_peak_pd) | 117 V (slow) | 117 V (slow) | 2.59 V (slow) |
+| The same, ND (pad_peak_nd) | 165 V (fast) | 165 V (fast) | 5.55 V (slow) |
+| Pad capacitance, worst corner (pad_cap) | 0.680 pF (slow) | 0.694 pF (slow) | 0.764 pF (slow) |
+| Pad capacitance at the corner supply (pad_cap_supply) | 0.778 pF (slow) | 0.792 pF (slow) | 0.849 pF (slow, not met) |
+| Step current above leakage (step_off) | 37.7 uA (slow) | 38.4 uA (slow) | 39.1 uA (slow) |
+| VDD current with the core off (core_off_current_corners) | 0.021 uA (slow) | 0.021 uA (slow) | 0.056 uA (slow) |
+| Forced clamp current, lowest (force_current) | 114 mA (slow) | 114 mA (slow) | 114 mA (slow) |
+| Forced clamp current, stiff feed, highest (force_current_stiff) | 385 mA (fast) | 385 mA (fast) | 385 mA (fast) |
+| Peak VDD in a force, worst corner (force_pulse_peak) | 4.85 V (fast) | 4.85 V (fast) | 4.86 V (fast) |
+| Largest current density on the pad paths (pad_path_current_density) | 9.39e8 A/cm2 (not met) | 9.39e8 A/cm2 (not met) | 1.36e7 A/cm2 |
+| Largest current per cut, share of the rule (pad_path_cut_current) | 35.3 (not met) | 35.3 (not met) | 0.855 |
+
+The figures come from the three whole-cell runs of `signoff run signoff/haclamp_cell.toml` (with `-D variant=wide`, and `-D variant=esd -D extracted=build/gds/esd/haclamp_extracted.spice`) in the `.ci/run` of 25 December 2026, each on its own extracted whole cell. On base and wide the transmission gate's drain junctions take about two thirds of the pad current beside the antenna diodes, and its drain wiring then exceeds the project's current density rule; on esd it takes about 1%.
 
 ## ESD ratings and coverage
 
-The table lists every pin pair and stress, with what was run and where its figure comes from. Wherever nothing was run, or the run misses its row, the pin is not rated. No test silicon exists, so none of these figures is a measured rating.
+The table lists every pin pair and stress, with what was run and where its figure comes from, for each variant. Wherever nothing was run, or the run misses its row, the pin is not rated. No test silicon exists, so none of these figures is a measured rating. Each pad mode runs two amplitudes through 50 ohm for 100 ns with 5 ns edges and the counted pad path in series (140 and 300 V on base and wide, 50 and 62 V on esd), and interpolates to 1.00 A delivered. The HBM figures are one 2 kV step from 100 pF through 1.5 kohm with a 2 ns rise, printed beside each mode's row. Every run is on the extracted whole cell at all four corners, and each figure is the worst over them, with the corner of the pad figure.
 
-| Pins | Stress | What was run | Figure | Source | Rating |
+| Pins | Stress | What was run | Base and wide | Esd | Rating |
 |---|---|---|---|---|---|
-| VDD to VSS | positive, 100 ns | `vdd_pulse`: 1 A for 100 ns from 55 V through 50 ohm, 5 ns edges, cell unpowered | peak VDD 3.32 V at 1.03 A, slow | extracted whole cell | 1 A for 100 ns with VDD at or below 5.0 V |
-| VDD to VSS | positive, 100 ns, powered, during a force | `force_pulse`: the same pulse on VDD at the corner supply, 50 ns after FORCE rises | peak VDD 4.85 V, fast | extracted whole cell | 1 A for 100 ns with VDD at or below 5.0 V |
-| VDD to VSS | positive, 100 ns, powered, clamp idle | the `force_pulse` deck with its FORCE stimulus held at 0 V, by hand | peak VDD 6.76 V, near 6.3 V over the flat top, typical | schematic | not rated |
-| VDD to VSS | negative (VSS positive) | nothing | | | not rated |
-| VDD to VSS | HBM | `clamp_model`: one 1 A step with a 2 ns rise on the transistors; the HBM sweep on the clamp model, below | peak VDD 6.07 V at 1 A, slow | extracted leaves | not rated |
-| PAD to VSS | positive, VDD floating (PS) | `pad_pulse`: 140 V and 300 V through 50 ohm and the counted pad path for 100 ns | peak pad voltage 119 V at 1.00 A, slow | extracted whole cell | not rated, the 7.0 V row is out of reach with the kit's diode models |
-| PAD to VSS | negative (NS) | nothing | | | not rated |
-| PAD to VDD | positive, VDD grounded (PD) | nothing | | | not rated |
-| PAD to VDD | negative, VDD grounded (ND) | nothing, and the parasitic npn that the ring spacing limits is in no model | | | not rated |
+| VDD to VSS | positive, 100 ns | `vdd_pulse`: 1 A for 100 ns from 55 V through 50 ohm, 5 ns edges, cell unpowered | peak VDD 3.32 V at 1.03 A, slow | 3.32 V, slow | every variant: 1 A for 100 ns with VDD at or below 5.0 V |
+| VDD to VSS | positive, 100 ns, powered, during a force | `force_pulse`: the same pulse on VDD at the corner supply, 50 ns after FORCE rises | peak VDD 4.85 V, fast | 4.86 V, fast | every variant: 1 A for 100 ns with VDD at or below 5.0 V |
+| VDD to VSS | positive, 100 ns, powered, clamp idle | the `force_pulse` deck with its FORCE stimulus held at 0 V, by hand, base | peak VDD 6.76 V, near 6.3 V over the flat top, typical (schematic) | not run | not rated |
+| VDD to VSS | negative (1 A out of VDD, VSS grounded) | `vdd_reverse`, by hand (no row): 1 A for 100 ns through 50 ohm | reverse VDD peak 2.30 V, slow_cold | 0.89 V, slow_cold | not rated (no row) |
+| VDD to VSS | HBM | `clamp_model`: one 1 A step with a 2 ns rise on the transistors; the HBM sweep on the clamp model, below | peak VDD 6.07 V at 1 A, slow (extracted leaves) | not run | not rated |
+| PAD to VSS | positive, VDD floating (PS) | `pad_pulse` | 119 V at 1.00 A, slow; gate oxide 118 V | 5.79 V, slow; gate oxide 5.53 V, CORE 4.78 V | esd: 1 A for 100 ns at or below 7.0 V; base and wide: not rated |
+| PAD to VSS | PS, 2 kV HBM | `pad_pulse`'s HBM step | pad 141 V, CORE 108 V | pad 7.60 V, CORE 5.53 V (slow) | not rated (figure only) |
+| PAD to VSS | negative, VDD floating (NS) | `pad_ns` | 166 V at 1.00 A, fast | 2.11 V, slow_cold; gate oxide 2.05 V, CORE 1.86 V | esd: 1 A for 100 ns at or below 7.0 V; base and wide: not rated |
+| PAD to VSS | NS, 2 kV HBM | `pad_ns`'s HBM step | pad 189 V, CORE 115 V | pad 2.42 V, CORE 2.12 V (fast) | not rated (figure only) |
+| PAD to VDD | positive, VDD grounded, VSS floating (PD) | `pad_pd` | 117 V at 1.00 A, slow | 2.59 V, slow; gate oxide 2.42 V, CORE 1.41 V | esd: 1 A for 100 ns at or below 7.0 V; base and wide: not rated |
+| PAD to VDD | PD, 2 kV HBM | `pad_pd`'s HBM step | pad 139 V, CORE 106 V | pad 3.10 V (slow), CORE 1.57 V (fast) | not rated (figure only) |
+| PAD to VDD | negative, VDD grounded, VSS floating (ND) | `pad_nd`, the clamp returning through its counted bus and a stated 0.15 ohm ring return | 165 V at 1.00 A, fast | 5.55 V, slow; gate oxide 5.42 V, CORE 1.92 V | esd: 1 A for 100 ns at or below 7.0 V; base and wide: not rated. The parasitic npn that the ring spacing limits is in no model |
+| PAD to VDD | ND, 2 kV HBM | `pad_nd`'s HBM step | pad 188 V, CORE 112 V | pad 7.60 V (slow), CORE 2.17 V (fast) | not rated (figure only) |
 | CORE | any | nothing | | | not rated |
 | FORCE, GATE_N, VDDC | any | nothing | | | not rated |
 | Any pin | CDM | nothing | | | not rated |
-| Any pin | latch-up | no injection run; layout/check_rules.py measures LU.b on the drawing | farthest N+ point 12.1 um from a substrate tie, against 20 um | drawn layout | not rated |
+| Any pin | latch-up | no injection run; layout/check_rules.py measures LU.b on the drawing | farthest N+ point 12.1 um from a substrate tie, against 20 um | the same | not rated |
+
+The `vdd_reverse` figures come from hand runs of `signoff sim signoff/haclamp_cell.toml vdd_reverse --corner CORNER --samples 0` with each variant's options, on the extracted whole cells of the same build, at all four corners. The bench has no row, so signoff does not run it. The reverse current flows through the clamp's body diode and, on esd, the ESD diodes' collector junctions.
 
 ### HBM on the clamp model
 
@@ -165,13 +183,15 @@ Its noise at CORE, with PAD at 1.65 V behind 50 ohm and CORE loaded by 1 pF, is 
 
 ## Pad protection
 
-The pad row is not met. With the kit's dantenna and dpantenna models, each part of an antenna diode has a fixed product of series resistance and capacitance, 58 to 205 ps, whatever its size. Within the 0.8 pF pad capacitance row the P+ diode has at most about 0.7 pF, so its series resistance is at least about 80 ohm even if it were all perimeter, and 1 A needs far more than 7 V. The kit also fits both models for reverse bias and leaves out the forward bipolar action, so silicon will do better than these figures, but no figure here shows by how much.
+On the esd variant the pad rows are met in all four modes. The kit's ESD diodes are fitted for forward current: a diodevdd_4kv has about 4.1 ohm and 61 fF at zero bias, a diodevss_4kv about 2.9 ohm and 66 fF. With three of each, 1 A holds the pad at 5.79 V into PAD (PS) and 5.55 V out of it (ND) at slow, where the clamp, its buses and the ring return add to the diode drop, and at 2.11 V (NS) and 2.59 V (PD) where a diode alone carries the current to a grounded rail. The transmission gate then takes about 1% of the pad current, and its oxide sees at most 5.53 V. The diode block holds its own rows alone (esd_vdd_drop 2.32 V and esd_vss_drop 1.94 V at 1 A at slow, `signoff/blocks.toml`). Magic cannot extract the kit's ESD diodes, so the esd cell's netlist is the project's own: Magic's extraction of its wiring and the ESD diodes that the kit's LVS deck finds, on their nets (README, Layout).
+
+On base and wide the pad rows are not met. With the kit's dantenna and dpantenna models, each part of an antenna diode has a fixed product of series resistance and capacitance, 58 to 205 ps, whatever its size. Within the 0.8 pF pad capacitance row the P+ diode has at most about 0.7 pF, so its series resistance is at least about 80 ohm even if it were all perimeter, and 1 A needs far more than 7 V. The kit also fits both models for reverse bias and leaves out the forward bipolar action, so silicon will do better than these figures, but no figure here shows by how much.
 
 The N+ diode is 30 x 8 um and the P+ diode ten stripes of 0.78 x 32 um, each 0.23 pF at zero bias and 27 C. With the bond pad's 99 fF at the pad, the N+ diode was cut below its 0.35 pF budget so that the pad capacitance stays within 0.8 pF with VDD at 3.0 V, where a 3.3 V signal forward-biases the P+ diode by 0.3 V. The kit's antenna diode models scale their series resistance with area only, so stripes serve the layout, not the pad figures. Four earlier diode geometries within the capacitance row were run, and doc/failures.md records them and this one with their pad voltage at 1 A.
 
-The pad bench feeds 140 V and 300 V through 50 ohm and reads the pad voltage where the delivered current is 1.00 A, interpolated linearly between the two runs. The bench puts the counted pad path (0.165 ohm) in series with the source and the bond pad's capacitance at the pad. On the extracted whole cell the pad then reaches 111 to 119 V, the core side 82 to 89 V, and the transmission gate's PMOS oxide sees nearly the whole pad voltage. On the extracted leaves (`pad_split`) the transmission gate's drain junctions carry about three quarters of the pad current, because PSP makes each of the gate's 15 extracted finger instances linear above its own current limit. Treat the pad figures as those of the models, not of the silicon.
+On the extracted whole cell of base the pad reaches 111 to 119 V at 1 A in PS, the core side 82 to 89 V, and the transmission gate's oxide sees nearly the whole pad voltage. The gate's drain junctions carry about two thirds of the pad current beside the antenna diodes (0.69 in PS and PD, 0.61 in NS and ND, from `pad_split` on the extracted leaves at 2 A), because PSP makes each of the gate's 15 extracted finger instances linear above its own current limit. Treat these pad figures as those of the models, not of the silicon.
 
-Each N+ area on PAD, the N+ diode and the transmission gate's NMOS drain, sits in a closed P+ ring at VSS inside a closed n-well ring at VDD, 6.0 um away in the base variant and 12.0 um in the wide one, and the gate's PMOS sits in its own n-well ring. The drawing script refuses a spacing below the variant's floor. Every conductor and cut from the pad to the rails is sized for 2 A (see the README's Layout section).
+Each N+ area on PAD sits in a closed P+ ring at VSS inside a closed n-well ring at VDD: on base and wide the N+ diode and the transmission gate's NMOS drain, 6.0 um away on base and esd and 12.0 um on wide, and on esd also the diodevss_4kv's N+ emitters, 2.88 um from the n-well ring that the kit's PCell draws. The gate's PMOS sits in its own n-well ring. The drawing script refuses a spacing below the variant's floor. Every conductor and cut from the pad to the rails is sized for 2 A (see the README's Layout section), and on base and wide the transmission gate's drain wiring, at its model share of the current, is not.
 
 ## Self-test
 
