@@ -104,55 +104,38 @@ The locked pad_peak rows name three record files under out_of_reach (doc/attempt
 
 The crossings outside CI (`make crossings`) run every bench at slow and cold, fast and hot at 3.0 V with a 0.4 V release step, and ss against bcs and ff against wcs passives, on the extracted leaves. Their figures and misses are in `crossings/results.md`. They were last run on the present driver and miss only pad_peak and pad_diode_share, as the corners do. force_release reads at most 0.14 mV (fast_hot) and force_pulse_peak at most 4.90 V (fast_wcs: ff, 3.6 V, 125 C, wcs passives) there.
 
-## Clamp model
+## Running
 
-model/clamp.va is a Verilog-A model of the whole rail clamp for OpenVAF, built into build/model/clamp.osdi by `make model`. It has three terminals, VDD, VSS and VSS_CLAMP, because the clamp current and the gate charge return through VSS_CLAMP as they do in the cell, so the model sits behind the same return bus resistance as the transistors. The detector, the driver and the rail capacitance return to VSS. It models the clamp for ESD only, with the force path left out. Its equations follow the circuit:
+The project needs the sign-off command `signoff`, ngspice, Icarus Verilog (iverilog and vvp), OpenVAF, Yosys, OpenROAD with the stock flow under `$FLOW_HOME`, KLayout's Python module and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a sign-off run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-- The detector is a resistor from VDD charging a capacitor, the node RC.
-- Stage 1 trips when RC passes a fixed share of VDD. A delay node follows stage 1 through a unit RC, and stage 3 pulls GATE to VDD through the driver resistance once that node passes a turn-on voltage. On a fast edge only the clamp's gate-drain capacitance lifts GATE until the delay runs out. GATE is pulled to VSS as soon as stage 1 trips.
-- GATE carries the clamp's gate-drain capacitance and a gate capacitance that steps from its off value to its inversion value at the inversion voltage.
-- The clamp current comes from a 14-point table of drain current against drain voltage with the gate at the drain, from 0.1 mA to 2 A, interpolated piecewise linearly in log current with rounded corners. With the gate below the drain the device is in saturation, so the table is read at the gate voltage, raised by a DIBL share of the drain voltage above it and by a drain shift that impact ionisation adds above about 3 V. The current carries a factor tanh(VDS/2Vt), so it is zero at zero drain voltage.
-- The rail capacitance is that of every block on the rail but the detector, part of it direct and part behind a resistance, because much of it is the driver's own nodes, which its stages charge through their devices.
+To set up and run the main testbench, the 1 A pulse into VDD at the typical corner, run:
 
-The clamp_model bench (model/clamp_model.py, a command bench in signoff/haclamp.toml that lists the seven leaves) takes every parameter from runs of the extracted leaf blocks at the corner in hand. model/extract.py holds the extraction, and tests/test_extract.py and tests/test_hbm.py its tests.
+```
+pip install -r requirements.txt
+make
+```
 
-| Block run | Parameters |
-|---|---|
-| Detector, supply step through 1 ohm | r_det from the charging current, c_det from the time constant |
-| Driver, RC swept at the corner supply, then finely across GATE's fall from 90% to 10% | trip_fraction, trip_width |
-| Driver loaded by the clamp with its drain on the supply, RC at VSS, supply edges of 0.35 and 1.4 ns | tau_delay, r_drive and v_turn_on, fitted with the model's own gate equations until GATE reaches 1.5 V |
-| Clamp with the gate at the drain, 0.3 to 0.95 V by voltage and 20 mA to 2 A by current | v01 to v14 at i01 to i14 |
-| Clamp with the drain on the supply, gate swept; drain swept from 3 to 7 V at the gate voltage for 0.1 A | dibl; the drain shift x1 to x9 |
-| Clamp gate ramp with the drain on the supply, and drain ramp with the gate at VSS | c_gate_off, c_gate_on, v_inversion, net of the clamp's own gate-drain part |
-| Every block on the rail but the detector, supply edges of 0.1, 0.5 and 2 ns with RC and GATE held at VSS | c_rail, c_rail_slow, r_rail_slow; c_gd from the current into GATE |
+To pass the tests, which are the unit tests, the layout build, the whole sign-off run on every configuration in signoff/ and the pad ring example, run:
 
-The same bench then runs the transistor cell (the extracted leaves wired by cells/haclamp.spice) and the model on two stimuli and prints the error on peak VDD of each as a magnitude: the 1 A, 100 ns pulse of tb/vdd_pulse.sp, and a 1 A HBM step with a 2 ns rise (100 pF charged to 1541 V, discharged through 1.5 kohm and 1.49 uH into VDD through both clamp buses). It prints the overshoot of both above their plateau too. The bench takes about a minute a corner on one core. The figures below come from the clamp_model bench of `signoff run signoff/haclamp.toml`.
+```
+make check
+```
 
-| Figure | Typical | Slow | Fast | Slow_cold |
-|---|---|---|---|---|
-| Peak VDD on the pulse, transistors (cell_vdd_peak_v) | 2.903 V | 3.319 V | 2.633 V | 3.021 V |
-| Peak VDD on the pulse, model (model_vdd_peak_v) | 2.944 V | 3.327 V | 2.660 V | 3.009 V |
-| Error on the pulse (vdd_peak_error_pct) | 1.40% | 0.24% | 1.02% | 0.40% |
-| Overshoot above the pulse's plateau, transistors / model | 0.18 / 0.28 V | 0.06 / 0.16 V | 0.27 / 0.35 V | 0.27 / 0.34 V |
-| Peak VDD on the HBM step, transistors (cell_hbm_peak_v) | 5.381 V | 6.065 V | 4.859 V | 5.506 V |
-| Peak VDD on the HBM step, model (model_hbm_peak_v) | 5.280 V | 5.783 V | 4.793 V | 5.306 V |
-| Error on the HBM step (model_hbm_error_pct) | 1.89% | 4.65% | 1.36% | 3.63% |
-| Overshoot above the HBM plateau, transistors / model | 2.85 / 2.81 V | 3.04 / 2.84 V | 2.66 / 2.64 V | 2.96 / 2.83 V |
-| Time of the HBM peak, transistors / model | 0.20 / 0.19 ns | 0.21 / 0.21 ns | 0.19 / 0.18 ns | 0.20 / 0.19 ns |
-| Detector RC (model_rc_us) | 1.003 us | 1.236 us | 0.807 us | 1.198 us |
-| Stage 1 trip (model_trip_fraction) | 0.514 | 0.526 | 0.514 | 0.499 |
-| Delay time constant (model_delay_ns) | 0.223 ns | 0.245 ns | 0.191 ns | 0.211 ns |
-| Stage 3 turn-on (model_turn_on_v) | 1.43 V | 1.55 V | 1.34 V | 1.50 V |
-| Driver resistance (model_drive_ohm) | 66 ohm | 91 ohm | 54 ohm | 67 ohm |
-| Rail capacitance, direct and behind its resistance | 1.82 + 0.65 pF, 174 ohm | 1.88 + 0.60 pF, 226 ohm | 1.78 + 0.64 pF, 138 ohm | 1.83 + 0.65 pF, 184 ohm |
-| Clamp drain voltage at 1 A (clamp_vds_1a_v) | 2.555 V | 3.052 V | 2.219 V | 2.572 V |
-| Clamp drain voltage at 2 A (clamp_vds_2a_v) | 3.93 V | 4.77 V | 3.36 V | 4.04 V |
-
-The HBM step peaks 0.2 ns into the discharge, while the clamp gate is still rising, so the rail capacitance and the first pull of the driver set it, and the clamp's static voltage decides little. On the transistors the 1 A step with a 2 ns rise lifts VDD to 5.38 V at typical and 6.07 V at slow, above the 5.0 V that the specification sets for the 1 A pulse with 5 ns edges. No row covers an HBM step, and the datasheet lists VDD to VSS HBM as not rated.
-
-`make hbm` runs the bench at every corner with HBM steps of 0.1 A up to 2 A on the model alone, at both ends of the standard's 2 to 10 ns rise-time range (1.49 uH and 8.90 uH), and records the worse of the two against the charging voltage and the peak current, failures too, in model/hbm_results.md and doc/hbm.png. The 2 ns rise is the worse at every step. On the model peak VDD passes 5.0 V from the 0.5 A step (771 V) at slow and from the 0.8 A step (1233 V) at typical. These figures are the model's, never a rating of the cell.
+`make check` also runs `make ring`, which places two Haclamp cells in the stock flow's pad ring (see Sign-off runs and examples at the end, and the datasheet's Integration section).
 
 ## Layout
+
+| View | File, or the target that builds it | Made by | Checked by |
+|---|---|---|---|
+| Schematic | cells/haclamp.spice, with cells/pads_VARIANT.spice and the leaf cells | written by hand | LVS of every variant in `signoff/haclamp_cell.toml` |
+| Layout | build/gds/VARIANT/haclamp.gds, `make layout` | layout/draw.py from the kit's PCells | the kit's DRC and LVS in signoff, and layout/check_rules.py (`layout_rules`) |
+| Abstract | build/gds/VARIANT/haclamp.lef, `make layout` | layout/lef.py from the drawn pins and rail stubs | signoff's LEF check (size, site, pins on their own nets, all metal covered), and `make ring` |
+| Verilog | build/gds/VARIANT/haclamp.v, `make layout` | layout/lef.py from the LEF's pin table | tests/test_verilog_view.py (Icarus with the self-test controller, and Yosys as a black box), and the synthesis in `make ring` |
+| Extracted netlist | build/signoff/haclamp_cell-VARIANT/netlists/haclamp.spice; on esd build/gds/esd/haclamp_extracted.spice, `make layout` | signoff's Magic extraction; on esd layout/extract_own.py | signoff's pex and LVS checks, then every bench of the whole-cell runs |
+| Abutment rows | build/gds/base/abut_row.gds and abut_row_pad.gds, `make layout` | layout/row.py from the kit's GDS | the kit's DRC and LVS in `signoff/blocks.toml` |
+| Clamp model | model/clamp.va | written by hand, parameters extracted per corner | model_agreement and model_hbm_agreement |
+
+No Liberty view is made, so a timing tool sees the cell's FORCE and GATE_N as untimed pins.
 
 ![Whole cell](doc/layout.png)
 
@@ -231,6 +214,54 @@ Every N+ area on PAD, the N+ diode and the transmission gate's NMOS drain, sits 
 
 The wide variant doubles the gap, which lowers the gain of the parasitic npn (about as the inverse square of its base width while transport across the p-well limits it). That benefit is not simulated, because no kit model or extraction holds the npn. The wider rings cost width in the outer band, which every variant fits. The kit's diodevss_4kv draws its own n-well ring 2.88 um from its N+ emitters at PAD and has no spacing parameter, so guard_ring_spacing reads 2.88 um on esd and stands in `signoff/pending` for that variant: the kit rates its device as it draws it. layout/check_rules.py finds every N+ area connected to PAD from the drawing, measures its distance to the nearest n-well against the floor of the variant it is told, and checks that it lies in a closed P+ ring with contacts on every side and in a closed n-well ring with ties on every side, so a ring with a side missing fails. It also measures LU.b at the farthest point of every N+ area, the wide-line spacing rules, and the pad path at 2 A. The kit's area-scaled antenna diode models do not reward perimeter, so stripes serve the N+ diode only in layout, not in the pad figures.
 
+## Clamp model
+
+model/clamp.va is a Verilog-A model of the whole rail clamp for OpenVAF, built into build/model/clamp.osdi by `make model`. It has three terminals, VDD, VSS and VSS_CLAMP, because the clamp current and the gate charge return through VSS_CLAMP as they do in the cell, so the model sits behind the same return bus resistance as the transistors. The detector, the driver and the rail capacitance return to VSS. It models the clamp for ESD only, with the force path left out. Its equations follow the circuit:
+
+- The detector is a resistor from VDD charging a capacitor, the node RC.
+- Stage 1 trips when RC passes a fixed share of VDD. A delay node follows stage 1 through a unit RC, and stage 3 pulls GATE to VDD through the driver resistance once that node passes a turn-on voltage. On a fast edge only the clamp's gate-drain capacitance lifts GATE until the delay runs out. GATE is pulled to VSS as soon as stage 1 trips.
+- GATE carries the clamp's gate-drain capacitance and a gate capacitance that steps from its off value to its inversion value at the inversion voltage.
+- The clamp current comes from a 14-point table of drain current against drain voltage with the gate at the drain, from 0.1 mA to 2 A, interpolated piecewise linearly in log current with rounded corners. With the gate below the drain the device is in saturation, so the table is read at the gate voltage, raised by a DIBL share of the drain voltage above it and by a drain shift that impact ionisation adds above about 3 V. The current carries a factor tanh(VDS/2Vt), so it is zero at zero drain voltage.
+- The rail capacitance is that of every block on the rail but the detector, part of it direct and part behind a resistance, because much of it is the driver's own nodes, which its stages charge through their devices.
+
+The clamp_model bench (model/clamp_model.py, a command bench in signoff/haclamp.toml that lists the seven leaves) takes every parameter from runs of the extracted leaf blocks at the corner in hand. model/extract.py holds the extraction, and tests/test_extract.py and tests/test_hbm.py its tests.
+
+| Block run | Parameters |
+|---|---|
+| Detector, supply step through 1 ohm | r_det from the charging current, c_det from the time constant |
+| Driver, RC swept at the corner supply, then finely across GATE's fall from 90% to 10% | trip_fraction, trip_width |
+| Driver loaded by the clamp with its drain on the supply, RC at VSS, supply edges of 0.35 and 1.4 ns | tau_delay, r_drive and v_turn_on, fitted with the model's own gate equations until GATE reaches 1.5 V |
+| Clamp with the gate at the drain, 0.3 to 0.95 V by voltage and 20 mA to 2 A by current | v01 to v14 at i01 to i14 |
+| Clamp with the drain on the supply, gate swept; drain swept from 3 to 7 V at the gate voltage for 0.1 A | dibl; the drain shift x1 to x9 |
+| Clamp gate ramp with the drain on the supply, and drain ramp with the gate at VSS | c_gate_off, c_gate_on, v_inversion, net of the clamp's own gate-drain part |
+| Every block on the rail but the detector, supply edges of 0.1, 0.5 and 2 ns with RC and GATE held at VSS | c_rail, c_rail_slow, r_rail_slow; c_gd from the current into GATE |
+
+The same bench then runs the transistor cell (the extracted leaves wired by cells/haclamp.spice) and the model on two stimuli and prints the error on peak VDD of each as a magnitude: the 1 A, 100 ns pulse of tb/vdd_pulse.sp, and a 1 A HBM step with a 2 ns rise (100 pF charged to 1541 V, discharged through 1.5 kohm and 1.49 uH into VDD through both clamp buses). It prints the overshoot of both above their plateau too. The bench takes about a minute a corner on one core. The figures below come from the clamp_model bench of `signoff run signoff/haclamp.toml`.
+
+| Figure | Typical | Slow | Fast | Slow_cold |
+|---|---|---|---|---|
+| Peak VDD on the pulse, transistors (cell_vdd_peak_v) | 2.903 V | 3.319 V | 2.633 V | 3.021 V |
+| Peak VDD on the pulse, model (model_vdd_peak_v) | 2.944 V | 3.327 V | 2.660 V | 3.009 V |
+| Error on the pulse (vdd_peak_error_pct) | 1.40% | 0.24% | 1.02% | 0.40% |
+| Overshoot above the pulse's plateau, transistors / model | 0.18 / 0.28 V | 0.06 / 0.16 V | 0.27 / 0.35 V | 0.27 / 0.34 V |
+| Peak VDD on the HBM step, transistors (cell_hbm_peak_v) | 5.381 V | 6.065 V | 4.859 V | 5.506 V |
+| Peak VDD on the HBM step, model (model_hbm_peak_v) | 5.280 V | 5.783 V | 4.793 V | 5.306 V |
+| Error on the HBM step (model_hbm_error_pct) | 1.89% | 4.65% | 1.36% | 3.63% |
+| Overshoot above the HBM plateau, transistors / model | 2.85 / 2.81 V | 3.04 / 2.84 V | 2.66 / 2.64 V | 2.96 / 2.83 V |
+| Time of the HBM peak, transistors / model | 0.20 / 0.19 ns | 0.21 / 0.21 ns | 0.19 / 0.18 ns | 0.20 / 0.19 ns |
+| Detector RC (model_rc_us) | 1.003 us | 1.236 us | 0.807 us | 1.198 us |
+| Stage 1 trip (model_trip_fraction) | 0.514 | 0.526 | 0.514 | 0.499 |
+| Delay time constant (model_delay_ns) | 0.223 ns | 0.245 ns | 0.191 ns | 0.211 ns |
+| Stage 3 turn-on (model_turn_on_v) | 1.43 V | 1.55 V | 1.34 V | 1.50 V |
+| Driver resistance (model_drive_ohm) | 66 ohm | 91 ohm | 54 ohm | 67 ohm |
+| Rail capacitance, direct and behind its resistance | 1.82 + 0.65 pF, 174 ohm | 1.88 + 0.60 pF, 226 ohm | 1.78 + 0.64 pF, 138 ohm | 1.83 + 0.65 pF, 184 ohm |
+| Clamp drain voltage at 1 A (clamp_vds_1a_v) | 2.555 V | 3.052 V | 2.219 V | 2.572 V |
+| Clamp drain voltage at 2 A (clamp_vds_2a_v) | 3.93 V | 4.77 V | 3.36 V | 4.04 V |
+
+The HBM step peaks 0.2 ns into the discharge, while the clamp gate is still rising, so the rail capacitance and the first pull of the driver set it, and the clamp's static voltage decides little. On the transistors the 1 A step with a 2 ns rise lifts VDD to 5.38 V at typical and 6.07 V at slow, above the 5.0 V that the specification sets for the 1 A pulse with 5 ns edges. No row covers an HBM step, and the datasheet lists VDD to VSS HBM as not rated.
+
+`make hbm` runs the bench at every corner with HBM steps of 0.1 A up to 2 A on the model alone, at both ends of the standard's 2 to 10 ns rise-time range (1.49 uH and 8.90 uH), and records the worse of the two against the charging voltage and the peak current, failures too, in model/hbm_results.md and doc/hbm.png. The 2 ns rise is the worse at every step. On the model peak VDD passes 5.0 V from the 0.5 A step (771 V) at slow and from the 0.8 A step (1233 V) at typical. These figures are the model's, never a rating of the cell.
+
 ## Operation
 
 A fast edge on VDD finds the detector node RC still near VSS, so stage 1 drives high, stage 2 low and stage 3 lifts GATE to VDD. The clamp then conducts until RC charges past the trip point of stage 1. With the trip point near VDD/2 and RC about 1 us, that is about RC ln 2, or 0.7 us, by hand calculation (not a simulated figure), which is several times the 100 ns pulse. A power-on ramp or a supply step leaves RC within a few tens of millivolts of VDD, and the clamp stays off.
@@ -297,22 +328,7 @@ The planted fault tests/faults/sample_early.patch moves the compare one cycle ea
 | doc/ | The datasheet, its plots and their script, the design review and the record of design failures |
 | flow/ | The self-test controller's stock OpenROAD flow (its script, configuration and constraints), and the pad ring example with its chip top, configuration and check |
 
-## Running
-
-The project needs the sign-off command `signoff`, ngspice, Icarus Verilog (iverilog and vvp), OpenVAF, KLayout's Python module and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a sign-off run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
-
-To set up and run the main testbench, the 1 A pulse into VDD at the typical corner, run:
-
-```
-pip install -r requirements.txt
-make
-```
-
-To pass the tests, which are the unit tests, the layout build, the whole sign-off run on every configuration in signoff/ and the pad ring example, run:
-
-```
-make check
-```
+## Sign-off runs and examples
 
 The three configurations are signoff/haclamp.toml (kind models: every locked row, on the extracted leaf blocks of the base variant wired by the hand-written top), signoff/blocks.toml (kind analog: DRC, LVS and one row on each leaf alone, and the abutment rows with the kit's fillers and analog pad) and signoff/haclamp_cell.toml (kind analog: the binding rows, the layout rules and the planted faults on the extracted whole cell). The whole-cell configuration runs once for each variant, as haclamp_cell-base by default, as haclamp_cell-wide with `signoff run signoff/haclamp_cell.toml -D variant=wide`, and as haclamp_cell-esd with `signoff run signoff/haclamp_cell.toml -D variant=esd -D extracted=build/gds/esd/haclamp_extracted.spice`, which names the esd variant's own extracted netlist (with `-D variant=esd` alone signoff stops at pex and asks for it). `make check` runs all three. It runs the five sign-off runs side by side, each on a share of the cores, writes each one's output to build/logs/ and prints the logs in turn once all have ended. The two logic benches run alone with `signoff sim signoff/haclamp.toml selftest_bench selftest_reset`. A single testbench at another corner can be run with `signoff sim signoff/haclamp.toml BENCH --corner slow`. The clamp_model bench loads build/model/clamp.osdi, so run `make model` (which `make check` does through its sign-off step) and `make layout` before it. `make hbm` runs the longer HBM sweep into model/hbm_results.md. The corners are typical (tt, 3.3 V, 25 C), slow (ss, 3.0 V, 125 C), fast (ff, 3.6 V, -40 C) and slow_cold (ss, 3.0 V, -40 C).
 

@@ -250,6 +250,8 @@ The ring script places bondpad_70x70 only on instances whose names match sg13g2_
 
 No connection pattern of the platform matches iovss_clamp. The ring script's connect_by_abutment puts it on IOVSS, because its rail touches the neighbour's iovss pin, which the kit's LEF draws as one pin over both wide iovss rails. The neighbour can be a filler, a pad or a corner. You add nothing for it, but do not give iovss_clamp a net of its own in your netlist or your connection rules.
 
+The cell's side strips carry the kit's five FEOL guard bands at the kit's heights (n-well bands at 5.38 to 61.62, 147.73 to 149.27 and 166.23 to 167.77 um, P+ bands at 64.82 to 140.35 and 156.67 to 157.33 um), each tied to the rail the kit ties it to, so the ring's guard bands run on through the cell. The narrow P+ band at 157 um is left open in the cell, as in the kit's fillers, and takes the core vss from the next kit pad cell. The abutment rows in `signoff/blocks.toml` hold each band one net across every joint, beside a filler and beside sg13g2_IOPadAnalog. Beside any kit pad cell that ties vss to its P+ band, as the analog pad does, vss and iovss meet through the substrate, and a chip-level LVS will report them as one net there.
+
 The flow's database only records iovss_clamp on IOVSS. In metal the second wide iovss rail (y 34.5 to 60 um) runs around the whole ring through every kit cell and corner, and meets the outer iovss rail only inside sg13g2_IOPadIn, sg13g2_IOPadIOVss and sg13g2_IOPadVss, through their Metal1 to Metal3. The fillers, the corner, sg13g2_IOPadIOVdd, sg13g2_IOPadVdd and the output, tristate, bidirectional and analog pads leave the gap open. In the example ring the rails meet in six cells (three sg13g2_IOPadIn, two sg13g2_IOPadIOVss and one sg13g2_IOPadVss), and `make ring` fails on a ring with none. A chip-level LVS (not run here) will find VSS_CLAMP and VSS as one net when the ring holds such a cell, and as two nets, which it reports against your netlist, when it does not. The clamp current returns along the second rail to the nearest such cell, so place one close to each Haclamp, best the sg13g2_IOPadIOVss that brings in the ring's ground. Keep the ring's resistance from the cell to the supply pads small beside the cell's own 0.03 ohm of clamp buses, because peak VDD rises by 1 V per ohm at 1 A.
 
 ### Example ring
