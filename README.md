@@ -149,8 +149,8 @@ layout/rails.py reads every rail rectangle of the kit's filler sg13g2_Filler200 
 
 | Kit rail | Height (um) | Haclamp net | Counted across the cell (ohm, 27 C) |
 |---|---|---|---|
-| iovss | 7 to 32.5 | VSS | 0.134 (rail_vss) |
-| iovss | 34.5 to 60 | VSS_CLAMP | 0.057 (rail_vss_clamp) |
+| iovss | 7 to 32.5 | VSS | 0.072 base, 0.073 wide, 0.070 esd (rail_vss) |
+| iovss | 34.5 to 60 | VSS_CLAMP | 0.062 base and wide, 0.070 esd (rail_vss_clamp) |
 | iovdd | 66 to 91.5 and 93.5 to 119 | VDD | 0.034 (rail_vdd) |
 | iovss | 126 to 134 | VSS | 0.25 (rail_vss_inner) |
 | vss, vdd | 140 to 158 and 160 to 178, swapped between Metal3 and Metal4 | VSSC, VDDC | 0.12 each (rail_vssc, rail_vddc) |
