@@ -49,7 +49,7 @@ DRIVER_EDGES = (0.35, 1.4)
 
 # The peak comes in the first half nanosecond of the edge, so hold the step to 0.05 ns
 # with the options of tb/vdd_pulse.sp.
-OPTIONS = ".options method=gear maxord=2 reltol=1e-4 abstol=1e-8 vntol=1e-4 gmin=1e-10\n"
+OPTIONS = ".options klu method=gear maxord=2 reltol=1e-4 abstol=1e-8 vntol=1e-4 gmin=1e-10\n"
 
 # both clamp buses from the feed node, with the return current read at vret
 CLAMP_BUSES = """\

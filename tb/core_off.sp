@@ -61,7 +61,9 @@ blow xdut.force_hv 0 i = {max(-preset, 0) * 1u} * v(envelope) * tanh(max(v(xdut.
 * stopped mid-ramp. 0.1 nA still resolves a current held to 1 uA.
 * The drop cases hold the step to 100 ns, because with FORCE high the extracted esd cell stopped
 * with a time step too small in a diodevdd_4kv at fast, 2.4 us in, at 200 ns.
-.options method=gear maxord=2 reltol=1e-4 abstol=1e-10 vntol=1e-5 gmin=1e-12 chgtol=1e-12
+* KLU factors the extracted cell's matrix in a fraction of the time that the default solver
+* takes after gmin stepping, with the same figures.
+.options klu method=gear maxord=2 reltol=1e-4 abstol=1e-10 vntol=1e-5 gmin=1e-12 chgtol=1e-12
 .control
 set num_threads=1
 save i(vsup) v(xdut.force_hv) v(xdut.force_hv_b)

@@ -46,9 +46,12 @@ xstiff PAD_STIFF CORE_STIFF VDD_STIFF 0 VSS_CLAMP_STIFF VDDC vssc FORCE GATE_N_S
 * between 0.2 ns and a 0.5 ns limit with reltol 1e-4. The charge tolerance of 1e-12 C keeps the
 * extracted wide cell past the release at slow, where the P+ pad diode stopped the run with the
 * default. The run stops 0.5 us after the longest window. The operating point may take 1000
-* iterations and 100 gmin steps: with the planted short force resistor the operating point failed at
-* fast with the default 100 iterations on the wide cell, and with the default gmin steps on base.
-.options method=gear maxord=2 reltol=1e-3 abstol=1e-8 vntol=1e-4 gmin=1e-10 chgtol=1e-12 itl1=1000 gminsteps=100
+* iterations, after which ngspice's dynamic gmin and source stepping find it for every variant and
+* corner of the present drawing, the planted force resistor short included (24 operating points
+* run). 100 spice3 gmin steps failed on seven of them, and which method holds moves with the netlist.
+* KLU factors the extracted cell's matrix in a fraction of the time that the default solver
+* takes after gmin stepping, with the same figures.
+.options klu method=gear maxord=2 reltol=1e-3 abstol=1e-8 vntol=1e-4 gmin=1e-10 chgtol=1e-12 itl1=1000
 .control
 set num_threads=1
 tran 0.1n 1u 0 0.2n

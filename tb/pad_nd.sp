@@ -45,7 +45,9 @@ xdut PAD CORE VDD VSS VSS_CLAMP VDDC VSSC FORCE GATE_N haclamp
 * esd schematic, 0.25 ns stopped with a time step too small at FORCE_HV at the end of the fall
 * (PD, slow) and 0.2 ns at the start of the rise (ND, slow_cold). Each pulse run stops 1 ns into
 * the fall, once the flat top has been read.
-.options method=gear maxord=2 reltol=1e-4 abstol=1e-8 vntol=1e-4 gmin=1e-10
+* KLU factors the extracted cell's matrix in a fraction of the time that the default solver
+* takes after gmin stepping, with the same figures.
+.options klu method=gear maxord=2 reltol=1e-4 abstol=1e-8 vntol=1e-4 gmin=1e-10
 .control
 set num_threads=1
 

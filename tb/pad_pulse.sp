@@ -47,7 +47,9 @@ xdut PAD CORE VDD 0 VSS_CLAMP VDDC vssc FORCE GATE_N haclamp
 * transistors with bcs passives stopped in the N+ diode's perimeter part with a time step too
 * small, and reltol is 1e-4, because the extracted striped P+ diode stopped at the start of the
 * edge at slow_cold with 1e-3.
-.options method=gear maxord=2 reltol=1e-4 abstol=1e-8 vntol=1e-4 gmin=1e-10
+* KLU factors the extracted cell's matrix in a fraction of the time that the default solver
+* takes after gmin stepping, with the same figures.
+.options klu method=gear maxord=2 reltol=1e-4 abstol=1e-8 vntol=1e-4 gmin=1e-10
 .control
 set num_threads=1
 

@@ -34,7 +34,9 @@ xclamp VDD GATE VSS_CLAMP 0 clamp
 xup VDDC vssc VDD 0 FORCE FORCE_HV FORCE_HV_B level_up
 xdown VDDC vssc 0 GATE GATE_N level_down
 
-.options method=gear maxord=2 reltol=1e-4 abstol=1e-8 vntol=1e-4 gmin=1e-10
+* KLU factors the extracted cell's matrix in a fraction of the time that the default solver
+* takes after gmin stepping, with the same figures.
+.options klu method=gear maxord=2 reltol=1e-4 abstol=1e-8 vntol=1e-4 gmin=1e-10
 .control
 set num_threads=1
 

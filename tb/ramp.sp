@@ -42,7 +42,9 @@ blow xdut.force_hv 0 i = {max(-preset, 0) * 1u} * v(envelope) * tanh(max(v(xdut.
 
 * The charge tolerance is 1e-12 C, as in core_off: without it one mismatch sample of the base
 * cell stopped with a time step too small in the P+ pad diode 14 us after the high preset let go.
-.options method=gear maxord=2 reltol=1e-3 abstol=1e-10 vntol=1e-5 gmin=1e-12 chgtol=1e-12
+* KLU factors the extracted cell's matrix in a fraction of the time that the default solver
+* takes after gmin stepping, with the same figures.
+.options klu method=gear maxord=2 reltol=1e-3 abstol=1e-10 vntol=1e-5 gmin=1e-12 chgtol=1e-12
 .control
 set num_threads=1
 set wr_singlescale

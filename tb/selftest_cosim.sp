@@ -50,7 +50,9 @@ rslow slow 0 1meg
 * FORCE driven through a core buffer
 xdrive FORCE force_core VDDC vssc sg13g2_buf_1
 
-.options method=gear maxord=2 reltol=1e-3 abstol=1e-8 vntol=1e-4 gmin=1e-10
+* KLU factors the extracted cell's matrix in a fraction of the time that the default solver
+* takes after gmin stepping, with the same figures.
+.options klu method=gear maxord=2 reltol=1e-3 abstol=1e-8 vntol=1e-4 gmin=1e-10
 .control
 set num_threads=1
 

@@ -27,7 +27,9 @@ xdut PAD CORE VDD 0 VSS_CLAMP VDDC vssc FORCE GATE_N haclamp
 
 * The charge tolerance is 1e-12 C, as in core_off: with the N+ diode on PAD in the extracted
 * leaves the run stopped with a time step too small in it at slow, 3 ns into the step.
-.options method=gear maxord=2 reltol=1e-4 abstol=1e-10 vntol=1e-5 gmin=1e-12 chgtol=1e-12
+* KLU factors the extracted cell's matrix in a fraction of the time that the default solver
+* takes after gmin stepping, with the same figures.
+.options klu method=gear maxord=2 reltol=1e-4 abstol=1e-10 vntol=1e-5 gmin=1e-12 chgtol=1e-12
 .control
 set num_threads=1
 set wr_singlescale

@@ -34,7 +34,9 @@ xtm td tg 0 0 sg13_hv_nmos w=100u l=0.5u ng=10
 * held to 0.1 ns. On the extracted whole cell at typical the peak read 3.029 V here, 3.026 V
 * at 0.05 ns and 3.035 V at 0.2 ns. At reltol 1e-3 and 0.2 ns it read 2.94 V, too low.
 * The run stops 20 ns after the falling edge, once every figure is read.
-.options method=gear maxord=2 reltol=1e-4 abstol=1e-8 vntol=1e-4 gmin=1e-10
+* KLU factors the extracted cell's matrix in a fraction of the time that the default solver
+* takes after gmin stepping, with the same figures.
+.options klu method=gear maxord=2 reltol=1e-4 abstol=1e-8 vntol=1e-4 gmin=1e-10
 .control
 set num_threads=1
 set wr_singlescale

@@ -34,7 +34,9 @@ xdut PAD CORE VDD 0 VSS_CLAMP VDDC vssc FORCE GATE_N haclamp
 
 * Start from zero with uic and the pad mode options. Each run stops 1 ns into the fall, once the
 * flat top has been read.
-.options method=gear maxord=2 reltol=1e-4 abstol=1e-8 vntol=1e-4 gmin=1e-10
+* KLU factors the extracted cell's matrix in a fraction of the time that the default solver
+* takes after gmin stepping, with the same figures.
+.options klu method=gear maxord=2 reltol=1e-4 abstol=1e-8 vntol=1e-4 gmin=1e-10
 .control
 set num_threads=1
 
