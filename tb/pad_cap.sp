@@ -34,9 +34,7 @@ cbondpad PAD 0 {cbondpad}
 voffset probe PAD dc -10m
 rcore probe CORE 1e12
 
-* KLU factors the extracted cell's matrix in a fraction of the time that the default solver
-* takes after gmin stepping, with the same figures.
-.options klu method=gear maxord=2 reltol=1e-3 abstol=1e-12 vntol=1e-6 gmin=1e-12
+.options method=gear maxord=2 reltol=1e-3 abstol=1e-12 vntol=1e-6 gmin=1e-12
 .control
 set num_threads=1
 

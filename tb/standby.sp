@@ -26,9 +26,7 @@ rpad PAD 0 100k
 rcore CORE 0 100k
 xdut PAD CORE VDD 0 VSS_CLAMP VDDC vssc FORCE GATE_N haclamp
 
-* KLU factors the extracted cell's matrix in a fraction of the time that the default solver
-* takes after gmin stepping, with the same figures.
-.options klu method=gear maxord=2 reltol=1e-4 abstol=1e-13 vntol=1e-6 gmin=1e-13
+.options method=gear maxord=2 reltol=1e-4 abstol=1e-13 vntol=1e-6 gmin=1e-13
 .control
 set num_threads=1
 
