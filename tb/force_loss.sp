@@ -41,9 +41,7 @@ xdut PAD CORE VDD 0 VSS_CLAMP VDDC vssc FORCE GATE_N haclamp
 * a corner; at 1 ns the clamp's off time moved by at most 1.2 ns and the settled current by
 * under 1% on the extracted cells, and without the charge tolerance the base cell stopped in the
 * P+ pad diode at slow_cold.
-* KLU factors the extracted cell's matrix in a fraction of the time that the default solver
-* takes after gmin stepping, with the same figures.
-.options klu method=gear maxord=2 reltol=1e-4 abstol=1e-8 vntol=1e-4 gmin=1e-10 chgtol=1e-12
+.options method=gear maxord=2 reltol=1e-4 abstol=1e-8 vntol=1e-4 gmin=1e-10 chgtol=1e-12
 .control
 set num_threads=1
 tran 0.1n 10u 0 1n

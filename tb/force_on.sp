@@ -47,11 +47,10 @@ xstiff PAD_STIFF CORE_STIFF VDD_STIFF 0 VSS_CLAMP_STIFF VDDC vssc FORCE GATE_N_S
 * extracted wide cell past the release at slow, where the P+ pad diode stopped the run with the
 * default. The run stops 0.5 us after the longest window. The operating point may take 1000
 * iterations, after which ngspice's dynamic gmin and source stepping find it for every variant and
-* corner of the present drawing, the planted force resistor short included (24 operating points
-* run). 100 spice3 gmin steps failed on seven of them, and which method holds moves with the netlist.
-* KLU factors the extracted cell's matrix in a fraction of the time that the default solver
-* takes after gmin stepping, with the same figures.
-.options klu method=gear maxord=2 reltol=1e-3 abstol=1e-8 vntol=1e-4 gmin=1e-10 chgtol=1e-12 itl1=1000
+* corner of the present drawing, the planted force resistor short included (28 operating points
+* run). 100 spice3 gmin steps failed on seven of them, KLU on the models configuration and esd at
+* fast, and which method holds moves with the netlist.
+.options method=gear maxord=2 reltol=1e-3 abstol=1e-8 vntol=1e-4 gmin=1e-10 chgtol=1e-12 itl1=1000
 .control
 set num_threads=1
 tran 0.1n 1u 0 0.2n

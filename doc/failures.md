@@ -200,7 +200,7 @@ The first CI run with the esd variant and the joined pad plates stopped five run
 The first CI run with the esd variant took 39.5 minutes and 196 CPU minutes, against 40 and 200. `force_loss`, held to a 0.2 ns step over 10 us, took 14.5 CPU minutes in each of the four runs. Fix: it is held to 1 ns, with the 1e-12 C charge tolerance, which moved its figures by at most 1.2 ns and 1%, and fault runs build only the variant they test.
 
 ## Planted force resistor short at fast on base
-In the CI run after the time-step fixes, the planted short of the force resistor went uncaught on base: its `force_on` run at fast stopped at the operating point (gmin and source stepping both failed), so force_current_stiff gave no value there, and fast is the one corner where the faulty cell passes 500 mA. 100 gmin steps of spice3's kind found it there, but in the next CI run, after the pin names and guard bands changed the extracted netlists, they failed on the unfaulted wide and esd cells at fast, while ngspice's own dynamic gmin and source stepping now found all 24 operating points (three variants, four corners, with and without the fault). The same run stopped one mismatch sample of `ramp` on base (45 us into the high case) and `core_off` at typical on wide (1.6 us in), each with a time step too small in a P+ pad diode. A rerun inside the deck with a smaller step limit passed, but the stopped run's error stays in the log, and signoff rightly fails such a run, so the decks do not rerun. Fix: the whole-cell transient benches use ngspice's KLU solver, with which the three stopped cases and the slowest ones below run through with the same figures to four or more digits, and `force_on` keeps 1000 iterations without the spice3 gmin steps. `pad_cap` and `standby` keep the default solver: in a CI run with KLU everywhere, `pad_cap`'s AC sweep on wide took over 8 minutes at fast and `standby` at 125 C over 10 minutes, several times their earlier run times. ngspice runs no noise analysis with KLU, so `tgate_noise` keeps it too.
+In the CI run after the time-step fixes, the planted short of the force resistor went uncaught on base: its `force_on` run at fast stopped at the operating point (gmin and source stepping both failed), so force_current_stiff gave no value there, and fast is the one corner where the faulty cell passes 500 mA. 100 gmin steps of spice3's kind found it there, but in the next CI run, after the pin names and guard bands changed the extracted netlists, they failed on the unfaulted wide and esd cells at fast, while ngspice's own dynamic gmin and source stepping now found all 24 operating points (three variants, four corners, with and without the fault). The same run stopped one mismatch sample of `ramp` on base (45 us into the high case) and `core_off` at typical on wide (1.6 us in), each with a time step too small in a P+ pad diode. A rerun inside the deck with a smaller step limit passed, but the stopped run's error stays in the log, and signoff rightly fails such a run, so the decks do not rerun. Fix: the whole-cell transient benches use ngspice's KLU solver, with which the three stopped cases and the slowest ones below run through with the same figures to four or more digits, and `force_on` keeps 1000 iterations without the spice3 gmin steps. `force_on` and `force_loss` keep the default solver, because with KLU their operating points failed at fast (`force_on` on esd and on the models configuration, `force_loss` on wide), while the default solver found them all (slow_cold on esd then takes 9 minutes in `force_on`). The benches that start from an unpowered cell or with uic, and `step` and `force_pulse`, ran every corner and variant with KLU. `pad_cap` and `standby` keep the default solver too: in a CI run with KLU everywhere, `pad_cap`'s AC sweep on wide took over 8 minutes at fast and `standby` at 125 C over 10 minutes, several times their earlier run times. ngspice runs no noise analysis with KLU, so `tgate_noise` keeps it too.
 
 ## Slow corner runs on esd
 `force_on` at slow_cold took 11.4 minutes on the esd cell and 1 to 2 minutes at the other corners, and `step` and `force_pulse` at slow_cold 4 to 7 minutes against under one. The operating point there needed spice3's true gmin stepping, after which the default sparse solver's pivot order made every factorization about 50 times slower (170 of 202 s of a `step` run in factoring). Fix: KLU, with which that `step` run takes 9 s and that `force_on` run 67 s.
