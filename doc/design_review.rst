@@ -310,7 +310,7 @@ The plan was reviewed before design work, from the requirements and the plan alo
    * - 60
      - The wide variant's pad_cap_supply read 0.792 pF at slow, 8 fF under the row, and no bench offsets VSSC from VSS.
      - minor
-     - No margin was gained on wide, whose rings set its wiring. The esd variant's wiring is counted as extracted, 268 fF at PAD after a second drawing, and its pad_cap_supply (0.849 pF at slow) stands in ``signoff/pending``. The VSSC offset is not run.
+     - No margin was gained on wide, whose rings set its wiring. The esd variant's wiring is counted as extracted, 268 fF at PAD after a second drawing, and its pad_cap_supply (0.853 pF at slow, with the guard bands) stands in ``signoff/pending``. The VSSC offset is not run.
      - ``pad_cap`` on every variant; ``signoff/pending`` (haclamp_cell-esd:spec:pad_cap_supply, vssc_offset).
    * - 61
      - Magic has no extraction device for the kit's ESD diodes, so signoff asks for the project's own extracted netlist, and the rule script counted only dantenna, so an esd netlist without its diodes would have passed it.

@@ -17,12 +17,12 @@ Haclamp is a 3.3 V analog I/O pad cell for IHP SG13G2. It protects analog pins, 
 
 ## Results
 
-The binding figures come from the whole-cell configuration, run once for each variant (`signoff run signoff/haclamp_cell.toml` for base, `-D variant=wide`, and `-D variant=esd -D extracted=build/gds/esd/haclamp_extracted.spice`). Each run extracts that variant's whole drawn cell (layout/draw.py) and runs every bench on it at the four corners (typical, slow, fast, slow_cold), with 10 fixed-seed mismatch samples where a row asks for them. The column of extracted leaves comes from `signoff run signoff/haclamp.toml`, which wires the extracted leaf blocks of the base variant with the hand-written top cell, without the top wiring. The pad benches add the bond pad's capacitance in every configuration, and every run includes the clamp bus and pad path resistances counted from the drawing (tb/bus_resistance_VARIANT.spice). Worst is the worst corner's figure, at the corner named. The figures come from the `.ci/run` of 25 December 2026 on a clean clone. The last line of each whole-cell and models run is SIGNOFF OPEN, except that base read SIGNOFF FAIL there for one planted fault whose run stopped at the operating point (see doc/failures.md), and blocks ends SIGNOFF PASS. Every open item is listed in `signoff/pending`.
+The binding figures come from the whole-cell configuration, run once for each variant (`signoff run signoff/haclamp_cell.toml` for base, `-D variant=wide`, and `-D variant=esd -D extracted=build/gds/esd/haclamp_extracted.spice`). Each run extracts that variant's whole drawn cell (layout/draw.py) and runs every bench on it at the four corners (typical, slow, fast, slow_cold), with 10 fixed-seed mismatch samples where a row asks for them. The column of extracted leaves comes from `signoff run signoff/haclamp.toml`, which wires the extracted leaf blocks of the base variant with the hand-written top cell, without the top wiring. The pad benches add the bond pad's capacitance in every configuration, and every run includes the clamp bus and pad path resistances counted from the drawing (tb/bus_resistance_VARIANT.spice). Worst is the worst corner's figure, at the corner named. The figures come from the last `.ci/run` of 25 December 2026 on a clean clone. The last line of each whole-cell and models run is SIGNOFF OPEN, and blocks ends SIGNOFF PASS. That run took 30.2 minutes and 153 CPU minutes on 8 cores. Every open item is listed in `signoff/pending`.
 
 | Row | Figure | Limit | Extracted leaves, worst | Base whole cell, worst | Wide whole cell, worst | Esd whole cell, worst | At | Status |
 |---|---|---|---|---|---|---|---|---|
 | vdd_peak | Peak VDD, 1 A for 100 ns into VDD | at most 5.0 V | 3.32 V | 3.32 V | 3.32 V | 3.32 V | slow | met |
-| vdd_peak_typical | Peak VDD at the typical corner alone | at most 5.0 V | 2.91 V | 2.93 V | 2.93 V | 2.94 V | typical | met |
+| vdd_peak_typical | Peak VDD at the typical corner alone | at most 5.0 V | 2.91 V | 2.93 V | 2.93 V | 2.95 V | typical | met |
 | gate_hold | Lowest GATE above the clamp threshold over the pulse | at least 0 V | 1.67 V | 1.67 V | 1.67 V | 1.67 V | fast | met |
 | gate_hold_mismatch | The same over 10 mismatch samples | at least 0 V | 1.99 V | 1.99 V | 1.99 V | 1.99 V | typical | met |
 | vdd_peak_stretch | Peak VDD (stretch) | at most 4.5 V | 3.32 V | 3.32 V | 3.32 V | 3.32 V | slow | met |
@@ -32,12 +32,12 @@ The binding figures come from the whole-cell configuration, run once for each va
 | pad_peak_nd | Peak pad voltage at 1.00 A out of PAD, VDD grounded, VSS floating (ND) | at most 7.0 V | | 165 V | 165 V | 5.55 V | fast (esd: slow) | met on esd; missed on base and wide (pending) |
 | ramp_off | Clamp current above leakage, 100 us ramp to 3.6 V | at most 10 uA | 0.223 uA | 0.232 uA | 0.233 uA | 0.234 uA | slow_cold | met |
 | ramp_off_mismatch | The same over 10 mismatch samples | at most 10 uA | 0.131 uA | 0.134 uA | 0.136 uA | 0.136 uA | typical | met |
-| step_off | Clamp current above leakage, 300 mV step in 1 ns | at most 100 uA | 36.5 uA | 37.7 uA | 38.4 uA | 39.1 uA | slow | met |
-| step_off_mismatch | The same over 10 mismatch samples | at most 100 uA | 36.3 uA | 37.5 uA | 38.3 uA | 38.9 uA | typical | met |
+| step_off | Clamp current above leakage, 300 mV step in 1 ns | at most 100 uA | 36.5 uA | 37.7 uA | 38.5 uA | 39.2 uA | slow | met |
+| step_off_mismatch | The same over 10 mismatch samples | at most 100 uA | 36.3 uA | 37.6 uA | 38.4 uA | 39.0 uA | typical | met |
 | step_gate_peak | Clamp gate's peak during the step | at most 0.1 V | 7.3 mV | 7.5 mV | 7.5 mV | 7.5 mV | slow | met |
 | step_gate_peak_mismatch | The same over 10 mismatch samples | at most 0.1 V | 5.0 mV | 5.3 mV | 5.3 mV | 5.3 mV | typical | met |
-| pad_cap | Largest pad capacitance, bias 0 to 3.3 V, VDD 3.3 V, bond pad included | at most 0.8 pF | 0.579 pF | 0.680 pF | 0.694 pF | 0.764 pF | slow | met |
-| pad_cap_supply | The same with VDD at the corner's supply | at most 0.8 pF | 0.677 pF | 0.778 pF | 0.792 pF | 0.849 pF | slow | met on base and wide; missed on esd (pending) |
+| pad_cap | Largest pad capacitance, bias 0 to 3.3 V, VDD 3.3 V, bond pad included | at most 0.8 pF | 0.579 pF | 0.685 pF | 0.698 pF | 0.769 pF | slow | met |
+| pad_cap_supply | The same with VDD at the corner's supply | at most 0.8 pF | 0.677 pF | 0.783 pF | 0.796 pF | 0.853 pF | slow | met on base and wide; missed on esd (pending) |
 | standby | VDD plus VDDC current, clamp idle | at most 1 uA | 0.00014 uA | 0.00014 uA | 0.00014 uA | 0.00013 uA | typical | met |
 | standby_hot | The same at 125 C (stretch) | at most 10 uA | 0.22 uA | 0.22 uA | 0.22 uA | 0.26 uA | fast, 125 C | met |
 | core_off_current | VDD current with VDDC at 0 V, worst of four power sequences | at most 1 uA | 0.0004 uA | 0.0004 uA | 0.0004 uA | 0.0004 uA | typical | met |
@@ -48,7 +48,7 @@ The binding figures come from the whole-cell configuration, run once for each va
 | force_current_stiff | Largest forced clamp current, VDD fed at the corner supply through 1 ohm | at most 500 mA | 385 mA | 385 mA | 385 mA | 385 mA | fast | met |
 | force_window_stiff | Clamp window of the force one-shot, 1 ohm feed | 150 to 400 ns | 206 to 347 ns | 210 to 351 ns | 210 to 351 ns | 210 to 351 ns | fast, slow | met |
 | force_release | Highest GATE from 20 ns after a force window to the run's end, either feed | at most 0.2 V | 0.15 mV | 0.15 mV | 0.15 mV | 0.15 mV | slow | met |
-| force_pulse_peak | Peak VDD, 1 A for 100 ns on the powered rail 50 ns into a force | at most 5.0 V | 4.83 V | 4.85 V | 4.85 V | 4.86 V | fast | met |
+| force_pulse_peak | Peak VDD, 1 A for 100 ns on the powered rail 50 ns into a force | at most 5.0 V | 4.83 V | 4.85 V | 4.85 V | 4.85 V | fast | met |
 | force_pulse_gate_hold | Lowest GATE above the clamp threshold over that pulse | at least 0 V | 2.07 V | 2.07 V | 2.07 V | 2.07 V | slow_cold | met |
 | force_pulse_ripple | Peak-to-peak VDD over that pulse's flat top | at most 0.5 V | 0.05 mV | 0.05 mV | 0.05 mV | 0.05 mV | fast | met |
 | force_loss_off | FORCE rising to the clamp off for good, with VDDC lost 40 ns into the window | at most 400 ns | 364 ns | 369 ns | 369 ns | 369 ns | slow | met |
@@ -77,7 +77,7 @@ The binding figures come from the whole-cell configuration, run once for each va
 
 The user's guide with every figure at minimum, typical and maximum is doc/datasheet.md. The rows pulse_current, pad_current, bus_drop, pad_cap_supply, pad_peak_ns, pad_peak_pd, pad_peak_nd, step_gate_peak and its mismatch row, core_off_current and its corner row, force_window, status_delay, the three stiff-feed and release rows of force_on, the three force_pulse rows, force_loss_off, force_loss_current and its corner row, ramp_off_mismatch, the seven layout rows, pad_diode_share, model_rc and model_hbm_agreement are the project's own, added beside the locked rows. pad_diode_share runs in `signoff/haclamp.toml` only, where the leaf blocks are cells of their own, with the pad diodes' two PAD plates declared joined as the whole cell joins them. The extracted transmission gate is finger instances, each with its own PSP junction limit, so it carries about two thirds of the pad current beside the kit's antenna diodes.
 
-The step row reads 38 uA on the extracted cell. The clamp's wiring between its drain and source buses takes displacement current from the 300 mV, 1 ns edge, 388 to 393 uA for about 1 ns (clamp_excess_peak_ua, base), which leaves through VSS_CLAMP and averages to 38 uA over the 10 ns window. The clamp gate rises by at most 7.5 mV, so the channel stays off.
+The step row reads 38 uA on the extracted cell. The clamp's wiring between its drain and source buses takes displacement current from the 300 mV, 1 ns edge, 388 to 394 uA for about 1 ns (clamp_excess_peak_ua, base), which leaves through VSS_CLAMP and averages to 38 uA over the 10 ns window. The clamp gate rises by at most 7.5 mV, so the channel stays off.
 
 The whole-cell runs also print these figures (base variant, extracted, all four corners, from the same runs):
 
@@ -85,18 +85,18 @@ The whole-cell runs also print these figures (base variant, extracted, all four 
 |---|---|---|---|---|
 | Plateau current of the VDD pulse (pulse_current_a) | 1.04 A | 1.03 A | 1.05 A | 1.04 A |
 | Drop across both clamp buses (bus_drop_v) | 0.034 V | 0.045 V | 0.026 V | 0.026 V |
-| Pad capacitance at 0 V and 3.3 V bias, VDD 3.3 V (cap_0v_pf, cap_3v3_pf) | 0.633, 0.653 pF | 0.656, 0.680 pF | 0.615, 0.634 pF | 0.615, 0.633 pF |
-| The same with VDD at the corner's supply (cap_supply_0v_pf, cap_supply_3v3_pf) | 0.633, 0.653 pF | 0.659, 0.778 pF | 0.613, 0.613 pF | 0.618, 0.668 pF |
-| The same on esd (cap_supply_0v_pf, cap_supply_3v3_pf) | 0.725, 0.742 pF | 0.750, 0.849 pF | 0.707, 0.707 pF | 0.712, 0.756 pF |
+| Pad capacitance at 0 V and 3.3 V bias, VDD 3.3 V (cap_0v_pf, cap_3v3_pf) | 0.637, 0.657 pF | 0.660, 0.685 pF | 0.620, 0.638 pF | 0.620, 0.638 pF |
+| The same with VDD at the corner's supply (cap_supply_0v_pf, cap_supply_3v3_pf) | 0.637, 0.657 pF | 0.664, 0.783 pF | 0.617, 0.617 pF | 0.623, 0.673 pF |
+| The same on esd (cap_supply_0v_pf, cap_supply_3v3_pf) | 0.730, 0.746 pF | 0.755, 0.853 pF | 0.712, 0.712 pF | 0.717, 0.760 pF |
 | Largest transmission gate on-resistance, 0 to 3.3 V (tgate_ron_max_ohm) | 486 ohm | 779 ohm | 345 ohm | 548 ohm |
 | Core peak at 1.00 A into the pad (core_peak_v), base and esd | 88 V, 4.50 V | 82 V, 4.78 V | 89 V, 4.29 V | 84 V, 4.48 V |
 | Largest gate-oxide voltage of the transmission gate at 1.00 A (oxide_peak_v), base and esd | 111 V, 5.05 V | 118 V, 5.53 V | 112 V, 4.73 V | 118 V, 5.13 V |
-| Raw peak of the step's clamp excess (clamp_excess_peak_ua) | 390 uA | 393 uA | 388 uA | 388 uA |
+| Raw peak of the step's clamp excess (clamp_excess_peak_ua) | 391 uA | 394 uA | 388 uA | 389 uA |
 | VDD sag of the forced clamp, 10 ohm feed (vdd_sag_v) | 1.28 V | 1.14 V | 1.41 V | 1.23 V |
 | Forced clamp gate, 10 ohm feed (gate_sample_v) | 1.20 V | 1.29 V | 1.12 V | 1.24 V |
 | Forced clamp gate, 1 ohm feed at the corner supply (stiff_gate_v) | 1.48 V | 1.48 V | 1.46 V | 1.41 V |
 
-The pad capacitance of the whole cell includes the bond pad's 98.8 fF (tb/bondpad.spice) and 110 fF of pad-path wiring to VSS, VDD and CORE in the extracted netlist (base); the wide variant's larger rings and gate add 14 fF, leaving 8 fF to the row at slow. On esd the three diodevdd_4kv, forward-biased by 0.3 V at slow with a 3.3 V pad on a 3.0 V supply, and the six ESD PCells' own metal take pad_cap_supply to 0.849 pF, which stands in `signoff/pending` after two recorded attempts.
+The pad capacitance of the whole cell includes the bond pad's 98.8 fF (tb/bondpad.spice) and 110 fF of pad-path wiring to VSS, VDD and CORE in the extracted netlist (base); the wide variant's larger rings and gate add 13 fF, leaving 4 fF to the row at slow. The kit's guard bands in the side strips added about 5 fF in every variant. On esd the three diodevdd_4kv, forward-biased by 0.3 V at slow with a 3.3 V pad on a 3.0 V supply, and the six ESD PCells' own metal take pad_cap_supply to 0.853 pF, which stands in `signoff/pending` after two recorded attempts.
 
 The pad rows are met on the esd variant and out of reach on the antenna variants. Each part of a kit antenna diode has a fixed product of series resistance and capacitance (58 to 205 ps), so a P+ diode within its capacitance share has at least about 80 ohm even if it were all perimeter. The kit's ESD diodes are fitted for forward current (about 4.1 ohm for a diodevdd_4kv), and three of each hold the pad at 5.79 V at 1 A in PS and 5.55 V in ND, the worst modes, at slow. Each pad bench feeds two amplitudes through 50 ohm and the counted pad path (140 and 300 V on base and wide, 50 and 62 V on esd, so that they bracket 1 A), with the bond pad's capacitance at the pad, and interpolates the pad voltage linearly in delivered current to 1.00 A. On base and wide the pad reaches 111 to 166 V over the four modes, and the transmission gate's oxide sees nearly the whole pad voltage. Four diode geometries within the capacitance row were tried on base, and `doc/failures.md` records them and the present one (ten 0.78 x 32 um P+ stripes and a 30 x 8 um N+ diode, each 0.23 pF) with their figures at 1 A.
 
@@ -208,9 +208,9 @@ Every N+ area on PAD, the N+ diode and the transmission gate's NMOS drain, sits 
 
 | Variant | Pad diodes | Ring spacing | Floor | Cell size | Use it for |
 |---|---|---|---|---|---|
-| base | dantenna N+ and dpantenna P+ | 6.0 um | 5.0 um | 158 x 180 um | The least pad capacitance (0.778 pF at slow at the corner supply), where the pad rows need not hold |
+| base | dantenna N+ and dpantenna P+ | 6.0 um | 5.0 um | 158 x 180 um | The least pad capacitance (0.783 pF at slow at the corner supply), where the pad rows need not hold |
 | wide | as base | 12.0 um | 12.0 um | 158 x 180 um | As base, on pins that see ND-mode stress often, for a weaker parasitic npn that no model shows |
-| esd | three diodevdd_4kv and three diodevss_4kv | 6.0 um at the transmission gate, 2.88 um inside the kit's diodevss_4kv | 5.0 um | 158 x 180 um | Every pin that must hold the 7.0 V pad rows in all four modes; its pad capacitance at the slow corner supply is 0.849 pF, over the row |
+| esd | three diodevdd_4kv and three diodevss_4kv | 6.0 um at the transmission gate, 2.88 um inside the kit's diodevss_4kv | 5.0 um | 158 x 180 um | Every pin that must hold the 7.0 V pad rows in all four modes; its pad capacitance at the slow corner supply is 0.853 pF, over the row |
 
 The wide variant doubles the gap, which lowers the gain of the parasitic npn (about as the inverse square of its base width while transport across the p-well limits it). That benefit is not simulated, because no kit model or extraction holds the npn. The wider rings cost width in the outer band, which every variant fits. The kit's diodevss_4kv draws its own n-well ring 2.88 um from its N+ emitters at PAD and has no spacing parameter, so guard_ring_spacing reads 2.88 um on esd and stands in `signoff/pending` for that variant: the kit rates its device as it draws it. layout/check_rules.py finds every N+ area connected to PAD from the drawing, measures its distance to the nearest n-well against the floor of the variant it is told, and checks that it lies in a closed P+ ring with contacts on every side and in a closed n-well ring with ties on every side, so a ring with a side missing fails. It also measures LU.b at the farthest point of every N+ area, the wide-line spacing rules, and the pad path at 2 A. The kit's area-scaled antenna diode models do not reward perimeter, so stripes serve the N+ diode only in layout, not in the pad figures.
 
@@ -240,14 +240,14 @@ The same bench then runs the transistor cell (the extracted leaves wired by cell
 
 | Figure | Typical | Slow | Fast | Slow_cold |
 |---|---|---|---|---|
-| Peak VDD on the pulse, transistors (cell_vdd_peak_v) | 2.903 V | 3.319 V | 2.633 V | 3.021 V |
-| Peak VDD on the pulse, model (model_vdd_peak_v) | 2.944 V | 3.327 V | 2.660 V | 3.009 V |
-| Error on the pulse (vdd_peak_error_pct) | 1.40% | 0.24% | 1.02% | 0.40% |
-| Overshoot above the pulse's plateau, transistors / model | 0.18 / 0.28 V | 0.06 / 0.16 V | 0.27 / 0.35 V | 0.27 / 0.34 V |
-| Peak VDD on the HBM step, transistors (cell_hbm_peak_v) | 5.381 V | 6.065 V | 4.859 V | 5.506 V |
-| Peak VDD on the HBM step, model (model_hbm_peak_v) | 5.280 V | 5.783 V | 4.793 V | 5.306 V |
-| Error on the HBM step (model_hbm_error_pct) | 1.89% | 4.65% | 1.36% | 3.63% |
-| Overshoot above the HBM plateau, transistors / model | 2.85 / 2.81 V | 3.04 / 2.84 V | 2.66 / 2.64 V | 2.96 / 2.83 V |
+| Peak VDD on the pulse, transistors (cell_vdd_peak_v) | 2.908 V | 3.319 V | 2.627 V | 3.018 V |
+| Peak VDD on the pulse, model (model_vdd_peak_v) | 2.940 V | 3.327 V | 2.654 V | 3.003 V |
+| Error on the pulse (vdd_peak_error_pct) | 1.10% | 0.24% | 1.07% | 0.49% |
+| Overshoot above the pulse's plateau, transistors / model | 0.18 / 0.28 V | 0.06 / 0.16 V | 0.26 / 0.34 V | 0.27 / 0.33 V |
+| Peak VDD on the HBM step, transistors (cell_hbm_peak_v) | 5.371 V | 6.056 V | 4.846 V | 5.494 V |
+| Peak VDD on the HBM step, model (model_hbm_peak_v) | 5.271 V | 5.767 V | 4.782 V | 5.294 V |
+| Error on the HBM step (model_hbm_error_pct) | 1.85% | 4.76% | 1.30% | 3.63% |
+| Overshoot above the HBM plateau, transistors / model | 2.84 / 2.80 V | 3.03 / 2.82 V | 2.65 / 2.63 V | 2.95 / 2.81 V |
 | Time of the HBM peak, transistors / model | 0.20 / 0.19 ns | 0.21 / 0.21 ns | 0.19 / 0.18 ns | 0.20 / 0.19 ns |
 | Detector RC (model_rc_us) | 1.003 us | 1.236 us | 0.807 us | 1.198 us |
 | Stage 1 trip (model_trip_fraction) | 0.514 | 0.526 | 0.514 | 0.499 |
@@ -258,7 +258,7 @@ The same bench then runs the transistor cell (the extracted leaves wired by cell
 | Clamp drain voltage at 1 A (clamp_vds_1a_v) | 2.555 V | 3.052 V | 2.219 V | 2.572 V |
 | Clamp drain voltage at 2 A (clamp_vds_2a_v) | 3.93 V | 4.77 V | 3.36 V | 4.04 V |
 
-The HBM step peaks 0.2 ns into the discharge, while the clamp gate is still rising, so the rail capacitance and the first pull of the driver set it, and the clamp's static voltage decides little. On the transistors the 1 A step with a 2 ns rise lifts VDD to 5.38 V at typical and 6.07 V at slow, above the 5.0 V that the specification sets for the 1 A pulse with 5 ns edges. No row covers an HBM step, and the datasheet lists VDD to VSS HBM as not rated.
+The HBM step peaks 0.2 ns into the discharge, while the clamp gate is still rising, so the rail capacitance and the first pull of the driver set it, and the clamp's static voltage decides little. On the transistors the 1 A step with a 2 ns rise lifts VDD to 5.37 V at typical and 6.06 V at slow, above the 5.0 V that the specification sets for the 1 A pulse with 5 ns edges. No row covers an HBM step, and the datasheet lists VDD to VSS HBM as not rated.
 
 `make hbm` runs the bench at every corner with HBM steps of 0.1 A up to 2 A on the model alone, at both ends of the standard's 2 to 10 ns rise-time range (1.49 uH and 8.90 uH), and records the worse of the two against the charging voltage and the peak current, failures too, in model/hbm_results.md and doc/hbm.png. The 2 ns rise is the worse at every step. On the model peak VDD passes 5.0 V from the 0.5 A step (771 V) at slow and from the 0.8 A step (1233 V) at typical. These figures are the model's, never a rating of the cell.
 

@@ -50,7 +50,7 @@ The sign-off corners are typical (tt, 3.3 V, 25 C, VDDC 1.2 V), slow (ss, 3.0 V,
 
 ## Characteristics
 
-Every figure below is from the extracted whole cell of the base variant, in `signoff run signoff/haclamp_cell.toml`, over the four corners, unless its row says otherwise. Minimum and maximum are over the corners, or over the 10 fixed-seed mismatch samples at typical where the row says so. The clamp bus resistance counted from the drawing (0.019 ohm for VDD and 0.014 ohm for the return at 27 C) is in every figure, the pad path's (0.165 ohm) in the pad figures, and the bond pad's 98.8 fF in the pad capacitance. The figures come from the `.ci/run` of 25 December 2026 on a clean clone. The wide and esd variants' figures are in Variants, and the esd variant's pad figures in brackets.
+Every figure below is from the extracted whole cell of the base variant, in `signoff run signoff/haclamp_cell.toml`, over the four corners, unless its row says otherwise. Minimum and maximum are over the corners, or over the 10 fixed-seed mismatch samples at typical where the row says so. The clamp bus resistance counted from the drawing (0.019 ohm for VDD and 0.014 ohm for the return at 27 C) is in every figure, the pad path's (0.165 ohm) in the pad figures, and the bond pad's 98.8 fF in the pad capacitance. The figures come from the last `.ci/run` of 25 December 2026 on a clean clone. The wide and esd variants' figures are in Variants, and the esd variant's pad figures in brackets.
 
 | Row | Condition | Minimum | Typical | Maximum | Limit |
 |---|---|---|---|---|---|
@@ -65,12 +65,12 @@ Every figure below is from the extracted whole cell of the base variant, in `sig
 | Pad current at 300 V (pad_current) | same pulse | 1.82 A | 1.90 A | 1.90 A | at least 1.0 A |
 | Ramp current above leakage (ramp_off) | 0 to 3.6 V in 100 us, both shifter states | 0.115 uA | 0.133 uA | 0.232 uA | at most 10 uA |
 | The same, mismatch (ramp_off_mismatch) | 10 samples at typical | 0.121 uA | | 0.134 uA | at most 10 uA |
-| Step current above leakage (step_off) | 300 mV step from 3.3 V in 1 ns, 10 ns mean | 37.4 uA | 37.5 uA | 37.7 uA | at most 100 uA |
-| The same, mismatch (step_off_mismatch) | 10 samples at typical | 37.5 uA | | 37.5 uA | at most 100 uA |
+| Step current above leakage (step_off) | 300 mV step from 3.3 V in 1 ns, 10 ns mean | 37.5 uA | 37.6 uA | 37.7 uA | at most 100 uA |
+| The same, mismatch (step_off_mismatch) | 10 samples at typical | 37.6 uA | | 37.6 uA | at most 100 uA |
 | Clamp gate peak during the step (step_gate_peak) | same step | 3.90 mV | 5.24 mV | 7.53 mV | at most 0.1 V |
 | The same, mismatch (step_gate_peak_mismatch) | 10 samples at typical | 5.22 mV | | 5.27 mV | at most 0.1 V |
-| Pad capacitance (pad_cap) | largest over 0 to 3.3 V bias, VDD 3.3 V, 1 MHz, bond pad included | 0.633 pF | 0.652 pF | 0.680 pF | at most 0.8 pF |
-| Pad capacitance at the corner supply (pad_cap_supply) | same, VDD at 3.0, 3.3 or 3.6 V | 0.612 pF | 0.652 pF | 0.778 pF | at most 0.8 pF |
+| Pad capacitance (pad_cap) | largest over 0 to 3.3 V bias, VDD 3.3 V, 1 MHz, bond pad included | 0.638 pF | 0.657 pF | 0.685 pF | at most 0.8 pF |
+| Pad capacitance at the corner supply (pad_cap_supply) | same, VDD at 3.0, 3.3 or 3.6 V | 0.617 pF | 0.657 pF | 0.783 pF | at most 0.8 pF |
 | Standby current (standby) | VDD plus VDDC, clamp idle, typical only | | 0.00014 uA | | at most 1 uA |
 | Standby current at 125 C (standby_hot) | same, all corners at 125 C | 0.017 uA | | 0.22 uA | at most 10 uA (stretch) |
 | VDD current with the core off (core_off_current) | worst of four power sequences, VDDC at 0 V, 1 kohm on PAD and CORE | 0.0003 uA | 0.0004 uA | 0.021 uA | at most 1 uA at typical, 10 uA at every corner |
@@ -97,7 +97,7 @@ Every figure below is from the extracted whole cell of the base variant, in `sig
 | Setup slack (flow_setup_slack) | 20 ns clock, slow and fast corners, 5% derate | 14.38 ns | | 15.21 ns | at least 0 ns |
 | Hold slack (flow_hold_slack) | same | 0.127 ns | | 0.369 ns | at least 0 ns |
 
-The step figure is the displacement current of the wiring between the clamp's drain and source buses, averaged over 10 ns. Its raw peak is 388 to 393 uA during the 1 ns edge, and the clamp gate rises by at most 7.5 mV, so the channel stays off. The model figures come from model/clamp.va, a Verilog-A model whose parameters the bench extracts from the extracted detector, driver and clamp blocks at each corner.
+The step figure is the displacement current of the wiring between the clamp's drain and source buses, averaged over 10 ns. Its raw peak is 388 to 394 uA during the 1 ns edge, and the clamp gate rises by at most 7.5 mV, so the channel stays off. The model figures come from model/clamp.va, a Verilog-A model whose parameters the bench extracts from the extracted detector, driver and clamp blocks at each corner.
 
 ## Variants
 
@@ -107,7 +107,7 @@ The cell comes in three variants, drawn by the same script from the same cells, 
 |---|---|
 | base | The lowest pad capacitance, on pins whose ESD protection the pad rows need not cover; the pad reaches over 100 V at 1 A on the kit's antenna models |
 | wide | As base, on pins that will see ND-mode stress often: the doubled spacing lowers the gain of the parasitic lateral npn between an N+ area on PAD (emitter), the p-well and the n-well ring (collector, at VDD), which no kit model or extraction holds, so this benefit is not simulated |
-| esd | Every pin that must hold the pad at 7.0 V or less at 1 A in all four stress modes; its pad capacitance at the slow corner supply is 0.849 pF, over the 0.8 pF row |
+| esd | Every pin that must hold the pad at 7.0 V or less at 1 A in all four stress modes; its pad capacitance at the slow corner supply is 0.853 pF, over the 0.8 pF row |
 
 | Figure | Base | Wide | Esd |
 |---|---|---|---|
@@ -118,17 +118,17 @@ The cell comes in three variants, drawn by the same script from the same cells, 
 | The same, NS (pad_peak_ns) | 166 V (fast) | 166 V (fast) | 2.11 V (slow_cold) |
 | The same, PD (pad_peak_pd) | 117 V (slow) | 117 V (slow) | 2.59 V (slow) |
 | The same, ND (pad_peak_nd) | 165 V (fast) | 165 V (fast) | 5.55 V (slow) |
-| Pad capacitance, worst corner (pad_cap) | 0.680 pF (slow) | 0.694 pF (slow) | 0.764 pF (slow) |
-| Pad capacitance at the corner supply (pad_cap_supply) | 0.778 pF (slow) | 0.792 pF (slow) | 0.849 pF (slow, not met) |
-| Step current above leakage (step_off) | 37.7 uA (slow) | 38.4 uA (slow) | 39.1 uA (slow) |
+| Pad capacitance, worst corner (pad_cap) | 0.685 pF (slow) | 0.698 pF (slow) | 0.769 pF (slow) |
+| Pad capacitance at the corner supply (pad_cap_supply) | 0.783 pF (slow) | 0.796 pF (slow) | 0.853 pF (slow, not met) |
+| Step current above leakage (step_off) | 37.7 uA (slow) | 38.5 uA (slow) | 39.2 uA (slow) |
 | VDD current with the core off (core_off_current_corners) | 0.021 uA (slow) | 0.021 uA (slow) | 0.056 uA (slow) |
 | Forced clamp current, lowest (force_current) | 114 mA (slow) | 114 mA (slow) | 114 mA (slow) |
 | Forced clamp current, stiff feed, highest (force_current_stiff) | 385 mA (fast) | 385 mA (fast) | 385 mA (fast) |
-| Peak VDD in a force, worst corner (force_pulse_peak) | 4.85 V (fast) | 4.85 V (fast) | 4.86 V (fast) |
+| Peak VDD in a force, worst corner (force_pulse_peak) | 4.85 V (fast) | 4.85 V (fast) | 4.85 V (fast) |
 | Largest current density on the pad paths (pad_path_current_density) | 9.39e8 A/cm2 (not met) | 9.39e8 A/cm2 (not met) | 1.36e7 A/cm2 |
 | Largest current per cut, share of the rule (pad_path_cut_current) | 35.3 (not met) | 35.3 (not met) | 0.855 |
 
-The figures come from the three whole-cell runs of `signoff run signoff/haclamp_cell.toml` (with `-D variant=wide`, and `-D variant=esd -D extracted=build/gds/esd/haclamp_extracted.spice`) in the `.ci/run` of 25 December 2026, each on its own extracted whole cell. On base and wide the transmission gate's drain junctions take about two thirds of the pad current beside the antenna diodes, and its drain wiring then exceeds the project's current density rule; on esd it takes about 1%.
+The figures come from the three whole-cell runs of `signoff run signoff/haclamp_cell.toml` (with `-D variant=wide`, and `-D variant=esd -D extracted=build/gds/esd/haclamp_extracted.spice`) in the last `.ci/run` of 25 December 2026, each on its own extracted whole cell. On base and wide the transmission gate's drain junctions take about two thirds of the pad current beside the antenna diodes, and its drain wiring then exceeds the project's current density rule; on esd it takes about 1%.
 
 ## ESD ratings and coverage
 
@@ -137,10 +137,10 @@ The table lists every pin pair and stress, with what was run and where its figur
 | Pins | Stress | What was run | Base and wide | Esd | Rating |
 |---|---|---|---|---|---|
 | VDD to VSS | positive, 100 ns | `vdd_pulse`: 1 A for 100 ns from 55 V through 50 ohm, 5 ns edges, cell unpowered | peak VDD 3.32 V at 1.03 A, slow | 3.32 V, slow | every variant: 1 A for 100 ns with VDD at or below 5.0 V |
-| VDD to VSS | positive, 100 ns, powered, during a force | `force_pulse`: the same pulse on VDD at the corner supply, 50 ns after FORCE rises | peak VDD 4.85 V, fast | 4.86 V, fast | every variant: 1 A for 100 ns with VDD at or below 5.0 V |
+| VDD to VSS | positive, 100 ns, powered, during a force | `force_pulse`: the same pulse on VDD at the corner supply, 50 ns after FORCE rises | peak VDD 4.85 V, fast | 4.85 V, fast | every variant: 1 A for 100 ns with VDD at or below 5.0 V |
 | VDD to VSS | positive, 100 ns, powered, clamp idle | the `force_pulse` deck with its FORCE stimulus held at 0 V, by hand, base | peak VDD 6.76 V, near 6.3 V over the flat top, typical (schematic) | not run | not rated |
 | VDD to VSS | negative (1 A out of VDD, VSS grounded) | `vdd_reverse`, by hand (no row): 1 A for 100 ns through 50 ohm | reverse VDD peak 2.30 V, slow_cold | 0.89 V, slow_cold | not rated (no row) |
-| VDD to VSS | HBM | `clamp_model`: one 1 A step with a 2 ns rise on the transistors; the HBM sweep on the clamp model, below | peak VDD 6.07 V at 1 A, slow (extracted leaves) | not run | not rated |
+| VDD to VSS | HBM | `clamp_model`: one 1 A step with a 2 ns rise on the transistors; the HBM sweep on the clamp model, below | peak VDD 6.06 V at 1 A, slow (extracted leaves) | not run | not rated |
 | PAD to VSS | positive, VDD floating (PS) | `pad_pulse` | 119 V at 1.00 A, slow; gate oxide 118 V | 5.79 V, slow; gate oxide 5.53 V, CORE 4.78 V | esd: 1 A for 100 ns at or below 7.0 V; base and wide: not rated |
 | PAD to VSS | PS, 2 kV HBM | `pad_pulse`'s HBM step | pad 141 V, CORE 108 V | pad 7.60 V, CORE 5.53 V (slow) | not rated (figure only) |
 | PAD to VSS | negative, VDD floating (NS) | `pad_ns` | 166 V at 1.00 A, fast | 2.11 V, slow_cold; gate oxide 2.05 V, CORE 1.86 V | esd: 1 A for 100 ns at or below 7.0 V; base and wide: not rated |
@@ -154,13 +154,13 @@ The table lists every pin pair and stress, with what was run and where its figur
 | Any pin | CDM | nothing | | | not rated |
 | Any pin | latch-up | no injection run; layout/check_rules.py measures LU.b on the drawing | farthest N+ point 12.1 um from a substrate tie, against 20 um | the same | not rated |
 
-The `vdd_reverse` figures come from hand runs of `signoff sim signoff/haclamp_cell.toml vdd_reverse --corner CORNER --samples 0` with each variant's options, on the extracted whole cells of the same build, at all four corners. The bench has no row, so signoff does not run it. The reverse current flows through the clamp's body diode and, on esd, the ESD diodes' collector junctions.
+The `vdd_reverse` figures come from hand runs of `signoff sim signoff/haclamp_cell.toml vdd_reverse --corner CORNER --samples 0` with each variant's options, on the extracted whole cells of the same drawing as that CI run, at all four corners. The bench has no row, so signoff does not run it. The reverse current flows through the clamp's body diode and, on esd, the ESD diodes' collector junctions.
 
 ### HBM on the clamp model
 
 The clamp model carries an HBM sweep (100 pF through 1.5 kohm and a series inductance into VDD, steps of 0.1 A to 2 A), from `make hbm` into model/hbm_results.md. It runs at both ends of the standard's 2 to 10 ns rise time (1.49 uH and 8.90 uH) and records the worse of the two, which is the 2 ns rise at every step. These figures are the model's, never a rating of the cell. Each peak is set by the edge: VDD peaks about 0.2 ns into the discharge, while the clamp gate is still rising, so the rail capacitance and the driver's first pull decide it and the clamp's static voltage decides little.
 
-The model is held within 10% of the transistors on the 1 A pulse (at most 1.40%) and on one 1 A HBM step with a 2 ns rise (at most 4.65%), both in `clamp_model` at every corner. On that step the transistors reach 4.86 V at fast, 5.38 V at typical and 6.07 V at slow (extracted leaves), so the cell is not rated for HBM. On the model, peak VDD passes 5.0 V from the 0.5 A step (771 V charge) at slow and from the 0.8 A step (1233 V) at typical, and reaches 6.56 V at 2 A (3082 V) at slow.
+The model is held within 10% of the transistors on the 1 A pulse (at most 1.10%) and on one 1 A HBM step with a 2 ns rise (at most 4.76%), both in `clamp_model` at every corner. On that step the transistors reach 4.85 V at fast, 5.37 V at typical and 6.06 V at slow (extracted leaves), so the cell is not rated for HBM. On the model, peak VDD passes 5.0 V from the 0.5 A step (771 V charge) at slow and from the 0.8 A step (1233 V) at typical, and reaches 6.56 V at 2 A (3082 V) at slow.
 
 ![HBM sweep on the model](hbm.png)
 
