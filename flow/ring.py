@@ -11,6 +11,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from run import fail
+
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "ring"
 CONFIG = ROOT / "flow" / "ring.mk"
@@ -48,11 +50,6 @@ SECOND_IOVSS = (34.5, 60.0)
 # The planted ring names its second Haclamp so that the ring script's sg13g2_IOPad* pattern
 # misses it, and so that no bond pad is placed.
 UNBONDED = ("sg13g2_IOPad_analog_b", "analog_b")
-
-
-def fail(message):
-    print(f"error: {message}", flush=True)
-    sys.exit(1)
 
 
 def run(command, log, env, cwd):
