@@ -17,7 +17,7 @@ Haclamp is a 3.3 V analog I/O pad cell for IHP SG13G2. It protects analog pins, 
 
 ## Results
 
-The binding figures come from the whole-cell configuration, run once for each variant (`signoff run signoff/haclamp_cell.toml` for base, `-D variant=wide`, and `-D variant=esd -D extracted=build/gds/esd/haclamp_extracted.spice`). Each run extracts that variant's whole drawn cell (layout/draw.py) and runs every bench on it at the four corners (typical, slow, fast, slow_cold), with 10 fixed-seed mismatch samples where a row asks for them. The column of extracted leaves comes from `signoff run signoff/haclamp.toml`, which wires the extracted leaf blocks of the base variant with the hand-written top cell, without the top wiring. The pad benches add the bond pad's capacitance in every configuration, and every run includes the clamp bus and pad path resistances counted from the drawing (tb/bus_resistance_VARIANT.spice). Worst is the worst corner's figure, at the corner named. The figures come from the last `.ci/run` of 25 December 2026 on a clean clone. The last line of each whole-cell and models run is SIGNOFF OPEN, and blocks ends SIGNOFF PASS. That run took 30.2 minutes and 153 CPU minutes on 8 cores. Every open item is listed in `signoff/pending`.
+The binding figures come from the whole-cell configuration, run once for each variant (`signoff run signoff/haclamp_cell.toml` for base, `-D variant=wide`, and `-D variant=esd -D extracted=build/gds/esd/haclamp_extracted.spice`). Each run extracts that variant's whole drawn cell (layout/draw.py) and runs every bench on it at the four corners (typical, slow, fast, slow_cold), with 10 fixed-seed mismatch samples where a row asks for them. The column of extracted leaves comes from `signoff run signoff/haclamp.toml`, which wires the extracted leaf blocks of the base variant with the hand-written top cell, without the top wiring. The pad benches add the bond pad's capacitance in every configuration, and every run includes the clamp bus and pad path resistances counted from the drawing (tb/bus_resistance_VARIANT.spice). Worst is the worst corner's figure, at the corner named. The figures come from the last `.ci/run` of 25 December 2026 on a clean clone. The last line of each whole-cell and models run is SIGNOFF OPEN, and blocks ends SIGNOFF PASS. That run took 29.7 minutes and 154 CPU minutes on 8 cores. Every open item is listed in `signoff/pending`.
 
 | Row | Figure | Limit | Extracted leaves, worst | Base whole cell, worst | Wide whole cell, worst | Esd whole cell, worst | At | Status |
 |---|---|---|---|---|---|---|---|---|
