@@ -1,6 +1,6 @@
 # Haclamp
 
-Haclamp is a 3.3 V analog I/O pad cell for IHP SG13G2. It protects analog pins, such as sensor inputs and clock references, where a series ESD resistor would cost noise and bandwidth. Two small diodes steer pad charge onto the rails, and an RC-triggered, gate-driven sg13_hv NMOS between VDD and VSS takes the current, holding VDD at or below 5.0 V while 1 A enters the rail for 100 ns. The only element between the pad and the core is a CMOS transmission gate. Every device is the kit's sg13_hv MOS, rppd, cap_cmim, dantenna or dpantenna, and in the esd variant the kit's ESD diodes diodevdd_4kv and diodevss_4kv take the antenna diodes' place. The cell is 158 x 180 um on the kit's I/O site and drops into the stock flow's pad ring beside the kit's own pad cells, with the flow's bond pad outboard (see Layout).
+Haclamp is a 3.3 V analog I/O pad cell for IHP SG13G2. It protects analog pins, such as sensor inputs and clock references, where a series ESD resistor would cost noise and bandwidth. Two small diodes steer pad charge onto the rails, and an RC-triggered, gate-driven sg13_hv NMOS between VDD and VSS takes the current, holding VDD at or below 5.0 V while 1 A enters the unpowered rail for 100 ns. The only element between the pad and the core is a CMOS transmission gate. Every device is the kit's sg13_hv MOS, rppd, cap_cmim, dantenna or dpantenna, and in the esd variant the kit's ESD diodes diodevdd_4kv and diodevss_4kv take the antenna diodes' place. The cell is 158 x 180 um on the kit's I/O site and drops into the stock flow's pad ring beside the kit's own pad cells, with the flow's bond pad outboard (see Layout).
 
 ```
  VDD ──┬──────────┬────────────────────────────────────────────┬──────────┐
@@ -264,7 +264,7 @@ The HBM step peaks 0.2 ns into the discharge, while the clamp gate is still risi
 
 ## Operation
 
-A fast edge on VDD finds the detector node RC still near VSS, so stage 1 drives high, stage 2 low and stage 3 lifts GATE to VDD. The clamp then conducts until RC charges past the trip point of stage 1. With the trip point near VDD/2 and RC about 1 us, that is about RC ln 2, or 0.7 us, by hand calculation (not a simulated figure), which is several times the 100 ns pulse. A power-on ramp or a supply step leaves RC within a few tens of millivolts of VDD, and the clamp stays off.
+A fast edge on VDD finds the detector node RC still near VSS, so stage 1 drives high, stage 2 low and stage 3 lifts GATE to VDD. The clamp then conducts until RC charges past the trip point of stage 1. With the trip point near VDD/2 and RC about 1 us, that is about RC ln 2, or 0.7 us, by hand calculation (not a simulated figure), which is several times the 100 ns pulse. A 100 us power-on ramp or a supply step leaves RC within a few tens of millivolts of VDD, and the clamp stays off.
 
 FORCE, a core-supply input, passes through level_up to FORCE_HV. A one-shot in the driver raises its pulse when FORCE_HV rises and ends it 150 to 400 ns later, or earlier if FORCE_HV falls, so a stopped clock or a lost core supply cannot hold the clamp on. During the pulse the stage 3 NMOS is off, and a bounded pull-up drives GATE through a 9 um rppd into a replica of one 10 um clamp finger, so the clamp draws about 300 times the resistor's current: at least 100 mA with VDD fed at 3.3 V through 10 ohm, and at most 500 mA from a stiff supply. GATE_N reports the clamp gate on the core supply and is 1 while the clamp is off.
 
@@ -286,7 +286,7 @@ The schematics, testbenches and this guide name the ports by function. The top c
 
 ## Self-test controller
 
-rtl/selftest.sv tests the clamp at power-up through FORCE and GATE_N, on the core clock at 50 MHz. A rising edge on start raises FORCE for 4 cycles (80 ns). Two cycles after FORCE falls, the controller reads GATE_N through its two-flop synchroniser, which then holds the value sampled at the end of the force window, and expects 0. It then waits 1 us and expects GATE_N at 1 on 8 consecutive samples. If the release is late, it keeps watching up to a bound of 4 us after FORCE falls. A rising edge on start while a test is under way is ignored, and the test runs on to its own result, which is held until the next rising edge after it. FORCE is low during and after reset, and only a new rising edge on start raises it again.
+rtl/selftest.sv tests the clamp at power-up through FORCE and GATE_N, on the core clock at 50 MHz. A rising edge on start raises FORCE for 4 cycles (80 ns). Two cycles after FORCE falls, the controller reads GATE_N through its two-flop synchroniser, which then holds the value sampled at the end of the force window, and expects 0. It then waits 1 us and expects GATE_N at 1 on 8 consecutive samples. If the release is late, it keeps watching up to a bound of 4 us after FORCE falls. A rising edge on start while a test is under way is ignored, and the test runs on to its own result, which is held until the next rising edge after it. FORCE is low during reset. A start that is still high when reset is released launches one test, as a rising edge does.
 
 | Port | Direction | Function |
 |---|---|---|

@@ -1,6 +1,6 @@
 # Haclamp analog I/O pad cell
 
-Haclamp is a 3.3 V analog I/O pad cell for IHP SG13G2. It is meant for analog pins such as sensor inputs and clock references, where a series ESD resistor would cost noise and bandwidth. Pad diodes steer pad charge onto the rails (the kit's antenna diodes in the base and wide variants, its ESD diodes in the esd variant), and an RC-triggered, gate-driven sg13_hv NMOS between VDD and VSS_CLAMP takes the current. The clamp holds VDD at 3.4 V or less while 1 A enters the rail for 100 ns. The only element between the pad and your core is a CMOS transmission gate with about 0.3 to 0.8 kohm of on-resistance. A self-test input forces the clamp on for one bounded window, and a status output reports the clamp gate on the core supply.
+Haclamp is a 3.3 V analog I/O pad cell for IHP SG13G2. It is meant for analog pins such as sensor inputs and clock references, where a series ESD resistor would cost noise and bandwidth. Pad diodes steer pad charge onto the rails (the kit's antenna diodes in the base and wide variants, its ESD diodes in the esd variant), and an RC-triggered, gate-driven sg13_hv NMOS between VDD and VSS_CLAMP takes the current. The clamp holds VDD at 3.4 V or less while 1 A enters the unpowered rail for 100 ns. A pulse on the powered rail with the clamp idle fails that limit and is not rated (see ESD ratings and coverage). The only element between the pad and your core is a CMOS transmission gate with about 0.3 to 0.8 kohm of on-resistance. A self-test input forces the clamp on for one bounded window, and a status output reports the clamp gate on the core supply.
 
 ## Block diagram
 
@@ -17,7 +17,7 @@ Haclamp is a 3.3 V analog I/O pad cell for IHP SG13G2. It is meant for analog pi
  PAD ── transmission gate (NMOS gate at VDD, PMOS gate at VSS) ── CORE
 ```
 
-A fast edge on VDD finds the detector node RC still near VSS. Stage 1 then drives high, stage 2 low and stage 3 lifts GATE to VDD, and the clamp conducts until RC charges past the trip point of stage 1, after about 0.7 us. A power-on ramp or a supply step leaves RC within a few tens of millivolts of VDD, so the clamp stays off. During a self-test force the stage 3 NMOS lets go and a bounded pull-up holds GATE near 1.2 to 1.5 V, and stage 1 trips once VDD rises about 1 V above RC, so an ESD pulse that arrives during a force still drives GATE to VDD.
+A fast edge on VDD finds the detector node RC still near VSS. Stage 1 then drives high, stage 2 low and stage 3 lifts GATE to VDD, and the clamp conducts until RC charges past the trip point of stage 1, after about 0.7 us. A 100 us power-on ramp or a supply step leaves RC within a few tens of millivolts of VDD, so the clamp stays off. During a self-test force the stage 3 NMOS lets go and a bounded pull-up holds GATE near 1.2 to 1.5 V, and stage 1 trips once VDD rises about 1 V above RC, so an ESD pulse that arrives during a force still drives GATE to VDD.
 
 ## Ports
 
@@ -54,7 +54,7 @@ Every figure below is from the extracted whole cell of the base variant, in `sig
 
 | Row | Condition | Minimum | Typical | Maximum | Limit |
 |---|---|---|---|---|---|
-| Peak VDD (vdd_peak) | 1 A, 100 ns into VDD from 55 V through 50 ohm, 5 ns edges | 2.65 V | 2.93 V | 3.32 V | at most 5.0 V |
+| Peak VDD (vdd_peak) | 1 A, 100 ns into VDD from 55 V through 50 ohm, 5 ns edges, cell unpowered | 2.65 V | 2.93 V | 3.32 V | at most 5.0 V |
 | Clamp gate above threshold (gate_hold) | over the 100 ns flat top | 1.67 V | 1.99 V | 2.51 V | at least 0 V |
 | The same, mismatch (gate_hold_mismatch) | 10 samples at typical | 1.99 V | | 1.99 V | at least 0 V |
 | Plateau current (pulse_current) | same pulse | 1.03 A | 1.04 A | 1.05 A | at least 1.0 A |
@@ -63,7 +63,7 @@ Every figure below is from the extracted whole cell of the base variant, in `sig
 | The same into PAD, VDD grounded, VSS floating (pad_peak_pd) | 140 V and 300 V | 110 V | 110 V | 117 V | at most 7.0 V, not met (esd: 2.59 V, met) |
 | The same out of PAD, VDD grounded, VSS floating (pad_peak_nd) | -140 V and -300 V, clamp returning through the counted bus and a 0.15 ohm ring return, magnitude | 151 V | 158 V | 165 V | at most 7.0 V, not met (esd: 5.55 V, met) |
 | Pad current at 300 V (pad_current) | same pulse | 1.82 A | 1.90 A | 1.90 A | at least 1.0 A |
-| Ramp current above leakage (ramp_off) | 0 to 3.6 V in 100 us, both shifter states | 0.115 uA | 0.133 uA | 0.232 uA | at most 10 uA |
+| Ramp current above leakage (ramp_off) | 0 to 3.6 V in 100 us, FORCE at 0, from both power-up states of the shifter | 0.115 uA | 0.133 uA | 0.232 uA | at most 10 uA |
 | The same, mismatch (ramp_off_mismatch) | 10 samples at typical | 0.121 uA | | 0.134 uA | at most 10 uA |
 | Step current above leakage (step_off) | 300 mV step from 3.3 V in 1 ns, 10 ns mean | 37.5 uA | 37.6 uA | 37.7 uA | at most 100 uA |
 | The same, mismatch (step_off_mismatch) | 10 samples at typical | 37.6 uA | | 37.6 uA | at most 100 uA |
@@ -267,7 +267,7 @@ The example's die is 1200 x 1200 um, and the ring takes 320 um from each edge (7
 
 ### Core side
 
-Connect CORE to your analog input with the shortest route you can, since every fF of CORE wiring adds to the pad's load through the transmission gate. Drive FORCE from core logic on VDDC and VSSC and read GATE_N into core logic on the same supplies. Hold FORCE low when you do not run the self-test. While FORCE is held high after its window, two weak keepers in the level shifter draw current from VDD: 1.03 uA at slow, 1.85 uA at typical, 1.70 uA at slow_cold and 3.10 uA at fast (`standby`, force_high_vdd_current_ua, extracted leaves). A force draws 114 to 141 mA for its window behind a 10 ohm feed, where VDD sags by up to 1.41 V, and at most 385 mA from a stiff supply (force_on, extracted whole cell). The current starts and stops as a step at the window's ends, so budget your pad supply's decoupling for a step of that size and run the self-test while the front end is idle. An ESD pulse that arrives during a force trips the clamp fully on and latches it until the force pulse ends. From a stiff supply the clamp then draws more than the bound for the rest of the window, 0.59 A at slow in a hand run of the `force_pulse` deck extended to 550 ns (schematic).
+Connect CORE to your analog input with the shortest route you can, since every fF of CORE wiring adds to the pad's load through the transmission gate. Drive FORCE from core logic on VDDC and VSSC and read GATE_N into core logic on the same supplies. Hold FORCE low when you do not run the self-test. A FORCE at 1 while VDD ramps up makes one force window during the ramp. While FORCE is held high after its window, two weak keepers in the level shifter draw current from VDD: 1.03 uA at slow, 1.85 uA at typical, 1.70 uA at slow_cold and 3.10 uA at fast (`standby`, force_high_vdd_current_ua, extracted leaves). A force draws 114 to 141 mA for its window behind a 10 ohm feed, where VDD sags by up to 1.41 V, and at most 385 mA from a stiff supply (force_on, extracted whole cell). The current starts and stops as a step at the window's ends, so budget your pad supply's decoupling for a step of that size and run the self-test while the front end is idle. An ESD pulse that arrives during a force trips the clamp fully on and latches it until the force pulse ends. From a stiff supply the clamp then draws more than the bound for the rest of the window, 0.59 A at slow in a hand run of the `force_pulse` deck extended to 550 ns (schematic).
 
 You may power VDD while VDDC is off, in either order. With VDDC at 0 V the level shifter's keepers pull FORCE_HV low, also when VDDC falls while FORCE is high, and VDD then draws at most 0.020 uA at the slow corner and 0.0004 uA at typical over the four power sequences of `core_off` (extracted whole cell).
 
